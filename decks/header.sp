@@ -1,0 +1,25 @@
+{#- STARTING INDEXES (seconds, farads) -#}
+{%- set slews = [10e-12, 23e-12, 53e-12, 122e-12, 282e-12, 650e-12, 1500e-12] -%}
+{%- set load_min = 0.5e-15 -%}
+{%- set load_points = 7 -%}
+{%- set constraint_slews = [10e-12, 60e-12, 250e-12, 700e-12, 1500e-12] -%}
+{%- set capacitance_slew = 100e-12 -%}
+{#- internal nodes of a held latch settle over tens of microseconds -#}
+{%- set leakage_stop = 1e-3 -%}
+{%- set leakage_tmax = 10e-6 -%}
+{#- the default gmin of 1e-12 S adds more current than the cell leaks -#}
+{%- set leakage_gmin = 1e-15 -%}
+{#- TRANSIENT CONTROL; scale 4 gives the tighter run of the options study -#}
+{%- set scale = scale | default(1) -%}
+{%- set reltol = 1.25e-4 / scale -%}
+{%- set trtol = 0.01875 / scale -%}
+{%- set tstep = 10e-12 / scale -%}
+{%- set tmax = 100e-12 / scale -%}
+.lib {{ models }} {{ corner.process }}
+{%- for path in includes %}
+.include {{ path }}
+{%- endfor %}
+.temp {{ corner.temp }}
+.param vdd={{ corner.vdd }}
+.option method=gear reltol={{ reltol }} trtol={{ trtol }}
+.option seed=1

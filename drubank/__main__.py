@@ -1,0 +1,5 @@
+import sys
+
+from drubank.cli import main
+
+sys.exit(main())

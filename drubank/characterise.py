@@ -1,0 +1,388 @@
+import hashlib
+import itertools
+import math
+
+from drubank import decks, tables
+from drubank.runner import Job
+from drubank.cells import clock_gate
+
+CHUNK = 24  # trials in one ngspice process
+SETTLE = 10e-9  # after each input ramp, for delay and energy trials
+START = 0.1e-9
+LOAD_SEARCH_STEPS = 4
+LEAKAGE_SETTLED = 0.01  # share the current may move over the second half
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+def _key(*values):
+    return tuple(float(f"{value:.6e}") for value in values)
+
+
+def _chunks(items, size=CHUNK):
+    return [items[i:i + size] for i in range(0, len(items), size)]
+
+
+def level(value, vdd):
+    return vdd if value else 0.0
+
+
+def when(levels):
+    return "&".join(("" if value else "!") + pin for pin, value in sorted(levels.items()))
+
+
+class Characteriser:
+    def __init__(self, corner, runner, netlists, thresholds, max_transition):
+        self.corner = corner
+        self.runner = runner
+        self.netlists = netlists
+        self.thresholds = thresholds
+        self.max_transition = max_transition
+        self.settings = decks.settings()
+        self.leakage_power = None
+        swing = (thresholds["slew_upper_rise"] - thresholds["slew_lower_rise"])
+        self.ramp_factor = thresholds["slew_derate"] / swing
+
+    # DECK HELPERS
+
+    def ramp(self, slew):
+        return slew * self.ramp_factor
+
+    def deck(self, bench, cell, title, **context):
+        includes = [self.netlists[cell.full_name]]
+        return decks.render(bench, self.corner, includes, title=f"* {title}", cell=cell.full_name,
+                            ports=self.connections(cell), **context)
+
+    @staticmethod
+    def connections(cell):
+        return [{"VNB": "VGND", "VPB": "VPWR"}.get(port, port) for port in cell.ports]
+
+    def run(self, bench, cell, title, trials, required, optional=(), context=None):
+        return self.run_groups([(bench, cell, title, trials, context or {}, required, optional)])[0]
+
+    def run_groups(self, groups):
+        jobs, shapes = [], []
+        for bench, cell, title, trials, context, required, optional in groups:
+            chunks = _chunks(trials)
+            for number, chunk in enumerate(chunks):
+                deck = self.deck(bench, cell, f"{title} part {number}", trials=chunk, **context)
+                names = [f"{name}_{k}" for k in range(len(chunk)) for name in required]
+                extra = [f"{name}_{k}" for k in range(len(chunk)) for name in optional]
+                label = f"{bench}-{cell.name}-{hashlib.sha256(deck.encode()).hexdigest()[:10]}"
+                jobs.append(Job(deck, names, extra, label))
+            shapes.append((len(chunks), chunks, list(required) + list(optional)))
+        results = iter(self.runner.run(jobs))
+        measured = []
+        for count, chunks, names in shapes:
+            values = []
+            for chunk in chunks:
+                result = next(results)
+                for k in range(len(chunk)):
+                    values.append({name: result[f"{name}_{k}"] for name in names if f"{name}_{k}" in result})
+            measured.append(values)
+        return measured
+
+    # DELAY AND ENERGY
+
+    def delay_trial(self, slew, load):
+        ramp = self.ramp(slew)
+        width = SETTLE
+        fall_start = START + ramp + width
+        stop = fall_start + ramp + SETTLE
+        return {"slew": slew, "load": load, "start": START, "ramp": ramp, "width": width,
+                "period": 2 * stop, "stop": stop, "rise_from": START / 2, "rise_to": fall_start,
+                "fall_from": fall_start, "fall_to": stop}
+
+    def switching(self, cell, related, output, side, points):
+        return self.switching_batch(cell, related, output, [(side, points)])[0]
+
+    def switching_batch(self, cell, related, output, requests):
+        vdd = self.corner.vdd
+        required = ["charge_inrise", "charge_infall"]
+        if output:
+            required = ["delay_inrise", "delay_infall", "slew_rise", "slew_fall"] + required
+        groups, plans = [], []
+        for side, points in requests:
+            context = {
+                "related": related, "output": output,
+                "side": {pin: level(value, vdd) for pin, value in side.items()},
+                "thresholds": self.bench_thresholds(), "edge_on_rise": "RISE", "edge_on_fall": "FALL",
+            }
+            trials = [self.delay_trial(slew, load) for slew, load in points]
+            title = f"delay {cell.full_name} {related} to {output or 'none'} with {when(side)}"
+            groups.append(("delay", cell, title, trials, context, required, ()))
+            plans.append((title, trials, self.window_leakage(cell, related, output, side)))
+        answers = []
+        for (title, trials, (high, low)), measured in zip(plans, self.run_groups(groups)):
+            figures = []
+            for trial, values in zip(trials, measured):
+                rise = -values["charge_inrise"] * vdd - high * (trial["rise_to"] - trial["rise_from"])
+                fall = -values["charge_infall"] * vdd - low * (trial["fall_to"] - trial["fall_from"])
+                figure = {"rise_energy": rise, "fall_energy": fall}
+                if output:
+                    figure["rise_energy"] = rise - trial["load"] * vdd * vdd
+                    figure.update(cell_rise=values["delay_inrise"], cell_fall=values["delay_infall"],
+                                  rise_transition=values["slew_rise"], fall_transition=values["slew_fall"])
+                    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                        if not figure[name] > 0:
+                            raise CharacterisationError(
+                                f"{title}: {name} {figure[name]} at {trial['slew']}, {trial['load']}")
+                figures.append(figure)
+            answers.append(figures)
+        return answers
+
+    def window_leakage(self, cell, related, output, side):
+        if self.leakage_power is None:
+            return 0.0, 0.0
+        powers = []
+        for value in (1, 0):
+            levels = {**{pin: 0 for pin in cell.inputs}, **side, related: value}
+            stored = cell.latch(levels) if not levels[cell.clock] else cell.latch(side)
+            levels[cell.output] = int(levels[cell.clock] and stored)
+            powers.append(self.leakage_power[when(levels)])
+        return powers
+
+    def bench_thresholds(self):
+        t = self.thresholds
+        return {"input_rise": t["input_rise"], "input_fall": t["input_fall"],
+                "output_on_rise": t["output_rise"], "output_on_fall": t["output_fall"],
+                "slew_lower_rise": t["slew_lower_rise"], "slew_upper_rise": t["slew_upper_rise"],
+                "slew_lower_fall": t["slew_lower_fall"], "slew_upper_fall": t["slew_upper_fall"]}
+
+    # LOAD RANGE
+
+    def max_load(self, cell, related, output, side):
+        slew = self.settings["slews"][-1]
+
+        def slew_at(loads):
+            figures = self.switching(cell, related, output, side, [(slew, load) for load in loads])
+            return [max(f["rise_transition"], f["fall_transition"]) for f in figures]
+
+        loads = [20e-15, 100e-15]
+        slews = slew_at(loads)
+        for _ in range(LOAD_SEARCH_STEPS):
+            (c1, c2), (s1, s2) = loads[-2:], slews[-2:]
+            if s2 == s1:
+                raise CharacterisationError(f"{cell.name}: output slew does not change with load")
+            guess = float(f"{c2 + (self.max_transition - s2) * (c2 - c1) / (s2 - s1):.4g}")
+            if not guess > 0:
+                raise CharacterisationError(f"{cell.name}: load search left the positive range ({guess})")
+            if guess == c2:
+                break
+            loads.append(guess)
+            slews.extend(slew_at([guess]))
+        error = abs(slews[-1] - self.max_transition) / self.max_transition
+        if error > 0.01:
+            raise CharacterisationError(f"{cell.name}: load search ended {error:.1%} from the slew limit")
+        return loads[-1]
+
+    def load_index(self, load_max):
+        points = self.settings["load_points"]
+        low = self.settings["load_min"]
+        ratio = (load_max / low) ** (1 / (points - 1))
+        return [float(f"{low * ratio ** i:.4g}") for i in range(points - 1)] + [load_max]
+
+    # REFINED ARC TABLES
+
+    def arc(self, cell, related, output, sides, load_max):
+        index_1 = list(self.settings["slews"])
+        index_2 = self.load_index(load_max)
+        cache = {}
+        names = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy"]
+        bounds = {name: tables.DELAY_BOUND for name in names[:4]}
+        bounds.update(rise_energy=tables.ENERGY_BOUND, fall_energy=tables.ENERGY_BOUND)
+
+        def measure(points):
+            new = sorted({_key(*p) for p in points} - cache.keys())
+            if new:
+                per_side = self.switching_batch(cell, related, output, [(side, new) for side in sides])
+                for n, point in enumerate(new):
+                    worst = {name: max(figures[n][name] for figures in per_side) for name in names[:4]}
+                    worst.update({name: per_side[0][n][name] for name in names[4:]})
+                    cache[point] = worst
+            return [cache[_key(*p)] for p in points]
+
+        full = False
+        while True:
+            grid = [(x, y) for x in index_1 for y in index_2]
+            points_1, points_2 = tables.axis_probe_points(index_1, index_2)
+            everything = measure(grid + points_1 + points_2)
+            values = everything[:len(grid)]
+            probe_1 = everything[len(grid):len(grid) + len(points_1)]
+            probe_2 = everything[len(grid) + len(points_1):]
+            missed_1, missed_2, worst = {}, {}, {}
+            for name in names:
+                table = [[values[i * len(index_2) + j][name] for j in range(len(index_2))] for i in range(len(index_1))]
+                result = tables.find_misses(index_1, index_2, table, [p[name] for p in probe_1],
+                                            [p[name] for p in probe_2], bounds[name])
+                worst[name] = {"size": result.worst_size, "error": result.worst_error}
+                for interval, size in result.axis_1:
+                    missed_1[interval] = max(size, missed_1.get(interval, 0))
+                for interval, size in result.axis_2:
+                    missed_2[interval] = max(size, missed_2.get(interval, 0))
+            if not missed_1 and not missed_2 or full:
+                break
+            index_1, full_1 = tables.refine_index(index_1, sorted(missed_1.items()))
+            index_2, full_2 = tables.refine_index(index_2, sorted(missed_2.items()))
+            full = full_1 or full_2
+        tables_out = {name: [[values[i * len(index_2) + j][name] for j in range(len(index_2))]
+                             for i in range(len(index_1))] for name in names}
+        return {"index_1": index_1, "index_2": index_2, "tables": tables_out,
+                "refinement": {"missed": bool(missed_1 or missed_2), "worst": worst,
+                               "points": [len(index_1), len(index_2)], "probes": len(cache)}}
+
+    def pin_energy(self, cell, pin, side):
+        index = list(self.settings["slews"])
+        cache = {}
+
+        def measure(slews):
+            new = sorted({_key(s)[0] for s in slews} - cache.keys())
+            if new:
+                for s, figure in zip(new, self.switching(cell, pin, None, side, [(s, 0.0) for s in new])):
+                    cache[s] = figure
+            return [cache[_key(s)[0]] for s in slews]
+
+        full = False
+        while True:
+            middles = tables.midpoints(index)
+            everything = measure(index + middles)
+            values, probes = everything[:len(index)], everything[len(index):]
+            missed, worst = {}, {}
+            for name in ("rise_energy", "fall_energy"):
+                result = tables.find_misses_1d(index, [v[name] for v in values], [p[name] for p in probes],
+                                               tables.ENERGY_BOUND)
+                worst[name] = {"size": result.worst_size, "error": result.worst_error}
+                for interval, size in result.axis_1:
+                    missed[interval] = max(size, missed.get(interval, 0))
+            if not missed or full:
+                break
+            index, full = tables.refine_index(index, sorted(missed.items()))
+        return {"when": when(side), "index_1": index,
+                "rise_energy": [v["rise_energy"] for v in values], "fall_energy": [v["fall_energy"] for v in values],
+                "refinement": {"missed": bool(missed), "worst": worst, "points": [len(index)]}}
+
+    # CAPACITANCE
+
+    def capacitance(self, cell, pin, side):
+        vdd = self.corner.vdd
+        ramp = self.ramp(self.settings["capacitance_slew"])
+        t0 = 1e-9
+        t1 = t0 + ramp + 3e-9
+        stop = t1 + ramp + 3e-9
+        pwl = {p: f"0 {level(side.get(p, 0), vdd)} {stop} {level(side.get(p, 0), vdd)}" for p in cell.inputs}
+        pwl[pin] = f"0 0 {t0} 0 {t0 + ramp} {vdd} {t1} {vdd} {t1 + ramp} 0 {stop} 0"
+        trial = {"pin": pin, "side": when(side), "pwl": pwl, "stop": stop, "rise_from": t0 - 0.05e-9,
+                 "rise_to": t1, "fall_from": t1, "fall_to": stop}
+        title = f"capacitance {cell.full_name} {pin} with {when(side)}"
+        values = self.run("capacitance", cell, title, [trial], ["charge_rise", "charge_fall", "output"],
+                          context={"inputs": cell.inputs, "output": cell.output})[0]
+        if values["output"] > 0.1 * vdd:
+            raise CharacterisationError(f"{title}: {cell.output} moved to {values['output']} V")
+        rise, fall = -values["charge_rise"] / vdd, values["charge_fall"] / vdd
+        if not (rise > 0 and fall > 0):
+            raise CharacterisationError(f"{title}: charge gives {rise} F rising and {fall} F falling")
+        return {"rise_capacitance": rise, "fall_capacitance": fall, "when": when(side)}
+
+    # LEAKAGE
+
+    def leakage_states(self, cell):
+        states = []
+        others = [pin for pin in cell.inputs if pin != cell.clock]
+        for values in itertools.product([0, 1], repeat=len(others)):
+            levels = dict(zip(others, values))
+            states.append(({cell.clock: 0, **levels}, cell.latch(levels), 0))
+            for stored in (0, 1):
+                states.append(({cell.clock: 1, **levels}, stored, stored))
+        return states
+
+    def leakage(self, cell):
+        vdd = self.corner.vdd
+        stop = self.settings["leakage_stop"]
+        trials = []
+        for levels, stored, output in self.leakage_states(cell):
+            pwl = {}
+            for pin in cell.inputs:
+                if pin == cell.clock:
+                    final = level(levels[pin], vdd)
+                    pwl[pin] = f"0 0 2e-09 0 2.05e-09 {final} {stop} {final}"
+                else:
+                    first = level(stored if pin == cell.enable else 0, vdd)
+                    final = level(levels[pin], vdd)
+                    pwl[pin] = f"0 {first} 4e-09 {first} 4.05e-09 {final} {stop} {final}"
+            trials.append({"when": when({**levels, cell.output: output}), "pwl": pwl, "expect": output})
+        measured = self.run("leakage", cell, f"leakage {cell.full_name}", trials, ["current", "earlier", "output"],
+                            context={"inputs": cell.inputs, "output": cell.output})
+        states = []
+        for trial, values in zip(trials, measured):
+            name = f"leakage {cell.name} {trial['when']}"
+            if abs(values["output"] - level(trial["expect"], vdd)) > 0.1 * vdd:
+                raise CharacterisationError(f"{name}: {cell.output} at {values['output']} V")
+            power = -values["current"] * vdd
+            if not power > 0:
+                raise CharacterisationError(f"{name}: supply power {power} W")
+            if abs(values["earlier"] - values["current"]) > LEAKAGE_SETTLED * abs(values["current"]):
+                raise CharacterisationError(f"{name}: supply current still moves "
+                                            f"({values['earlier']} A at half time, {values['current']} A at the end)")
+            states.append({"when": trial["when"], "value": power})
+        self.leakage_power = {state["when"]: state["value"] for state in states}
+        return states
+
+    # WHOLE CELL
+
+    def clock_gate(self, name, area):
+        cell = clock_gate(name)
+        enabled = [{cell.enable: 1, **({cell.test: 0} if cell.test else {})}]
+        if cell.test:
+            enabled += [{cell.enable: 0, cell.test: 1}, {cell.enable: 1, cell.test: 1}]
+        gated = {cell.enable: 0, **({cell.test: 0} if cell.test else {})}
+        leakage = self.leakage(cell)
+        load_max = self.max_load(cell, cell.clock, cell.output, enabled[0])
+        arc = self.arc(cell, cell.clock, cell.output, enabled, load_max)
+
+        pins = {}
+        capacitance_sides = {cell.clock: gated}
+        for pin in cell.inputs:
+            if pin != cell.clock:
+                capacitance_sides[pin] = {p: 0 for p in cell.inputs if p != pin}
+        for pin in cell.inputs:
+            figures = self.capacitance(cell, pin, capacitance_sides[pin])
+            entry = {"direction": "input", "rise_capacitance": figures["rise_capacitance"],
+                     "fall_capacitance": figures["fall_capacitance"],
+                     "attributes": {cell.attributes[pin]: True}}
+            if pin == cell.clock:
+                entry["clock"] = True
+                powers = [self.pin_energy(cell, pin, gated)]
+            else:
+                others = [p for p in cell.inputs if p != pin]
+                others = [p for p in others if p != cell.clock]
+                powers = [self.pin_energy(cell, pin, {cell.clock: 0, **dict(zip(others, values))})
+                          for values in itertools.product([0, 1], repeat=len(others))]
+            entry["internal_power"] = [{"when": p["when"], "index_1": p["index_1"], "rise_power": p["rise_energy"],
+                                        "fall_power": p["fall_energy"]} for p in powers]
+            entry["refinement"] = [p["refinement"] for p in powers]
+            pins[pin] = entry
+
+        pins[cell.output] = {
+            "direction": "output", "attributes": {cell.attributes[cell.output]: True},
+            "state_function": f"({cell.clock}*M0)", "max_transition": self.max_transition,
+            "max_capacitance": load_max,
+            "timing": [{"related_pin": cell.clock, "timing_type": "combinational", "timing_sense": "positive_unate",
+                        "index_1": arc["index_1"], "index_2": arc["index_2"],
+                        **{name: arc["tables"][name] for name in
+                           ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}}],
+            "internal_power": [{"related_pin": cell.clock, "index_1": arc["index_1"], "index_2": arc["index_2"],
+                                "rise_power": arc["tables"]["rise_energy"],
+                                "fall_power": arc["tables"]["fall_energy"]}],
+            "refinement": arc["refinement"],
+        }
+        pins["M0"] = {"direction": "internal", "internal_node": "M0"}
+        return {
+            "cell": cell.full_name, "area": area, "clock_gating_integrated_cell": cell.kind,
+            "pg_pins": {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"},
+            "pins": pins,
+            "statetable": {"inputs": cell.statetable_inputs, "outputs": "M0", "table": cell.statetable},
+            "leakage": leakage,
+            "cell_leakage_power": math.fsum(s["value"] for s in leakage) / len(leakage),
+        }

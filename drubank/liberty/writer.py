@@ -1,0 +1,578 @@
+import contextlib
+import math
+import os
+import re
+import tempfile
+from dataclasses import dataclass
+from numbers import Real
+from pathlib import Path
+
+from drubank.liberty.header import NUMBER_ATTRIBUTES, STRING_ATTRIBUTES, HeaderError, capacitance_scale, unit_scale
+
+POWER_PIN = "VPWR"
+GROUND_PIN = "VGND"
+
+PG_TYPES = {
+    "primary_power", "primary_ground", "backup_power", "backup_ground",
+    "internal_power", "internal_ground", "nwell", "pwell", "deepnwell", "deeppwell",
+}
+DIRECTIONS = {"input", "output", "inout", "internal"}
+DELAY_ARCS = {
+    "combinational", "combinational_rise", "combinational_fall", "rising_edge", "falling_edge",
+    "three_state_enable", "three_state_disable", "clear", "preset",
+}
+CONSTRAINT_ARCS = {
+    "setup_rising", "setup_falling", "hold_rising", "hold_falling",
+    "recovery_rising", "recovery_falling", "removal_rising", "removal_falling",
+}
+TIMING_SENSES = {"positive_unate", "negative_unate", "non_unate"}
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+POWER_TABLES = ("rise_power", "fall_power")
+
+# template variables by table kind, which also names the template
+TEMPLATES = {
+    "delay": ("input_net_transition", "total_output_net_capacitance"),
+    "constraint": ("related_pin_transition", "constrained_pin_transition"),
+    "energy": ("input_transition_time", "total_output_net_capacitance"),
+}
+HEADER_KEYS = (*STRING_ATTRIBUTES, *NUMBER_ATTRIBUTES, "capacitive_load_unit", "voltage_map", "operating_conditions")
+
+CELL_KEYS = {"cell", "area", "pg_pins", "pins", "cell_leakage_power",
+             "clock_gating_integrated_cell", "statetable", "leakage", "note"}
+PIN_KEYS = {"direction", "clock", "attributes", "capacitance", "rise_capacitance", "fall_capacitance",
+            "max_capacitance", "max_transition", "function", "state_function", "three_state",
+            "internal_node", "timing", "internal_power"}
+WRITTEN_PIN_ATTRIBUTES = PIN_KEYS | {"power_down_function", "related_power_pin", "related_ground_pin"}
+TIMING_KEYS = {"related_pin", "timing_type", "timing_sense", "when", "index_1", "index_2",
+               *DELAY_TABLES, *CONSTRAINT_TABLES}
+POWER_KEYS = {"related_pin", "when", "index_1", "index_2", *POWER_TABLES}
+
+_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*(\[[0-9]+\])?")
+
+
+class ModelError(ValueError):
+    pass
+
+
+# UNITS
+
+@dataclass(frozen=True)
+class Units:
+    time: float  # seconds per library unit
+    capacitance: float  # farads
+    voltage: float  # volts
+    leakage: float  # watts
+
+
+def header_units(header):
+    try:
+        return Units(
+            time=unit_scale(header["time_unit"], "s"),
+            capacitance=capacitance_scale(header["capacitive_load_unit"]),
+            voltage=unit_scale(header["voltage_unit"], "V"),
+            leakage=unit_scale(header["leakage_power_unit"], "W"),
+        )
+    except HeaderError as error:
+        raise ModelError(f"header units: {error}") from None
+
+
+def library_energy(joules, units):
+    return joules / (units.voltage * units.voltage * units.capacitance)
+
+
+# INPUT CHECKS
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, Real):
+        raise ModelError(f"{where} is not a number: {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise ModelError(f"{where} is not finite: {value!r}")
+    return value
+
+
+def _text(value, where):
+    if not isinstance(value, str) or not value:
+        raise ModelError(f"{where} is not a non-empty string: {value!r}")
+    if not value.isascii() or any(c in value for c in '"\\\n\r'):
+        raise ModelError(f"{where} holds a character Liberty cannot quote: {value!r}")
+    return value
+
+
+def _name(value, where):
+    if not isinstance(value, str) or not _NAME.fullmatch(value):
+        raise ModelError(f"{where} is not a Liberty name: {value!r}")
+    return value
+
+
+def _mapping(value, where, allowed=None, required=()):
+    if not isinstance(value, dict):
+        raise ModelError(f"{where} is not a mapping: {value!r}")
+    for key in required:
+        if key not in value:
+            raise ModelError(f"{where} is missing key {key!r}")
+    if allowed is not None:
+        unknown = sorted(set(value) - set(allowed))
+        if unknown:
+            raise ModelError(f"{where} has unknown keys {', '.join(map(repr, unknown))}")
+    return value
+
+
+def _list(value, where):
+    if not isinstance(value, (list, tuple)):
+        raise ModelError(f"{where} is not a list: {value!r}")
+    return list(value)
+
+
+def _index(values, scale, where):
+    points = [_number(x, f"{where}[{k}]") / scale for k, x in enumerate(_list(values, where))]
+    if not points:
+        raise ModelError(f"{where} is empty")
+    for k in range(1, len(points)):
+        if points[k] <= points[k - 1]:
+            raise ModelError(f"{where} is not strictly increasing at point {k}")
+    return points
+
+
+def _row(values, size, convert, where):
+    row = _list(values, where)
+    if len(row) != size:
+        raise ModelError(f"{where} has {len(row)} entries, its index has {size}")
+    return [convert(_number(x, f"{where}[{k}]")) for k, x in enumerate(row)]
+
+
+def _table(values, rows, columns, convert, where):
+    table = _list(values, where)
+    if len(table) != rows:
+        raise ModelError(f"{where} has {len(table)} rows, index_1 has {rows} points")
+    return [_row(row, columns, convert, f"{where}[{i}]") for i, row in enumerate(table)]
+
+
+# FORMATTING
+
+def _format(value):
+    return "%.6g" % (value + 0.0)  # adding zero turns -0.0 into 0.0
+
+
+def _quote(value):
+    return f'"{value}"'
+
+
+def _joined(values):
+    return _quote(", ".join(_format(x) for x in values))
+
+
+class _Text:
+    def __init__(self, depth=0):
+        self.lines = []
+        self.depth = depth
+
+    def line(self, text):
+        self.lines.append("  " * self.depth + text)
+
+    def attribute(self, name, value):
+        self.line(f"{name} : {value};")
+
+    def values(self, rows):
+        if len(rows) == 1:
+            self.line(f"values ({_joined(rows[0])});")
+            return
+        self.line("values ( \\")
+        for i, row in enumerate(rows):
+            end = ", \\" if i < len(rows) - 1 else " \\"
+            self.line("  " + _joined(row) + end)
+        self.line(");")
+
+    @contextlib.contextmanager
+    def group(self, name, *args):
+        self.line(f"{name} ({', '.join(args)}) {{")
+        self.depth += 1
+        yield
+        self.depth -= 1
+        self.line("}")
+
+
+# TABLES
+
+class _Tables:
+    def __init__(self, units):
+        self.units = units
+        self.templates = set()
+
+    def _axes(self, kind):
+        if kind == "delay":
+            return self.units.capacitance, lambda seconds: seconds / self.units.time
+        if kind == "constraint":
+            return self.units.time, lambda seconds: seconds / self.units.time
+        return self.units.capacitance, lambda joules: library_energy(joules, self.units)
+
+    def write(self, text, group, kind, tables, where):
+        second_scale, convert = self._axes(kind)
+        index_1 = _index(group["index_1"], self.units.time, f"{where} index_1")
+        if "index_2" in group:
+            index_2 = _index(group["index_2"], second_scale, f"{where} index_2")
+            template = f"{kind}_{len(index_1)}x{len(index_2)}"
+            self.templates.add((kind, len(index_1), len(index_2)))
+        elif kind == "energy":
+            index_2 = None
+            template = f"{kind}_{len(index_1)}"
+            self.templates.add((kind, len(index_1), 0))
+        else:
+            raise ModelError(f"{where} has no index_2")
+
+        present = [name for name in tables if name in group]
+        if not present:
+            raise ModelError(f"{where} has none of the tables {', '.join(tables)}")
+        for name in present:
+            table_where = f"{where} {name}"
+            if index_2 is None:
+                rows = [_row(group[name], len(index_1), convert, table_where)]
+            else:
+                rows = _table(group[name], len(index_1), len(index_2), convert, table_where)
+            with text.group(name, _quote(template)):
+                text.line(f"index_1 ({_joined(index_1)});")
+                if index_2 is not None:
+                    text.line(f"index_2 ({_joined(index_2)});")
+                text.values(rows)
+
+    def write_templates(self, text):
+        for group_name, kinds in (("lu_table_template", ("delay", "constraint")), ("power_lut_template", ("energy",))):
+            for kind, rows, columns in sorted(entry for entry in self.templates if entry[0] in kinds):
+                variables = TEMPLATES[kind]
+                name = f"{kind}_{rows}x{columns}" if columns else f"{kind}_{rows}"
+                with text.group(group_name, _quote(name)):
+                    text.attribute("variable_1", variables[0])
+                    if columns:
+                        text.attribute("variable_2", variables[1])
+                    text.line(f"index_1 ({_joined(range(1, rows + 1))});")
+                    if columns:
+                        text.line(f"index_2 ({_joined(range(1, columns + 1))});")
+
+
+# CELLS
+
+def _timing_order(arc):
+    return arc["related_pin"], arc["timing_type"], arc.get("when", "")
+
+
+def _write_timing(text, tables, arcs, pins, where):
+    seen = set()
+    checked = []
+    for k, arc in enumerate(_list(arcs, f"{where} timing")):
+        arc_where = f"{where} timing[{k}]"
+        _mapping(arc, arc_where, TIMING_KEYS, ("related_pin", "timing_type", "index_1"))
+        if _name(arc["related_pin"], f"{arc_where} related_pin") not in pins:
+            raise ModelError(f"{arc_where} related_pin {arc['related_pin']} is not a pin of the cell")
+        if "when" in arc:
+            _text(arc["when"], f"{arc_where} when")
+        key = _timing_order(arc)
+        if key in seen:
+            raise ModelError(f"{arc_where} repeats the arc {key}")
+        seen.add(key)
+        checked.append(arc)
+
+    for arc in sorted(checked, key=_timing_order):
+        arc_where = f"{where} timing {arc['related_pin']} {arc['timing_type']}"
+        timing_type = arc["timing_type"]
+        if timing_type in DELAY_ARCS:
+            kind, names = "delay", DELAY_TABLES
+            wrong = [name for name in CONSTRAINT_TABLES if name in arc]
+        elif timing_type in CONSTRAINT_ARCS:
+            kind, names = "constraint", CONSTRAINT_TABLES
+            wrong = [name for name in DELAY_TABLES if name in arc]
+        else:
+            raise ModelError(f"{arc_where} has an unknown timing_type")
+        if wrong:
+            raise ModelError(f"{arc_where} carries {', '.join(wrong)}, which a {timing_type} arc cannot have")
+
+        with text.group("timing"):
+            text.attribute("related_pin", _quote(arc["related_pin"]))
+            text.attribute("timing_type", timing_type)
+            if "timing_sense" in arc:
+                if arc["timing_sense"] not in TIMING_SENSES:
+                    raise ModelError(f"{arc_where} timing_sense {arc['timing_sense']!r} is unknown")
+                text.attribute("timing_sense", arc["timing_sense"])
+            if "when" in arc:
+                text.attribute("when", _quote(arc["when"]))
+            tables.write(text, arc, kind, names, arc_where)
+
+
+def _power_order(group):
+    return group.get("related_pin", ""), group.get("when", "")
+
+
+def _write_power(text, tables, groups, pins, where):
+    seen = set()
+    checked = []
+    for k, group in enumerate(_list(groups, f"{where} internal_power")):
+        group_where = f"{where} internal_power[{k}]"
+        _mapping(group, group_where, POWER_KEYS, ("index_1",))
+        if "related_pin" in group and _name(group["related_pin"], f"{group_where} related_pin") not in pins:
+            raise ModelError(f"{group_where} related_pin {group['related_pin']} is not a pin of the cell")
+        if "when" in group:
+            _text(group["when"], f"{group_where} when")
+        key = _power_order(group)
+        if key in seen:
+            raise ModelError(f"{group_where} repeats the internal power of {key}")
+        seen.add(key)
+        checked.append(group)
+
+    for group in sorted(checked, key=_power_order):
+        group_where = f"{where} internal_power {' '.join(filter(None, _power_order(group)))}".rstrip()
+        with text.group("internal_power"):
+            if "related_pin" in group:
+                text.attribute("related_pin", _quote(group["related_pin"]))
+            if "when" in group:
+                text.attribute("when", _quote(group["when"]))
+            tables.write(text, group, "energy", POWER_TABLES, group_where)
+
+
+def _write_pin(text, tables, name, pin, pins, where):
+    _mapping(pin, where, PIN_KEYS, ("direction",))
+    direction = pin["direction"]
+    if direction not in DIRECTIONS:
+        raise ModelError(f"{where} direction {direction!r} is unknown")
+    units = tables.units
+
+    def capacitance(key):
+        return _format(_number(pin[key], f"{where} {key}") / units.capacitance)
+
+    with text.group("pin", _quote(name)):
+        text.attribute("direction", direction)
+        if "clock" in pin:
+            if not isinstance(pin["clock"], bool):
+                raise ModelError(f"{where} clock is not true or false: {pin['clock']!r}")
+            text.attribute("clock", "true" if pin["clock"] else "false")
+        attributes = _mapping(pin.get("attributes", {}), f"{where} attributes")
+        for key in sorted(attributes):
+            value = attributes[key]
+            _name(key, f"{where} attribute name")
+            if key in WRITTEN_PIN_ATTRIBUTES:
+                raise ModelError(f"{where} attribute {key} is written by the writer itself")
+            if isinstance(value, bool):
+                text.attribute(key, "true" if value else "false")
+            elif isinstance(value, str):
+                text.attribute(key, _quote(_text(value, f"{where} attribute {key}")))
+            else:
+                raise ModelError(f"{where} attribute {key} is {value!r}, not true, false or a string")
+
+        # input capacitance
+        if direction in ("input", "inout"):
+            if "capacitance" in pin:
+                text.attribute("capacitance", capacitance("capacitance"))
+            elif "rise_capacitance" in pin and "fall_capacitance" in pin:
+                mean = (_number(pin["rise_capacitance"], f"{where} rise_capacitance")
+                        + _number(pin["fall_capacitance"], f"{where} fall_capacitance")) / 2
+                text.attribute("capacitance", _format(mean / units.capacitance))
+            else:
+                raise ModelError(f"{where} has neither capacitance nor both rise and fall capacitance")
+            for key in ("rise_capacitance", "fall_capacitance"):
+                if key in pin:
+                    text.attribute(key, capacitance(key))
+        else:
+            for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                if key in pin:
+                    raise ModelError(f"{where} is an {direction} pin and cannot have {key}")
+
+        # limits
+        if "max_capacitance" in pin:
+            text.attribute("max_capacitance", capacitance("max_capacitance"))
+        if "max_transition" in pin:
+            seconds = _number(pin["max_transition"], f"{where} max_transition")
+            text.attribute("max_transition", _format(seconds / units.time))
+
+        # functions
+        for key in ("function", "state_function", "three_state", "internal_node"):
+            if key in pin:
+                text.attribute(key, _quote(_text(pin[key], f"{where} {key}")))
+        if direction in ("output", "inout"):
+            text.attribute("power_down_function", _quote(f"(!{POWER_PIN} + {GROUND_PIN})"))
+        text.attribute("related_power_pin", _quote(POWER_PIN))
+        text.attribute("related_ground_pin", _quote(GROUND_PIN))
+
+        if "internal_power" in pin:
+            _write_power(text, tables, pin["internal_power"], pins, where)
+        if "timing" in pin:
+            _write_timing(text, tables, pin["timing"], pins, where)
+
+
+def _write_pg_pins(text, pg_pins, voltage_names, where):
+    for name, pg_type in pg_pins.items():
+        _name(name, f"{where} pg_pin name")
+        if pg_type not in PG_TYPES:
+            raise ModelError(f"{where} pg_pin {name} has unknown pg_type {pg_type!r}")
+        if name not in voltage_names:
+            raise ModelError(f"{where} pg_pin {name} has no voltage_map entry in the header")
+    for name, pg_type in ((POWER_PIN, "primary_power"), (GROUND_PIN, "primary_ground")):
+        if pg_pins.get(name) != pg_type:
+            raise ModelError(f"{where} needs pg_pin {name} of type {pg_type}, which every pin refers to")
+
+    # a rail is biased by the well of its kind when the cell has exactly one
+    wells = {}
+    for well, rail in (("nwell", "primary_power"), ("pwell", "primary_ground")):
+        found = [name for name, pg_type in pg_pins.items() if pg_type == well]
+        if len(found) == 1:
+            wells[rail] = found[0]
+
+    for name in sorted(pg_pins):
+        pg_type = pg_pins[name]
+        with text.group("pg_pin", _quote(name)):
+            text.attribute("pg_type", pg_type)
+            text.attribute("voltage_name", _quote(name))
+            if pg_type in ("nwell", "pwell", "deepnwell", "deeppwell"):
+                text.attribute("physical_connection", "device_layer")
+            if pg_type in wells:
+                text.attribute("related_bias_pin", _quote(wells[pg_type]))
+
+
+def _write_statetable(text, statetable, pins, where):
+    where = f"{where} statetable"
+    _mapping(statetable, where, {"inputs", "outputs", "table"}, ("inputs", "outputs", "table"))
+    for key in ("inputs", "outputs"):
+        for name in _text(statetable[key], f"{where} {key}").split():
+            if name not in pins:
+                raise ModelError(f"{where} {key} names {name}, which is not a pin of the cell")
+    with text.group("statetable", _quote(statetable["inputs"]), _quote(statetable["outputs"])):
+        text.attribute("table", _quote(_text(statetable["table"], f"{where} table")))
+
+
+def _write_cell(text, tables, cell, voltage_names):
+    _mapping(cell, "cell model", CELL_KEYS, ("cell", "area", "pg_pins", "pins", "cell_leakage_power"))
+    name = _name(cell["cell"], "cell model name")
+    where = f"cell {name}"
+    pins = _mapping(cell["pins"], f"{where} pins")
+    pg_pins = _mapping(cell["pg_pins"], f"{where} pg_pins")
+    if not pins:
+        raise ModelError(f"{where} has no pins")
+    for pin_name in pins:
+        _name(pin_name, f"{where} pin name")
+        if pin_name in pg_pins:
+            raise ModelError(f"{where} pin {pin_name} is also a pg_pin")
+    units = tables.units
+
+    with text.group("cell", _quote(name)):
+        text.attribute("area", _format(_number(cell["area"], f"{where} area")))
+        leakage = _number(cell["cell_leakage_power"], f"{where} cell_leakage_power")
+        text.attribute("cell_leakage_power", _format(leakage / units.leakage))
+        if "clock_gating_integrated_cell" in cell:
+            gating = _text(cell["clock_gating_integrated_cell"], f"{where} clock_gating_integrated_cell")
+            text.attribute("clock_gating_integrated_cell", _quote(gating))
+
+        # state leakage
+        states = []
+        for k, entry in enumerate(_list(cell.get("leakage", []), f"{where} leakage")):
+            entry_where = f"{where} leakage[{k}]"
+            _mapping(entry, entry_where, {"when", "value"}, ("value",))
+            when = _text(entry["when"], f"{entry_where} when") if "when" in entry else ""
+            if any(when == known for known, _ in states):
+                raise ModelError(f"{entry_where} repeats the state {when!r}")
+            states.append((when, _number(entry["value"], f"{entry_where} value")))
+        for when, value in sorted(states):
+            with text.group("leakage_power"):
+                if when:
+                    text.attribute("when", _quote(when))
+                text.attribute("value", _format(value / units.leakage))
+
+        _write_pg_pins(text, pg_pins, voltage_names, where)
+        for pin_name in sorted(pins):
+            _write_pin(text, tables, pin_name, pins[pin_name], pins, f"{where} pin {pin_name}")
+        if "statetable" in cell:
+            _write_statetable(text, cell["statetable"], pins, where)
+
+
+# LIBRARY
+
+def _write_header(text, header, comment):
+    # delay_model must be the first attribute of the library
+    text.attribute("delay_model", _text(header["delay_model"], "header delay_model"))
+    text.attribute("comment", _quote(_text(comment, "library comment")))
+    for name in ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit"):
+        text.attribute(name, _quote(_text(header[name], f"header {name}")))
+    value, unit = header["capacitive_load_unit"]
+    text.line(f"capacitive_load_unit ({_format(_number(value, 'header capacitive_load_unit'))}, "
+              f"{_text(unit, 'header capacitive_load_unit')});")
+    text.attribute("bus_naming_style", _quote(_text(header["bus_naming_style"], "header bus_naming_style")))
+    for name in NUMBER_ATTRIBUTES:
+        text.attribute(name, _format(_number(header[name], f"header {name}")))
+
+    conditions = _mapping(header["operating_conditions"], "header operating_conditions",
+                          {"name", "process", "temperature", "voltage", "tree_type"},
+                          ("name", "process", "temperature", "voltage", "tree_type"))
+    corner = _name(conditions["name"], "header operating_conditions name")
+    numbers = {key: _number(conditions[key], f"header operating_conditions {key}")
+               for key in ("process", "temperature", "voltage")}
+    for key in ("process", "temperature", "voltage"):
+        text.attribute(f"nom_{key}", _format(numbers[key]))
+
+    voltage_names = set()
+    entries = []
+    for k, entry in enumerate(_list(header["voltage_map"], "header voltage_map")):
+        try:
+            name, voltage = entry
+        except (TypeError, ValueError):
+            raise ModelError(f"header voltage_map[{k}] is not a (name, voltage) pair: {entry!r}") from None
+        _name(name, f"header voltage_map[{k}] name")
+        if name in voltage_names:
+            raise ModelError(f"header voltage_map names {name} twice")
+        voltage_names.add(name)
+        entries.append((name, _number(voltage, f"header voltage_map {name}")))
+    if not entries:
+        raise ModelError("header voltage_map is empty")
+    for name, voltage in sorted(entries):
+        text.line(f"voltage_map ({name}, {_format(voltage)});")
+
+    with text.group("operating_conditions", _quote(corner)):
+        for key in ("process", "temperature", "voltage"):
+            text.attribute(key, _format(numbers[key]))
+        text.attribute("tree_type", _text(conditions["tree_type"], "header operating_conditions tree_type"))
+    text.attribute("default_operating_conditions", _quote(corner))
+    return voltage_names
+
+
+def _cell_name(cell):
+    return _name(_mapping(cell, "cell model", required=("cell",))["cell"], "cell model name")
+
+
+def format_library(library_name, header, cells, comment):
+    _name(library_name, "library name")
+    units = header_units(_mapping(header, "header", None, HEADER_KEYS))
+    cells = _list(cells, "cells")
+    if not cells:
+        raise ModelError("no cell to write")
+    names = [_cell_name(cell) for cell in cells]
+    for name in names:
+        if names.count(name) > 1:
+            raise ModelError(f"cell {name} is given {names.count(name)} times")
+
+    top = _Text(depth=1)
+    voltage_names = _write_header(top, header, comment)
+
+    tables = _Tables(units)
+    body = _Text(depth=1)
+    for cell in sorted(cells, key=_cell_name):
+        _write_cell(body, tables, cell, voltage_names)
+
+    templates = _Text(depth=1)
+    tables.write_templates(templates)
+    lines = [f"library ({_quote(library_name)}) {{", *top.lines, *templates.lines, *body.lines, "}", ""]
+    return "\n".join(lines)
+
+
+def write_library(path, library_name, header, cells, comment):
+    text = format_library(library_name, header, cells, comment)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
+    try:
+        with os.fdopen(handle, "w", encoding="ascii", newline="\n") as stream:
+            stream.write(text)
+            stream.flush()
+            os.fsync(stream.fileno())
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, path)
+    except BaseException:
+        with contextlib.suppress(FileNotFoundError):
+            os.unlink(temporary)
+        raise
+    return path

@@ -1,0 +1,12 @@
+* one clock gate defined twice with different devices
+.subckt sky130_fd_sc_hd__dlclkp_4 CLK GATE VGND VNB VPB VPWR GCLK
+X0 GCLK CLK VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+
+.subckt sky130_fd_sc_hd__sdlclkp_1 CLK GATE SCE VGND VNB VPB VPWR GCLK
+X0 GCLK CLK VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+
+.subckt sky130_fd_sc_hd__dlclkp_4 CLK GATE VGND VNB VPB VPWR GCLK
+X0 GCLK CLK VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+.ends

@@ -1,0 +1,511 @@
+import math
+import re
+
+import pytest
+
+from drubank import decks
+from drubank.cells import DLCLKP_4, SDLCLKP_1
+from drubank.characterise import CharacterisationError, Characteriser
+from drubank.corners import Corner
+from drubank.runner import RunError
+
+PS = 1e-12
+FF = 1e-15
+FJ = 1e-15
+NS = 1e-9
+
+VDD = 1.8
+CORNER = Corner("tt_027C_1v80", "tt", VDD, 27.0)
+KIT_THRESHOLDS = {"input_rise": 0.5, "input_fall": 0.5, "output_rise": 0.5, "output_fall": 0.5,
+                  "slew_lower_rise": 0.2, "slew_upper_rise": 0.8, "slew_lower_fall": 0.2, "slew_upper_fall": 0.8,
+                  "slew_derate": 1.0}
+# a 10 to 90 percent slew derated by 0.8 makes the ramp equal to the slew
+UNIT_RAMP_THRESHOLDS = {**KIT_THRESHOLDS, "slew_lower_rise": 0.1, "slew_upper_rise": 0.9,
+                        "slew_lower_fall": 0.1, "slew_upper_fall": 0.9, "slew_derate": 0.8}
+MAX_TRANSITION = 1.5 * NS
+SETTINGS = decks.settings()
+
+SIDE_A = {"GATE": 1, "SCE": 0}
+SIDE_B = {"GATE": 0, "SCE": 1}
+
+
+def near(expected, rel=1e-9):
+    return pytest.approx(expected, rel=rel, abs=0.0)
+
+
+# DECK READER
+
+def side_levels(deck):
+    levels = {}
+    for line in deck.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "v" + words[1].lower() and words[2] == "0" \
+                and words[1] not in ("VPWR", "VGND"):
+            levels[words[1]] = int(float(words[3]) > VDD / 2)
+    return levels
+
+
+def read_trials(deck):
+    trials = []
+    for line in deck.splitlines():
+        if line.startswith("* TRIAL "):
+            trials.append({"name": line.split(": ", 1)[1], "pwl": {}, "measures": []})
+            continue
+        if not trials:
+            continue
+        source = re.match(r"alter @v(\w+)\[(pulse|pwl)\] = \[ (.*) \]$", line)
+        if source:
+            values = [float(value) for value in source.group(3).split()]
+            if source.group(2) == "pulse":
+                trials[-1]["pulse"] = values
+            else:
+                trials[-1]["pwl"][source.group(1).upper()] = values
+        elif line.startswith("alter cload = "):
+            trials[-1]["load"] = float(line.split()[-1])
+        elif line.startswith("meas tran "):
+            trials[-1]["measures"].append(line.split()[2])
+    return trials
+
+
+def pwl_at(values, time):
+    points = list(zip(values[0::2], values[1::2]))
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    raise AssertionError(f"time {time} outside the PWL {values}")
+
+
+class Simulator:
+    """Stands in for the ngspice runner and answers each trial from the deck text."""
+
+    def __init__(self, delay=None, capacitance=None, leakage=None, thresholds=KIT_THRESHOLDS):
+        self.benches = {"delay": delay, "capacitance": capacitance, "leakage": leakage}
+        swing = thresholds["slew_upper_rise"] - thresholds["slew_lower_rise"]
+        self.ramp_factor = thresholds["slew_derate"] / swing
+        self.decks = []
+        self.points = []
+
+    def answer(self, bench, side, trial):
+        if bench == "delay":
+            assert trial["pulse"][:2] == [0.0, VDD]
+            slew, load = trial["pulse"][3] / self.ramp_factor, trial.get("load", 0.0)
+            self.points.append((dict(side), slew, load))
+            return self.benches[bench](side, slew, load)
+        return self.benches[bench](trial)
+
+    def run(self, jobs):
+        results = []
+        for job in jobs:
+            bench = job.label.split("-", 1)[0]
+            self.decks.append(job.deck)
+            side = side_levels(job.deck)
+            result = {}
+            for k, trial in enumerate(read_trials(job.deck)):
+                values = self.answer(bench, side, trial)
+                for name in trial["measures"]:
+                    base, index = name.rsplit("_", 1)
+                    assert int(index) == k
+                    if base in values:
+                        result[name] = values[base]
+            for name in job.required:
+                if name not in result:
+                    raise RunError(f"{job.label}: required measure {name} is missing")
+            results.append(result)
+        return results
+
+
+@pytest.fixture
+def models(tmp_path, monkeypatch):
+    path = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    path.parent.mkdir(parents=True)
+    path.write_text("* stand-in for the kit models, never simulated\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    return path
+
+
+def characteriser(simulator, thresholds=KIT_THRESHOLDS):
+    netlists = {cell.full_name: f"/cells/{cell.full_name}.sp" for cell in (SDLCLKP_1, DLCLKP_4)}
+    return Characteriser(CORNER, simulator, netlists, thresholds, MAX_TRANSITION)
+
+
+# FAKE RESPONSES
+
+def plane(side, slew, load):
+    return {
+        "delay_inrise": 40 * PS + 0.25 * slew + 3 * PS / FF * load + 2e10 * slew * load,
+        "delay_infall": 35 * PS + 0.2 * slew + 2.5 * PS / FF * load,
+        "slew_rise": 20 * PS + 0.1 * slew + 5 * PS / FF * load,
+        "slew_fall": 15 * PS + 0.05 * slew + 4 * PS / FF * load,
+        "charge_inrise": -(50 * FF + 2e-6 * slew + VDD * load),
+        "charge_infall": -(10 * FF + 1e-6 * slew),
+    }
+
+
+def bowed(side, slew, load):
+    values = plane(side, slew, load)
+    values["delay_inrise"] += 200 * PS * (slew / (1.5 * NS)) ** 2
+    return values
+
+
+STEP_SLEW = 0.4 * NS
+STEP = 100 * PS
+
+
+def stepped(side, slew, load):
+    values = plane(side, slew, load)
+    if slew > STEP_SLEW:
+        values["delay_inrise"] += STEP
+    return values
+
+
+def leakage_response(changes=None):
+    changes = changes or {}
+
+    def respond(trial):
+        pwl = trial["pwl"]
+        clock = pwl["CLK"][-1] > VDD / 2
+        rise = pwl["CLK"][4]
+        captured = any(pwl_at(pwl[pin], rise) > VDD / 2 for pin in ("GATE", "SCE") if pin in pwl)
+        high = {pin: values[-1] > VDD / 2 for pin, values in pwl.items()}
+        output = VDD if clock and captured else 0.0
+        current = -(1.0 + 0.2 * high["CLK"] + 0.4 * high["GATE"] + 0.8 * high.get("SCE", 0)
+                    + 1.6 * (output > 0)) * 1e-9
+        values = {"current": current, "earlier": current, "output": output}
+        values.update(changes.get(trial["name"], lambda values: {})(values))
+        return values
+
+    return respond
+
+
+def capacitance_response(output=0.01, charge_rise=-3.6 * FF, charge_fall=3.42 * FF):
+    def respond(trial):
+        return {"charge_rise": charge_rise, "charge_fall": charge_fall, "output": output}
+
+    return respond
+
+
+# WORST OVER SIDE STATES
+
+@pytest.mark.parametrize("rise_side, fall_side", [(SIDE_A, SIDE_B), (SIDE_B, SIDE_A)])
+def test_arc_keeps_the_slower_side(models, rise_side, fall_side):
+    def respond(side, slew, load):
+        values = plane(side, slew, load)
+        if side == rise_side:
+            values["delay_inrise"] += 7 * PS
+            values["slew_rise"] += 5 * PS
+        if side == fall_side:
+            values["delay_infall"] += 6 * PS
+            values["slew_fall"] += 4 * PS
+        return values
+
+    simulator = Simulator(delay=respond)
+    arc = characteriser(simulator).arc(SDLCLKP_1, "CLK", "GCLK", [SIDE_A, SIDE_B], 100 * FF)
+    assert {tuple(sorted(side.items())) for side, _, _ in simulator.points} == \
+        {tuple(sorted(SIDE_A.items())), tuple(sorted(SIDE_B.items()))}
+
+    for i, slew in enumerate(arc["index_1"]):
+        for j, load in enumerate(arc["index_2"]):
+            base = plane(SIDE_A, slew, load)
+            assert arc["tables"]["cell_rise"][i][j] == near(base["delay_inrise"] + 7 * PS)
+            assert arc["tables"]["rise_transition"][i][j] == near(base["slew_rise"] + 5 * PS)
+            assert arc["tables"]["cell_fall"][i][j] == near(base["delay_infall"] + 6 * PS)
+            assert arc["tables"]["fall_transition"][i][j] == near(base["slew_fall"] + 4 * PS)
+
+
+# REFINEMENT
+
+def test_plane_keeps_starting_points(models):
+    characterise = characteriser(Simulator(delay=plane))
+    arc = characterise.arc(SDLCLKP_1, "CLK", "GCLK", [SIDE_A], 100 * FF)
+    assert arc["index_1"] == SETTINGS["slews"]
+    assert arc["index_2"] == characterise.load_index(100 * FF)
+    assert len(arc["index_2"]) == SETTINGS["load_points"]
+    assert arc["refinement"]["missed"] is False
+    assert arc["refinement"]["points"] == [len(SETTINGS["slews"]), SETTINGS["load_points"]]
+    for name, worst in arc["refinement"]["worst"].items():
+        assert worst["size"] < 1e-6, name
+
+
+def test_bow_along_slew_grows_slew_index(models):
+    characterise = characteriser(Simulator(delay=bowed))
+    arc = characterise.arc(SDLCLKP_1, "CLK", "GCLK", [SIDE_A], 100 * FF)
+    assert len(arc["index_1"]) > len(SETTINGS["slews"])
+    assert set(SETTINGS["slews"]) <= set(arc["index_1"])
+    assert arc["index_1"] == sorted(arc["index_1"])
+    assert arc["index_2"] == characterise.load_index(100 * FF)
+    assert arc["refinement"]["missed"] is False
+    assert arc["refinement"]["worst"]["cell_rise"]["size"] <= 1
+
+    for i, slew in enumerate(arc["index_1"]):
+        for j, load in enumerate(arc["index_2"]):
+            assert arc["tables"]["cell_rise"][i][j] == near(bowed(SIDE_A, slew, load)["delay_inrise"], 1e-6)
+
+
+def test_step_stops_at_twelve_points(models):
+    simulator = Simulator(delay=stepped)
+    arc = characteriser(simulator).arc(SDLCLKP_1, "CLK", "GCLK", [SIDE_A], 100 * FF)
+    assert len(arc["index_1"]) == 12
+    assert len(arc["index_2"]) == SETTINGS["load_points"]
+    assert arc["refinement"]["missed"] is True
+    assert arc["refinement"]["points"] == [12, SETTINGS["load_points"]]
+
+    # the probe halfway across the step misses by half the step
+    worst = arc["refinement"]["worst"]
+    assert worst["cell_rise"]["error"] == near(STEP / 2, 1e-6)
+    assert worst["cell_rise"]["size"] > 1
+    assert worst["cell_fall"]["size"] < 1e-6
+
+    # every added point closes in on the step
+    added = sorted(set(arc["index_1"]) - set(SETTINGS["slews"]))
+    assert len(added) == 5
+    assert all(282 * PS < slew < 650 * PS for slew in added)
+
+
+# LOAD RANGE
+
+@pytest.mark.parametrize("steeper", ["slew_rise", "slew_fall"])
+def test_max_load_meets_slew_limit(models, steeper):
+    other = "slew_fall" if steeper == "slew_rise" else "slew_rise"
+
+    def respond(side, slew, load):
+        values = plane(side, slew, load)
+        values[steeper] = 50 * PS + 5 * PS / FF * load
+        values[other] = 40 * PS + 4 * PS / FF * load
+        return values
+
+    simulator = Simulator(delay=respond)
+    load = characteriser(simulator).max_load(SDLCLKP_1, "CLK", "GCLK", SIDE_A)
+    assert load == near(290 * FF, 1e-6)
+    assert respond(SIDE_A, SETTINGS["slews"][-1], load)[steeper] == near(MAX_TRANSITION, 1e-6)
+    assert all(slew == near(SETTINGS["slews"][-1]) for _, slew, _ in simulator.points)
+
+
+def test_max_load_flat_slew_fails(models):
+    def respond(side, slew, load):
+        return {**plane(side, slew, load), "slew_rise": 300 * PS, "slew_fall": 250 * PS}
+
+    with pytest.raises(CharacterisationError, match="does not change with load"):
+        characteriser(Simulator(delay=respond)).max_load(SDLCLKP_1, "CLK", "GCLK", SIDE_A)
+
+
+def test_max_load_search_runs_out_of_steps(models):
+    def respond(side, slew, load):
+        rise = 50 * PS + 3 * PS / FF * load + 1.5 * NS * (load / (400 * FF)) ** 6
+        return {**plane(side, slew, load), "slew_rise": rise, "slew_fall": 40 * PS}
+
+    with pytest.raises(CharacterisationError, match="from the slew limit"):
+        characteriser(Simulator(delay=respond)).max_load(SDLCLKP_1, "CLK", "GCLK", SIDE_A)
+
+
+def test_load_index_ends_at_max_load(models):
+    index = characteriser(Simulator()).load_index(290 * FF)
+    assert index[0] == SETTINGS["load_min"]
+    assert index[-1] == 290 * FF
+    assert len(index) == SETTINGS["load_points"]
+    assert index == sorted(set(index))
+
+
+def test_zero_delay_fails(models):
+    def respond(side, slew, load):
+        return {**plane(side, slew, load), "delay_infall": 0.0}
+
+    with pytest.raises(CharacterisationError, match="cell_fall 0.0"):
+        characteriser(Simulator(delay=respond)).switching(SDLCLKP_1, "CLK", "GCLK", SIDE_A, [(100 * PS, 10 * FF)])
+
+
+# ENERGY
+# A 100 ps ramp from 0.1 ns, held for 10 ns, gives a rising window of
+# 0.05 ns to 10.2 ns and a falling window of 10.2 ns to 20.3 ns.
+
+def charges(side, slew, load):
+    return {**plane(side, slew, load), "charge_inrise": -60 * FF, "charge_infall": -8 * FF}
+
+
+def energy_windows(deck):
+    windows = {}
+    for line in deck.splitlines():
+        match = re.match(r"meas tran (charge_in\w+)_0 INTEG i\(vpwr\) FROM=(\S+) TO=(\S+)$", line)
+        if match:
+            windows[match.group(1)] = (float(match.group(2)), float(match.group(3)))
+    return windows
+
+
+@pytest.mark.parametrize("high, low, rise, fall", [
+    (1e-6, 0.25e-6, 65.45 * FJ, 11.875 * FJ),
+    (0.25e-6, 1e-6, 73.0625 * FJ, 4.3 * FJ),
+])
+def test_arc_energy_by_hand(models, high, low, rise, fall):
+    simulator = Simulator(delay=charges, thresholds=UNIT_RAMP_THRESHOLDS)
+    characterise = characteriser(simulator, UNIT_RAMP_THRESHOLDS)
+    characterise.leakage_power = {"CLK&GATE&GCLK&!SCE": high, "!CLK&GATE&!GCLK&!SCE": low}
+    [figure] = characterise.switching(SDLCLKP_1, "CLK", "GCLK", SIDE_A, [(100 * PS, 10 * FF)])
+
+    # 108 fJ drawn on the rise, 14.4 fJ on the fall, 32.4 fJ into the load
+    assert figure["rise_energy"] == near(rise)
+    assert figure["fall_energy"] == near(fall)
+    [deck] = simulator.decks
+    assert energy_windows(deck) == {"charge_inrise": (near(0.05 * NS), near(10.2 * NS)),
+                                    "charge_infall": (near(10.2 * NS), near(20.3 * NS))}
+
+
+def test_input_energy_keeps_whole_rise(models):
+    simulator = Simulator(delay=charges, thresholds=UNIT_RAMP_THRESHOLDS)
+    characterise = characteriser(simulator, UNIT_RAMP_THRESHOLDS)
+    characterise.leakage_power = {"!CLK&GATE&!GCLK&!SCE": 1e-6, "!CLK&!GATE&!GCLK&!SCE": 0.25e-6}
+    [figure] = characterise.switching(SDLCLKP_1, "GATE", None, {"CLK": 0, "SCE": 0}, [(100 * PS, 0.0)])
+    assert figure == {"rise_energy": near(97.85 * FJ), "fall_energy": near(11.875 * FJ)}
+    assert "cload" not in simulator.decks[0]
+
+
+def test_energy_without_leakage_table(models):
+    characterise = characteriser(Simulator(delay=charges, thresholds=UNIT_RAMP_THRESHOLDS), UNIT_RAMP_THRESHOLDS)
+    [figure] = characterise.switching(DLCLKP_4, "CLK", "GCLK", {"GATE": 1}, [(100 * PS, 10 * FF)])
+    assert figure["rise_energy"] == near(75.6 * FJ)
+    assert figure["fall_energy"] == near(14.4 * FJ)
+
+
+# CAPACITANCE
+
+def test_capacitance_from_charge(models):
+    simulator = Simulator(capacitance=capacitance_response())
+    figures = characteriser(simulator).capacitance(SDLCLKP_1, "GATE", {"CLK": 0, "SCE": 0})
+    assert figures == {"rise_capacitance": near(2.0 * FF), "fall_capacitance": near(1.9 * FF),
+                       "when": "!CLK&!SCE"}
+
+    [trial] = read_trials(simulator.decks[0])
+    assert max(trial["pwl"]["GATE"][1::2]) == VDD
+    assert max(trial["pwl"]["CLK"][1::2]) == max(trial["pwl"]["SCE"][1::2]) == 0.0
+
+
+@pytest.mark.parametrize("output, fails", [(0.1 * VDD * 1.01, True), (0.1 * VDD * 0.99, False)])
+def test_capacitance_output_limit(models, output, fails):
+    characterise = characteriser(Simulator(capacitance=capacitance_response(output=output)))
+    if fails:
+        with pytest.raises(CharacterisationError, match="GCLK moved"):
+            characterise.capacitance(DLCLKP_4, "CLK", {"GATE": 0})
+    else:
+        assert characterise.capacitance(DLCLKP_4, "CLK", {"GATE": 0})["rise_capacitance"] == near(2.0 * FF)
+
+
+@pytest.mark.parametrize("charge_rise, charge_fall", [(3.6 * FF, 3.42 * FF), (-3.6 * FF, 0.0)])
+def test_capacitance_sign_fails(models, charge_rise, charge_fall):
+    respond = capacitance_response(charge_rise=charge_rise, charge_fall=charge_fall)
+    with pytest.raises(CharacterisationError, match="charge gives"):
+        characteriser(Simulator(capacitance=respond)).capacitance(DLCLKP_4, "GATE", {"CLK": 0})
+
+
+# LEAKAGE
+
+DLCLKP_4_STATES = [
+    ({"CLK": 0, "GATE": 0}, 0, 0),
+    ({"CLK": 1, "GATE": 0}, 0, 0),
+    ({"CLK": 1, "GATE": 0}, 1, 1),
+    ({"CLK": 0, "GATE": 1}, 1, 0),
+    ({"CLK": 1, "GATE": 1}, 0, 0),
+    ({"CLK": 1, "GATE": 1}, 1, 1),
+]
+
+
+def test_leakage_states_of_dlclkp_4(models):
+    assert characteriser(Simulator()).leakage_states(DLCLKP_4) == DLCLKP_4_STATES
+
+
+def test_leakage_states_of_sdlclkp_1(models):
+    states = characteriser(Simulator()).leakage_states(SDLCLKP_1)
+    assert len(states) == 12
+    assert len({(tuple(sorted(levels.items())), stored) for levels, stored, _ in states}) == 12
+    for levels, stored, output in states:
+        assert sorted(levels) == ["CLK", "GATE", "SCE"]
+        if levels["CLK"]:
+            assert output == stored
+        else:
+            assert output == 0
+            assert stored == (levels["GATE"] or levels["SCE"])
+    assert sum(1 for levels, _, _ in states if levels["CLK"]) == 8
+
+
+def test_leakage_of_every_state(models):
+    characterise = characteriser(Simulator(leakage=leakage_response()))
+    states = characterise.leakage(DLCLKP_4)
+    assert states == [
+        {"when": "!CLK&!GATE&!GCLK", "value": near(1.0e-9 * VDD)},
+        {"when": "CLK&!GATE&!GCLK", "value": near(1.2e-9 * VDD)},
+        {"when": "CLK&!GATE&GCLK", "value": near(2.8e-9 * VDD)},
+        {"when": "!CLK&GATE&!GCLK", "value": near(1.4e-9 * VDD)},
+        {"when": "CLK&GATE&!GCLK", "value": near(1.6e-9 * VDD)},
+        {"when": "CLK&GATE&GCLK", "value": near(3.2e-9 * VDD)},
+    ]
+    assert characterise.leakage_power == {state["when"]: state["value"] for state in states}
+
+
+def test_leakage_of_scan_gate(models):
+    states = characteriser(Simulator(leakage=leakage_response())).leakage(SDLCLKP_1)
+    assert len(states) == 12
+    assert len({state["when"] for state in states}) == 12
+    assert "CLK&!GATE&GCLK&SCE" in {state["when"] for state in states}
+
+
+@pytest.mark.parametrize("factor, fails", [
+    (1.0101, True), (0.9899, True), (1.0099, False), (0.9901, False),
+])
+def test_leakage_settling_limit(models, factor, fails):
+    respond = leakage_response({"CLK&GATE&GCLK": lambda values: {"earlier": values["current"] * factor}})
+    characterise = characteriser(Simulator(leakage=respond))
+    if fails:
+        with pytest.raises(CharacterisationError, match="CLK&GATE&GCLK: supply current still moves"):
+            characterise.leakage(DLCLKP_4)
+    else:
+        assert len(characterise.leakage(DLCLKP_4)) == 6
+
+
+@pytest.mark.parametrize("current", [0.0, 1e-9])
+def test_leakage_power_must_be_positive(models, current):
+    respond = leakage_response({"!CLK&GATE&!GCLK": lambda values: {"current": current, "earlier": current}})
+    with pytest.raises(CharacterisationError, match="!CLK&GATE&!GCLK: supply power"):
+        characteriser(Simulator(leakage=respond)).leakage(DLCLKP_4)
+
+
+@pytest.mark.parametrize("state, output, fails", [
+    ("CLK&GATE&GCLK", VDD - 0.1 * VDD * 1.01, True),
+    ("CLK&GATE&!GCLK", 0.1 * VDD * 1.01, True),
+    ("CLK&GATE&GCLK", VDD - 0.1 * VDD * 0.99, False),
+    ("CLK&GATE&!GCLK", 0.1 * VDD * 0.99, False),
+])
+def test_leakage_output_level(models, state, output, fails):
+    respond = leakage_response({state: lambda values: {"output": output}})
+    characterise = characteriser(Simulator(leakage=respond))
+    if fails:
+        with pytest.raises(CharacterisationError, match=f"{re.escape(state)}: GCLK at"):
+            characterise.leakage(DLCLKP_4)
+    else:
+        assert len(characterise.leakage(DLCLKP_4)) == 6
+
+
+def test_missing_measure_fails(models):
+    def respond(trial):
+        return {"current": -1e-9, "output": 0.0}
+
+    with pytest.raises(RunError, match="earlier_0 is missing"):
+        characteriser(Simulator(leakage=respond)).leakage(DLCLKP_4)
+
+
+# WHOLE CELL
+
+@pytest.mark.parametrize("cell, pins", [(DLCLKP_4, ["CLK", "GATE"]), (SDLCLKP_1, ["CLK", "GATE", "SCE"])])
+def test_whole_cell_with_fake_runs(models, cell, pins):
+    simulator = Simulator(delay=plane, capacitance=capacitance_response(), leakage=leakage_response())
+    model = characteriser(simulator).clock_gate(cell.name, 20.0)
+    assert model["cell"] == cell.full_name
+    assert sorted(model["pins"]) == sorted(pins + ["GCLK", "M0"])
+    assert len(model["leakage"]) == 2 ** len(pins) * 3 // 2
+    assert model["cell_leakage_power"] == near(math.fsum(s["value"] for s in model["leakage"]) / len(model["leakage"]))
+
+    output = model["pins"]["GCLK"]
+    assert output["max_capacitance"] == near(266 * FF, 1e-3)
+    [timing] = output["timing"]
+    assert timing["index_1"] == SETTINGS["slews"]
+    assert timing["index_2"][-1] == output["max_capacitance"]
+    assert all(value > 0 for row in timing["cell_rise"] for value in row)
+    assert model["pins"]["CLK"]["clock"] is True
+    for pin in pins:
+        assert model["pins"][pin]["rise_capacitance"] == near(2.0 * FF)

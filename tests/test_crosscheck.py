@@ -1,0 +1,119 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from drubank.cli import kit_header, thresholds
+from drubank.corners import corner
+from drubank.liberty.header import capacitance_scale, unit_scale
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNER = "tt_027C_1v80"
+LIBRARY = ROOT / "lib" / CORNER / f"drubank_cells_{CORNER}.lib"
+DECK = Path(__file__).parent / "cases" / "crosscheck" / "clk_to_gclk.sp"
+CELL = "sky130_fd_sc_hd__sdlclkp_1"
+VDD = 1.8
+START = 0.1e-9
+SETTLE = 6e-9  # after each clock edge, past the slowest output edge
+
+FIGURES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+SHARE = 0.02
+SLACK = 2e-12
+SPREAD = 0.1  # rise and fall must differ by more, so a swap shows
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)(?:\s|$)", re.I)
+
+
+def kit_file(*parts):
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    path = Path(root, "sky130A", *parts)
+    assert path.is_file(), f"kit file {path} is missing"
+    return path
+
+
+def measures(log, names):
+    found = {}
+    for line in log.splitlines():
+        match = VALUE.match(line)
+        if match and match.group(1).lower() in names:
+            name = match.group(1).lower()
+            assert name not in found, f"measure {name} printed twice"
+            found[name] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    assert not missing, f"ngspice printed no value for {', '.join(missing)}:\n{log}"
+    return found
+
+
+def simulate(deck, folder):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    path = folder / "crosscheck.sp"
+    path.write_text(deck)
+    process = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                             stdin=subprocess.DEVNULL)
+    log = process.stdout + process.stderr
+    assert process.returncode == 0, f"ngspice exited with {process.returncode}:\n{log}"
+    for phrase in ("error", "failed", "timestep too small"):
+        assert phrase not in log.lower(), f"ngspice reported {phrase}:\n{log}"
+    return log
+
+
+def library_arc():
+    assert LIBRARY.is_file(), f"committed library {LIBRARY} is missing"
+    library = parse_liberty(LIBRARY.read_text())
+    cell = library.get_group("cell", CELL)
+    timing = [group for group in cell.get_group("pin", "GCLK").get_groups("timing") if group["related_pin"] == "CLK"]
+    assert len(timing) == 1, f"{CELL} has {len(timing)} CLK to GCLK timing groups"
+    tables = {name: timing[0].get_group(name) for name in FIGURES}
+    index_1 = tables["cell_rise"].get_array("index_1")[0]
+    index_2 = tables["cell_rise"].get_array("index_2")[0]
+    for name, table in tables.items():
+        assert list(table.get_array("index_1")[0]) == list(index_1), f"{name} has its own index_1"
+        assert list(table.get_array("index_2")[0]) == list(index_2), f"{name} has its own index_2"
+    return library, index_1, index_2, {name: table.get_array("values") for name, table in tables.items()}
+
+
+def test_delay_against_second_simulation(tmp_path):
+    chosen = corner(CORNER)
+    assert chosen.vdd == VDD, f"corner {CORNER} is at {chosen.vdd} V, the deck at {VDD} V"
+    header = kit_header(chosen)
+    levels = thresholds(header)
+    library, index_1, index_2, values = library_arc()
+    assert library["time_unit"] == header["time_unit"]
+    value, unit = library.get_attributes("capacitive_load_unit")[0]
+    assert (float(value), str(unit)) == tuple(header["capacitive_load_unit"])
+    second = unit_scale(header["time_unit"], "s")
+    farad = capacitance_scale(header["capacitive_load_unit"])
+
+    # GRID POINT
+    i, j = len(index_1) // 2, len(index_2) - 1
+    slew, load = index_1[i] * second, index_2[j] * farad
+    expected = {name: values[name][i, j] * second for name in FIGURES}
+    for rise, fall in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
+        assert abs(expected[rise] - expected[fall]) > SPREAD * max(expected[rise], expected[fall]), (
+            f"{rise} and {fall} at slew {slew:.3e} s, load {load:.3e} F are too close to catch a swap")
+
+    # SECOND SIMULATION
+    ramp = slew * levels["slew_derate"] / (levels["slew_upper_rise"] - levels["slew_lower_rise"])
+    fall_start = START + ramp + SETTLE
+    deck = DECK.read_text().format(
+        models=kit_file("libs.tech", "combined", "sky130.lib.spice"),
+        cells=kit_file("libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice"),
+        rise_start=START, rise_end=START + ramp, fall_start=fall_start, fall_end=fall_start + ramp,
+        stop=fall_start + ramp + SETTLE, load=load,
+        input_rise=VDD * levels["input_rise"], input_fall=VDD * levels["input_fall"],
+        output_rise=VDD * levels["output_rise"], output_fall=VDD * levels["output_fall"],
+        lower_rise=VDD * levels["slew_lower_rise"], upper_rise=VDD * levels["slew_upper_rise"],
+        lower_fall=VDD * levels["slew_lower_fall"], upper_fall=VDD * levels["slew_upper_fall"])
+    measured = measures(simulate(deck, tmp_path), FIGURES)
+
+    # COMPARISON
+    for name in FIGURES:
+        print(f"{name} at slew {slew:.3e} s, load {load:.3e} F: library {expected[name]:.6e} s, "
+              f"second simulation {measured[name]:.6e} s")
+    for name in FIGURES:
+        slack = max(SLACK, SHARE * abs(measured[name]))
+        assert abs(expected[name] - measured[name]) <= slack, (
+            f"{name} {expected[name]:.6e} s in the library against {measured[name]:.6e} s simulated")

@@ -1,0 +1,188 @@
+import re
+
+import jinja2
+import pytest
+
+from drubank import decks, kit
+from drubank.corners import Corner
+
+CORNER = Corner("ss_087C_1v60", "ss", 1.6, 87.0)
+THRESHOLDS = {"input_rise": 0.5, "input_fall": 0.5, "output_on_rise": 0.5, "output_on_fall": 0.5,
+              "slew_lower_rise": 0.2, "slew_upper_rise": 0.8, "slew_lower_fall": 0.2, "slew_upper_fall": 0.8}
+TRIALS = [
+    {"slew": 10e-12, "load": 1e-15, "start": 1e-10, "ramp": 2e-11, "width": 1e-08, "period": 4e-08,
+     "stop": 2.02e-08, "rise_from": 5e-11, "rise_to": 1.012e-08, "fall_from": 1.012e-08, "fall_to": 2.02e-08},
+    {"slew": 300e-12, "load": 40e-15, "start": 1e-10, "ramp": 5e-10, "width": 1e-08, "period": 4.2e-08,
+     "stop": 2.11e-08, "rise_from": 5e-11, "rise_to": 1.06e-08, "fall_from": 1.06e-08, "fall_to": 2.11e-08},
+    {"slew": 1.5e-09, "load": 90e-15, "start": 1e-10, "ramp": 2.5e-09, "width": 1e-08, "period": 5.02e-08,
+     "stop": 2.51e-08, "rise_from": 5e-11, "rise_to": 1.26e-08, "fall_from": 1.26e-08, "fall_to": 2.51e-08},
+]
+SETTINGS = decks.settings()
+DELAY_MEASURES = ["delay_inrise", "delay_infall", "slew_rise", "slew_fall", "charge_inrise", "charge_infall"]
+
+
+@pytest.fixture
+def models(tmp_path, monkeypatch):
+    path = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    path.parent.mkdir(parents=True)
+    path.write_text("* stand-in for the kit models, never simulated\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    return path
+
+
+def delay_deck(netlist="/cells/sky130_fd_sc_hd__sdlclkp_1.sp", scale=1, **changes):
+    context = {
+        "title": "* delay sdlclkp_1 CLK to GCLK", "cell": "sky130_fd_sc_hd__sdlclkp_1",
+        "ports": ["CLK", "GATE", "SCE", "VGND", "VGND", "VPWR", "VPWR", "GCLK"],
+        "related": "CLK", "output": "GCLK", "side": {"GATE": 1.6, "SCE": 0.0}, "thresholds": THRESHOLDS,
+        "edge_on_rise": "RISE", "edge_on_fall": "FALL", "trials": TRIALS,
+    }
+    context.update(changes)
+    return decks.render("delay", CORNER, [netlist], scale=scale, **context)
+
+
+def leakage_deck(**changes):
+    context = {
+        "title": "* leakage dlclkp_4", "cell": "sky130_fd_sc_hd__dlclkp_4",
+        "ports": ["CLK", "GATE", "VGND", "VGND", "VPWR", "VPWR", "GCLK"], "inputs": ("CLK", "GATE"),
+        "output": "GCLK",
+        "trials": [{"when": "!CLK&GATE&!GCLK", "pwl": {"CLK": "0 0 1e-4 0", "GATE": "0 1.6 1e-4 1.6"}}],
+    }
+    context.update(changes)
+    return decks.render("leakage", CORNER, ["/cells/sky130_fd_sc_hd__dlclkp_4.sp"], **context)
+
+
+def option(deck, name):
+    for line in deck.splitlines():
+        match = re.search(rf"^\.option\b.*\b{name}=(\S+)", line)
+        if match:
+            return float(match.group(1))
+    raise AssertionError(f".option {name} is missing")
+
+
+def tran_lines(deck):
+    return [line.split() for line in deck.splitlines() if line.startswith("tran ")]
+
+
+def measure_names(deck):
+    return [line.split()[2] for line in deck.splitlines() if line.startswith("meas tran ")]
+
+
+# DELAY BENCH
+
+def test_delay_deck_opens_with_title_and_header(models):
+    lines = delay_deck().splitlines()
+    assert lines[0] == "* delay sdlclkp_1 CLK to GCLK"
+    assert lines[1:7] == [
+        f".lib {models} ss",
+        ".include /cells/sky130_fd_sc_hd__sdlclkp_1.sp",
+        ".temp 87.0",
+        ".param vdd=1.6",
+        f".option method=gear reltol={SETTINGS['reltol']} trtol={SETTINGS['trtol']}",
+        ".option seed=1",
+    ]
+
+
+def test_delay_deck_has_one_run_per_trial(models):
+    deck = delay_deck()
+    steps = [line for line in deck.splitlines() if re.match(r"(alter|tran) ", line)]
+    expected = []
+    for trial in TRIALS:
+        pulse = [0, 1.6, trial["start"], trial["ramp"], trial["ramp"], trial["width"], trial["period"]]
+        expected += [f"alter @vin[pulse] = [ {' '.join(str(value) for value in pulse)} ]",
+                     f"alter cload = {trial['load']}",
+                     f"tran {SETTINGS['tstep']} {trial['stop']} 0 {SETTINGS['tmax']}"]
+    assert steps == expected
+
+
+def test_delay_measures_indexed_by_trial(models):
+    deck = delay_deck()
+    assert measure_names(deck) == [f"{name}_{k}" for k in range(len(TRIALS)) for name in DELAY_MEASURES]
+    charge = [line for line in deck.splitlines() if line.startswith("meas tran charge_infall_1 ")]
+    assert charge == ["meas tran charge_infall_1 INTEG i(vpwr) FROM=1.06e-08 TO=2.11e-08"]
+
+
+def test_delay_deck_sets_side_inputs_and_load(models):
+    lines = delay_deck().splitlines()
+    assert "vgate GATE 0 1.6" in lines
+    assert "vsce SCE 0 0.0" in lines
+    assert "cload GCLK 0 1e-15" in lines
+    assert "xdut CLK GATE SCE VGND VGND VPWR VPWR GCLK sky130_fd_sc_hd__sdlclkp_1" in lines
+
+
+def test_delay_deck_without_output_keeps_charges_only(models):
+    deck = delay_deck(output=None)
+    assert "cload" not in deck
+    assert measure_names(deck) == [f"{name}_{k}" for k in range(len(TRIALS))
+                                   for name in ("charge_inrise", "charge_infall")]
+
+
+def test_scale_tightens_transient_control(models):
+    plain, tight = delay_deck(), delay_deck(scale=4)
+    for name in ("reltol", "trtol"):
+        assert option(tight, name) == pytest.approx(option(plain, name) / 4, rel=1e-12)
+    assert option(tight, "reltol") == pytest.approx(SETTINGS["reltol"] / 4, rel=1e-12)
+    assert option(tight, "trtol") == pytest.approx(SETTINGS["trtol"] / 4, rel=1e-12)
+
+    assert len(tran_lines(tight)) == len(TRIALS)
+    for fine, coarse in zip(tran_lines(tight), tran_lines(plain)):
+        assert float(fine[1]) == pytest.approx(float(coarse[1]) / 4, rel=1e-12)
+        assert float(fine[1]) == pytest.approx(SETTINGS["tstep"] / 4, rel=1e-12)
+        assert float(fine[4]) == pytest.approx(float(coarse[4]) / 4, rel=1e-12)
+        assert float(fine[4]) == pytest.approx(SETTINGS["tmax"] / 4, rel=1e-12)
+        assert fine[2] == coarse[2]
+
+
+def test_header_settings_follow_scale(models):
+    _, plain = decks.header(CORNER, [], scale=1)
+    _, tight = decks.header(CORNER, [], scale=4)
+    for name in ("reltol", "trtol", "tstep", "tmax"):
+        assert tight[name] == pytest.approx(plain[name] / 4, rel=1e-12)
+    assert tight["slews"] == plain["slews"]
+    assert decks.settings()["tstep"] == plain["tstep"]
+
+
+def test_missing_context_fails(models):
+    context = {"title": "* delay", "cell": "sky130_fd_sc_hd__sdlclkp_1", "ports": ["CLK"], "related": "CLK",
+               "output": "GCLK", "thresholds": THRESHOLDS, "edge_on_rise": "RISE", "edge_on_fall": "FALL",
+               "trials": TRIALS}
+    with pytest.raises(jinja2.UndefinedError, match="side"):
+        decks.render("delay", CORNER, [], **context)
+
+
+def test_missing_threshold_fails(models):
+    thresholds = {name: value for name, value in THRESHOLDS.items() if name != "slew_upper_fall"}
+    with pytest.raises(jinja2.UndefinedError, match="slew_upper_fall"):
+        delay_deck(thresholds=thresholds)
+
+
+def test_blank_title_fails(models):
+    with pytest.raises(ValueError, match="without a title line"):
+        delay_deck(title="")
+
+
+def test_missing_kit_models_fail(tmp_path, monkeypatch):
+    (tmp_path / "pdk" / "sky130A").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    with pytest.raises(kit.KitError, match="sky130.lib.spice is missing"):
+        delay_deck()
+
+
+# LEAKAGE BENCH
+
+def test_leakage_deck_lowers_gmin(models):
+    deck = leakage_deck()
+    lines = deck.splitlines()
+    assert lines[0] == "* leakage dlclkp_4"
+    assert option(deck, "gmin") == SETTINGS["leakage_gmin"] < 1e-12
+    assert lines.index(f".option gmin={SETTINGS['leakage_gmin']}") > lines.index(".option seed=1")
+
+
+def test_leakage_deck_holds_each_state(models):
+    deck = leakage_deck()
+    assert "alter @vgate[pwl] = [ 0 1.6 1e-4 1.6 ]" in deck.splitlines()
+    [tran] = tran_lines(deck)
+    assert [float(value) for value in tran[1:]] == [SETTINGS["tstep"], SETTINGS["leakage_stop"], 0,
+                                                    SETTINGS["leakage_tmax"]]
+    assert measure_names(deck) == ["current_0", "earlier_0", "output_0"]
+    assert f"meas tran earlier_0 FIND i(vpwr) AT={SETTINGS['leakage_stop'] / 2}" in deck.splitlines()
