@@ -24,8 +24,13 @@ Every deck is ``decks/header.sp`` followed by one bench, rendered by
      - A straight ramp on ``CLK`` up and down again, 10 ns apart, with the
        side inputs held. Delays at the 50 percent points, output slews
        between 20 and 80 percent, and the charge drawn from ``VPWR`` over the
-       rising and the falling window. With no output it serves the energy of
-       an input pin.
+       rising and the falling window.
+   * - ``bench/pin_energy.sp``
+     - The latch is loaded first (``CLK`` low with ``GATE`` at the stored
+       bit, then ``CLK`` and the side inputs to their state), then one input
+       ramps up and down again, 10 ns apart. The charge drawn from ``VPWR``
+       over each window, and the extremes of ``GCLK``, which must stay within
+       10 percent of VDD of its level.
    * - ``bench/capacitance.sp``
      - A ramp of 100 ps table slew up and down on one input, with the output
        held low. Rise and fall capacitance are the charge into the pin over
@@ -51,7 +56,8 @@ Definitions
   arc's energy is taken in the first enabling state (``GATE`` high).
 - ``CLK`` pin power applies when the gate is closed (``!GATE&!SCE``), so
   OpenSTA does not add it to the ``GCLK`` arc. ``GATE`` and ``SCE`` pin power
-  is measured with ``CLK`` low, in each state of the other input.
+  is measured in each state of the other input, with ``CLK`` low and with
+  ``CLK`` high for either stored bit, whose ``when`` names ``GCLK``.
 - The default ``gmin`` of 1e-12 S adds more current than the cell leaks, so
   the leakage bench lowers it to 1e-15 S. At the default, ``sdlclkp_1``
   reads 40.9 pW in state ``!CLK&!GATE&!GCLK&!SCE`` instead of 8.45 pW.
@@ -68,6 +74,12 @@ grid and the midpoint of every interval along each axis, on every grid line of
 the other axis. A midpoint joins the index when bilinear interpolation misses
 it by more than 2.5 percent and 1 ps (delays and slews), or 2.5 percent and
 1.5 fJ (energy). No axis grows past 12 points.
+
+A table that still misses at 12 points is left out of the written library
+with its arc or power group. The Liberty step prints its worst error and stops
+with an error unless ``signoff/pending`` lists it under
+``design:missed:CELL/CORNER/PIN/RELATED`` (``.../PIN/power/WHEN`` for an input
+pin's power).
 
 Simulator options
 -----------------
@@ -89,7 +101,7 @@ Results
 -------
 
 The committed library ``lib/tt_027C_1v80/drubank_cells_tt_027C_1v80.lib`` is
-run ``447af972cacb`` of ``reports/runs.csv`` (290 CPU seconds on two
+run ``91d3d1a0d200`` of ``reports/runs.csv`` (325 CPU seconds on two
 workers). The figures below are that run's, and the kit comparison is the
 signoff run on it.
 
@@ -118,6 +130,9 @@ signoff run on it.
    * - leakage over the states
      - 8.45 to 19.4 pW
      - 13.7 to 18.4 pW
+   * - input power groups (``CLK``, ``GATE``, ``SCE``), 7 slews each
+     - 1, 6, 6
+     - 1, 3, none
 
 The median error of our delay and slew tables against the kit's
 ``tt_025C_1v80`` tables is 14.1 percent over 444 entries, against a limit of 25

@@ -10,6 +10,8 @@ CHUNK = 24  # trials in one ngspice process
 SETTLE = 10e-9  # after each input ramp, for delay and energy trials
 START = 0.1e-9
 LOAD_SEARCH_STEPS = 4
+PIN_START = 3e-9  # after the latch is loaded and the side inputs are set
+PIN_PREAMBLE_RAMP = 50e-12
 LEAKAGE_SETTLED = 0.01  # share the current may move over the second half
 
 
@@ -72,10 +74,10 @@ class Characteriser:
                 extra = [f"{name}_{k}" for k in range(len(chunk)) for name in optional]
                 label = f"{bench}-{cell.name}-{hashlib.sha256(deck.encode()).hexdigest()[:10]}"
                 jobs.append(Job(deck, names, extra, label))
-            shapes.append((len(chunks), chunks, list(required) + list(optional)))
+            shapes.append((chunks, list(required) + list(optional)))
         results = iter(self.runner.run(jobs))
         measured = []
-        for count, chunks, names in shapes:
+        for chunks, names in shapes:
             values = []
             for chunk in chunks:
                 result = next(results)
@@ -99,10 +101,10 @@ class Characteriser:
         return self.switching_batch(cell, related, output, [(side, points)])[0]
 
     def switching_batch(self, cell, related, output, requests):
+        if not output:
+            raise CharacterisationError(f"{cell.name}: a delay trial from {related} needs an output pin")
         vdd = self.corner.vdd
-        required = ["charge_inrise", "charge_infall"]
-        if output:
-            required = ["delay_inrise", "delay_infall", "slew_rise", "slew_fall"] + required
+        required = ["delay_inrise", "delay_infall", "slew_rise", "slew_fall", "charge_inrise", "charge_infall"]
         groups, plans = [], []
         for side, points in requests:
             context = {
@@ -111,29 +113,26 @@ class Characteriser:
                 "thresholds": self.bench_thresholds(), "edge_on_rise": "RISE", "edge_on_fall": "FALL",
             }
             trials = [self.delay_trial(slew, load) for slew, load in points]
-            title = f"delay {cell.full_name} {related} to {output or 'none'} with {when(side)}"
+            title = f"delay {cell.full_name} {related} to {output} with {when(side)}"
             groups.append(("delay", cell, title, trials, context, required, ()))
-            plans.append((title, trials, self.window_leakage(cell, related, output, side)))
+            plans.append((title, trials, self.window_leakage(cell, related, side)))
         answers = []
         for (title, trials, (high, low)), measured in zip(plans, self.run_groups(groups)):
             figures = []
             for trial, values in zip(trials, measured):
                 rise = -values["charge_inrise"] * vdd - high * (trial["rise_to"] - trial["rise_from"])
                 fall = -values["charge_infall"] * vdd - low * (trial["fall_to"] - trial["fall_from"])
-                figure = {"rise_energy": rise, "fall_energy": fall}
-                if output:
-                    figure["rise_energy"] = rise - trial["load"] * vdd * vdd
-                    figure.update(cell_rise=values["delay_inrise"], cell_fall=values["delay_infall"],
-                                  rise_transition=values["slew_rise"], fall_transition=values["slew_fall"])
-                    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                        if not figure[name] > 0:
-                            raise CharacterisationError(
-                                f"{title}: {name} {figure[name]} at {trial['slew']}, {trial['load']}")
+                figure = {"rise_energy": rise - trial["load"] * vdd * vdd, "fall_energy": fall,
+                          "cell_rise": values["delay_inrise"], "cell_fall": values["delay_infall"],
+                          "rise_transition": values["slew_rise"], "fall_transition": values["slew_fall"]}
+                for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    if not figure[name] > 0:
+                        raise CharacterisationError(f"{title}: {name} {figure[name]} at {trial['slew']}, {trial['load']}")
                 figures.append(figure)
             answers.append(figures)
         return answers
 
-    def window_leakage(self, cell, related, output, side):
+    def window_leakage(self, cell, related, side):
         if self.leakage_power is None:
             return 0.0, 0.0
         powers = []
@@ -204,7 +203,6 @@ class Characteriser:
                     cache[point] = worst
             return [cache[_key(*p)] for p in points]
 
-        full = False
         while True:
             grid = [(x, y) for x in index_1 for y in index_2]
             points_1, points_2 = tables.axis_probe_points(index_1, index_2)
@@ -222,33 +220,97 @@ class Characteriser:
                     missed_1[interval] = max(size, missed_1.get(interval, 0))
                 for interval, size in result.axis_2:
                     missed_2[interval] = max(size, missed_2.get(interval, 0))
-            if not missed_1 and not missed_2 or full:
+            if not missed_1 and not missed_2:
                 break
-            index_1, full_1 = tables.refine_index(index_1, sorted(missed_1.items()))
-            index_2, full_2 = tables.refine_index(index_2, sorted(missed_2.items()))
-            full = full_1 or full_2
+            grown_1, _ = tables.refine_index(index_1, sorted(missed_1.items()))
+            grown_2, _ = tables.refine_index(index_2, sorted(missed_2.items()))
+            if grown_1 == index_1 and grown_2 == index_2:
+                break
+            index_1, index_2 = grown_1, grown_2
         tables_out = {name: [[values[i * len(index_2) + j][name] for j in range(len(index_2))]
                              for i in range(len(index_1))] for name in names}
         return {"index_1": index_1, "index_2": index_2, "tables": tables_out,
                 "refinement": {"missed": bool(missed_1 or missed_2), "worst": worst,
                                "points": [len(index_1), len(index_2)], "probes": len(cache)}}
 
-    def pin_energy(self, cell, pin, side):
+    def pin_trial(self, cell, pin, side, stored, slew):
+        vdd = self.corner.vdd
+        ramp = self.ramp(slew)
+        t1 = PIN_START + ramp + SETTLE
+        stop = t1 + ramp + SETTLE
+        edge = PIN_PREAMBLE_RAMP
+        pwl = {}
+        for name in cell.inputs:
+            if name == pin:
+                pwl[name] = f"0 0 {PIN_START} 0 {PIN_START + ramp} {vdd} {t1} {vdd} {t1 + ramp} 0 {stop} 0"
+                if name == cell.enable and stored:
+                    pwl[name] = f"0 {vdd} 2e-09 {vdd} {2e-9 + edge} 0 " + pwl[name].split(" ", 2)[2]
+            elif name == cell.clock:
+                final = level(side[name], vdd)
+                pwl[name] = f"0 0 1e-09 0 {1e-9 + edge} {final} {stop} {final}"
+            else:
+                first = level(stored if name == cell.enable else 0, vdd)
+                final = level(side[name], vdd)
+                pwl[name] = f"0 {first} 2e-09 {first} {2e-9 + edge} {final} {stop} {final}"
+        return {"slew": slew, "pwl": pwl, "stop": stop, "rise_from": PIN_START - 0.05e-9, "rise_to": t1,
+                "fall_from": t1, "fall_to": stop}
+
+    def pin_energy(self, cell, pin, side, stored=None):
+        return self.pin_energies(cell, [(pin, side, stored)])[0]
+
+    def pin_energies(self, cell, requests):
+        # all tables of a cell refine in step, so each round is one batch of decks
+        plans = [self.pin_energy_plan(cell, pin, side, stored) for pin, side, stored in requests]
+        waiting = {number: next(plan) for number, plan in enumerate(plans)}
+        results = {}
+        while waiting:
+            numbers = list(waiting)
+            for number, measured in zip(numbers, self.run_groups([waiting[n] for n in numbers])):
+                try:
+                    waiting[number] = plans[number].send(measured)
+                except StopIteration as stop:
+                    results[number] = stop.value
+                    del waiting[number]
+        return [results[number] for number in range(len(plans))]
+
+    def pin_energy_plan(self, cell, pin, side, stored):
+        vdd = self.corner.vdd
+        clock_high = bool(side.get(cell.clock, 0)) and pin != cell.clock
+        if clock_high:
+            if stored not in (0, 1):
+                raise CharacterisationError(f"{cell.name} {pin} with {cell.clock} high needs a stored bit, not {stored!r}")
+            output = int(stored)
+        else:
+            stored = 0 if pin == cell.enable else cell.latch({**side, pin: 0})
+            output = 0
+        state = when({**{k: v for k, v in side.items() if k != pin}, **({cell.output: output} if clock_high else {})})
+        powers = []
+        for value in (1, 0):
+            levels = {**{name: 0 for name in cell.inputs}, **side, pin: value}
+            powers.append(0.0 if self.leakage_power is None else
+                          self.leakage_power[when({**levels, cell.output: output})])
+        context = {"inputs": cell.inputs, "output": cell.output, "pin": pin, "state": state}
+        title = f"pin energy {cell.full_name} {pin} with {state}"
+        required = ["charge_inrise", "charge_infall", "output_low", "output_high"]
         index = list(self.settings["slews"])
         cache = {}
 
-        def measure(slews):
-            new = sorted({_key(s)[0] for s in slews} - cache.keys())
-            if new:
-                for s, figure in zip(new, self.switching(cell, pin, None, side, [(s, 0.0) for s in new])):
-                    cache[s] = figure
-            return [cache[_key(s)[0]] for s in slews]
-
-        full = False
         while True:
             middles = tables.midpoints(index)
-            everything = measure(index + middles)
-            values, probes = everything[:len(index)], everything[len(index):]
+            new = sorted({_key(s)[0] for s in index + middles} - cache.keys())
+            trials = [self.pin_trial(cell, pin, side, stored, s) for s in new]
+            measured = (yield ("pin_energy", cell, title, trials, context, required, ())) if trials else []
+            for trial, values in zip(trials, measured):
+                for name in ("output_low", "output_high"):
+                    if abs(values[name] - level(output, vdd)) > 0.1 * vdd:
+                        raise CharacterisationError(f"{title}: {cell.output} reached {values[name]} V "
+                                                    f"at slew {trial['slew']}")
+                cache[_key(trial["slew"])[0]] = {
+                    "rise_energy": -values["charge_inrise"] * vdd - powers[0] * (trial["rise_to"] - trial["rise_from"]),
+                    "fall_energy": -values["charge_infall"] * vdd - powers[1] * (trial["fall_to"] - trial["fall_from"]),
+                }
+            values = [cache[_key(s)[0]] for s in index]
+            probes = [cache[_key(s)[0]] for s in middles]
             missed, worst = {}, {}
             for name in ("rise_energy", "fall_energy"):
                 result = tables.find_misses_1d(index, [v[name] for v in values], [p[name] for p in probes],
@@ -256,34 +318,46 @@ class Characteriser:
                 worst[name] = {"size": result.worst_size, "error": result.worst_error}
                 for interval, size in result.axis_1:
                     missed[interval] = max(size, missed.get(interval, 0))
-            if not missed or full:
+            if not missed:
                 break
-            index, full = tables.refine_index(index, sorted(missed.items()))
-        return {"when": when(side), "index_1": index,
+            grown, _ = tables.refine_index(index, sorted(missed.items()))
+            if grown == index:
+                break
+            index = grown
+        return {"when": state, "index_1": index,
                 "rise_energy": [v["rise_energy"] for v in values], "fall_energy": [v["fall_energy"] for v in values],
                 "refinement": {"missed": bool(missed), "worst": worst, "points": [len(index)]}}
 
     # CAPACITANCE
 
     def capacitance(self, cell, pin, side):
+        return self.capacitances(cell, [(pin, side)])[0]
+
+    def capacitances(self, cell, requests):
         vdd = self.corner.vdd
         ramp = self.ramp(self.settings["capacitance_slew"])
         t0 = 1e-9
         t1 = t0 + ramp + 3e-9
         stop = t1 + ramp + 3e-9
-        pwl = {p: f"0 {level(side.get(p, 0), vdd)} {stop} {level(side.get(p, 0), vdd)}" for p in cell.inputs}
-        pwl[pin] = f"0 0 {t0} 0 {t0 + ramp} {vdd} {t1} {vdd} {t1 + ramp} 0 {stop} 0"
-        trial = {"pin": pin, "side": when(side), "pwl": pwl, "stop": stop, "rise_from": t0 - 0.05e-9,
-                 "rise_to": t1, "fall_from": t1, "fall_to": stop}
-        title = f"capacitance {cell.full_name} {pin} with {when(side)}"
-        values = self.run("capacitance", cell, title, [trial], ["charge_rise", "charge_fall", "output"],
-                          context={"inputs": cell.inputs, "output": cell.output})[0]
-        if values["output"] > 0.1 * vdd:
-            raise CharacterisationError(f"{title}: {cell.output} moved to {values['output']} V")
-        rise, fall = -values["charge_rise"] / vdd, values["charge_fall"] / vdd
-        if not (rise > 0 and fall > 0):
-            raise CharacterisationError(f"{title}: charge gives {rise} F rising and {fall} F falling")
-        return {"rise_capacitance": rise, "fall_capacitance": fall, "when": when(side)}
+        groups, titles = [], []
+        for pin, side in requests:
+            pwl = {p: f"0 {level(side.get(p, 0), vdd)} {stop} {level(side.get(p, 0), vdd)}" for p in cell.inputs}
+            pwl[pin] = f"0 0 {t0} 0 {t0 + ramp} {vdd} {t1} {vdd} {t1 + ramp} 0 {stop} 0"
+            trial = {"pin": pin, "side": when(side), "pwl": pwl, "stop": stop, "rise_from": t0 - 0.05e-9,
+                     "rise_to": t1, "fall_from": t1, "fall_to": stop}
+            title = f"capacitance {cell.full_name} {pin} with {when(side)}"
+            titles.append((title, side))
+            groups.append(("capacitance", cell, title, [trial], {"inputs": cell.inputs, "output": cell.output},
+                           ["charge_rise", "charge_fall", "output"], ()))
+        figures = []
+        for (title, side), [values] in zip(titles, self.run_groups(groups)):
+            if values["output"] > 0.1 * vdd:
+                raise CharacterisationError(f"{title}: {cell.output} moved to {values['output']} V")
+            rise, fall = -values["charge_rise"] / vdd, values["charge_fall"] / vdd
+            if not (rise > 0 and fall > 0):
+                raise CharacterisationError(f"{title}: charge gives {rise} F rising and {fall} F falling")
+            figures.append({"rise_capacitance": rise, "fall_capacitance": fall, "when": when(side)})
+        return figures
 
     # LEAKAGE
 
@@ -341,24 +415,30 @@ class Characteriser:
         load_max = self.max_load(cell, cell.clock, cell.output, enabled[0])
         arc = self.arc(cell, cell.clock, cell.output, enabled, load_max)
 
-        pins = {}
         capacitance_sides = {cell.clock: gated}
+        requests = {cell.clock: [(cell.clock, gated, None)]}
         for pin in cell.inputs:
-            if pin != cell.clock:
-                capacitance_sides[pin] = {p: 0 for p in cell.inputs if p != pin}
-        for pin in cell.inputs:
-            figures = self.capacitance(cell, pin, capacitance_sides[pin])
+            if pin == cell.clock:
+                continue
+            capacitance_sides[pin] = {p: 0 for p in cell.inputs if p != pin}
+            others = [p for p in cell.inputs if p not in (pin, cell.clock)]
+            requests[pin] = []
+            for values in itertools.product([0, 1], repeat=len(others)):
+                side = dict(zip(others, values))
+                requests[pin].append((pin, {cell.clock: 0, **side}, None))
+                for stored in (0, 1):
+                    requests[pin].append((pin, {cell.clock: 1, **side}, stored))
+        capacitances = self.capacitances(cell, [(pin, capacitance_sides[pin]) for pin in cell.inputs])
+        everything = self.pin_energies(cell, [request for pin in cell.inputs for request in requests[pin]])
+
+        pins = {}
+        for pin, figures in zip(cell.inputs, capacitances):
+            powers, everything = everything[:len(requests[pin])], everything[len(requests[pin]):]
             entry = {"direction": "input", "rise_capacitance": figures["rise_capacitance"],
                      "fall_capacitance": figures["fall_capacitance"],
                      "attributes": {cell.attributes[pin]: True}}
             if pin == cell.clock:
                 entry["clock"] = True
-                powers = [self.pin_energy(cell, pin, gated)]
-            else:
-                others = [p for p in cell.inputs if p != pin]
-                others = [p for p in others if p != cell.clock]
-                powers = [self.pin_energy(cell, pin, {cell.clock: 0, **dict(zip(others, values))})
-                          for values in itertools.product([0, 1], repeat=len(others))]
             entry["internal_power"] = [{"when": p["when"], "index_1": p["index_1"], "rise_power": p["rise_energy"],
                                         "fall_power": p["fall_energy"]} for p in powers]
             entry["refinement"] = [p["refinement"] for p in powers]

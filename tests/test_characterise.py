@@ -5,7 +5,7 @@ import pytest
 
 from drubank import decks
 from drubank.cells import DLCLKP_4, SDLCLKP_1
-from drubank.characterise import CharacterisationError, Characteriser
+from drubank.characterise import PIN_START, CharacterisationError, Characteriser, when
 from drubank.corners import Corner
 from drubank.runner import RunError
 
@@ -49,7 +49,7 @@ def read_trials(deck):
     trials = []
     for line in deck.splitlines():
         if line.startswith("* TRIAL "):
-            trials.append({"name": line.split(": ", 1)[1], "pwl": {}, "measures": []})
+            trials.append({"name": line.split(": ", 1)[1], "pwl": {}, "measures": [], "windows": {}})
             continue
         if not trials:
             continue
@@ -63,7 +63,11 @@ def read_trials(deck):
         elif line.startswith("alter cload = "):
             trials[-1]["load"] = float(line.split()[-1])
         elif line.startswith("meas tran "):
-            trials[-1]["measures"].append(line.split()[2])
+            name = line.split()[2]
+            trials[-1]["measures"].append(name)
+            window = re.search(r"FROM=(\S+) TO=(\S+)", line)
+            if window:
+                trials[-1]["windows"][name.rsplit("_", 1)[0]] = (float(window.group(1)), float(window.group(2)))
     return trials
 
 
@@ -75,11 +79,45 @@ def pwl_at(values, time):
     raise AssertionError(f"time {time} outside the PWL {values}")
 
 
+def crossings(values):
+    points = list(zip(values[0::2], values[1::2]))
+    edges = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 > VDD / 2) != (v1 > VDD / 2):
+            edges.append((t0 + (VDD / 2 - v0) * (t1 - t0) / (v1 - v0), v1 > VDD / 2))
+    return edges
+
+
+# FAKE CLOCK GATE
+# The latch follows GATE or SCE while CLK is low and holds from the CLK
+# rise, so a wrong preamble shows up as the wrong GCLK level.
+
+def gclk_history(pwl):
+    levels = {pin: values[1] > VDD / 2 for pin, values in pwl.items()}
+    assert not levels["CLK"], "the fake latch needs CLK low at the start"
+    stored = levels["GATE"] or levels.get("SCE", False)
+    history = [(0.0, False)]
+    events = sorted((time, pin, high) for pin, values in pwl.items() for time, high in crossings(values))
+    for time, pin, high in events:
+        levels[pin] = high
+        if not levels["CLK"]:
+            stored = levels["GATE"] or levels.get("SCE", False)
+        history.append((time, levels["CLK"] and stored))
+    return history
+
+
+def gclk_range(pwl, start, stop):
+    history = gclk_history(pwl)
+    seen = [high for time, high in history if start < time <= stop]
+    seen.append([high for time, high in history if time <= start][-1])
+    return min(seen) * VDD, max(seen) * VDD
+
+
 class Simulator:
     """Stands in for the ngspice runner and answers each trial from the deck text."""
 
-    def __init__(self, delay=None, capacitance=None, leakage=None, thresholds=KIT_THRESHOLDS):
-        self.benches = {"delay": delay, "capacitance": capacitance, "leakage": leakage}
+    def __init__(self, delay=None, capacitance=None, leakage=None, pin_energy=None, thresholds=KIT_THRESHOLDS):
+        self.benches = {"delay": delay, "capacitance": capacitance, "leakage": leakage, "pin_energy": pin_energy}
         swing = thresholds["slew_upper_rise"] - thresholds["slew_lower_rise"]
         self.ramp_factor = thresholds["slew_derate"] / swing
         self.decks = []
@@ -112,15 +150,6 @@ class Simulator:
                     raise RunError(f"{job.label}: required measure {name} is missing")
             results.append(result)
         return results
-
-
-@pytest.fixture
-def models(tmp_path, monkeypatch):
-    path = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    path.parent.mkdir(parents=True)
-    path.write_text("* stand-in for the kit models, never simulated\n")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    return path
 
 
 def characteriser(simulator, thresholds=KIT_THRESHOLDS):
@@ -173,6 +202,19 @@ def leakage_response(changes=None):
         values = {"current": current, "earlier": current, "output": output}
         values.update(changes.get(trial["name"], lambda values: {})(values))
         return values
+
+    return respond
+
+
+def pin_response(charges=None, changes=None):
+    charges = charges or {}
+    changes = changes or {}
+
+    def respond(trial):
+        pin = trial["name"].split()[0]
+        low, high = gclk_range(trial["pwl"], *trial["windows"]["output_low"])
+        rise, fall = charges.get(pin, (-20 * FF, -5 * FF))
+        return {"charge_inrise": rise, "charge_infall": fall, "output_low": low, "output_high": high, **changes}
 
     return respond
 
@@ -348,20 +390,192 @@ def test_arc_energy_by_hand(models, high, low, rise, fall):
                                     "charge_infall": (near(10.2 * NS), near(20.3 * NS))}
 
 
-def test_input_energy_keeps_whole_rise(models):
-    simulator = Simulator(delay=charges, thresholds=UNIT_RAMP_THRESHOLDS)
-    characterise = characteriser(simulator, UNIT_RAMP_THRESHOLDS)
-    characterise.leakage_power = {"!CLK&GATE&!GCLK&!SCE": 1e-6, "!CLK&!GATE&!GCLK&!SCE": 0.25e-6}
-    [figure] = characterise.switching(SDLCLKP_1, "GATE", None, {"CLK": 0, "SCE": 0}, [(100 * PS, 0.0)])
-    assert figure == {"rise_energy": near(97.85 * FJ), "fall_energy": near(11.875 * FJ)}
-    assert "cload" not in simulator.decks[0]
-
-
 def test_energy_without_leakage_table(models):
     characterise = characteriser(Simulator(delay=charges, thresholds=UNIT_RAMP_THRESHOLDS), UNIT_RAMP_THRESHOLDS)
     [figure] = characterise.switching(DLCLKP_4, "CLK", "GCLK", {"GATE": 1}, [(100 * PS, 10 * FF)])
     assert figure["rise_energy"] == near(75.6 * FJ)
     assert figure["fall_energy"] == near(14.4 * FJ)
+
+
+# PIN ENERGY
+# With the ramp equal to the slew, a 1.5 ns slew gives a rising window of
+# 2.95 ns to 14.5 ns and a falling window of 14.5 ns to 26 ns, and a 10 ps
+# slew gives 2.95 ns to 13.01 ns and 13.01 ns to 23.02 ns.
+
+PIN_CHARGES = {pin: (-50 * FF, -10 * FF) for pin in ("CLK", "GATE", "SCE")}
+
+
+def leakage_table(cell, chosen):
+    # every other state leaks far more, so a wrong state shows in the energy
+    table = {}
+    for number, (levels, _, output) in enumerate(characteriser(Simulator()).leakage_states(cell)):
+        table[when({**levels, cell.output: output})] = (5 + number) * 1e-6
+    assert set(chosen) <= set(table)
+    return {**table, **chosen}
+
+
+def pin_run(pin, side, stored=None, cell=SDLCLKP_1, respond=None, leakage=None):
+    simulator = Simulator(pin_energy=respond or pin_response(PIN_CHARGES), thresholds=UNIT_RAMP_THRESHOLDS)
+    characterise = characteriser(simulator, UNIT_RAMP_THRESHOLDS)
+    characterise.leakage_power = leakage
+    result = characterise.pin_energy(cell, pin, side, stored)
+    return result, [trial for deck in simulator.decks for trial in read_trials(deck)]
+
+
+def trial_at(trials, slew):
+    [trial] = [trial for trial in trials if trial["name"].split()[2] == repr(slew)]
+    return trial
+
+
+@pytest.mark.parametrize("pin, side, stored, after_rise, after_fall", [
+    ("GATE", {"CLK": 0, "SCE": 0}, None, "!CLK&GATE&!GCLK&!SCE", "!CLK&!GATE&!GCLK&!SCE"),
+    ("GATE", {"CLK": 1, "SCE": 0}, 1, "CLK&GATE&GCLK&!SCE", "CLK&!GATE&GCLK&!SCE"),
+    ("GATE", {"CLK": 1, "SCE": 1}, 0, "CLK&GATE&!GCLK&SCE", "CLK&!GATE&!GCLK&SCE"),
+    ("SCE", {"CLK": 1, "GATE": 0}, 1, "CLK&!GATE&GCLK&SCE", "CLK&!GATE&GCLK&!SCE"),
+    ("CLK", {"GATE": 0, "SCE": 0}, None, "CLK&!GATE&!GCLK&!SCE", "!CLK&!GATE&!GCLK&!SCE"),
+])
+@pytest.mark.parametrize("high, low, slow, fast", [
+    (1e-6, 0.25e-6, (78.45 * FJ, 15.125 * FJ), (79.94 * FJ, 15.4975 * FJ)),
+    (0.25e-6, 1e-6, (87.1125 * FJ, 6.5 * FJ), (87.485 * FJ, 7.99 * FJ)),
+])
+def test_pin_energy_by_hand(models, pin, side, stored, after_rise, after_fall, high, low, slow, fast):
+    leakage = leakage_table(SDLCLKP_1, {after_rise: high, after_fall: low})
+    result, trials = pin_run(pin, side, stored, leakage=leakage)
+
+    # 90 fJ drawn on the rise and 18 fJ on the fall, with no load to charge
+    assert result["index_1"] == SETTINGS["slews"]
+    assert (result["rise_energy"][-1], result["fall_energy"][-1]) == (near(slow[0]), near(slow[1]))
+    assert (result["rise_energy"][0], result["fall_energy"][0]) == (near(fast[0]), near(fast[1]))
+    assert result["refinement"]["missed"] is False
+
+    assert trial_at(trials, SETTINGS["slews"][-1])["windows"] == {
+        "charge_inrise": (near(2.95 * NS), near(14.5 * NS)), "charge_infall": (near(14.5 * NS), near(26 * NS)),
+        "output_low": (near(2.95 * NS), near(26 * NS)), "output_high": (near(2.95 * NS), near(26 * NS))}
+    assert trial_at(trials, SETTINGS["slews"][0])["windows"]["charge_infall"] == (near(13.01 * NS), near(23.02 * NS))
+
+
+def test_pin_energy_without_leakage_table(models):
+    result, _ = pin_run("GATE", {"CLK": 1, "SCE": 0}, 1)
+    assert result["rise_energy"] == [near(90 * FJ)] * len(SETTINGS["slews"])
+    assert result["fall_energy"] == [near(18 * FJ)] * len(SETTINGS["slews"])
+
+
+# LATCH PREAMBLE
+
+def clock_rise(trial):
+    [(time, high)] = crossings(trial["pwl"]["CLK"])
+    assert high
+    return time
+
+
+def measured_ramp(trial, pin):
+    edges = crossings(trial["pwl"][pin])
+    assert [high for _, high in edges[-2:]] == [True, False]
+    start = trial["windows"]["charge_inrise"][0]
+    assert start < edges[-2][0] < trial["windows"]["charge_inrise"][1] == trial["windows"]["charge_infall"][0]
+    assert pwl_at(trial["pwl"][pin], start) == pwl_at(trial["pwl"][pin], PIN_START) == 0.0
+    return edges[:-2]
+
+
+def test_gate_preamble_stores_one(models):
+    result, trials = pin_run("GATE", {"CLK": 1, "SCE": 0}, 1)
+    assert result["when"] == "CLK&GCLK&!SCE"
+    assert len(trials) == len(SETTINGS["slews"]) + len(SETTINGS["slews"]) - 1
+    for trial in trials:
+        gate = trial["pwl"]["GATE"]
+        assert gate[1] == VDD
+        assert pwl_at(gate, clock_rise(trial)) == VDD
+        [(fall, high)] = measured_ramp(trial, "GATE")
+        assert not high
+        assert clock_rise(trial) < fall < PIN_START
+        assert trial["pwl"]["SCE"][1::2] == [0.0] * 4
+
+
+def test_gate_preamble_stores_zero(models):
+    result, trials = pin_run("GATE", {"CLK": 1, "SCE": 0}, 0)
+    assert result["when"] == "CLK&!GCLK&!SCE"
+    for trial in trials:
+        gate = trial["pwl"]["GATE"]
+        assert measured_ramp(trial, "GATE") == []
+        assert all(value == 0.0 for time, value in zip(gate[0::2], gate[1::2]) if time <= PIN_START)
+        assert pwl_at(trial["pwl"]["CLK"], PIN_START) == VDD
+
+
+def test_gate_with_clock_low(models):
+    result, trials = pin_run("GATE", {"CLK": 0, "SCE": 0})
+    assert result["when"] == "!CLK&!SCE"
+    for trial in trials:
+        assert measured_ramp(trial, "GATE") == []
+        assert trial["pwl"]["CLK"][1::2] == [0.0] * 4
+
+
+@pytest.mark.parametrize("stored, gate", [(0, 0), (0, 1), (1, 0), (1, 1)])
+def test_scan_preamble_holds_stored_bit(models, stored, gate):
+    result, trials = pin_run("SCE", {"CLK": 1, "GATE": gate}, stored)
+    assert result["when"] == "&".join(["CLK", ("" if gate else "!") + "GATE", ("" if stored else "!") + "GCLK"])
+    for trial in trials:
+        values = trial["pwl"]["GATE"]
+        assert pwl_at(values, 0.0) == pwl_at(values, clock_rise(trial)) == stored * VDD
+        assert pwl_at(values, trial["windows"]["charge_inrise"][0]) == values[-1] == gate * VDD
+        assert measured_ramp(trial, "SCE") == []
+
+
+def test_clock_pin_with_gate_closed(models):
+    result, trials = pin_run("CLK", {"GATE": 0, "SCE": 0})
+    assert result["when"] == "!GATE&!SCE"
+    for trial in trials:
+        assert measured_ramp(trial, "CLK") == []
+        assert trial["pwl"]["GATE"][1::2] == trial["pwl"]["SCE"][1::2] == [0.0] * 4
+
+
+# GCLK LEVEL IN PIN TRIALS
+
+@pytest.mark.parametrize("pin, side, stored, state", [
+    ("GATE", {"CLK": 1, "SCE": 0}, 0, "CLK&!GCLK&!SCE"),
+    ("SCE", {"CLK": 0, "GATE": 1}, None, "!CLK&GATE"),
+])
+@pytest.mark.parametrize("name, value, fails", [
+    ("output_high", 0.1 * VDD * 1.01, True),
+    ("output_high", 0.1 * VDD * 0.99, False),
+    ("output_low", -0.1 * VDD * 1.01, True),
+    ("output_low", -0.1 * VDD * 0.99, False),
+])
+def test_pin_output_limit_when_low(models, pin, side, stored, state, name, value, fails):
+    respond = pin_response(changes={name: value})
+    if fails:
+        with pytest.raises(CharacterisationError, match=re.escape(f"GCLK reached {value} V")):
+            pin_run(pin, side, stored, respond=respond)
+    else:
+        assert pin_run(pin, side, stored, respond=respond)[0]["when"] == state
+
+
+@pytest.mark.parametrize("pin, side, state", [
+    ("GATE", {"CLK": 1, "SCE": 0}, "CLK&GCLK&!SCE"),
+    ("SCE", {"CLK": 1, "GATE": 0}, "CLK&!GATE&GCLK"),
+])
+@pytest.mark.parametrize("name, value, fails", [
+    ("output_low", VDD - 0.1 * VDD * 1.01, True),
+    ("output_low", VDD - 0.1 * VDD * 0.99, False),
+    ("output_high", VDD + 0.1 * VDD * 1.01, True),
+    ("output_high", VDD + 0.1 * VDD * 0.99, False),
+])
+def test_pin_output_limit_when_high(models, pin, side, state, name, value, fails):
+    respond = pin_response(changes={name: value})
+    if fails:
+        with pytest.raises(CharacterisationError, match=re.escape(f"GCLK reached {value} V")):
+            pin_run(pin, side, 1, respond=respond)
+    else:
+        assert pin_run(pin, side, 1, respond=respond)[0]["when"] == state
+
+
+def test_pin_energy_missing_measure_fails(models):
+    def respond(trial):
+        values = pin_response()(trial)
+        del values["output_high"]
+        return values
+
+    with pytest.raises(RunError, match="output_high_0 is missing"):
+        pin_run("GATE", {"CLK": 0, "SCE": 0}, respond=respond)
 
 
 # CAPACITANCE
@@ -491,9 +705,20 @@ def test_missing_measure_fails(models):
 
 # WHOLE CELL
 
+PIN_STATES = {
+    "dlclkp_4": {"CLK": ["!GATE"], "GATE": ["!CLK", "CLK&!GCLK", "CLK&GCLK"]},
+    "sdlclkp_1": {
+        "CLK": ["!GATE&!SCE"],
+        "GATE": ["!CLK&!SCE", "CLK&!GCLK&!SCE", "CLK&GCLK&!SCE", "!CLK&SCE", "CLK&!GCLK&SCE", "CLK&GCLK&SCE"],
+        "SCE": ["!CLK&!GATE", "CLK&!GATE&!GCLK", "CLK&!GATE&GCLK", "!CLK&GATE", "CLK&GATE&!GCLK", "CLK&GATE&GCLK"],
+    },
+}
+
+
 @pytest.mark.parametrize("cell, pins", [(DLCLKP_4, ["CLK", "GATE"]), (SDLCLKP_1, ["CLK", "GATE", "SCE"])])
 def test_whole_cell_with_fake_runs(models, cell, pins):
-    simulator = Simulator(delay=plane, capacitance=capacitance_response(), leakage=leakage_response())
+    simulator = Simulator(delay=plane, capacitance=capacitance_response(), leakage=leakage_response(),
+                          pin_energy=pin_response())
     model = characteriser(simulator).clock_gate(cell.name, 20.0)
     assert model["cell"] == cell.full_name
     assert sorted(model["pins"]) == sorted(pins + ["GCLK", "M0"])
@@ -509,3 +734,34 @@ def test_whole_cell_with_fake_runs(models, cell, pins):
     assert model["pins"]["CLK"]["clock"] is True
     for pin in pins:
         assert model["pins"][pin]["rise_capacitance"] == near(2.0 * FF)
+
+    # 36 fJ drawn on the rise and 9 fJ on the fall, less the leakage over each window
+    for pin in pins:
+        groups = model["pins"][pin]["internal_power"]
+        assert [group["when"] for group in groups] == PIN_STATES[cell.name][pin]
+        assert len(model["pins"][pin]["refinement"]) == len(groups)
+        for group in groups:
+            assert group["index_1"] == SETTINGS["slews"]
+            assert all(0 < value < 36 * FJ for value in group["rise_power"])
+            assert all(0 < value < 9 * FJ for value in group["fall_power"])
+
+
+def test_pin_energy_step_stops_at_twelve_points(models):
+    def respond(trial):
+        low, high = gclk_range(trial["pwl"], *trial["windows"]["output_low"])
+        times = trial["pwl"]["GATE"][0::2]
+        slew = times[2] - times[1]
+        rise = -(20 * FF if slew <= STEP_SLEW else 120 * FF)
+        return {"charge_inrise": rise, "charge_infall": -5 * FF, "output_low": low, "output_high": high}
+
+    simulator = Simulator(pin_energy=respond, thresholds=UNIT_RAMP_THRESHOLDS)
+    result = characteriser(simulator, UNIT_RAMP_THRESHOLDS).pin_energy(SDLCLKP_1, "GATE", {"CLK": 0, "SCE": 0})
+    assert len(result["index_1"]) == 12
+    assert result["refinement"]["missed"] is True
+    assert result["refinement"]["worst"]["rise_energy"]["error"] > 1.5 * FJ
+
+
+def test_pin_energy_clock_high_needs_stored_bit(models):
+    simulator = Simulator(pin_energy=pin_response(), thresholds=UNIT_RAMP_THRESHOLDS)
+    with pytest.raises(CharacterisationError, match="stored bit"):
+        characteriser(simulator, UNIT_RAMP_THRESHOLDS).pin_energy(SDLCLKP_1, "GATE", {"CLK": 1, "SCE": 0})

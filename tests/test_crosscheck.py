@@ -1,10 +1,11 @@
-import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
 from liberty.parser import parse_liberty
+
+from conftest import kit_file
 
 from drubank.cli import kit_header, thresholds
 from drubank.corners import corner
@@ -24,14 +25,6 @@ SHARE = 0.02
 SLACK = 2e-12
 SPREAD = 0.1  # rise and fall must differ by more, so a swap shows
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)(?:\s|$)", re.I)
-
-
-def kit_file(*parts):
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    path = Path(root, "sky130A", *parts)
-    assert path.is_file(), f"kit file {path} is missing"
-    return path
 
 
 def measures(log, names):

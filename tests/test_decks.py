@@ -19,15 +19,19 @@ TRIALS = [
 ]
 SETTINGS = decks.settings()
 DELAY_MEASURES = ["delay_inrise", "delay_infall", "slew_rise", "slew_fall", "charge_inrise", "charge_infall"]
-
-
-@pytest.fixture
-def models(tmp_path, monkeypatch):
-    path = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    path.parent.mkdir(parents=True)
-    path.write_text("* stand-in for the kit models, never simulated\n")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    return path
+PIN_MEASURES = ["charge_inrise", "charge_infall", "output_low", "output_high"]
+PIN_TRIALS = [
+    {"slew": 10e-12, "stop": 2.304e-08, "rise_from": 2.95e-09, "rise_to": 1.302e-08, "fall_from": 1.302e-08,
+     "fall_to": 2.304e-08,
+     "pwl": {"CLK": "0 0 1e-09 0 1.05e-09 1.6 2.304e-08 1.6",
+             "GATE": "0 1.6 2e-09 1.6 2.05e-09 0 3e-09 0 3.02e-09 1.6 1.302e-08 1.6 1.304e-08 0 2.304e-08 0",
+             "SCE": "0 0.0 2e-09 0.0 2.05e-09 0.0 2.304e-08 0.0"}},
+    {"slew": 300e-12, "stop": 2.4e-08, "rise_from": 2.95e-09, "rise_to": 1.35e-08, "fall_from": 1.35e-08,
+     "fall_to": 2.4e-08,
+     "pwl": {"CLK": "0 0 1e-09 0 1.05e-09 1.6 2.4e-08 1.6",
+             "GATE": "0 1.6 2e-09 1.6 2.05e-09 0 3e-09 0 3.5e-09 1.6 1.35e-08 1.6 1.4e-08 0 2.4e-08 0",
+             "SCE": "0 0.0 2e-09 0.0 2.05e-09 0.0 2.4e-08 0.0"}},
+]
 
 
 def delay_deck(netlist="/cells/sky130_fd_sc_hd__sdlclkp_1.sp", scale=1, **changes):
@@ -39,6 +43,16 @@ def delay_deck(netlist="/cells/sky130_fd_sc_hd__sdlclkp_1.sp", scale=1, **change
     }
     context.update(changes)
     return decks.render("delay", CORNER, [netlist], scale=scale, **context)
+
+
+def pin_energy_deck(**changes):
+    context = {
+        "title": "* pin energy sdlclkp_1 GATE with CLK&GCLK&!SCE", "cell": "sky130_fd_sc_hd__sdlclkp_1",
+        "ports": ["CLK", "GATE", "SCE", "VGND", "VGND", "VPWR", "VPWR", "GCLK"], "inputs": ("CLK", "GATE", "SCE"),
+        "output": "GCLK", "pin": "GATE", "state": "CLK&GCLK&!SCE", "trials": PIN_TRIALS,
+    }
+    context.update(changes)
+    return decks.render("pin_energy", CORNER, ["/cells/sky130_fd_sc_hd__sdlclkp_1.sp"], **context)
 
 
 def leakage_deck(**changes):
@@ -110,13 +124,6 @@ def test_delay_deck_sets_side_inputs_and_load(models):
     assert "xdut CLK GATE SCE VGND VGND VPWR VPWR GCLK sky130_fd_sc_hd__sdlclkp_1" in lines
 
 
-def test_delay_deck_without_output_keeps_charges_only(models):
-    deck = delay_deck(output=None)
-    assert "cload" not in deck
-    assert measure_names(deck) == [f"{name}_{k}" for k in range(len(TRIALS))
-                                   for name in ("charge_inrise", "charge_infall")]
-
-
 def test_scale_tightens_transient_control(models):
     plain, tight = delay_deck(), delay_deck(scale=4)
     for name in ("reltol", "trtol"):
@@ -166,6 +173,48 @@ def test_missing_kit_models_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
     with pytest.raises(kit.KitError, match="sky130.lib.spice is missing"):
         delay_deck()
+
+
+# PIN ENERGY BENCH
+
+def test_pin_energy_deck_sources_every_input(models):
+    lines = pin_energy_deck().splitlines()
+    assert lines[0] == "* pin energy sdlclkp_1 GATE with CLK&GCLK&!SCE"
+    assert [line for line in lines if line.startswith("v")] == [
+        "vpwr VPWR 0 {vdd}", "vgnd VGND 0 0",
+        "vclk CLK 0 PWL(0 0 1n 0)", "vgate GATE 0 PWL(0 0 1n 0)", "vsce SCE 0 PWL(0 0 1n 0)"]
+    assert "xdut CLK GATE SCE VGND VGND VPWR VPWR GCLK sky130_fd_sc_hd__sdlclkp_1" in lines
+    assert not any(line.startswith("cload") for line in lines)
+
+
+def test_pin_energy_deck_has_one_run_per_trial(models):
+    lines = pin_energy_deck().splitlines()
+    steps = [line for line in lines if re.match(r"(alter|tran) ", line)]
+    expected = []
+    for trial in PIN_TRIALS:
+        expected += [f"alter @v{pin.lower()}[pwl] = [ {trial['pwl'][pin]} ]" for pin in ("CLK", "GATE", "SCE")]
+        expected.append(f"tran {SETTINGS['tstep']} {trial['stop']} 0 {SETTINGS['tmax']}")
+    assert steps == expected
+    assert [line for line in lines if line.startswith("* TRIAL ")] == [
+        "* TRIAL 0: GATE slew 1e-11 with CLK&GCLK&!SCE", "* TRIAL 1: GATE slew 3e-10 with CLK&GCLK&!SCE"]
+
+
+def test_pin_energy_measures_indexed_by_trial(models):
+    deck = pin_energy_deck()
+    assert measure_names(deck) == [f"{name}_{k}" for k in range(len(PIN_TRIALS)) for name in PIN_MEASURES]
+    lines = [line for line in deck.splitlines() if line.startswith("meas tran ") and line.split()[2].endswith("_1")]
+    assert lines == [
+        "meas tran charge_inrise_1 INTEG i(vpwr) FROM=2.95e-09 TO=1.35e-08",
+        "meas tran charge_infall_1 INTEG i(vpwr) FROM=1.35e-08 TO=2.4e-08",
+        "meas tran output_low_1 MIN v(GCLK) FROM=2.95e-09 TO=2.4e-08",
+        "meas tran output_high_1 MAX v(GCLK) FROM=2.95e-09 TO=2.4e-08",
+    ]
+
+
+def test_pin_energy_deck_without_a_source_fails(models):
+    trials = [{**PIN_TRIALS[0], "pwl": {pin: PIN_TRIALS[0]["pwl"][pin] for pin in ("CLK", "GATE")}}]
+    with pytest.raises(jinja2.UndefinedError, match="SCE"):
+        pin_energy_deck(trials=trials)
 
 
 # LEAKAGE BENCH

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from conftest import kit_file
+
 from drubank import assemble, decks
 from drubank.cells import clock_gate
 from drubank.characterise import Characteriser
@@ -24,14 +26,6 @@ ENABLED = {"GATE": 1, "SCE": 0}
 SHARE = 0.01
 SPREAD = 0.1  # rise and fall must differ by more, so a swap shows
 SAMPLES = 20  # fewest waveform points inside a window
-
-
-def kit_file(*parts):
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    path = Path(root, "sky130A", *parts)
-    assert path.is_file(), f"kit file {path} is missing"
-    return path
 
 
 def characteriser(build):

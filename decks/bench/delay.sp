@@ -10,9 +10,7 @@ v{{ pin | lower }} {{ pin }} 0 {{ level }}
 
 * STIMULUS AND LOAD
 vin {{ related }} 0 PULSE(0 {vdd} {{ trials[0].start }} {{ trials[0].ramp }} {{ trials[0].ramp }} {{ trials[0].width }} {{ trials[0].period }})
-{%- if output %}
 cload {{ output }} 0 {{ trials[0].load }}
-{%- endif %}
 xdut {{ ports | join(" ") }} {{ cell }}
 
 .control
@@ -22,16 +20,12 @@ set noaskquit
 
 * TRIAL {{ k }}: slew {{ trial.slew }} load {{ trial.load }}
 alter @vin[pulse] = [ 0 {{ corner.vdd }} {{ trial.start }} {{ trial.ramp }} {{ trial.ramp }} {{ trial.width }} {{ trial.period }} ]
-{%- if output %}
 alter cload = {{ trial.load }}
-{%- endif %}
 tran {{ tstep }} {{ trial.stop }} 0 {{ tmax }}
-{%- if output %}
 meas tran delay_inrise_{{ k }} TRIG v({{ related }}) VAL={{ corner.vdd * thresholds.input_rise }} RISE=1 TARG v({{ output }}) VAL={{ corner.vdd * thresholds.output_on_rise }} {{ edge_on_rise }}=1
 meas tran delay_infall_{{ k }} TRIG v({{ related }}) VAL={{ corner.vdd * thresholds.input_fall }} FALL=1 TARG v({{ output }}) VAL={{ corner.vdd * thresholds.output_on_fall }} {{ edge_on_fall }}=1
 meas tran slew_rise_{{ k }} TRIG v({{ output }}) VAL={{ corner.vdd * thresholds.slew_lower_rise }} RISE=1 TARG v({{ output }}) VAL={{ corner.vdd * thresholds.slew_upper_rise }} RISE=1
 meas tran slew_fall_{{ k }} TRIG v({{ output }}) VAL={{ corner.vdd * thresholds.slew_upper_fall }} FALL=1 TARG v({{ output }}) VAL={{ corner.vdd * thresholds.slew_lower_fall }} FALL=1
-{%- endif %}
 meas tran charge_inrise_{{ k }} INTEG i(vpwr) FROM={{ trial.rise_from }} TO={{ trial.rise_to }}
 meas tran charge_infall_{{ k }} INTEG i(vpwr) FROM={{ trial.fall_from }} TO={{ trial.fall_to }}
 {%- endfor %}
