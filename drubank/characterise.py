@@ -233,6 +233,16 @@ class Characteriser:
                 "refinement": {"missed": bool(missed_1 or missed_2), "worst": worst,
                                "points": [len(index_1), len(index_2)], "probes": len(cache)}}
 
+    def preamble(self, cell, pin, final, stored, stop, clock_at, side_at):
+        # the latch takes the stored bit while CLK is low, then the side inputs move
+        vdd = self.corner.vdd
+        final = level(final, vdd)
+        edge = PIN_PREAMBLE_RAMP
+        if pin == cell.clock:
+            return f"0 0 {clock_at} 0 {clock_at + edge} {final} {stop} {final}"
+        first = level(stored if pin == cell.enable else 0, vdd)
+        return f"0 {first} {side_at} {first} {side_at + edge} {final} {stop} {final}"
+
     def pin_trial(self, cell, pin, side, stored, slew):
         vdd = self.corner.vdd
         ramp = self.ramp(slew)
@@ -245,13 +255,8 @@ class Characteriser:
                 pwl[name] = f"0 0 {PIN_START} 0 {PIN_START + ramp} {vdd} {t1} {vdd} {t1 + ramp} 0 {stop} 0"
                 if name == cell.enable and stored:
                     pwl[name] = f"0 {vdd} 2e-09 {vdd} {2e-9 + edge} 0 " + pwl[name].split(" ", 2)[2]
-            elif name == cell.clock:
-                final = level(side[name], vdd)
-                pwl[name] = f"0 0 1e-09 0 {1e-9 + edge} {final} {stop} {final}"
             else:
-                first = level(stored if name == cell.enable else 0, vdd)
-                final = level(side[name], vdd)
-                pwl[name] = f"0 {first} 2e-09 {first} {2e-9 + edge} {final} {stop} {final}"
+                pwl[name] = self.preamble(cell, name, side[name], stored, stop, 1e-9, 2e-9)
         return {"slew": slew, "pwl": pwl, "stop": stop, "rise_from": PIN_START - 0.05e-9, "rise_to": t1,
                 "fall_from": t1, "fall_to": stop}
 
@@ -378,13 +383,7 @@ class Characteriser:
         for levels, stored, output in self.leakage_states(cell):
             pwl = {}
             for pin in cell.inputs:
-                if pin == cell.clock:
-                    final = level(levels[pin], vdd)
-                    pwl[pin] = f"0 0 2e-09 0 2.05e-09 {final} {stop} {final}"
-                else:
-                    first = level(stored if pin == cell.enable else 0, vdd)
-                    final = level(levels[pin], vdd)
-                    pwl[pin] = f"0 {first} 4e-09 {first} 4.05e-09 {final} {stop} {final}"
+                pwl[pin] = self.preamble(cell, pin, levels[pin], stored, stop, 2e-9, 4e-9)
             trials.append({"when": when({**levels, cell.output: output}), "pwl": pwl, "expect": output})
         measured = self.run("leakage", cell, f"leakage {cell.full_name}", trials, ["current", "earlier", "output"],
                             context={"inputs": cell.inputs, "output": cell.output})
