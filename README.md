@@ -22,7 +22,7 @@ Pass the tests (this is what `.ci/run` calls after installing the venv):
 
 ## What `make test` runs
 
-1. `unit`: the pytest suite under `tests/`, which includes three ngspice runs (the options study, the delay cross-check against the committed library, and the energy cross-check against a kept waveform).
+1. `unit`: the pytest suite under `tests/`. Three of its tests run ngspice with the kit models: the options test, the delay cross-check against the committed library, and the energy cross-check against a kept waveform.
 2. `sample`: the CI sample, characterised afresh into `build/` with two workers. It is both clock gates at `tt_027C_1v80`, all arcs.
 3. `signoff`: `signoff run signoff/drubank.toml`, whole, on the library just built. It also plants the faults listed there and compares the rebuilt library with `lib/` through `[[rebuilt]]`.
 4. `pending`: a print of `signoff/pending`.
@@ -31,17 +31,17 @@ No own check of the Verification section is built yet, so there is no step for t
 
 ## Step timings on 2 cores
 
-The figures come from one run of `.ci/run` on a fresh clone of commit 3d2617c with an empty HOME, pinned to two cores with `taskset -c 0,1` on this project's 8-core machine, while no other simulation ran.
+The figures come from one run of `.ci/run` on a fresh clone of commit d73afbf with an empty HOME, pinned to two cores with `taskset -c 0,1` on this project's 8-core machine.
 
 | step | time on 2 cores | budget |
 | --- | --- | --- |
 | install (venv and pip) | 17 s | 5 min with the unit tests |
-| `unit` (253 tests) | 24 s | |
-| `sample` | 215 s | 15 min |
+| `unit` (299 tests) | 26 s | |
+| `sample` | 187 s | 15 min |
 | `signoff`, one fault included | 8 s | 25 min |
-| whole `.ci/run` | 264 s | 55 min |
+| whole `.ci/run` | 238 s | 55 min |
 
-The sample's run identifier was 447af972cacb, the same as the committed library's, so the rebuild reproduces the committed models exactly.
+The sample's run identifier was 91d3d1a0d200, the same as the committed library's, so the rebuild reproduced the committed models exactly.
 
 ## Layout
 
