@@ -252,9 +252,11 @@ class Characteriser:
         pwl = {}
         for name in cell.inputs:
             if name == pin:
-                pwl[name] = f"0 0 {PIN_START} 0 {PIN_START + ramp} {vdd} {t1} {vdd} {t1 + ramp} 0 {stop} 0"
+                edges = f"{PIN_START} 0 {PIN_START + ramp} {vdd} {t1} {vdd} {t1 + ramp} 0 {stop} 0"
                 if name == cell.enable and stored:
-                    pwl[name] = f"0 {vdd} 2e-09 {vdd} {2e-9 + edge} 0 " + pwl[name].split(" ", 2)[2]
+                    pwl[name] = f"0 {vdd} 2e-09 {vdd} {2e-9 + edge} 0 " + edges
+                else:
+                    pwl[name] = "0 0 " + edges
             else:
                 pwl[name] = self.preamble(cell, name, side[name], stored, stop, 1e-9, 2e-9)
         return {"slew": slew, "pwl": pwl, "stop": stop, "rise_from": PIN_START - 0.05e-9, "rise_to": t1,

@@ -54,8 +54,8 @@ def characterise(args):
         temporary.write_text(json.dumps({"model": model, "refinement": refinement}, indent=1, sort_keys=True) + "\n")
         os.replace(temporary, path)
         print(f"{path}: {runner.started} ngspice runs so far")
-    write_cells_library(corner, header, build, args.cells)
-    record_run(args, corner, build)
+    identifier = write_cells_library(corner, header, build, args.cells)
+    record_run(args, corner, build, identifier)
     return 0
 
 
@@ -138,9 +138,7 @@ def write_cells_library(corner, header, build, cells, pending=PENDING):
     return identifier
 
 
-def record_run(args, corner, build):
-    models = [json.loads((Path(build) / "tables" / corner.name / f"{kit.full_name(cell)}.json").read_text())["model"]
-              for cell in args.cells]
+def record_run(args, corner, build, identifier):
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     cpu = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
@@ -151,7 +149,7 @@ def record_run(args, corner, build):
         writer = csv.writer(handle)
         if new:
             writer.writerow(["run", "command", "commit", "corner", "cores", "cpu_s"])
-        writer.writerow([run_identifier(models), f"drubank characterise --corner {corner.name} --cells "
+        writer.writerow([identifier, f"drubank characterise --corner {corner.name} --cells "
                          f"{' '.join(args.cells)} --jobs {args.jobs}", commit or "none", corner.name, args.jobs,
                          f"{cpu:.0f}"])
 
