@@ -34,7 +34,7 @@ Every deck is ``decks/header.sp`` followed by one bench, rendered by
    * - ``bench/capacitance.sp``
      - A ramp of 100 ps table slew up and down on one input, with the output
        held low. Rise and fall capacitance are the charge into the pin over
-       the swing.
+       the swing, each in a window that ends 3 ns after its ramp.
    * - ``bench/leakage.sp``
      - One static state, set up by a short sequence that loads the latch,
        then held for 1 ms with ``gmin`` at 1e-15 S. The supply current at the
@@ -42,6 +42,13 @@ Every deck is ``decks/header.sp`` followed by one bench, rendered by
 
 The ramp of a table slew ``s`` lasts ``s / 0.6``, from the kit header's 20
 and 80 percent slew thresholds and its slew derate of 1.
+
+Every charge is read from a 1 F capacitor that a current-controlled source
+charges with the measured current (``VPWR`` in the delay and pin energy
+benches, the pin's own source in the capacitance bench). The simulator
+integrates it with the circuit, and the bench reads it at both ends of each
+window. Each run goes on 0.1 ns past its last window, because a ``FIND`` at
+the very last time point can fall outside the run.
 
 Definitions
 -----------
@@ -85,23 +92,119 @@ Simulator options
 -----------------
 
 The header integrates with Gear at ``reltol=1.25e-4`` and ``trtol=0.01875``,
-with a 10 ps print step and a 100 ps ``tmax``. The architecture's starting
-options (``reltol=1e-3``, ``trtol=0.15``) were tried first and failed the
-options test (``tests/test_options.py``), which holds every figure of one
-delay point within 0.5 ps or 0.5 percent of a run at tolerances four times
-tighter. Against a run 32 times tighter they put a rising ``GCLK`` slew
-12.7 ps (6 percent) off at 1.5 ns and 142 fF, and the rising-edge energy 18
-percent off, because that energy is a small remainder after the load's C
-times VDD squared. ``reports/options_study.txt``, made by
-``reports/options_study.py`` on ``sdlclkp_1`` at four points, gives the
-largest error at each setting. At the chosen options the worst figures are
-1.4 ps on that slew and 0.11 fJ on that energy.
+with a 10 ps print step and a 100 ps ``tmax``. The options test
+(``tests/test_options.py``) holds one point of every bench (delay,
+capacitance, pin energy and leakage) within 0.5 ps or 0.5 percent of the same
+point at tolerances four times tighter. The architecture's starting options
+(``reltol=1e-3``, ``trtol=0.15``) were tried first and failed it. Against a
+run 32 times tighter they put a rising ``GCLK`` slew 12.7 ps (6 percent) off
+at 1.5 ns and 142 fF, and the rising-edge energy 18 percent off, because that
+energy is a small remainder after the load's C times VDD squared.
+
+The benches first read each charge with ``.measure INTEG`` over the stored
+time points, which lie up to 100 ps apart. That reading put the rising
+capacitance of every clock-gate pin 7 to 8 percent high (``sdlclkp_1``
+``CLK`` read 2.717 fF against 2.514 fF at scale 4) while the falling figure
+agreed, and it failed the capacitance point of the options test. The same
+reading put the delay bench's rising energy 0.94 percent and the pin energy
+0.16 percent off a run 32 times tighter. With the 1 F integrator these are
+0.00, 0.08 and 0.09 percent.
+
+``reports/options_study.txt``, made by ``reports/options_study.py``, gives the
+largest error of every figure of every bench at each setting against a run
+32 times tighter, once on the benches that read ``INTEG`` and once on the
+benches with the integrator. At the chosen options the worst figures are now
+1.3 ps (0.39 percent) on the rising ``GCLK`` slew at 1.5 ns and 142 fF, and
+0.26 percent (0.05 fJ) on the delay bench's falling energy.
+
+Capacitance
+-----------
+
+The cross-check integrates the small-signal input capacitance at 1 kHz over
+the pin level from 0 to VDD in 5 mV steps, with the other inputs low and the
+kit's own cell netlist. With ``CLK`` high the latch of a closed gate can hold
+either level, so the operating point is steered to the stored zero and
+``GCLK`` is checked to stay low. ``reports/capacitance_study.txt``, made by
+``reports/capacitance_study.py``, compares every clock-gate pin of the
+committed library with the bench at scale 4 and with this cross-check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 14 14 14 14 14
+
+   * - cell
+     - pin
+     - rise (fF)
+     - fall (fF)
+     - small signal (fF)
+     - rise against it
+     - fall against it
+   * - ``sdlclkp_1``
+     - ``CLK``
+     - 2.5138
+     - 2.4964
+     - 2.5131
+     - +0.03 %
+     - -0.66 %
+   * - ``sdlclkp_1``
+     - ``GATE``
+     - 1.3323
+     - 1.3322
+     - 1.3323
+     - 0.00 %
+     - 0.00 %
+   * - ``sdlclkp_1``
+     - ``SCE``
+     - 1.3136
+     - 1.3136
+     - 1.3202
+     - -0.50 %
+     - -0.50 %
+   * - ``dlclkp_4``
+     - ``CLK``
+     - 3.1576
+     - 3.1294
+     - 3.1563
+     - +0.04 %
+     - -0.85 %
+   * - ``dlclkp_4``
+     - ``GATE``
+     - 1.2894
+     - 1.2775
+     - 1.2962
+     - -0.52 %
+     - -1.44 %
+
+Every figure of the library agrees with the bench at scale 4 within 0.01
+percent. Two slow nodes, found by runs of the kit netlist at the header's
+options, separate the bench from the small-signal figure.
+
+- A falling ``CLK`` leaves ``x1.a_1094_47#`` of a closed ``sdlclkp_1``, the
+  node between its two series nfets, below ground. It sits at 9.6 mV before
+  the rising edge, at -0.27 V when the falling window ends, at -0.15 V after
+  1 us and back at 9.6 mV after 1 ms. About 32 aC stays out of the falling
+  window, so the fall figure is 0.66 percent below the small-signal one.
+- A pfet that passes a low leaves its node near the threshold, and that node
+  discharges over microseconds. On ``dlclkp_4`` ``GATE``
+  (``tests/cases/capacitance/gate_slow_node.sp``) node ``x1.a_381_369#`` is at
+  0.75 V when the window ends and 0.49 V after 100 us, and the charge into
+  ``GATE`` grows from 2.3210 fC at the end of the window to 2.3331 fC after
+  10 us, which is the small-signal figure. On ``sdlclkp_1`` ``SCE`` the node
+  ``x1.a_109_369#`` is at 0.71 V when the window ends and 0.46 V after 1 ms.
+
+Neither slow charge loads the driving edge, so the bench keeps its 3 ns
+window. The rising figure of ``dlclkp_4`` ``GATE`` is 0.52 percent from the
+cross-check, past the 0.5 percent asked for it, and stands in
+``signoff/pending`` as ``design:crosscheck:capacitance_slow_nodes``. The test
+``tests/test_crosscheck.py::test_capacitance_against_small_signal`` holds
+``sdlclkp_1`` ``CLK`` rise within 0.2 percent, which catches rise and fall
+swapped, and fall within 1.5 percent.
 
 Results
 -------
 
 The committed library ``lib/tt_027C_1v80/drubank_cells_tt_027C_1v80.lib`` is
-run ``91d3d1a0d200`` of ``reports/runs.csv`` (325 CPU seconds on two
+run ``65b2dc0dadb1`` of ``reports/runs.csv`` (315 CPU seconds on eight
 workers). The figures below are that run's, and the kit comparison is the
 signoff run on it.
 
@@ -117,7 +220,7 @@ signoff run on it.
      - 8 by 7
    * - ``max_capacitance``
      - 142.4 fF
-     - 569.0 fF
+     - 568.9 fF
    * - points simulated in refinement
      - 173
      - 153
@@ -125,8 +228,8 @@ signoff run on it.
      - 0.71 (``cell_fall``, 2.6 ps)
      - 0.98 (``fall_transition``, 0.98 ps)
    * - ``CLK`` capacitance, rise and fall
-     - 2.72 fF, 2.50 fF
-     - 3.39 fF, 3.13 fF
+     - 2.514 fF, 2.496 fF
+     - 3.158 fF, 3.129 fF
    * - leakage over the states
      - 8.45 to 19.4 pW
      - 13.7 to 18.4 pW
@@ -135,9 +238,15 @@ signoff run on it.
      - 1, 3, none
 
 The median error of our delay and slew tables against the kit's
-``tt_025C_1v80`` tables is 14.1 percent over 444 entries, against a limit of 25
+``tt_025C_1v80`` tables is 14.12 percent over 444 entries, against a limit of 25
 percent for plain netlists. Our netlists carry no parasitics, and the kit's
 tables are mostly slower where the load is small (for ``sdlclkp_1`` at 10 ps
 and 0.5 fF the kit gives a ``cell_rise`` of 87.7 ps and we give 61.7 ps).
 Every arc, capacitance,
 leakage and energy item of signoff's ``arcs`` check passes on this library.
+
+Against run ``91d3d1a0d200``, which read its charges by ``INTEG``, the rising
+capacitances fell by 6.7 to 7.5 percent, the energy entries moved by up to
+1.6 fJ (``dlclkp_4`` ``GATE`` rising under ``CLK&!GCLK`` at 10 ps, from
+-3.66 fJ to -2.05 fJ, which is now flat over the slews), and no delay or slew
+moved by more than 0.7 ps.

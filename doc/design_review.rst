@@ -207,3 +207,43 @@ part must follow.
        library, and the committed copy is held to it by ``[[rebuilt]]``. For
        the banks, CI must write every library afresh with the current writer
        from committed tables plus the fresh sample. Row design:review2:case6.
+
+Repairs after the first cells
+-----------------------------
+
+Findings made on the built clock gates after the reviews. Each row names the
+test that now covers it.
+
+.. list-table:: Repairs
+   :header-rows: 1
+   :widths: 5 20 25 8 24 18
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The committed ``rise_capacitance`` of every clock-gate pin read 7 to
+       8 percent high, while the fall figure agreed. ``.measure INTEG``
+       summed the pin current over the stored time points, which lie up to
+       100 ps apart at the header's options, while the ramp lasts 167 ps.
+       Signoff compares capacitance only within a factor of 1.35, and the
+       options test covered only the delay bench.
+     - ``sdlclkp_1`` ``CLK`` with ``!GATE&!SCE`` at 100 ps slew gave
+       2.717 fF at the header's options against 2.514 fF at scale 4 and
+       2.513 fF by small-signal admittance integrated over the ``CLK``
+       level.
+     - high
+     - Every bench that reads a charge integrates its current into a 1 F
+       capacitor through a current-controlled source, and reads that node
+       at both ends of each window. The supply windows of the delay and pin
+       energy benches had the same reading, 0.94 and 0.16 percent off at
+       the header's options, and changed with it
+       (reports/options_study.txt).
+     - ``tests/test_options.py`` (one point of every bench, within 0.5 ps
+       or 0.5 percent of scale 4) and
+       ``tests/test_crosscheck.py::test_capacitance_against_small_signal``.
+       Every energy table entry is not yet reached by an own check
+       (signoff/pending row design:mutation:energy_entries).

@@ -13,6 +13,8 @@ LOAD_SEARCH_STEPS = 4
 PIN_START = 3e-9  # after the latch is loaded and the side inputs are set
 PIN_PREAMBLE_RAMP = 50e-12
 LEAKAGE_SETTLED = 0.01  # share the current may move over the second half
+RUN_PAST = 0.1e-9  # FIND at the very last time point can fall outside the run
+WINDOW_CHARGES = ["charge_rise_from", "charge_rise_to", "charge_fall_from", "charge_fall_to"]
 
 
 class CharacterisationError(RuntimeError):
@@ -31,13 +33,19 @@ def level(value, vdd):
     return vdd if value else 0.0
 
 
+def window_charges(values):
+    return (values["charge_rise_to"] - values["charge_rise_from"],
+            values["charge_fall_to"] - values["charge_fall_from"])
+
+
 def when(levels):
     return "&".join(("" if value else "!") + pin for pin, value in sorted(levels.items()))
 
 
 class Characteriser:
-    def __init__(self, corner, runner, netlists, thresholds, max_transition):
+    def __init__(self, corner, runner, netlists, thresholds, max_transition, scale=1):
         self.corner = corner
+        self.scale = scale
         self.runner = runner
         self.netlists = netlists
         self.thresholds = thresholds
@@ -54,8 +62,8 @@ class Characteriser:
 
     def deck(self, bench, cell, title, **context):
         includes = [self.netlists[cell.full_name]]
-        return decks.render(bench, self.corner, includes, title=f"* {title}", cell=cell.full_name,
-                            ports=self.connections(cell), **context)
+        return decks.render(bench, self.corner, includes, scale=self.scale, title=f"* {title}",
+                            cell=cell.full_name, ports=self.connections(cell), **context)
 
     @staticmethod
     def connections(cell):
@@ -92,10 +100,11 @@ class Characteriser:
         ramp = self.ramp(slew)
         width = SETTLE
         fall_start = START + ramp + width
-        stop = fall_start + ramp + SETTLE
+        end = fall_start + ramp + SETTLE
+        stop = end + RUN_PAST
         return {"slew": slew, "load": load, "start": START, "ramp": ramp, "width": width,
                 "period": 2 * stop, "stop": stop, "rise_from": START / 2, "rise_to": fall_start,
-                "fall_from": fall_start, "fall_to": stop}
+                "fall_from": fall_start, "fall_to": end}
 
     def switching(self, cell, related, output, side, points):
         return self.switching_batch(cell, related, output, [(side, points)])[0]
@@ -104,7 +113,7 @@ class Characteriser:
         if not output:
             raise CharacterisationError(f"{cell.name}: a delay trial from {related} needs an output pin")
         vdd = self.corner.vdd
-        required = ["delay_inrise", "delay_infall", "slew_rise", "slew_fall", "charge_inrise", "charge_infall"]
+        required = ["delay_inrise", "delay_infall", "slew_rise", "slew_fall"] + WINDOW_CHARGES
         groups, plans = [], []
         for side, points in requests:
             context = {
@@ -120,8 +129,9 @@ class Characteriser:
         for (title, trials, (high, low)), measured in zip(plans, self.run_groups(groups)):
             figures = []
             for trial, values in zip(trials, measured):
-                rise = -values["charge_inrise"] * vdd - high * (trial["rise_to"] - trial["rise_from"])
-                fall = -values["charge_infall"] * vdd - low * (trial["fall_to"] - trial["fall_from"])
+                rise_charge, fall_charge = window_charges(values)
+                rise = -rise_charge * vdd - high * (trial["rise_to"] - trial["rise_from"])
+                fall = -fall_charge * vdd - low * (trial["fall_to"] - trial["fall_from"])
                 figure = {"rise_energy": rise - trial["load"] * vdd * vdd, "fall_energy": fall,
                           "cell_rise": values["delay_inrise"], "cell_fall": values["delay_infall"],
                           "rise_transition": values["slew_rise"], "fall_transition": values["slew_fall"]}
@@ -247,7 +257,8 @@ class Characteriser:
         vdd = self.corner.vdd
         ramp = self.ramp(slew)
         t1 = PIN_START + ramp + SETTLE
-        stop = t1 + ramp + SETTLE
+        end = t1 + ramp + SETTLE
+        stop = end + RUN_PAST
         edge = PIN_PREAMBLE_RAMP
         pwl = {}
         for name in cell.inputs:
@@ -260,7 +271,7 @@ class Characteriser:
             else:
                 pwl[name] = self.preamble(cell, name, side[name], stored, stop, 1e-9, 2e-9)
         return {"slew": slew, "pwl": pwl, "stop": stop, "rise_from": PIN_START - 0.05e-9, "rise_to": t1,
-                "fall_from": t1, "fall_to": stop}
+                "fall_from": t1, "fall_to": end}
 
     def pin_energy(self, cell, pin, side, stored=None):
         return self.pin_energies(cell, [(pin, side, stored)])[0]
@@ -298,7 +309,7 @@ class Characteriser:
                           self.leakage_power[when({**levels, cell.output: output})])
         context = {"inputs": cell.inputs, "output": cell.output, "pin": pin, "state": state}
         title = f"pin energy {cell.full_name} {pin} with {state}"
-        required = ["charge_inrise", "charge_infall", "output_low", "output_high"]
+        required = WINDOW_CHARGES + ["output_low", "output_high"]
         index = list(self.settings["slews"])
         cache = {}
 
@@ -312,9 +323,10 @@ class Characteriser:
                     if abs(values[name] - level(output, vdd)) > 0.1 * vdd:
                         raise CharacterisationError(f"{title}: {cell.output} reached {values[name]} V "
                                                     f"at slew {trial['slew']}")
+                rise_charge, fall_charge = window_charges(values)
                 cache[_key(trial["slew"])[0]] = {
-                    "rise_energy": -values["charge_inrise"] * vdd - powers[0] * (trial["rise_to"] - trial["rise_from"]),
-                    "fall_energy": -values["charge_infall"] * vdd - powers[1] * (trial["fall_to"] - trial["fall_from"]),
+                    "rise_energy": -rise_charge * vdd - powers[0] * (trial["rise_to"] - trial["rise_from"]),
+                    "fall_energy": -fall_charge * vdd - powers[1] * (trial["fall_to"] - trial["fall_from"]),
                 }
             values = [cache[_key(s)[0]] for s in index]
             probes = [cache[_key(s)[0]] for s in middles]
@@ -345,22 +357,24 @@ class Characteriser:
         ramp = self.ramp(self.settings["capacitance_slew"])
         t0 = 1e-9
         t1 = t0 + ramp + 3e-9
-        stop = t1 + ramp + 3e-9
+        end = t1 + ramp + 3e-9
+        stop = end + RUN_PAST
         groups, titles = [], []
         for pin, side in requests:
             pwl = {p: f"0 {level(side.get(p, 0), vdd)} {stop} {level(side.get(p, 0), vdd)}" for p in cell.inputs}
             pwl[pin] = f"0 0 {t0} 0 {t0 + ramp} {vdd} {t1} {vdd} {t1 + ramp} 0 {stop} 0"
-            trial = {"pin": pin, "side": when(side), "pwl": pwl, "stop": stop, "rise_from": t0 - 0.05e-9,
-                     "rise_to": t1, "fall_from": t1, "fall_to": stop}
+            trial = {"side": when(side), "pwl": pwl, "stop": stop, "rise_from": t0 - 0.05e-9,
+                     "rise_to": t1, "fall_from": t1, "fall_to": end}
             title = f"capacitance {cell.full_name} {pin} with {when(side)}"
             titles.append((title, side))
-            groups.append(("capacitance", cell, title, [trial], {"inputs": cell.inputs, "output": cell.output},
-                           ["charge_rise", "charge_fall", "output"], ()))
+            groups.append(("capacitance", cell, title, [trial],
+                           {"inputs": cell.inputs, "output": cell.output, "pin": pin}, WINDOW_CHARGES + ["output"], ()))
         figures = []
         for (title, side), [values] in zip(titles, self.run_groups(groups)):
             if values["output"] > 0.1 * vdd:
                 raise CharacterisationError(f"{title}: {cell.output} moved to {values['output']} V")
-            rise, fall = -values["charge_rise"] / vdd, values["charge_fall"] / vdd
+            rise_charge, fall_charge = window_charges(values)
+            rise, fall = -rise_charge / vdd, fall_charge / vdd
             if not (rise > 0 and fall > 0):
                 raise CharacterisationError(f"{title}: charge gives {rise} F rising and {fall} F falling")
             figures.append({"rise_capacitance": rise, "fall_capacitance": fall, "when": when(side)})

@@ -68,7 +68,27 @@ def read_trials(deck):
             window = re.search(r"FROM=(\S+) TO=(\S+)", line)
             if window:
                 trials[-1]["windows"][name.rsplit("_", 1)[0]] = (float(window.group(1)), float(window.group(2)))
+            end = re.search(r"FIND v\(charge\) AT=(\S+)$", line)
+            if end:
+                trials[-1]["windows"][name.rsplit("_", 1)[0]] = float(end.group(1))
+    for trial in trials:
+        windows = trial["windows"]
+        for edge, name in (("rise", "charge_inrise"), ("fall", "charge_infall")):
+            if f"charge_{edge}_from" in windows:
+                windows[name] = (windows.pop(f"charge_{edge}_from"), windows.pop(f"charge_{edge}_to"))
     return trials
+
+
+def window_measures(values):
+    # the fakes give a charge per window, the benches read the integrator at both ends of each
+    values = dict(values)
+    rise = values.pop("charge_inrise", values.pop("charge_rise", None))
+    fall = values.pop("charge_infall", values.pop("charge_fall", None))
+    if rise is not None:
+        values.update(charge_rise_from=1 * FF, charge_rise_to=1 * FF + rise)
+    if fall is not None:
+        values.update(charge_fall_from=1 * FF + (rise or 0.0), charge_fall_to=1 * FF + (rise or 0.0) + fall)
+    return values
 
 
 def pwl_at(values, time):
@@ -139,7 +159,7 @@ class Simulator:
             side = side_levels(job.deck)
             result = {}
             for k, trial in enumerate(read_trials(job.deck)):
-                values = self.answer(bench, side, trial)
+                values = window_measures(self.answer(bench, side, trial))
                 for name in trial["measures"]:
                     base, index = name.rsplit("_", 1)
                     assert int(index) == k
@@ -366,10 +386,10 @@ def charges(side, slew, load):
 def energy_windows(deck):
     windows = {}
     for line in deck.splitlines():
-        match = re.match(r"meas tran (charge_in\w+)_0 INTEG i\(vpwr\) FROM=(\S+) TO=(\S+)$", line)
+        match = re.match(r"meas tran charge_(rise|fall)_(from|to)_0 FIND v\(charge\) AT=(\S+)$", line)
         if match:
-            windows[match.group(1)] = (float(match.group(2)), float(match.group(3)))
-    return windows
+            windows.setdefault(f"charge_in{match.group(1)}", {})[match.group(2)] = float(match.group(3))
+    return {name: (ends["from"], ends["to"]) for name, ends in windows.items()}
 
 
 @pytest.mark.parametrize("high, low, rise, fall", [

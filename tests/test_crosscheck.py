@@ -1,5 +1,7 @@
 import re
 import shutil
+
+import numpy as np
 import subprocess
 from pathlib import Path
 
@@ -15,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt_027C_1v80"
 LIBRARY = ROOT / "lib" / CORNER / f"drubank_cells_{CORNER}.lib"
 DECK = Path(__file__).parent / "cases" / "crosscheck" / "clk_to_gclk.sp"
+AC_DECK = Path(__file__).parent / "cases" / "crosscheck" / "clk_capacitance_ac.sp"
 CELL = "sky130_fd_sc_hd__sdlclkp_1"
 VDD = 1.8
 START = 0.1e-9
@@ -24,6 +27,12 @@ FIGURES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SHARE = 0.02
 SLACK = 2e-12
 SPREAD = 0.1  # rise and fall must differ by more, so a swap shows
+
+# CAPACITANCE
+FREQUENCY = 1e3  # every node driven through a channel follows
+LEVEL_STEP = 0.005
+RISE_SHARE = 0.002
+FALL_SHARE = 0.015  # the falling edge leaves x1.a_1094_47# below its held level
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)(?:\s|$)", re.I)
 
 
@@ -110,3 +119,40 @@ def test_delay_against_second_simulation(tmp_path):
         slack = max(SLACK, SHARE * abs(measured[name]))
         assert abs(expected[name] - measured[name]) <= slack, (
             f"{name} {expected[name]:.6e} s in the library against {measured[name]:.6e} s simulated")
+
+
+def test_capacitance_against_small_signal(tmp_path):
+    library = parse_liberty(LIBRARY.read_text()) if LIBRARY.is_file() else None
+    assert library is not None, f"committed library {LIBRARY} is missing"
+    farad = capacitance_scale(kit_header(corner(CORNER))["capacitive_load_unit"])
+    pin = library.get_group("cell", CELL).get_group("pin", "CLK")
+    expected = {edge: float(pin[edge]) * farad for edge in ("rise_capacitance", "fall_capacitance")}
+    assert expected["rise_capacitance"] - expected["fall_capacitance"] > 2 * RISE_SHARE * expected["rise_capacitance"], (
+        f"CLK rise {expected['rise_capacitance']:.6e} F and fall {expected['fall_capacitance']:.6e} F are too close "
+        "to catch a swap")
+
+    # SMALL SIGNAL OVER THE CLK LEVEL
+    levels = np.linspace(0.0, VDD, round(VDD / LEVEL_STEP) + 1)
+    sweep = []
+    for k, level in enumerate(levels):
+        sweep += [f"alter vclk dc = {level:.6f}", "op", f"let output_{k} = v(gclk)", f"print output_{k}",
+                  f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", f"let current_{k} = imag(vclk#branch)",
+                  f"print current_{k}"]
+    deck = AC_DECK.read_text().format(
+        models=kit_file("libs.tech", "combined", "sky130.lib.spice"),
+        cells=kit_file("libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice"),
+        sweep="\n".join(sweep))
+    names = [f"{name}_{k}" for k in range(len(levels)) for name in ("output", "current")]
+    measured = measures(simulate(deck, tmp_path), names)
+    outputs = np.array([measured[f"output_{k}"] for k in range(len(levels))])
+    assert outputs.max() < 0.1 * VDD, f"GCLK reached {outputs.max()} V, so the latch did not hold its zero"
+    capacitance = -np.array([measured[f"current_{k}"] for k in range(len(levels))]) / (2 * np.pi * FREQUENCY)
+    assert capacitance.min() > 0, f"small-signal capacitance {capacitance.min():.3e} F at some CLK level"
+    charge = np.trapezoid(capacitance, levels)
+
+    # COMPARISON
+    small_signal = charge / VDD
+    for edge, share in (("rise_capacitance", RISE_SHARE), ("fall_capacitance", FALL_SHARE)):
+        print(f"CLK {edge}: library {expected[edge]:.6e} F, small signal {small_signal:.6e} F")
+        assert abs(expected[edge] - small_signal) <= share * small_signal, (
+            f"CLK {edge} {expected[edge]:.6e} F in the library against {small_signal:.6e} F by small signal")

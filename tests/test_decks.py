@@ -18,8 +18,9 @@ TRIALS = [
      "stop": 2.51e-08, "rise_from": 5e-11, "rise_to": 1.26e-08, "fall_from": 1.26e-08, "fall_to": 2.51e-08},
 ]
 SETTINGS = decks.settings()
-DELAY_MEASURES = ["delay_inrise", "delay_infall", "slew_rise", "slew_fall", "charge_inrise", "charge_infall"]
-PIN_MEASURES = ["charge_inrise", "charge_infall", "output_low", "output_high"]
+WINDOW_CHARGES = ["charge_rise_from", "charge_rise_to", "charge_fall_from", "charge_fall_to"]
+DELAY_MEASURES = ["delay_inrise", "delay_infall", "slew_rise", "slew_fall"] + WINDOW_CHARGES
+PIN_MEASURES = WINDOW_CHARGES + ["output_low", "output_high"]
 PIN_TRIALS = [
     {"slew": 10e-12, "stop": 2.304e-08, "rise_from": 2.95e-09, "rise_to": 1.302e-08, "fall_from": 1.302e-08,
      "fall_to": 2.304e-08,
@@ -64,6 +65,21 @@ def leakage_deck(**changes):
     }
     context.update(changes)
     return decks.render("leakage", CORNER, ["/cells/sky130_fd_sc_hd__dlclkp_4.sp"], **context)
+
+
+def capacitance_deck(drop=(), **changes):
+    context = {
+        "title": "* capacitance dlclkp_4 GATE with !CLK", "cell": "sky130_fd_sc_hd__dlclkp_4",
+        "ports": ["CLK", "GATE", "VGND", "VGND", "VPWR", "VPWR", "GCLK"], "inputs": ("CLK", "GATE"),
+        "output": "GCLK", "pin": "GATE",
+        "trials": [{"side": "!CLK", "stop": 7.43e-09, "rise_from": 9.5e-10, "rise_to": 4.17e-09,
+                    "fall_from": 4.17e-09, "fall_to": 7.33e-09,
+                    "pwl": {"CLK": "0 0 7.43e-09 0", "GATE": "0 0 1e-09 0 1.17e-09 1.6 4.17e-09 1.6 4.33e-09 0"}}],
+    }
+    context.update(changes)
+    for name in drop:
+        del context[name]
+    return decks.render("capacitance", CORNER, ["/cells/sky130_fd_sc_hd__dlclkp_4.sp"], **context)
 
 
 def option(deck, name):
@@ -112,8 +128,18 @@ def test_delay_deck_has_one_run_per_trial(models):
 def test_delay_measures_indexed_by_trial(models):
     deck = delay_deck()
     assert measure_names(deck) == [f"{name}_{k}" for k in range(len(TRIALS)) for name in DELAY_MEASURES]
-    charge = [line for line in deck.splitlines() if line.startswith("meas tran charge_infall_1 ")]
-    assert charge == ["meas tran charge_infall_1 INTEG i(vpwr) FROM=1.06e-08 TO=2.11e-08"]
+    charge = [line for line in deck.splitlines() if line.startswith("meas tran charge_fall_")
+              and line.split()[2].endswith("_1")]
+    assert charge == ["meas tran charge_fall_from_1 FIND v(charge) AT=1.06e-08",
+                      "meas tran charge_fall_to_1 FIND v(charge) AT=2.11e-08"]
+
+
+@pytest.mark.parametrize("deck, source", [("delay", "vpwr"), ("pin_energy", "vpwr")])
+def test_supply_charge_integrated_with_the_circuit(models, deck, source):
+    lines = {"delay": delay_deck, "pin_energy": pin_energy_deck}[deck]().splitlines()
+    assert [line for line in lines if re.match(r"(fcharge|ccharge|\.ic) ", line)] == [
+        f"fcharge 0 charge {source} 1", "ccharge charge 0 1", ".ic v(charge)=0"]
+    assert not [line for line in lines if line.startswith("meas ") and " INTEG " in line]
 
 
 def test_delay_deck_sets_side_inputs_and_load(models):
@@ -204,8 +230,10 @@ def test_pin_energy_measures_indexed_by_trial(models):
     assert measure_names(deck) == [f"{name}_{k}" for k in range(len(PIN_TRIALS)) for name in PIN_MEASURES]
     lines = [line for line in deck.splitlines() if line.startswith("meas tran ") and line.split()[2].endswith("_1")]
     assert lines == [
-        "meas tran charge_inrise_1 INTEG i(vpwr) FROM=2.95e-09 TO=1.35e-08",
-        "meas tran charge_infall_1 INTEG i(vpwr) FROM=1.35e-08 TO=2.4e-08",
+        "meas tran charge_rise_from_1 FIND v(charge) AT=2.95e-09",
+        "meas tran charge_rise_to_1 FIND v(charge) AT=1.35e-08",
+        "meas tran charge_fall_from_1 FIND v(charge) AT=1.35e-08",
+        "meas tran charge_fall_to_1 FIND v(charge) AT=2.4e-08",
         "meas tran output_low_1 MIN v(GCLK) FROM=2.95e-09 TO=2.4e-08",
         "meas tran output_high_1 MAX v(GCLK) FROM=2.95e-09 TO=2.4e-08",
     ]
@@ -215,6 +243,27 @@ def test_pin_energy_deck_without_a_source_fails(models):
     trials = [{**PIN_TRIALS[0], "pwl": {pin: PIN_TRIALS[0]["pwl"][pin] for pin in ("CLK", "GATE")}}]
     with pytest.raises(jinja2.UndefinedError, match="SCE"):
         pin_energy_deck(trials=trials)
+
+
+# CAPACITANCE BENCH
+
+def test_capacitance_deck_integrates_the_pin_current(models):
+    lines = capacitance_deck().splitlines()
+    assert [line for line in lines if re.match(r"(fcharge|ccharge|\.ic) ", line)] == [
+        "fcharge 0 charge vgate 1", "ccharge charge 0 1", ".ic v(charge)=0"]
+    assert [line for line in lines if line.startswith("meas tran ")] == [
+        "meas tran charge_rise_from_0 FIND v(charge) AT=9.5e-10",
+        "meas tran charge_rise_to_0 FIND v(charge) AT=4.17e-09",
+        "meas tran charge_fall_from_0 FIND v(charge) AT=4.17e-09",
+        "meas tran charge_fall_to_0 FIND v(charge) AT=7.33e-09",
+        "meas tran output_0 MAX v(GCLK) FROM=9.5e-10 TO=7.33e-09",
+    ]
+    assert [line.split()[2] for line in lines if line.startswith("tran ")] == ["7.43e-09"]
+
+
+def test_capacitance_deck_without_a_pin_fails(models):
+    with pytest.raises(jinja2.UndefinedError, match="pin"):
+        capacitance_deck(drop=["pin"])
 
 
 # LEAKAGE BENCH

@@ -26,6 +26,7 @@ ENABLED = {"GATE": 1, "SCE": 0}
 SHARE = 0.01
 SPREAD = 0.1  # rise and fall must differ by more, so a swap shows
 SAMPLES = 20  # fewest waveform points inside a window
+WAVEFORM_SCALE = 4  # the options test's tighter run, so the trapezoid sum adds little error
 
 
 def characteriser(build):
@@ -45,7 +46,8 @@ def waveform(trial, folder):
     deck = DECK.read_text().format(
         models=kit_file("libs.tech", "combined", "sky130.lib.spice"),
         cells=kit_file("libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice"),
-        reltol=settings["reltol"], trtol=settings["trtol"], tstep=settings["tstep"], tmax=settings["tmax"],
+        reltol=settings["reltol"] / WAVEFORM_SCALE, trtol=settings["trtol"] / WAVEFORM_SCALE,
+        tstep=settings["tstep"] / WAVEFORM_SCALE, tmax=settings["tmax"] / WAVEFORM_SCALE,
         start=trial["start"], ramp=trial["ramp"], width=trial["width"], period=trial["period"],
         stop=trial["stop"], load=trial["load"], waveform=output.name)
     (folder / "supply.sp").write_text(deck)
@@ -88,7 +90,7 @@ def test_energy_against_waveform(tmp_path):
 
     # COMPARISON
     for name in ("rise_energy", "fall_energy"):
-        print(f"{name}: measure INTEG {measured[name]:.6e} J, waveform {integrated[name]:.6e} J")
+        print(f"{name}: bench {measured[name]:.6e} J, waveform {integrated[name]:.6e} J")
     for figures in (measured, integrated):
         spread = abs(figures["rise_energy"] - figures["fall_energy"])
         assert spread > SPREAD * max(figures["rise_energy"], figures["fall_energy"]), (
@@ -97,4 +99,4 @@ def test_energy_against_waveform(tmp_path):
     for name in ("rise_energy", "fall_energy"):
         assert integrated[name] > 0, f"{name} from the waveform is {integrated[name]:.6e} J"
         assert abs(measured[name] - integrated[name]) <= SHARE * integrated[name], (
-            f"{name} {measured[name]:.6e} J by measure INTEG against {integrated[name]:.6e} J from the waveform")
+            f"{name} {measured[name]:.6e} J from the bench against {integrated[name]:.6e} J from the waveform")

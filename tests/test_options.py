@@ -1,6 +1,8 @@
 import os
 import shutil
 
+import pytest
+
 from drubank import assemble, decks
 from drubank.cells import clock_gate
 from drubank.characterise import Characteriser
@@ -10,61 +12,98 @@ from drubank.liberty.header import unit_scale
 from drubank.runner import Runner
 
 CORNER = "tt_027C_1v80"
-CELL = "sdlclkp_1"
 SLEW = 53e-12
 LOAD = 8.435e-15
 ENABLED = {"GATE": 1, "SCE": 0}
+GATED = {"GATE": 0, "SCE": 0}
+PIN_SIDE = {"CLK": 0, "SCE": 0}
+TIGHTER = 4
 
-DELAYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-ENERGIES = ("rise_energy", "fall_energy")
 DELAY_SLACK = 0.5e-12
 SHARE = 0.005
 
 
-def characteriser(build):
+def characteriser(build, cell, scale):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
     chosen = corner(CORNER)
     header = kit_header(chosen)
-    netlists = {path.stem: path.resolve() for path in assemble.assemble([CELL], build / "assembled")}
+    netlists = {path.stem: path.resolve() for path in assemble.assemble([cell], build / "assembled")}
     max_transition = header["default_max_transition"] * unit_scale(header["time_unit"], "s")
-    return Characteriser(chosen, Runner(build), netlists, thresholds(header), max_transition)
+    return Characteriser(chosen, Runner(build, jobs=1), netlists, thresholds(header), max_transition, scale=scale)
 
 
-def test_tighter_tolerances_move_no_figure(tmp_path, monkeypatch):
-    bench = characteriser(tmp_path)
-    cell = clock_gate(CELL)
-    chosen = bench.switching(cell, cell.clock, cell.output, ENABLED, [(SLEW, LOAD)])[0]
-
-    # SCALE 4 THROUGH THE SAME DECK CONTEXT
-    render = decks.render
-    rendered = []
-
-    def tighter(*args, **context):
-        deck = render(*args, scale=4, **context)
-        rendered.append(deck)
-        return deck
-
-    monkeypatch.setattr(decks, "render", tighter)
-    tight = bench.switching(cell, cell.clock, cell.output, ENABLED, [(SLEW, LOAD)])[0]
-    monkeypatch.undo()
-
-    settings = decks.settings()
-    assert len(rendered) == 1
-    assert f"reltol={settings['reltol'] / 4} trtol={settings['trtol'] / 4}" in rendered[0]
-    assert f"tran {settings['tstep'] / 4} " in rendered[0]
-    assert f" 0 {settings['tmax'] / 4}\n" in rendered[0]
-    assert bench.runner.started == 2
-
-    # FIGURES
+def compare(chosen, tight, unit, delays=()):
     misses = []
-    for name in DELAYS + ENERGIES:
-        unit = "s" if name in DELAYS else "J"
+    for name in chosen:
         slack = SHARE * abs(tight[name])
-        if name in DELAYS:
+        if name in delays:
             slack = max(DELAY_SLACK, slack)
-        line = f"{name} {chosen[name]:.6e} {unit} at scale 1 against {tight[name]:.6e} {unit} at scale 4"
+        figure_unit = "s" if name in delays else unit
+        line = (f"{name} {chosen[name]:.6e} {figure_unit} at scale 1 against {tight[name]:.6e} {figure_unit} "
+                f"at scale {TIGHTER}")
         print(line)
         if abs(chosen[name] - tight[name]) > slack:
             misses.append(line)
+    return misses
+
+
+@pytest.fixture
+def scales(tmp_path):
+    def build(cell):
+        return [characteriser(tmp_path / f"scale-{scale}", cell, scale) for scale in (1, TIGHTER)]
+    return build
+
+
+def test_tighter_run_renders_scaled_header(tmp_path):
+    settings = decks.settings()
+    bench = characteriser(tmp_path, "sdlclkp_1", TIGHTER)
+    cell = clock_gate("sdlclkp_1")
+    deck = bench.deck("delay", cell, "scaled", trials=[bench.delay_trial(SLEW, LOAD)], related="CLK",
+                      output="GCLK", side={}, thresholds=bench.bench_thresholds(), edge_on_rise="RISE",
+                      edge_on_fall="FALL")
+    assert f"reltol={settings['reltol'] / TIGHTER} trtol={settings['trtol'] / TIGHTER}" in deck
+    assert f"tran {settings['tstep'] / TIGHTER} " in deck
+    assert f" 0 {settings['tmax'] / TIGHTER}\n" in deck
+
+
+def test_delay_bench(scales):
+    runs = []
+    for bench in scales("sdlclkp_1"):
+        cell = clock_gate("sdlclkp_1")
+        runs.append(bench.switching(cell, cell.clock, cell.output, ENABLED, [(SLEW, LOAD)])[0])
+        assert bench.runner.started == 1
+    misses = compare(*runs, "J", delays=("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
+    assert not misses, "tighter tolerances move " + "; ".join(misses)
+
+
+def test_capacitance_bench(scales):
+    """Failed while the bench read the charge by INTEG over its time points:
+    rise_capacitance 2.717222e-15 F at scale 1 against 2.513683e-15 F at scale 4 (8.1 percent),
+    fall_capacitance 2.495328e-15 F against 2.496222e-15 F."""
+    runs = []
+    for bench in scales("sdlclkp_1"):
+        figures = bench.capacitance(clock_gate("sdlclkp_1"), "CLK", GATED)
+        runs.append({name: figures[name] for name in ("rise_capacitance", "fall_capacitance")})
+    misses = compare(*runs, "F")
+    assert not misses, "tighter tolerances move " + "; ".join(misses)
+
+
+def test_pin_energy_bench(scales):
+    runs = []
+    for bench in scales("sdlclkp_1"):
+        bench.settings = {**bench.settings, "slews": [SLEW]}
+        figures = bench.pin_energy(clock_gate("sdlclkp_1"), "GATE", PIN_SIDE)
+        assert figures["index_1"] == [SLEW]
+        runs.append({"rise_energy": figures["rise_energy"][0], "fall_energy": figures["fall_energy"][0]})
+    misses = compare(*runs, "J")
+    assert not misses, "tighter tolerances move " + "; ".join(misses)
+
+
+def test_leakage_bench(scales):
+    runs = []
+    for bench in scales("dlclkp_4"):
+        runs.append({state["when"]: state["value"] for state in bench.leakage(clock_gate("dlclkp_4"))})
+    assert runs[0].keys() == runs[1].keys()
+    misses = compare(*runs, "W")
     assert not misses, "tighter tolerances move " + "; ".join(misses)

@@ -22,7 +22,7 @@ Pass the tests (this is what `.ci/run` calls after installing the venv):
 
 ## What `make test` runs
 
-1. `unit`: the pytest suite under `tests/`. Three of its tests run ngspice with the kit models: the options test, the delay cross-check against the committed library, and the energy cross-check against a kept waveform.
+1. `unit`: the pytest suite under `tests/`. Some of its tests run ngspice with the kit models: the options test (one point of every bench against tolerances four times tighter), the delay cross-check and the small-signal capacitance cross-check against the committed library, and the energy cross-check against a kept waveform.
 2. `sample`: the CI sample, characterised afresh into `build/` with two workers. It is both clock gates at `tt_027C_1v80`, all arcs.
 3. `signoff`: `signoff run signoff/drubank.toml`, whole, on the library just built. It also plants the faults listed there and compares the rebuilt library with `lib/` through `[[rebuilt]]`.
 4. `pending`: a print of `signoff/pending`.
@@ -52,5 +52,5 @@ The sample's run identifier was 91d3d1a0d200, the same as the committed library'
 | `lib/` | committed Liberty, one folder per corner |
 | `signoff/` | `drubank.toml`, the locked limits and `pending` |
 | `tests/` | pytest tests, `cases/` (inputs we wrote), `fixtures/` (files from elsewhere), `faults/` |
-| `reports/` | `runs.csv`, a row per characterisation run that made a committed library |
+| `reports/` | `runs.csv`, a row per characterisation run that made a committed library, and the options and capacitance studies with their generators |
 | `doc/` | engineering notes and `design_review.rst` |
