@@ -31,17 +31,17 @@ No own check of the Verification section is built yet, so there is no step for t
 
 ## Step timings on 2 cores
 
-The figures come from one run of `.ci/run` on a fresh clone of commit d73afbf with an empty HOME, pinned to two cores with `taskset -c 0,1` on this project's 8-core machine.
+The figures come from one run of `.ci/run` on a fresh clone of commit 431424d with an empty HOME, pinned to two cores with `taskset -c 0,1` on this project's 8-core machine. The unit tests grew from 26 s because the options test now runs one point of every bench at two tolerance settings and the capacitance cross-check sweeps 361 operating points.
 
 | step | time on 2 cores | budget |
 | --- | --- | --- |
-| install (venv and pip) | 17 s | 5 min with the unit tests |
-| `unit` (299 tests) | 26 s | |
-| `sample` | 187 s | 15 min |
-| `signoff`, one fault included | 8 s | 25 min |
+| install (venv and pip), the rest of the whole run | 15 s | 5 min with the unit tests |
+| `unit` (308 tests) | 50 s | |
+| `sample` | 167 s | 15 min |
+| `signoff`, one fault included | 6 s | 25 min |
 | whole `.ci/run` | 238 s | 55 min |
 
-The sample's run identifier was 91d3d1a0d200, the same as the committed library's, so the rebuild reproduced the committed models exactly.
+The sample's run identifier was 65b2dc0dadb1, the same as the committed library's, so the rebuild reproduced the committed models exactly.
 
 ## Layout
 
