@@ -47,7 +47,8 @@ Every charge is read from a 1 F capacitor that a current-controlled source
 charges with the measured current (``VPWR`` in the delay and pin energy
 benches, the pin's own source in the capacitance bench). The simulator
 integrates it with the circuit, and the bench reads it at both ends of each
-window. Each run goes on 0.1 ns past its last window, because a ``FIND`` at
+window. The integrator and its measures are macros in ``decks/charge.sp``,
+shared by the three benches. Each run goes on 0.1 ns past its last window, because a ``FIND`` at
 the very last time point can fall outside the run.
 
 Definitions

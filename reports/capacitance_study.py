@@ -39,7 +39,10 @@ def small_signal(cell, pin, vdd, folder):
     lines += [".endc", ".end"]
     deck = folder / "admittance.sp"
     deck.write_text("\n".join(lines) + "\n")
-    log = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True).stdout
+    process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    if process.returncode != 0:
+        raise RuntimeError(f"{cell.name} {pin}: ngspice exited with {process.returncode}")
+    log = process.stdout
     values = {}
     for line in log.splitlines():
         words = line.split()

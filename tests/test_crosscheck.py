@@ -1,10 +1,9 @@
 import re
 import shutil
-
-import numpy as np
 import subprocess
 from pathlib import Path
 
+import numpy as np
 from liberty.parser import parse_liberty
 
 from conftest import kit_file
@@ -122,8 +121,8 @@ def test_delay_against_second_simulation(tmp_path):
 
 
 def test_capacitance_against_small_signal(tmp_path):
-    library = parse_liberty(LIBRARY.read_text()) if LIBRARY.is_file() else None
-    assert library is not None, f"committed library {LIBRARY} is missing"
+    assert LIBRARY.is_file(), f"committed library {LIBRARY} is missing"
+    library = parse_liberty(LIBRARY.read_text())
     farad = capacitance_scale(kit_header(corner(CORNER))["capacitive_load_unit"])
     pin = library.get_group("cell", CELL).get_group("pin", "CLK")
     expected = {edge: float(pin[edge]) * farad for edge in ("rise_capacitance", "fall_capacitance")}

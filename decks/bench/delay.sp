@@ -1,5 +1,6 @@
 {{ title }}
 {{ header }}
+{%- import "charge.sp" as charge %}
 
 * SUPPLIES AND SIDE INPUTS
 vpwr VPWR 0 {vdd}
@@ -13,12 +14,7 @@ vin {{ related }} 0 PULSE(0 {vdd} {{ trials[0].start }} {{ trials[0].ramp }} {{ 
 cload {{ output }} 0 {{ trials[0].load }}
 xdut {{ ports | join(" ") }} {{ cell }}
 
-* CHARGE
-* INTEG over the stored time points read the rising capacitance of the clock gates 8 percent high,
-* so the 1 F capacitor integrates the current with the circuit instead.
-fcharge 0 charge vpwr 1
-ccharge charge 0 1
-.ic v(charge)=0
+{{ charge.integrator("vpwr") }}
 
 .control
 set noaskquit
@@ -33,10 +29,7 @@ meas tran delay_inrise_{{ k }} TRIG v({{ related }}) VAL={{ corner.vdd * thresho
 meas tran delay_infall_{{ k }} TRIG v({{ related }}) VAL={{ corner.vdd * thresholds.input_fall }} FALL=1 TARG v({{ output }}) VAL={{ corner.vdd * thresholds.output_on_fall }} {{ edge_on_fall }}=1
 meas tran slew_rise_{{ k }} TRIG v({{ output }}) VAL={{ corner.vdd * thresholds.slew_lower_rise }} RISE=1 TARG v({{ output }}) VAL={{ corner.vdd * thresholds.slew_upper_rise }} RISE=1
 meas tran slew_fall_{{ k }} TRIG v({{ output }}) VAL={{ corner.vdd * thresholds.slew_upper_fall }} FALL=1 TARG v({{ output }}) VAL={{ corner.vdd * thresholds.slew_lower_fall }} FALL=1
-meas tran charge_rise_from_{{ k }} FIND v(charge) AT={{ trial.rise_from }}
-meas tran charge_rise_to_{{ k }} FIND v(charge) AT={{ trial.rise_to }}
-meas tran charge_fall_from_{{ k }} FIND v(charge) AT={{ trial.fall_from }}
-meas tran charge_fall_to_{{ k }} FIND v(charge) AT={{ trial.fall_to }}
+{{ charge.windows(k, trial) }}
 {%- endfor %}
 .endc
 .end

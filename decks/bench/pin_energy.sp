@@ -1,5 +1,6 @@
 {{ title }}
 {{ header }}
+{%- import "charge.sp" as charge %}
 
 * SUPPLIES
 vpwr VPWR 0 {vdd}
@@ -11,12 +12,7 @@ v{{ pin | lower }} {{ pin }} 0 PWL(0 0 1n 0)
 {%- endfor %}
 xdut {{ ports | join(" ") }} {{ cell }}
 
-* CHARGE
-* INTEG over the stored time points read the rising capacitance of the clock gates 8 percent high,
-* so the 1 F capacitor integrates the current with the circuit instead.
-fcharge 0 charge vpwr 1
-ccharge charge 0 1
-.ic v(charge)=0
+{{ charge.integrator("vpwr") }}
 
 .control
 set noaskquit
@@ -28,10 +24,7 @@ set noaskquit
 alter @v{{ name | lower }}[pwl] = [ {{ trial.pwl[name] }} ]
 {%- endfor %}
 tran {{ tstep }} {{ trial.stop }} 0 {{ tmax }}
-meas tran charge_rise_from_{{ k }} FIND v(charge) AT={{ trial.rise_from }}
-meas tran charge_rise_to_{{ k }} FIND v(charge) AT={{ trial.rise_to }}
-meas tran charge_fall_from_{{ k }} FIND v(charge) AT={{ trial.fall_from }}
-meas tran charge_fall_to_{{ k }} FIND v(charge) AT={{ trial.fall_to }}
+{{ charge.windows(k, trial) }}
 meas tran output_low_{{ k }} MIN v({{ output }}) FROM={{ trial.rise_from }} TO={{ trial.fall_to }}
 meas tran output_high_{{ k }} MAX v({{ output }}) FROM={{ trial.rise_from }} TO={{ trial.fall_to }}
 {%- endfor %}

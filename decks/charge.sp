@@ -1,0 +1,15 @@
+{%- macro integrator(source) -%}
+* CHARGE
+* INTEG over the stored time points read the rising capacitance of the clock gates 8 percent high,
+* so the 1 F capacitor integrates the current with the circuit instead.
+fcharge 0 charge {{ source }} 1
+ccharge charge 0 1
+.ic v(charge)=0
+{%- endmacro %}
+
+{%- macro windows(k, trial) -%}
+meas tran charge_rise_from_{{ k }} FIND v(charge) AT={{ trial.rise_from }}
+meas tran charge_rise_to_{{ k }} FIND v(charge) AT={{ trial.rise_to }}
+meas tran charge_fall_from_{{ k }} FIND v(charge) AT={{ trial.fall_from }}
+meas tran charge_fall_to_{{ k }} FIND v(charge) AT={{ trial.fall_to }}
+{%- endmacro %}

@@ -48,7 +48,7 @@ The sample's run identifier was 65b2dc0dadb1, the same as the committed library'
 | path | contents |
 | --- | --- |
 | `drubank/` | the package: `assemble`, `decks`, `runner`, `characterise`, `tables`, `liberty/`, `cli` |
-| `decks/` | `header.sp` and the benches `bench/delay.sp`, `bench/pin_energy.sp`, `bench/capacitance.sp`, `bench/leakage.sp` |
+| `decks/` | `header.sp`, the charge integrator macros `charge.sp`, and the benches `bench/delay.sp`, `bench/pin_energy.sp`, `bench/capacitance.sp`, `bench/leakage.sp` |
 | `lib/` | committed Liberty, one folder per corner |
 | `signoff/` | `drubank.toml`, the locked limits and `pending` |
 | `tests/` | pytest tests, `cases/` (inputs we wrote), `fixtures/` (files from elsewhere), `faults/` |
