@@ -462,3 +462,388 @@ def test_missing_kit_file_writes_nothing(tmp_path):
     with pytest.raises(HeaderError):
         write_library(path, LIBRARY, read_header(tmp_path / "nokit.lib", CORNER, 1.80, 27), models(), COMMENT)
     assert leftovers(tmp_path) == []
+
+
+# CLOCK GATES UNCHANGED
+
+def test_clock_gates_match_stored_output(tmp_path, header):
+    # clock_gates.lib was written from these models by the writer before buses and states were added
+    path = write_library(tmp_path / "test.lib", LIBRARY, header, models(), COMMENT)
+    assert path.read_bytes() == (CASES / "clock_gates.lib").read_bytes()
+
+
+def test_cell_leakage_power_is_optional(tmp_path, header):
+    cell = model("dlclkp_4")
+    del cell["cell_leakage_power"]
+    text = write_library(tmp_path / "test.lib", LIBRARY, header, [cell], COMMENT).read_text()
+    assert "cell_leakage_power" not in text
+    assert "leakage_power () {" in text
+
+
+# BUSES AND STATES
+
+def bank_models():
+    return [model("flop2"), model("latch2")]
+
+
+@pytest.fixture(scope="module")
+def bank_back(tmp_path_factory, header):
+    path = tmp_path_factory.mktemp("bank_back") / "test.lib"
+    write_library(path, LIBRARY, header, bank_models(), COMMENT)
+    return parse_liberty(path.read_text())
+
+
+def test_opensta_reads_buses_and_states(tmp_path, header):
+    library = write_library(tmp_path / "test.lib", LIBRARY, header, bank_models(), COMMENT)
+    script = tmp_path / "read.tcl"
+    script.write_text(
+        f"read_liberty {library}\n"
+        f"report_lib_cell {LIBRARY}/test_flop2\n"
+        f"report_lib_cell {LIBRARY}/test_latch2\n"
+    )
+    code, output = run_tool(["sta", "-no_init", "-exit", str(script)], tmp_path)
+    assert code == 0, output
+    flagged = [line for line in output.splitlines() if "Warning" in line or "Error" in line]
+    assert not flagged, output
+    assert output.count("Q[1] tristate enable=!TE_B function=IQ1 ") == 1, output
+    assert output.count("Q[1] tristate enable=!TE_B function=IQ[1] ") == 1, output
+    assert " IQ[1:0] internal" in output and " EN internal" in output, output
+
+
+def test_yosys_reads_buses_and_states(tmp_path, header):
+    library = write_library(tmp_path / "test.lib", LIBRARY, header, bank_models(), COMMENT)
+    code, output = run_tool(["yosys", "-p", f"read_liberty -lib {library}"], tmp_path)
+    assert code == 0, output
+    flagged = [line for line in output.splitlines() if "warning" in line.lower() or "error" in line.lower()]
+    assert not flagged, output
+    assert "Imported 2 cell types from liberty file." in output, output
+
+
+def test_type_written_once(bank_back):
+    types = bank_back.get_groups("type")
+    assert [group.args[0] for group in types] == ["pair"]
+    pair = types[0]
+    assert pair["base_type"] == "array" and pair["data_type"] == "bit"
+    assert (pair["bit_width"], pair["bit_from"], pair["bit_to"]) == (2, 1, 0)
+    assert pair["downto"] == "true"
+
+
+def test_bus_bits_and_capacitance(bank_back):
+    source = model("flop2")["pins"]
+    cell = bank_back.get_group("cell", "test_flop2")
+    data = cell.get_group("bus", "D")
+    assert data["bus_type"] == "pair" and data["direction"] == "input"
+    assert [group.args[0] for group in data.get_groups("pin")] == ["D[1]", "D[0]"]
+    bit = data.get_group("pin", "D[0]")
+    assert close(bit["rise_capacitance"], source["D[0]"]["rise_capacitance"] * PF)
+    mean = (source["D[0]"]["rise_capacitance"] + source["D[0]"]["fall_capacitance"]) / 2
+    assert close(bit["capacitance"], mean * PF)
+
+    output = cell.get_group("bus", "Q")
+    assert output["three_state"] == "TE_B" and output["direction"] == "output"
+    bit = output.get_group("pin", "Q[1]")
+    assert bit["function"] == "IQ1"
+    for key in ("rise_capacitance", "fall_capacitance"):
+        assert close(bit[key], source["Q[1]"][key] * PF)
+    mean = (source["Q[1]"]["rise_capacitance"] + source["Q[1]"]["fall_capacitance"]) / 2
+    assert close(bit["capacitance"], mean * PF)
+    assert "capacitance" not in cell.get_group("pin", "SO")
+
+
+def test_sequential_groups(bank_back):
+    flop = bank_back.get_group("cell", "test_flop2")
+    assert [group.args for group in flop.get_groups("ff")] == [["IQ0", "IQN0"], ["IQ1", "IQN1"]]
+    assert flop.get_groups("ff")[1]["next_state"] == "(SCE&IQ0)|(!SCE&GATE&D[1])|(!SCE&!GATE&IQ1)"
+    assert "cell_leakage_power" not in flop
+
+    latch = bank_back.get_group("cell", "test_latch2")
+    enable = latch.get_groups("latch")[0]
+    assert enable.args == ["EN", "ENN"]
+    assert (enable["enable"], enable["data_in"]) == ("!CLK", "GATE")
+    bank = latch.get_groups("latch_bank")[0]
+    assert bank.args == ["IQ", "IQN", 2]
+    assert (bank["enable"], bank["data_in"]) == ("CLK&EN", "D")
+
+
+def test_test_cell(bank_back):
+    test_cell = bank_back.get_group("cell", "test_flop2").get_groups("test_cell")[0]
+    signal_types = {group.args[0]: group["signal_type"] for group in test_cell.get_groups("pin")
+                    if "signal_type" in group}
+    assert signal_types == {"SCD": "test_scan_in", "SCE": "test_scan_enable", "SO": "test_scan_out"}
+    assert [group["next_state"] for group in test_cell.get_groups("ff")] == [
+        "(GATE&D[0])|(!GATE&IQ0)", "(GATE&D[1])|(!GATE&IQ1)"]
+    assert test_cell.get_group("bus", "Q").get_group("pin", "Q[0]")["function"] == "IQ0"
+
+
+def test_bank_rebuild_is_byte_identical(tmp_path, header):
+    first = write_library(tmp_path / "first.lib", LIBRARY, header, bank_models(), COMMENT)
+    cells = bank_models()[::-1]
+    for cell in cells:
+        cell["pins"] = dict(reversed(list(cell["pins"].items())))
+        cell["buses"] = dict(reversed(list(cell["buses"].items())))
+        cell.get("ff", []).reverse()
+    cells[1]["test_cell"]["ff"].reverse()
+    second = write_library(tmp_path / "second.lib", LIBRARY, header, cells, COMMENT)
+    assert first.read_bytes() == second.read_bytes()
+
+
+# BAD BUS AND STATE MODELS
+
+def flop_edit(edit):
+    def damage(cells):
+        edit(cells[0])
+    damage.__name__ = edit.__name__
+    return damage
+
+
+def latch_edit(edit):
+    def damage(cells):
+        edit(cells[1])
+    damage.__name__ = edit.__name__
+    return damage
+
+
+def unknown_bus_key(cell):
+    cell["buses"]["Q"]["three_stat"] = cell["buses"]["Q"].pop("three_state")
+
+
+def unknown_ff_key(cell):
+    cell["ff"][0]["reset"] = "!GATE"
+
+
+def unknown_type_key(cell):
+    cell["types"]["pair"]["width"] = 2
+
+
+def unknown_test_cell_key(cell):
+    cell["test_cell"]["latches"] = []
+
+
+def bracketed_bus_name(cell):
+    cell["buses"]["D[0]"] = cell["buses"].pop("D")
+
+
+def bracketed_state(cell):
+    cell["ff"][1]["variables"] = ["IQ[1]", "IQN1"]
+
+
+def single_state(cell):
+    cell["ff"][1]["variables"] = ["IQ1"]
+
+
+def state_on_pin(cell):
+    cell["ff"][1]["variables"] = ["GATE", "IQN1"]
+
+
+def function_names_no_state(cell):
+    cell["pins"]["Q[0]"]["function"] = "IQ2"
+
+
+def next_state_names_no_pin(cell):
+    cell["ff"][1]["next_state"] = "(SCE&IQ0)|(!SCE&GATE&D[2])|(!SCE&!GATE&IQ1)"
+
+
+def three_state_names_no_pin(cell):
+    cell["buses"]["Q"]["three_state"] = "TE"
+
+
+def whole_bus_in_ff(cell):
+    cell["ff"][0]["next_state"] = "D"
+
+
+def garbled_operator(cell):
+    cell["ff"][0]["next_state"] = "(SCE&&SCD)|(!SCE&IQ0)"
+
+
+def open_parenthesis(cell):
+    cell["ff"][0]["next_state"] = "(SCE&SCD|(!SCE&IQ0)"
+
+
+def stray_character(cell):
+    cell["pins"]["SO"]["function"] = "IQ1$"
+
+
+def bit_outside_type(cell):
+    cell["pins"]["D[2]"] = {"rise_capacitance": 1e-15, "fall_capacitance": 1e-15}
+
+
+def missing_bit(cell):
+    del cell["pins"]["D[0]"]
+
+
+def width_against_range(cell):
+    cell["types"]["pair"]["bit_width"] = 3
+
+
+def upward_downto(cell):
+    cell["types"]["pair"]["downto"] = False
+
+
+def unknown_bus_type(cell):
+    cell["buses"]["D"]["bus_type"] = "byte"
+
+
+def bit_with_direction(cell):
+    cell["pins"]["D[1]"]["direction"] = "input"
+
+
+def bit_without_bus(cell):
+    cell["pins"]["X[0]"] = {"direction": "input", "rise_capacitance": 1e-15, "fall_capacitance": 1e-15}
+
+
+def driven_output_capacitance(cell):
+    cell["pins"]["SO"]["rise_capacitance"] = 1e-15
+
+
+def three_state_half_capacitance(cell):
+    del cell["pins"]["Q[1]"]["fall_capacitance"]
+
+
+def signal_type_no_pin(cell):
+    cell["test_cell"]["signal_type"]["SI"] = "test_scan_in"
+
+
+def unknown_signal_type(cell):
+    cell["test_cell"]["signal_type"]["SCD"] = "scan_in"
+
+
+def scan_out_on_input(cell):
+    cell["test_cell"]["signal_type"]["SCD"] = "test_scan_out"
+
+
+def scan_test_cell_lacks_state(cell):
+    cell["test_cell"]["ff"].pop()
+
+
+def bank_enable_names_no_state(cell):
+    cell["latch_bank"][0]["enable"] = "CLK&ENX"
+
+
+def bank_wider_than_bus(cell):
+    cell["latch_bank"][0]["bits"] = 3
+
+
+def empty_bank(cell):
+    cell["latch_bank"][0]["bits"] = 0
+
+
+def bank_on_pin(cell):
+    cell["latch_bank"][0]["variables"] = ["GATE", "IQN"]
+
+
+def whole_bank_in_function(cell):
+    cell["pins"]["Q[0]"]["function"] = "IQ"
+
+
+def other_pair_type(cells):
+    cells[1]["types"]["pair"]["bit_width"] = 3
+    cells[1]["types"]["pair"]["bit_from"] = 2
+
+
+@pytest.mark.parametrize("damage, message", [
+    (flop_edit(unknown_bus_key), "bus Q has unknown keys 'three_stat'"),
+    (flop_edit(unknown_ff_key), r"ff\[0\] has unknown keys 'reset'"),
+    (flop_edit(unknown_type_key), "type pair has unknown keys 'width'"),
+    (flop_edit(unknown_test_cell_key), "test_cell has unknown keys 'latches'"),
+    (flop_edit(bracketed_bus_name), r"bus name 'D\[0\]' is not a plain Liberty name"),
+    (flop_edit(bracketed_state), r"variable 'IQ\[1\]' is not a plain Liberty name"),
+    (flop_edit(single_state), "is not a pair of state names"),
+    (flop_edit(state_on_pin), "state GATE is already a pin, a bus or a state"),
+    (flop_edit(function_names_no_state), "names IQ2, which is neither a pin nor a state of cell test_flop2"),
+    (flop_edit(next_state_names_no_pin), r"names D\[2\], which is neither a pin nor a state"),
+    (flop_edit(three_state_names_no_pin), "names TE, which is neither a pin nor a state"),
+    (flop_edit(whole_bus_in_ff), "names the whole bus or bank D, not one of its bits"),
+    (flop_edit(garbled_operator), "has '&' where a name, a constant or '\\(' was expected"),
+    (flop_edit(open_parenthesis), "ends where '\\)' was expected"),
+    (flop_edit(stray_character), r"cannot be read at '\$'"),
+    (flop_edit(bit_outside_type), r"pin D\[2\] lies outside bus D, whose type pair has bits 1 to 0"),
+    (flop_edit(missing_bit), r"bus D of type pair is missing the bits D\[0\]"),
+    (flop_edit(width_against_range), "bit_width is 3, but bits 1 to 0 are 2"),
+    (flop_edit(upward_downto), "downto is false, but its bits run from 1 to 0"),
+    (flop_edit(unknown_bus_type), "bus_type 'byte' is not a type of the cell"),
+    (flop_edit(bit_with_direction), r"D\[1\] is a bit of bus D, which gives its direction"),
+    (flop_edit(bit_without_bus), r"pin X\[0\] is a bus bit, but the cell has no bus X"),
+    (flop_edit(driven_output_capacitance), "is an output pin without three_state and cannot have rise_capacitance"),
+    (flop_edit(three_state_half_capacitance), "has neither capacitance nor both rise and fall capacitance"),
+    (flop_edit(signal_type_no_pin), "signal_type names 'SI', which is not a pin of the cell"),
+    (flop_edit(unknown_signal_type), "signal_type 'scan_in' is unknown"),
+    (flop_edit(scan_out_on_input), "SCD is an input pin, but signal_type test_scan_out needs an output pin"),
+    (flop_edit(scan_test_cell_lacks_state),
+     "names IQ1, which is neither a pin nor a state of the cell test_flop2 test_cell"),
+    (latch_edit(bank_enable_names_no_state), "names ENX, which is neither a pin nor a state"),
+    (latch_edit(bank_wider_than_bus), "names D of 2 bits in a bank of 3"),
+    (latch_edit(empty_bank), "bits is 0, a bank needs at least one"),
+    (latch_edit(bank_on_pin), "state GATE is already a pin, a bus or a state"),
+    (latch_edit(whole_bank_in_function), "names the whole bus or bank IQ, not one of its bits"),
+    (other_pair_type, "type pair of cell test_latch2 differs from that of cell test_flop2"),
+])
+def test_bad_bank_model_writes_nothing(tmp_path, header, damage, message):
+    cells = bank_models()
+    damage(cells)
+    with pytest.raises(ModelError, match=message):
+        write_library(tmp_path / "lib" / "test.lib", LIBRARY, header, cells, COMMENT)
+    assert not tmp_path.joinpath("lib").exists()
+
+
+@pytest.mark.parametrize("function", ["!(IQ0 IQ1)", "IQ1'", "IQ0+IQ1*1", "(IQ0^0) & !TE_B", " IQ1 "])
+def test_expression_forms(tmp_path, header, function):
+    cells = bank_models()
+    cells[0]["pins"]["SO"]["function"] = function
+    text = write_library(tmp_path / "test.lib", LIBRARY, header, cells, COMMENT).read_text()
+    assert f'function : "{function}";' in text
+
+
+@pytest.mark.parametrize("function, message", [
+    ("   ", "is an empty expression"),
+    ("IQ0 IQ1)", "has '\\)' where an operator was expected"),
+    ("!", "ends where a name, a constant or '\\(' was expected"),
+    ("IQ0 & 2", "cannot be read at '2'"),
+])
+def test_garbled_expression(tmp_path, header, function, message):
+    cells = bank_models()
+    cells[0]["pins"]["SO"]["function"] = function
+    with pytest.raises(ModelError, match=message):
+        write_library(tmp_path / "test.lib", LIBRARY, header, cells, COMMENT)
+
+
+def test_bank_of_one_bit(tmp_path, header):
+    cell = model("latch2")
+    cell["latch_bank"][0]["bits"] = 1
+    cell["latch_bank"][0]["data_in"] = "D[0]"
+    cell["pins"]["Q[1]"]["function"] = "IQ[0]"
+    text = write_library(tmp_path / "test.lib", LIBRARY, header, [cell], COMMENT).read_text()
+    assert 'latch_bank ("IQ", "IQN", 1) {' in text
+
+
+def test_bus_naming_style_without_index(tmp_path, header):
+    odd = dict(header, bus_naming_style="%s")
+    with pytest.raises(ModelError, match="bus_naming_style '%s' does not hold exactly one %s before one %d"):
+        write_library(tmp_path / "test.lib", LIBRARY, odd, bank_models(), COMMENT)
+    assert leftovers(tmp_path) == []
+
+
+# LATCH BANK SPIKE
+
+SPIKE = CASES / "latch_spike"
+
+
+def test_opensta_times_latch_bank_with_internal_enable():
+    code, output = run_tool(["sta", "-no_init", "-exit", "latch2.tcl"], SPIKE)
+    assert code == 0, output
+    flagged = [line for line in output.splitlines() if "Warning" in line or "Error" in line]
+    assert not flagged, output
+    assert output.count("Latch En to Q") == 2 and output.count("Latch D to Q") == 2, output
+    assert "Endpoint: bank (positive level-sensitive latch clocked by clk)" in output, output
+    assert "time borrowed from endpoint" in output and "time given to startpoint" in output, output
+    assert "5.00 v bank/CLK (latch2)" in output, output  # hold checked at the closing edge
+
+
+def test_opensta_flags_latch_bank_enable_on_unknown_state(tmp_path):
+    for name in ("latch2.v", "latch2.tcl"):
+        shutil.copy(SPIKE / name, tmp_path / name)
+    text = (SPIKE / "latch2.lib").read_text()
+    assert text.count('enable : "CLK&EN";') == 1
+    (tmp_path / "latch2.lib").write_text(text.replace('enable : "CLK&EN";', 'enable : "CLK&ENX";'))
+    code, output = run_tool(["sta", "-no_init", "-exit", "latch2.tcl"], tmp_path)
+    assert "enable references unknown port ENX" in output, output
+    assert "no latch enable found for D[0] -> Q[0]" in output, output

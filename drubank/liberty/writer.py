@@ -39,7 +39,10 @@ TEMPLATES = {
 HEADER_KEYS = (*STRING_ATTRIBUTES, *NUMBER_ATTRIBUTES, "capacitive_load_unit", "voltage_map", "operating_conditions")
 
 CELL_KEYS = {"cell", "area", "pg_pins", "pins", "cell_leakage_power",
-             "clock_gating_integrated_cell", "statetable", "leakage", "note"}
+             "clock_gating_integrated_cell", "statetable", "leakage", "note",
+             "types", "buses", "ff", "latch", "latch_bank", "test_cell"}
+TYPE_KEYS = ("bit_width", "bit_from", "bit_to", "downto")
+BUS_KEYS = {"bus_type", "direction", "three_state"}
 PIN_KEYS = {"direction", "clock", "attributes", "capacitance", "rise_capacitance", "fall_capacitance",
             "max_capacitance", "max_transition", "function", "state_function", "three_state",
             "internal_node", "timing", "internal_power"}
@@ -48,7 +51,26 @@ TIMING_KEYS = {"related_pin", "timing_type", "timing_sense", "when", "index_1", 
                *DELAY_TABLES, *CONSTRAINT_TABLES}
 POWER_KEYS = {"related_pin", "when", "index_1", "index_2", *POWER_TABLES}
 
+# sequential groups in the order they are written, with their allowed and required keys
+SEQUENTIALS = {
+    "ff": ({"variables", "clocked_on", "next_state", "clear", "preset"}, ("variables", "clocked_on", "next_state")),
+    "latch": ({"variables", "enable", "data_in", "clear", "preset"}, ("variables", "enable", "data_in")),
+    "latch_bank": ({"variables", "bits", "enable", "data_in", "clear", "preset"},
+                   ("variables", "bits", "enable", "data_in")),
+}
+SEQUENTIAL_ATTRIBUTES = ("clocked_on", "next_state", "enable", "data_in", "clear", "preset")
+TEST_CELL_KEYS = {"signal_type", *SEQUENTIALS}
+SIGNAL_TYPES = {
+    "test_scan_in": "input", "test_scan_in_inverted": "input",
+    "test_scan_enable": "input", "test_scan_enable_inverted": "input",
+    "test_scan_clock": "input", "test_scan_clock_a": "input", "test_scan_clock_b": "input", "test_clock": "input",
+    "test_scan_out": "output", "test_scan_out_inverted": "output",
+}
+
 _NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*(\[[0-9]+\])?")
+_WORD = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+_BUS_STYLE = re.compile(r"[^%]*%s[^%]*%d[^%]*")
+_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*(?:\[[0-9]+\])?)|([01])|([!'&*|+^()]))")
 
 
 class ModelError(ValueError):
@@ -147,6 +169,109 @@ def _table(values, rows, columns, convert, where):
     if len(table) != rows:
         raise ModelError(f"{where} has {len(table)} rows, index_1 has {rows} points")
     return [_row(row, columns, convert, f"{where}[{i}]") for i, row in enumerate(table)]
+
+
+# EXPRESSIONS
+
+def _tokens(text, where):
+    tokens = []
+    position = 0
+    text = text.rstrip()
+    while position < len(text):
+        match = _TOKEN.match(text, position)
+        if not match:
+            raise ModelError(f"{where} {text!r} cannot be read at {text[position:].strip()!r}")
+        name, constant, operator = match.groups()
+        tokens.append(("name", name) if name else ("constant", constant) if constant else ("operator", operator))
+        position = match.end()
+    return tokens
+
+
+def _expression_names(text, where):
+    tokens = _tokens(text, where)
+    names = []
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else ("end", "")
+
+    def fail(expected):
+        found = f"has {peek()[1]!r}" if position < len(tokens) else "ends"
+        raise ModelError(f"{where} {text!r} {found} where {expected} was expected")
+
+    def primary():
+        nonlocal position
+        kind, value = peek()
+        if kind in ("name", "constant"):
+            position += 1
+            if kind == "name":
+                names.append(value)
+        elif value == "(":
+            position += 1
+            alternatives()
+            if peek()[1] != ")":
+                fail("')'")
+            position += 1
+        else:
+            fail("a name, a constant or '('")
+
+    def factor():
+        nonlocal position
+        if peek()[1] == "!":
+            position += 1
+            factor()
+            return
+        primary()
+        while peek()[1] == "'":
+            position += 1
+
+    def product():
+        nonlocal position
+        factor()
+        while True:
+            kind, value = peek()
+            if value in ("&", "*"):
+                position += 1
+            elif not (kind in ("name", "constant") or value in ("(", "!")):
+                return
+            factor()  # juxtaposed operands are an AND
+
+    def alternatives():
+        nonlocal position
+        product()
+        while peek()[1] in ("|", "+", "^"):
+            position += 1
+            product()
+
+    if not tokens:
+        raise ModelError(f"{where} is an empty expression")
+    alternatives()
+    if position < len(tokens):
+        fail("an operator")
+    return names
+
+
+# names an expression may use, with the width of each bus and bank
+class _Scope:
+    def __init__(self, owner, bits=(), buses=None, states=()):
+        self.owner = owner
+        self.bits = set(bits)
+        self.buses = dict(buses or {})
+        self.states = set(states)
+
+    def check(self, text, where, bank_width=None):
+        _text(text, where)
+        for name in _expression_names(text, where):
+            if name in self.bits or name in self.states:
+                continue
+            if name not in self.buses:
+                raise ModelError(f"{where} {text!r} names {name}, which is neither a pin nor a state of {self.owner}")
+            width = self.buses[name]
+            if bank_width is None:
+                raise ModelError(f"{where} {text!r} names the whole bus or bank {name}, not one of its bits")
+            if width != bank_width:
+                raise ModelError(f"{where} {text!r} names {name} of {width} bits in a bank of {bank_width}")
+        return text
 
 
 # FORMATTING
@@ -328,18 +453,29 @@ def _write_power(text, tables, groups, pins, where):
             tables.write(text, group, "energy", POWER_TABLES, group_where)
 
 
-def _write_pin(text, tables, name, pin, pins, where):
-    _mapping(pin, where, PIN_KEYS, ("direction",))
-    direction = pin["direction"]
-    if direction not in DIRECTIONS:
-        raise ModelError(f"{where} direction {direction!r} is unknown")
+def _write_pin(text, tables, name, pin, pins, scope, where, bus=None):
+    if bus is None:
+        _mapping(pin, where, PIN_KEYS, ("direction",))
+        direction = pin["direction"]
+        if direction not in DIRECTIONS:
+            raise ModelError(f"{where} direction {direction!r} is unknown")
+        three_state = "three_state" in pin
+    else:
+        bus_name, bus = bus
+        _mapping(pin, where)
+        if "direction" in pin:
+            raise ModelError(f"{where} is a bit of bus {bus_name}, which gives its direction")
+        _mapping(pin, where, PIN_KEYS)
+        direction = bus["direction"]
+        three_state = "three_state" in pin or "three_state" in bus
     units = tables.units
 
     def capacitance(key):
         return _format(_number(pin[key], f"{where} {key}") / units.capacitance)
 
     with text.group("pin", _quote(name)):
-        text.attribute("direction", direction)
+        if bus is None:
+            text.attribute("direction", direction)
         if "clock" in pin:
             if not isinstance(pin["clock"], bool):
                 raise ModelError(f"{where} clock is not true or false: {pin['clock']!r}")
@@ -357,8 +493,9 @@ def _write_pin(text, tables, name, pin, pins, where):
             else:
                 raise ModelError(f"{where} attribute {key} is {value!r}, not true, false or a string")
 
-        # input capacitance
-        if direction in ("input", "inout"):
+        # pin capacitance, which a three-state output has with its driver off
+        given = [key for key in ("capacitance", "rise_capacitance", "fall_capacitance") if key in pin]
+        if direction in ("input", "inout") or (direction == "output" and three_state and given):
             if "capacitance" in pin:
                 text.attribute("capacitance", capacitance("capacitance"))
             elif "rise_capacitance" in pin and "fall_capacitance" in pin:
@@ -370,10 +507,9 @@ def _write_pin(text, tables, name, pin, pins, where):
             for key in ("rise_capacitance", "fall_capacitance"):
                 if key in pin:
                     text.attribute(key, capacitance(key))
-        else:
-            for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
-                if key in pin:
-                    raise ModelError(f"{where} is an {direction} pin and cannot have {key}")
+        elif given:
+            kind = "output pin without three_state" if direction == "output" else f"{direction} pin"
+            raise ModelError(f"{where} is an {kind} and cannot have {given[0]}")
 
         # limits
         if "max_capacitance" in pin:
@@ -385,7 +521,10 @@ def _write_pin(text, tables, name, pin, pins, where):
         # functions
         for key in ("function", "state_function", "three_state", "internal_node"):
             if key in pin:
-                text.attribute(key, _quote(_text(pin[key], f"{where} {key}")))
+                value = _text(pin[key], f"{where} {key}")
+                if key != "internal_node":
+                    scope.check(value, f"{where} {key}")
+                text.attribute(key, _quote(value))
         if direction in ("output", "inout"):
             text.attribute("power_down_function", _quote(f"(!{POWER_PIN} + {GROUND_PIN})"))
         text.attribute("related_power_pin", _quote(POWER_PIN))
@@ -437,24 +576,197 @@ def _write_statetable(text, statetable, pins, where):
         text.attribute("table", _quote(_text(statetable["table"], f"{where} table")))
 
 
-def _write_cell(text, tables, cell, voltage_names):
-    _mapping(cell, "cell model", CELL_KEYS, ("cell", "area", "pg_pins", "pins", "cell_leakage_power"))
+def _whole(value, where):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ModelError(f"{where} is not a whole number: {value!r}")
+    return value
+
+
+def _cell_types(cell, where):
+    types = {}
+    for name, entry in _mapping(cell.get("types", {}), f"{where} types").items():
+        type_where = f"{where} type {name}"
+        if not isinstance(name, str) or not _WORD.fullmatch(name):
+            raise ModelError(f"{where} type name {name!r} is not a plain Liberty name")
+        _mapping(entry, type_where, TYPE_KEYS, TYPE_KEYS)
+        width, first, last = (_whole(entry[key], f"{type_where} {key}") for key in TYPE_KEYS[:3])
+        downto = entry["downto"]
+        if not isinstance(downto, bool):
+            raise ModelError(f"{type_where} downto is not true or false: {downto!r}")
+        if min(first, last) < 0:
+            raise ModelError(f"{type_where} has a negative bit index")
+        if width != abs(first - last) + 1:
+            raise ModelError(f"{type_where} bit_width is {width}, "
+                             f"but bits {first} to {last} are {abs(first - last) + 1}")
+        if first != last and downto != (first > last):
+            raise ModelError(f"{type_where} downto is {str(downto).lower()}, but its bits run from {first} to {last}")
+        types[name] = (width, first, last, downto)
+    return types
+
+
+def _bit_names(style, name, first, last, where):
+    step = -1 if first > last else 1
+    return [_name(style % (name, i), f"{where} bit {i}") for i in range(first, last + step, step)]
+
+
+def _sequentials(owner, style, where):
+    groups = []
+    for kind, (allowed, required) in SEQUENTIALS.items():
+        for k, entry in enumerate(_list(owner.get(kind, []), f"{where} {kind}")):
+            entry_where = f"{where} {kind}[{k}]"
+            _mapping(entry, entry_where, allowed, required)
+            variables = _list(entry["variables"], f"{entry_where} variables")
+            if len(variables) != 2:
+                raise ModelError(f"{entry_where} variables is not a pair of state names: {variables!r}")
+            for variable in variables:
+                if not isinstance(variable, str) or not _WORD.fullmatch(variable):
+                    raise ModelError(f"{entry_where} variable {variable!r} is not a plain Liberty name")
+            bits = None
+            if kind == "latch_bank":
+                bits = _whole(entry["bits"], f"{entry_where} bits")
+                if bits < 1:
+                    raise ModelError(f"{entry_where} bits is {bits}, a bank needs at least one")
+            states = list(variables)
+            if bits:
+                states = [bit for variable in variables
+                          for bit in _bit_names(style, variable, bits - 1, 0, f"{entry_where} state {variable}")]
+            groups.append((kind, variables, bits, states, entry, entry_where))
+    return sorted(groups, key=lambda group: (list(SEQUENTIALS).index(group[0]), group[1][0]))
+
+
+def _scope(owner, pins, bus_widths, groups, taken):
+    taken = set(taken)
+    states = set()
+    banks = {}
+    for _, variables, bits, names, _, where in groups:
+        for name in [*names, *variables] if bits else names:
+            if name in taken or name in states or name in banks:
+                raise ModelError(f"{where} state {name} is already a pin, a bus or a state of {owner}")
+        states.update(names)
+        if bits:
+            banks.update((variable, bits) for variable in variables)
+    return _Scope(owner, pins, {**bus_widths, **banks}, states)
+
+
+def _write_sequential(text, scope, group):
+    kind, variables, bits, _, entry, where = group
+    arguments = [_quote(variable) for variable in variables] + ([str(bits)] if bits else [])
+    with text.group(kind, *arguments):
+        for key in SEQUENTIAL_ATTRIBUTES:
+            if key in entry:
+                text.attribute(key, _quote(scope.check(entry[key], f"{where} {key}", bits)))
+
+
+def _write_test_cell(text, test_cell, layout, style, where):
+    where = f"{where} test_cell"
+    _mapping(test_cell, where, TEST_CELL_KEYS)
+    pins, plain, buses, bus_bits, directions, taken = layout
+    groups = _sequentials(test_cell, style, where)
+    scope = _scope(f"the {where}", pins, {bus: len(bits) for bus, bits in bus_bits.items()}, groups, taken)
+
+    signal_types = _mapping(test_cell.get("signal_type", {}), f"{where} signal_type")
+    for pin_name, signal_type in signal_types.items():
+        if pin_name not in directions:
+            raise ModelError(f"{where} signal_type names {pin_name!r}, which is not a pin of the cell")
+        if signal_type not in SIGNAL_TYPES:
+            raise ModelError(f"{where} pin {pin_name} signal_type {signal_type!r} is unknown")
+        needed = SIGNAL_TYPES[signal_type]
+        if directions[pin_name] not in (needed, "inout"):
+            raise ModelError(f"{where} pin {pin_name} is an {directions[pin_name]} pin, "
+                             f"but signal_type {signal_type} needs an {needed} pin")
+
+    def mirror(pin_name, pin, write_direction):
+        with text.group("pin", _quote(pin_name)):
+            if write_direction:
+                text.attribute("direction", directions[pin_name])
+            for key in ("function", "three_state"):
+                if key in pin:
+                    text.attribute(key, _quote(scope.check(pin[key], f"{where} pin {pin_name} {key}")))
+            if pin_name in signal_types:
+                text.attribute("signal_type", signal_types[pin_name])
+
+    # the cell's pins with their non-scan functions
+    with text.group("test_cell"):
+        for pin_name in plain:
+            if directions[pin_name] != "internal":
+                mirror(pin_name, pins[pin_name], True)
+        for bus_name in sorted(buses):
+            bus = buses[bus_name]
+            with text.group("bus", _quote(bus_name)):
+                text.attribute("bus_type", _quote(bus["bus_type"]))
+                text.attribute("direction", bus["direction"])
+                if "three_state" in bus:
+                    three_state = scope.check(bus["three_state"], f"{where} bus {bus_name} three_state")
+                    text.attribute("three_state", _quote(three_state))
+                for bit in bus_bits[bus_name]:
+                    if bit in signal_types or any(key in pins[bit] for key in ("function", "three_state")):
+                        mirror(bit, pins[bit], False)
+        for group in groups:
+            _write_sequential(text, scope, group)
+
+
+def _layout(cell, pins, pg_pins, style, where):
+    types = _cell_types(cell, where)
+    buses = _mapping(cell.get("buses", {}), f"{where} buses")
+    bus_bits = {}
+    for bus_name, bus in buses.items():
+        bus_where = f"{where} bus {bus_name}"
+        if not isinstance(bus_name, str) or not _WORD.fullmatch(bus_name):
+            raise ModelError(f"{where} bus name {bus_name!r} is not a plain Liberty name")
+        if bus_name in pins or bus_name in pg_pins:
+            raise ModelError(f"{bus_where} is also a pin or pg_pin")
+        _mapping(bus, bus_where, BUS_KEYS, ("bus_type", "direction"))
+        if bus["direction"] not in DIRECTIONS - {"internal"}:
+            raise ModelError(f"{bus_where} direction {bus['direction']!r} is not input, output or inout")
+        if bus["bus_type"] not in types:
+            raise ModelError(f"{bus_where} bus_type {bus['bus_type']!r} is not a type of the cell")
+        _, first, last, _ = types[bus["bus_type"]]
+        bits = _bit_names(style, bus_name, first, last, bus_where)
+        missing = [bit for bit in bits if bit not in pins]
+        if missing:
+            raise ModelError(f"{bus_where} of type {bus['bus_type']} is missing the bits {', '.join(missing)}")
+        bus_bits[bus_name] = bits
+
+    owners = {bit: bus_name for bus_name, bits in bus_bits.items() for bit in bits}
+    for pin_name in pins:
+        _name(pin_name, f"{where} pin name")
+        _mapping(pins[pin_name], f"{where} pin {pin_name}")
+        if pin_name in pg_pins:
+            raise ModelError(f"{where} pin {pin_name} is also a pg_pin")
+        if pin_name not in owners and "[" in pin_name:
+            prefix = pin_name[:pin_name.index("[")]
+            if prefix in buses:
+                _, first, last, _ = types[buses[prefix]["bus_type"]]
+                raise ModelError(f"{where} pin {pin_name} lies outside bus {prefix}, whose type "
+                                 f"{buses[prefix]['bus_type']} has bits {first} to {last}")
+            raise ModelError(f"{where} pin {pin_name} is a bus bit, but the cell has no bus {prefix}")
+
+    plain = sorted(pin_name for pin_name in pins if pin_name not in owners)
+    directions = {pin_name: pins[pin_name].get("direction") for pin_name in plain}
+    directions.update((bit, buses[bus_name]["direction"]) for bit, bus_name in owners.items())
+    taken = set(pins) | set(buses) | set(pg_pins)
+    return pins, plain, buses, bus_bits, directions, taken
+
+
+def _write_cell(text, tables, cell, voltage_names, style):
+    _mapping(cell, "cell model", CELL_KEYS, ("cell", "area", "pg_pins", "pins"))
     name = _name(cell["cell"], "cell model name")
     where = f"cell {name}"
     pins = _mapping(cell["pins"], f"{where} pins")
     pg_pins = _mapping(cell["pg_pins"], f"{where} pg_pins")
     if not pins:
         raise ModelError(f"{where} has no pins")
-    for pin_name in pins:
-        _name(pin_name, f"{where} pin name")
-        if pin_name in pg_pins:
-            raise ModelError(f"{where} pin {pin_name} is also a pg_pin")
+    layout = _layout(cell, pins, pg_pins, style, where)
+    _, plain, buses, bus_bits, _, taken = layout
+    groups = _sequentials(cell, style, where)
+    scope = _scope(where, pins, {bus: len(bits) for bus, bits in bus_bits.items()}, groups, taken)
     units = tables.units
 
     with text.group("cell", _quote(name)):
         text.attribute("area", _format(_number(cell["area"], f"{where} area")))
-        leakage = _number(cell["cell_leakage_power"], f"{where} cell_leakage_power")
-        text.attribute("cell_leakage_power", _format(leakage / units.leakage))
+        if "cell_leakage_power" in cell:
+            leakage = _number(cell["cell_leakage_power"], f"{where} cell_leakage_power")
+            text.attribute("cell_leakage_power", _format(leakage / units.leakage))
         if "clock_gating_integrated_cell" in cell:
             gating = _text(cell["clock_gating_integrated_cell"], f"{where} clock_gating_integrated_cell")
             text.attribute("clock_gating_integrated_cell", _quote(gating))
@@ -475,10 +787,27 @@ def _write_cell(text, tables, cell, voltage_names):
                 text.attribute("value", _format(value / units.leakage))
 
         _write_pg_pins(text, pg_pins, voltage_names, where)
-        for pin_name in sorted(pins):
-            _write_pin(text, tables, pin_name, pins[pin_name], pins, f"{where} pin {pin_name}")
+        for pin_name in plain:
+            _write_pin(text, tables, pin_name, pins[pin_name], pins, scope, f"{where} pin {pin_name}")
+
+        # buses
+        for bus_name in sorted(buses):
+            bus = buses[bus_name]
+            with text.group("bus", _quote(bus_name)):
+                text.attribute("bus_type", _quote(bus["bus_type"]))
+                text.attribute("direction", bus["direction"])
+                if "three_state" in bus:
+                    three_state = scope.check(bus["three_state"], f"{where} bus {bus_name} three_state")
+                    text.attribute("three_state", _quote(three_state))
+                for bit in bus_bits[bus_name]:
+                    _write_pin(text, tables, bit, pins[bit], pins, scope, f"{where} pin {bit}", (bus_name, bus))
+
         if "statetable" in cell:
             _write_statetable(text, cell["statetable"], pins, where)
+        for group in groups:
+            _write_sequential(text, scope, group)
+        if "test_cell" in cell:
+            _write_test_cell(text, cell["test_cell"], layout, style, where)
 
 
 # LIBRARY
@@ -547,15 +876,37 @@ def format_library(library_name, header, cells, comment):
 
     top = _Text(depth=1)
     voltage_names = _write_header(top, header, comment)
+    style = header["bus_naming_style"]
+    if not _BUS_STYLE.fullmatch(style):
+        raise ModelError(f"header bus_naming_style {style!r} does not hold exactly one %s before one %d")
+
+    # library types, shared by every cell that defines them alike
+    types = {}
+    for cell in sorted(cells, key=_cell_name):
+        for type_name, definition in _cell_types(cell, f"cell {cell['cell']}").items():
+            first = types.setdefault(type_name, (definition, cell["cell"]))
+            if first[0] != definition:
+                raise ModelError(f"type {type_name} of cell {cell['cell']} differs from that of cell {first[1]}")
+    type_text = _Text(depth=1)
+    for type_name in sorted(types):
+        width, first, last, downto = types[type_name][0]
+        with type_text.group("type", _quote(type_name)):
+            type_text.attribute("base_type", "array")
+            type_text.attribute("data_type", "bit")
+            type_text.attribute("bit_width", str(width))
+            type_text.attribute("bit_from", str(first))
+            type_text.attribute("bit_to", str(last))
+            type_text.attribute("downto", "true" if downto else "false")
 
     tables = _Tables(units)
     body = _Text(depth=1)
     for cell in sorted(cells, key=_cell_name):
-        _write_cell(body, tables, cell, voltage_names)
+        _write_cell(body, tables, cell, voltage_names, style)
 
     templates = _Text(depth=1)
     tables.write_templates(templates)
-    lines = [f"library ({_quote(library_name)}) {{", *top.lines, *templates.lines, *body.lines, "}", ""]
+    lines = [f"library ({_quote(library_name)}) {{", *top.lines, *templates.lines, *type_text.lines, *body.lines,
+             "}", ""]
     return "\n".join(lines)
 
 

@@ -1,0 +1,122 @@
+from dataclasses import dataclass
+
+from drubank.liberty.writer import ModelError
+
+SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+PG_PINS = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
+BITS = 8
+BYTE = {"bit_width": BITS, "bit_from": BITS - 1, "bit_to": 0, "downto": True}
+CAPACITANCE_KEYS = {"rise_capacitance", "fall_capacitance"}
+
+
+def bus_bits(name):
+    return tuple(f"{name}[{i}]" for i in reversed(range(BITS)))
+
+
+@dataclass(frozen=True)
+class Macro:
+    name: str
+    ports: tuple  # SPICE port order
+    driven: tuple  # outputs that are always driven, so carry no capacitance
+
+    @property
+    def capacitance_pins(self):
+        return tuple(port for port in self.ports if port not in SUPPLIES and port not in self.driven)
+
+
+MACROS = {
+    "drubank_flop8": Macro(
+        "drubank_flop8",
+        ("CLK", "GATE", "SCE", "SCD", *bus_bits("D"), "TE_B", *bus_bits("Q"), "SO", *SUPPLIES),
+        ("SO",),
+    ),
+    "drubank_latch8": Macro(
+        "drubank_latch8",
+        ("CLK", "GATE", *bus_bits("D"), "TE_B", *bus_bits("Q"), *SUPPLIES),
+        (),
+    ),
+}
+
+
+# FUNCTIONS
+
+def flop_next_state(i):
+    scan = "SCD" if i == 0 else f"IQ{i - 1}"
+    return f"(SCE&{scan})|(!SCE&GATE&D[{i}])|(!SCE&!GATE&IQ{i})"
+
+
+def flop_model():
+    ff = [{"variables": [f"IQ{i}", f"IQN{i}"], "clocked_on": "CLK", "next_state": flop_next_state(i)}
+          for i in range(BITS)]
+    test_ff = [{"variables": [f"IQ{i}", f"IQN{i}"], "clocked_on": "CLK", "next_state": f"(GATE&D[{i}])|(!GATE&IQ{i})"}
+               for i in range(BITS)]
+    pins = {"SO": {"direction": "output", "function": f"IQ{BITS - 1}"}}
+    pins.update((f"Q[{i}]", {"function": f"IQ{i}"}) for i in range(BITS))
+    return {
+        "ff": ff,
+        "pins": pins,
+        "test_cell": {
+            "ff": test_ff,
+            "signal_type": {"SCD": "test_scan_in", "SCE": "test_scan_enable", "SO": "test_scan_out"},
+        },
+    }
+
+
+def latch_model():
+    pins = {f"Q[{i}]": {"function": f"IQ[{i}]"} for i in range(BITS)}
+    return {
+        "latch": [{"variables": ["EN", "ENN"], "enable": "!CLK", "data_in": "GATE"}],
+        "latch_bank": [{"variables": ["IQ", "IQN"], "bits": BITS, "enable": "CLK&EN", "data_in": "D"}],
+        "pins": pins,
+    }
+
+
+BEHAVIOUR = {"drubank_flop8": flop_model, "drubank_latch8": latch_model}
+
+
+# MODEL
+
+def functional_model(name, capacitances, area):
+    if name not in MACROS:
+        raise ModelError(f"{name!r} is not a macro; the macros are {', '.join(sorted(MACROS))}")
+    macro = MACROS[name]
+    if not isinstance(capacitances, dict):
+        raise ModelError(f"{name} capacitances is not a mapping: {capacitances!r}")
+    missing = [pin for pin in macro.capacitance_pins if pin not in capacitances]
+    extra = sorted(set(capacitances) - set(macro.capacitance_pins), key=str)
+    if missing:
+        raise ModelError(f"{name} capacitances lack the pins {', '.join(missing)}")
+    if extra:
+        raise ModelError(f"{name} capacitances name pins {', '.join(map(str, extra))}, "
+                         f"which carry no capacitance in the macro")
+    for pin in macro.capacitance_pins:
+        entry = capacitances[pin]
+        if not isinstance(entry, dict) or set(entry) != CAPACITANCE_KEYS:
+            raise ModelError(f"{name} capacitance of {pin} is not exactly a rise_capacitance and a "
+                             f"fall_capacitance: {entry!r}")
+
+    behaviour = BEHAVIOUR[name]()
+    pins = {}
+    for port in macro.ports:
+        if port in SUPPLIES:
+            continue
+        pin = {} if "[" in port else {"direction": "output" if port in macro.driven else "input"}
+        if port == "CLK":
+            pin["clock"] = True
+        pin.update(behaviour["pins"].get(port, {}))
+        pin.update(capacitances.get(port, {}))
+        pins[port] = pin
+
+    model = {
+        "cell": name,
+        "area": area,
+        "pg_pins": dict(PG_PINS),
+        "types": {"byte": dict(BYTE)},
+        "buses": {
+            "D": {"bus_type": "byte", "direction": "input"},
+            "Q": {"bus_type": "byte", "direction": "output", "three_state": "TE_B"},
+        },
+        "pins": pins,
+    }
+    model.update((key, value) for key, value in behaviour.items() if key != "pins")
+    return model
