@@ -1,15 +1,18 @@
-import hashlib
 import itertools
+import json
 import math
+from collections import namedtuple
 
 from drubank import decks, tables
-from drubank.runner import Job
+from drubank.runner import Batch
 from drubank.cells import clock_gate
 
-CHUNK = 24  # trials in one ngspice process
 SETTLE = 10e-9  # after each input ramp, for delay and energy trials
 START = 0.1e-9
-LOAD_SEARCH_STEPS = 4
+LOAD_SWEEP = [float(f"{10e-15 * 2 ** (i / 2):.4g}") for i in range(15)]  # 10 fF to 1.28 pF
+SWEEP_SETTLE = 50e-9  # sdlclkp_1, the weaker clock gate, completes both edges into 1.28 pF within it
+LOAD_SEARCH_STEPS = 4  # checked loads after the sweep
+SLEW_LIMIT_SHARE = 0.01  # output slew at the chosen max load against the limit
 PIN_START = 3e-9  # after the latch is loaded and the side inputs are set
 PIN_PREAMBLE_RAMP = 50e-12
 LEAKAGE_SETTLED = 0.01  # share the current may move over the second half
@@ -21,12 +24,69 @@ class CharacterisationError(RuntimeError):
     pass
 
 
+Request = namedtuple("Request", "bench cell title trials context required optional")
+
+
 def _key(*values):
     return tuple(float(f"{value:.6e}") for value in values)
 
 
-def _chunks(items, size=CHUNK):
-    return [items[i:i + size] for i in range(0, len(items), size)]
+# PLANS
+# A plan is a generator that yields the requests of one round and receives
+# their measures, a list of trial measures per request.
+
+def together(*plans):
+    """Advance plans in step, one round of each per round, and return their results in order."""
+    results = [None] * len(plans)
+    waiting = {}
+    for number, plan in enumerate(plans):
+        try:
+            waiting[number] = next(plan)
+        except StopIteration as stop:
+            results[number] = stop.value
+    while waiting:
+        numbers = list(waiting)
+        measured = yield [request for number in numbers for request in waiting[number]]
+        start = 0
+        for number in numbers:
+            count = len(waiting[number])
+            part, start = measured[start:start + count], start + count
+            try:
+                waiting[number] = plans[number].send(part)
+            except StopIteration as stop:
+                results[number] = stop.value
+                del waiting[number]
+    return results
+
+
+def resume(plan, measured):
+    """Continue a plan whose first round was run by the caller."""
+    try:
+        requests = plan.send(measured)
+    except StopIteration as stop:
+        return stop.value
+    while True:
+        measured = yield requests
+        try:
+            requests = plan.send(measured)
+        except StopIteration as stop:
+            return stop.value
+
+
+def crossing(points, target):
+    """Load at which the slew reaches the target, linear between the sweep points that bracket it."""
+    points = sorted(points)
+    pairs = list(zip(points, points[1:]))
+    bracketing = [pair for pair in pairs if (pair[0][1] - target) * (pair[1][1] - target) <= 0]
+    if bracketing:
+        (c1, s1), (c2, s2) = bracketing[0]
+    elif all(slew < target for _, slew in points):
+        (c1, s1), (c2, s2) = points[-2:]
+    else:
+        (c1, s1), (c2, s2) = points[:2]
+    if s2 == s1:
+        return None
+    return c1 + (target - s1) * (c2 - c1) / (s2 - s1)
 
 
 def level(value, vdd):
@@ -51,7 +111,7 @@ class Characteriser:
         self.thresholds = thresholds
         self.max_transition = max_transition
         self.settings = decks.settings()
-        self.leakage_power = None
+        self.leakage_power = {}  # state powers of each cell, by short cell name
         swing = (thresholds["slew_upper_rise"] - thresholds["slew_lower_rise"])
         self.ramp_factor = thresholds["slew_derate"] / swing
 
@@ -70,65 +130,80 @@ class Characteriser:
         return [{"VNB": "VGND", "VPB": "VPWR"}.get(port, port) for port in cell.ports]
 
     def run(self, bench, cell, title, trials, required, optional=(), context=None):
-        return self.run_groups([(bench, cell, title, trials, context or {}, required, optional)])[0]
+        return self.run_groups([Request(bench, cell, title, trials, context or {}, required, optional)])[0]
 
-    def run_groups(self, groups):
-        jobs, shapes = [], []
-        for bench, cell, title, trials, context, required, optional in groups:
-            chunks = _chunks(trials)
-            for number, chunk in enumerate(chunks):
-                deck = self.deck(bench, cell, f"{title} part {number}", trials=chunk, **context)
-                names = [f"{name}_{k}" for k in range(len(chunk)) for name in required]
-                extra = [f"{name}_{k}" for k in range(len(chunk)) for name in optional]
-                label = f"{bench}-{cell.name}-{hashlib.sha256(deck.encode()).hexdigest()[:10]}"
-                jobs.append(Job(deck, names, extra, label))
-            shapes.append((chunks, list(required) + list(optional)))
-        results = iter(self.runner.run(jobs))
-        measured = []
-        for chunks, names in shapes:
-            values = []
-            for chunk in chunks:
-                result = next(results)
-                for k in range(len(chunk)):
-                    values.append({name: result[f"{name}_{k}"] for name in names if f"{name}_{k}" in result})
-            measured.append(values)
-        return measured
+    def run_groups(self, requests):
+        # requests with one netlist go to the runner as one batch, whatever their titles
+        batches, shares = {}, []
+        for request in requests:
+            bench, cell, title, trials, context, required, optional = request
+            shape = (bench, cell.name, json.dumps(context, sort_keys=True), tuple(required), tuple(optional))
+            if shape not in batches:
+                def render(chosen, bench=bench, cell=cell, context=context):
+                    return self.deck(bench, cell, f"{bench} {cell.full_name}", trials=chosen, **context)
+                batches[shape] = Batch(render, [], list(required), list(optional), f"{bench}-{cell.name}")
+            batch = batches[shape]
+            shares.append((shape, len(batch.trials), len(trials)))
+            batch.trials.extend(trials)
+        measured = dict(zip(batches, self.runner.run_batches(list(batches.values()))))
+        return [measured[shape][start:start + count] for shape, start, count in shares]
+
+    def drive(self, plan):
+        try:
+            requests = next(plan)
+        except StopIteration as stop:
+            return stop.value
+        while True:
+            measured = self.run_groups(requests)
+            try:
+                requests = plan.send(measured)
+            except StopIteration as stop:
+                return stop.value
 
     # DELAY AND ENERGY
 
-    def delay_trial(self, slew, load):
+    def delay_trial(self, slew, load, settle=SETTLE):
         ramp = self.ramp(slew)
-        width = SETTLE
+        width = settle
         fall_start = START + ramp + width
-        end = fall_start + ramp + SETTLE
+        end = fall_start + ramp + settle
         stop = end + RUN_PAST
         return {"slew": slew, "load": load, "start": START, "ramp": ramp, "width": width,
                 "period": 2 * stop, "stop": stop, "rise_from": START / 2, "rise_to": fall_start,
                 "fall_from": fall_start, "fall_to": end}
 
+
     def switching(self, cell, related, output, side, points):
         return self.switching_batch(cell, related, output, [(side, points)])[0]
 
     def switching_batch(self, cell, related, output, requests):
+        return self.drive(self.switching_plan(cell, related, output, requests))
+
+    def switching_plan(self, cell, related, output, requests, settle=SETTLE):
         if not output:
             raise CharacterisationError(f"{cell.name}: a delay trial from {related} needs an output pin")
         vdd = self.corner.vdd
         required = ["delay_inrise", "delay_infall", "slew_rise", "slew_fall"] + WINDOW_CHARGES
-        groups, plans = [], []
+        sides = [pin for pin in cell.inputs if pin != related]
+        context = {
+            "related": related, "output": output, "sides": sides, "thresholds": self.bench_thresholds(),
+            "edge_on_rise": "RISE", "edge_on_fall": "FALL",
+        }
+        groups = []
         for side, points in requests:
-            context = {
-                "related": related, "output": output,
-                "side": {pin: level(value, vdd) for pin, value in side.items()},
-                "thresholds": self.bench_thresholds(), "edge_on_rise": "RISE", "edge_on_fall": "FALL",
-            }
-            trials = [self.delay_trial(slew, load) for slew, load in points]
+            unset = [pin for pin in sides if pin not in side]
+            if unset:
+                raise CharacterisationError(f"{cell.name}: a delay trial from {related} needs a level on {', '.join(unset)}")
+            levels = {pin: level(side[pin], vdd) for pin in sides}
+            trials = [{**self.delay_trial(slew, load, settle), "side": levels, "when": when(side)}
+                      for slew, load in points]
             title = f"delay {cell.full_name} {related} to {output} with {when(side)}"
-            groups.append(("delay", cell, title, trials, context, required, ()))
-            plans.append((title, trials, self.window_leakage(cell, related, side)))
+            groups.append(Request("delay", cell, title, trials, context, required, ()))
         answers = []
-        for (title, trials, (high, low)), measured in zip(plans, self.run_groups(groups)):
+        for (side, _), group, measured in zip(requests, groups, (yield groups)):
+            high, low = self.window_leakage(cell, related, side)
             figures = []
-            for trial, values in zip(trials, measured):
+            for trial, values in zip(group.trials, measured):
                 rise_charge, fall_charge = window_charges(values)
                 rise = -rise_charge * vdd - high * (trial["rise_to"] - trial["rise_from"])
                 fall = -fall_charge * vdd - low * (trial["fall_to"] - trial["fall_from"])
@@ -137,20 +212,22 @@ class Characteriser:
                           "rise_transition": values["slew_rise"], "fall_transition": values["slew_fall"]}
                 for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     if not figure[name] > 0:
-                        raise CharacterisationError(f"{title}: {name} {figure[name]} at {trial['slew']}, {trial['load']}")
+                        raise CharacterisationError(f"{group.title}: {name} {figure[name]} at {trial['slew']}, "
+                                                    f"{trial['load']}")
                 figures.append(figure)
             answers.append(figures)
         return answers
 
     def window_leakage(self, cell, related, side):
-        if self.leakage_power is None:
+        table = self.leakage_power.get(cell.name)
+        if table is None:
             return 0.0, 0.0
         powers = []
         for value in (1, 0):
             levels = {**{pin: 0 for pin in cell.inputs}, **side, related: value}
             stored = cell.latch(levels) if not levels[cell.clock] else cell.latch(side)
             levels[cell.output] = int(levels[cell.clock] and stored)
-            powers.append(self.leakage_power[when(levels)])
+            powers.append(table[when(levels)])
         return powers
 
     def bench_thresholds(self):
@@ -163,29 +240,51 @@ class Characteriser:
     # LOAD RANGE
 
     def max_load(self, cell, related, output, side):
+        load, _ = self.drive(self.load_plan(cell, related, output, side))
+        return load
+
+    def load_plan(self, cell, related, output, side, alongside=None):
+        # One sweep brackets the load, and the interpolated load is checked in the next round.
+        # The plan from alongside(load) starts in that same round and is dropped when the check fails.
         slew = self.settings["slews"][-1]
-
-        def slew_at(loads):
-            figures = self.switching(cell, related, output, side, [(slew, load) for load in loads])
-            return [max(f["rise_transition"], f["fall_transition"]) for f in figures]
-
-        loads = [20e-15, 100e-15]
-        slews = slew_at(loads)
+        [figures] = yield from self.switching_plan(cell, related, output,
+                                                   [(side, [(slew, load) for load in LOAD_SWEEP])], SWEEP_SETTLE)
+        points = [(load, max(f["rise_transition"], f["fall_transition"])) for load, f in zip(LOAD_SWEEP, figures)]
+        error = None
         for _ in range(LOAD_SEARCH_STEPS):
-            (c1, c2), (s1, s2) = loads[-2:], slews[-2:]
-            if s2 == s1:
+            guess = crossing(points, self.max_transition)
+            if guess is None:
                 raise CharacterisationError(f"{cell.name}: output slew does not change with load")
-            guess = float(f"{c2 + (self.max_transition - s2) * (c2 - c1) / (s2 - s1):.4g}")
+            guess = float(f"{guess:.4g}")
             if not guess > 0:
                 raise CharacterisationError(f"{cell.name}: load search left the positive range ({guess})")
-            if guess == c2:
+            known = dict(points)
+            if guess in known:
+                error = abs(known[guess] - self.max_transition) / self.max_transition
+                if error <= SLEW_LIMIT_SHARE:
+                    result = (yield from alongside(guess)) if alongside else None
+                    return guess, result
                 break
-            loads.append(guess)
-            slews.extend(slew_at([guess]))
-        error = abs(slews[-1] - self.max_transition) / self.max_transition
-        if error > 0.01:
-            raise CharacterisationError(f"{cell.name}: load search ended {error:.1%} from the slew limit")
-        return loads[-1]
+            check = self.switching_plan(cell, related, output, [(side, [(slew, guess)])])
+            partner = alongside(guess) if alongside else None
+            check_requests = next(check)
+            partner_requests = next(partner) if partner else []
+            measured = yield check_requests + partner_requests
+            try:
+                check.send(measured[:len(check_requests)])
+            except StopIteration as stop:
+                [[figure]] = stop.value
+            reached = max(figure["rise_transition"], figure["fall_transition"])
+            error = abs(reached - self.max_transition) / self.max_transition
+            if error <= SLEW_LIMIT_SHARE:
+                result = (yield from resume(partner, measured[len(check_requests):])) if partner else None
+                return guess, result
+            if partner:
+                partner.close()
+            points.append((guess, reached))
+        if error is None:
+            raise CharacterisationError(f"{cell.name}: load search found no new load to check")
+        raise CharacterisationError(f"{cell.name}: load search ended {error:.1%} from the slew limit")
 
     def load_index(self, load_max):
         points = self.settings["load_points"]
@@ -196,6 +295,9 @@ class Characteriser:
     # REFINED ARC TABLES
 
     def arc(self, cell, related, output, sides, load_max):
+        return self.drive(self.arc_plan(cell, related, output, sides, load_max))
+
+    def arc_plan(self, cell, related, output, sides, load_max):
         index_1 = list(self.settings["slews"])
         index_2 = self.load_index(load_max)
         cache = {}
@@ -206,7 +308,7 @@ class Characteriser:
         def measure(points):
             new = sorted({_key(*p) for p in points} - cache.keys())
             if new:
-                per_side = self.switching_batch(cell, related, output, [(side, new) for side in sides])
+                per_side = yield from self.switching_plan(cell, related, output, [(side, new) for side in sides])
                 for n, point in enumerate(new):
                     worst = {name: max(figures[n][name] for figures in per_side) for name in names[:4]}
                     worst.update({name: per_side[0][n][name] for name in names[4:]})
@@ -216,7 +318,7 @@ class Characteriser:
         while True:
             grid = [(x, y) for x in index_1 for y in index_2]
             points_1, points_2 = tables.axis_probe_points(index_1, index_2)
-            everything = measure(grid + points_1 + points_2)
+            everything = yield from measure(grid + points_1 + points_2)
             values = everything[:len(grid)]
             probe_1 = everything[len(grid):len(grid) + len(points_1)]
             probe_2 = everything[len(grid) + len(points_1):]
@@ -242,6 +344,8 @@ class Characteriser:
         return {"index_1": index_1, "index_2": index_2, "tables": tables_out,
                 "refinement": {"missed": bool(missed_1 or missed_2), "worst": worst,
                                "points": [len(index_1), len(index_2)], "probes": len(cache)}}
+
+    # INPUT PINS
 
     def preamble(self, cell, pin, final, stored, stop, clock_at, side_at):
         # the latch takes the stored bit while CLK is low, then the side inputs move
@@ -270,26 +374,15 @@ class Characteriser:
                     pwl[name] = "0 0 " + edges
             else:
                 pwl[name] = self.preamble(cell, name, side[name], stored, stop, 1e-9, 2e-9)
-        return {"slew": slew, "pwl": pwl, "stop": stop, "rise_from": PIN_START - 0.05e-9, "rise_to": t1,
+        return {"pin": pin, "slew": slew, "pwl": pwl, "stop": stop, "rise_from": PIN_START - 0.05e-9, "rise_to": t1,
                 "fall_from": t1, "fall_to": end}
 
     def pin_energy(self, cell, pin, side, stored=None):
         return self.pin_energies(cell, [(pin, side, stored)])[0]
 
     def pin_energies(self, cell, requests):
-        # all tables of a cell refine in step, so each round is one batch of decks
-        plans = [self.pin_energy_plan(cell, pin, side, stored) for pin, side, stored in requests]
-        waiting = {number: next(plan) for number, plan in enumerate(plans)}
-        results = {}
-        while waiting:
-            numbers = list(waiting)
-            for number, measured in zip(numbers, self.run_groups([waiting[n] for n in numbers])):
-                try:
-                    waiting[number] = plans[number].send(measured)
-                except StopIteration as stop:
-                    results[number] = stop.value
-                    del waiting[number]
-        return [results[number] for number in range(len(plans))]
+        # all tables of a cell refine in step, so each round is one batch of trials
+        return self.drive(together(*[self.pin_energy_plan(cell, pin, side, stored) for pin, side, stored in requests]))
 
     def pin_energy_plan(self, cell, pin, side, stored):
         vdd = self.corner.vdd
@@ -302,12 +395,7 @@ class Characteriser:
             stored = 0 if pin == cell.enable else cell.latch({**side, pin: 0})
             output = 0
         state = when({**{k: v for k, v in side.items() if k != pin}, **({cell.output: output} if clock_high else {})})
-        powers = []
-        for value in (1, 0):
-            levels = {**{name: 0 for name in cell.inputs}, **side, pin: value}
-            powers.append(0.0 if self.leakage_power is None else
-                          self.leakage_power[when({**levels, cell.output: output})])
-        context = {"inputs": cell.inputs, "output": cell.output, "pin": pin, "state": state}
+        context = {"inputs": cell.inputs, "output": cell.output}
         title = f"pin energy {cell.full_name} {pin} with {state}"
         required = WINDOW_CHARGES + ["output_low", "output_high"]
         index = list(self.settings["slews"])
@@ -316,8 +404,14 @@ class Characteriser:
         while True:
             middles = tables.midpoints(index)
             new = sorted({_key(s)[0] for s in index + middles} - cache.keys())
-            trials = [self.pin_trial(cell, pin, side, stored, s) for s in new]
-            measured = (yield ("pin_energy", cell, title, trials, context, required, ())) if trials else []
+            trials = [{**self.pin_trial(cell, pin, side, stored, s), "state": state} for s in new]
+            [measured] = (yield [Request("pin_energy", cell, title, trials, context, required, ())]) if trials else [[]]
+            # the leakage of the cell may arrive in the same round as the first trials
+            table = self.leakage_power.get(cell.name)
+            powers = []
+            for value in (1, 0):
+                levels = {**{name: 0 for name in cell.inputs}, **side, pin: value}
+                powers.append(0.0 if table is None else table[when({**levels, cell.output: output})])
             for trial, values in zip(trials, measured):
                 for name in ("output_low", "output_high"):
                     if abs(values[name] - level(output, vdd)) > 0.1 * vdd:
@@ -353,30 +447,32 @@ class Characteriser:
         return self.capacitances(cell, [(pin, side)])[0]
 
     def capacitances(self, cell, requests):
+        return self.drive(self.capacitance_plan(cell, requests))
+
+    def capacitance_plan(self, cell, requests):
         vdd = self.corner.vdd
         ramp = self.ramp(self.settings["capacitance_slew"])
         t0 = 1e-9
         t1 = t0 + ramp + 3e-9
         end = t1 + ramp + 3e-9
         stop = end + RUN_PAST
-        groups, titles = [], []
+        context = {"inputs": cell.inputs, "output": cell.output}
+        groups = []
         for pin, side in requests:
             pwl = {p: f"0 {level(side.get(p, 0), vdd)} {stop} {level(side.get(p, 0), vdd)}" for p in cell.inputs}
             pwl[pin] = f"0 0 {t0} 0 {t0 + ramp} {vdd} {t1} {vdd} {t1 + ramp} 0 {stop} 0"
-            trial = {"side": when(side), "pwl": pwl, "stop": stop, "rise_from": t0 - 0.05e-9,
+            trial = {"pin": pin, "side": when(side), "pwl": pwl, "stop": stop, "rise_from": t0 - 0.05e-9,
                      "rise_to": t1, "fall_from": t1, "fall_to": end}
             title = f"capacitance {cell.full_name} {pin} with {when(side)}"
-            titles.append((title, side))
-            groups.append(("capacitance", cell, title, [trial],
-                           {"inputs": cell.inputs, "output": cell.output, "pin": pin}, WINDOW_CHARGES + ["output"], ()))
+            groups.append(Request("capacitance", cell, title, [trial], context, WINDOW_CHARGES + ["output"], ()))
         figures = []
-        for (title, side), [values] in zip(titles, self.run_groups(groups)):
+        for (_, side), group, [values] in zip(requests, groups, (yield groups)):
             if values["output"] > 0.1 * vdd:
-                raise CharacterisationError(f"{title}: {cell.output} moved to {values['output']} V")
+                raise CharacterisationError(f"{group.title}: {cell.output} moved to {values['output']} V")
             rise_charge, fall_charge = window_charges(values)
             rise, fall = -rise_charge / vdd, fall_charge / vdd
             if not (rise > 0 and fall > 0):
-                raise CharacterisationError(f"{title}: charge gives {rise} F rising and {fall} F falling")
+                raise CharacterisationError(f"{group.title}: charge gives {rise} F rising and {fall} F falling")
             figures.append({"rise_capacitance": rise, "fall_capacitance": fall, "when": when(side)})
         return figures
 
@@ -393,6 +489,9 @@ class Characteriser:
         return states
 
     def leakage(self, cell):
+        return self.drive(self.leakage_plan(cell))
+
+    def leakage_plan(self, cell):
         vdd = self.corner.vdd
         stop = self.settings["leakage_stop"]
         trials = []
@@ -401,8 +500,9 @@ class Characteriser:
             for pin in cell.inputs:
                 pwl[pin] = self.preamble(cell, pin, levels[pin], stored, stop, 2e-9, 4e-9)
             trials.append({"when": when({**levels, cell.output: output}), "pwl": pwl, "expect": output})
-        measured = self.run("leakage", cell, f"leakage {cell.full_name}", trials, ["current", "earlier", "output"],
-                            context={"inputs": cell.inputs, "output": cell.output})
+        [measured] = yield [Request("leakage", cell, f"leakage {cell.full_name}", trials,
+                                    {"inputs": cell.inputs, "output": cell.output},
+                                    ["current", "earlier", "output"], ())]
         states = []
         for trial, values in zip(trials, measured):
             name = f"leakage {cell.name} {trial['when']}"
@@ -415,20 +515,24 @@ class Characteriser:
                 raise CharacterisationError(f"{name}: supply current still moves "
                                             f"({values['earlier']} A at half time, {values['current']} A at the end)")
             states.append({"when": trial["when"], "value": power})
-        self.leakage_power = {state["when"]: state["value"] for state in states}
+        self.leakage_power[cell.name] = {state["when"]: state["value"] for state in states}
         return states
 
     # WHOLE CELL
 
     def clock_gate(self, name, area):
+        return self.clock_gates([(name, area)])[0]
+
+    def clock_gates(self, cells):
+        """Models of several cells of one corner, whose rounds run together."""
+        return self.drive(together(*[self.clock_gate_plan(name, area) for name, area in cells]))
+
+    def clock_gate_plan(self, name, area):
         cell = clock_gate(name)
         enabled = [{cell.enable: 1, **({cell.test: 0} if cell.test else {})}]
         if cell.test:
             enabled += [{cell.enable: 0, cell.test: 1}, {cell.enable: 1, cell.test: 1}]
         gated = {cell.enable: 0, **({cell.test: 0} if cell.test else {})}
-        leakage = self.leakage(cell)
-        load_max = self.max_load(cell, cell.clock, cell.output, enabled[0])
-        arc = self.arc(cell, cell.clock, cell.output, enabled, load_max)
 
         capacitance_sides = {cell.clock: gated}
         requests = {cell.clock: [(cell.clock, gated, None)]}
@@ -443,8 +547,15 @@ class Characteriser:
                 requests[pin].append((pin, {cell.clock: 0, **side}, None))
                 for stored in (0, 1):
                     requests[pin].append((pin, {cell.clock: 1, **side}, stored))
-        capacitances = self.capacitances(cell, [(pin, capacitance_sides[pin]) for pin in cell.inputs])
-        everything = self.pin_energies(cell, [request for pin in cell.inputs for request in requests[pin]])
+
+        # leakage comes first, so its table is in place when the energies of its round are worked out
+        leakage, (load_max, arc), capacitances, everything = yield from together(
+            self.leakage_plan(cell),
+            self.load_plan(cell, cell.clock, cell.output, enabled[0],
+                           alongside=lambda load: self.arc_plan(cell, cell.clock, cell.output, enabled, load)),
+            self.capacitance_plan(cell, [(pin, capacitance_sides[pin]) for pin in cell.inputs]),
+            together(*[self.pin_energy_plan(cell, *request) for pin in cell.inputs for request in requests[pin]]),
+        )
 
         pins = {}
         for pin, figures in zip(cell.inputs, capacitances):

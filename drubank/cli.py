@@ -46,16 +46,17 @@ def characterise(args):
     characteriser = Characteriser(corner, runner, netlists, thresholds(header), max_transition)
     folder = build / "tables" / corner.name
     folder.mkdir(parents=True, exist_ok=True)
-    for cell in args.cells:
-        model = characteriser.clock_gate(cell, kit.area(cell))
+    models = characteriser.clock_gates([(cell, kit.area(cell)) for cell in args.cells])
+    for model in models:
         refinement = split_refinement(model)
         path = folder / f"{model['cell']}.json"
         temporary = path.with_suffix(".tmp")
         temporary.write_text(json.dumps({"model": model, "refinement": refinement}, indent=1, sort_keys=True) + "\n")
         os.replace(temporary, path)
-        print(f"{path}: {runner.started} ngspice runs so far")
+        print(path)
+    print(f"{runner.simulated} trials in {runner.started} ngspice processes, model load {share_text(runner)}")
     identifier = write_cells_library(corner, header, build, args.cells)
-    record_run(args, corner, build, identifier)
+    record_run(args, corner, build, identifier, runner)
     return 0
 
 
@@ -138,20 +139,42 @@ def write_cells_library(corner, header, build, cells, pending=PENDING):
     return identifier
 
 
-def record_run(args, corner, build, identifier):
+RUN_COLUMNS = ["run", "command", "commit", "corner", "cores", "cpu_s", "processes", "load_share_pct"]
+NOT_MEASURED = "not measured"
+
+
+def share_text(runner):
+    share = runner.load_share
+    return NOT_MEASURED if share is None else f"{100 * share:.1f} percent of {runner.ngspice_time:.0f} s"
+
+
+def record_run(args, corner, build, identifier, runner):
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     cpu = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    share = runner.load_share
+    row = [identifier, f"drubank characterise --corner {corner.name} --cells {' '.join(args.cells)} --jobs {args.jobs}",
+           commit or "none", corner.name, args.jobs, f"{cpu:.0f}", runner.started,
+           NOT_MEASURED if share is None else f"{100 * share:.1f}"]
     path = Path(build) / "runs.csv"
-    new = not path.is_file()
-    with open(path, "a", newline="") as handle:
-        writer = csv.writer(handle)
-        if new:
-            writer.writerow(["run", "command", "commit", "corner", "cores", "cpu_s"])
-        writer.writerow([identifier, f"drubank characterise --corner {corner.name} --cells "
-                         f"{' '.join(args.cells)} --jobs {args.jobs}", commit or "none", corner.name, args.jobs,
-                         f"{cpu:.0f}"])
+    rows = []
+    if path.is_file():
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    if rows and rows[0] != RUN_COLUMNS:
+        # rows written before the process count and the load share were recorded
+        if rows[0] != RUN_COLUMNS[:len(rows[0])]:
+            raise RuntimeError(f"{path} has the columns {', '.join(rows[0])}, not {', '.join(RUN_COLUMNS)}")
+        width = len(rows[0])
+        rows = [RUN_COLUMNS] + [old + [NOT_MEASURED] * (len(RUN_COLUMNS) - width) for old in rows[1:]]
+    if not rows:
+        rows = [RUN_COLUMNS]
+    rows.append(row)
+    temporary = path.with_suffix(".tmp")
+    with open(temporary, "w", newline="") as handle:
+        csv.writer(handle).writerows(rows)
+    os.replace(temporary, path)
 
 
 def liberty(args):

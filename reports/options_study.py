@@ -43,7 +43,7 @@ def figures(scale, setting, netlists):
                 rows[("capacitance bench", edge, f"{name} {pin}")] = values[edge]
 
         # PIN ENERGY BENCH, LEAKAGE NOT SUBTRACTED
-        characteriser.leakage_power = None
+        characteriser.leakage_power = {}
         for pin in others:
             side = {other: 0 for other in cell.inputs if other != pin}
             values = characteriser.pin_energy(cell, pin, side)

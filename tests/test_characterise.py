@@ -5,7 +5,8 @@ import pytest
 
 from drubank import decks
 from drubank.cells import DLCLKP_4, SDLCLKP_1
-from drubank.characterise import PIN_START, CharacterisationError, Characteriser, when
+from drubank.characterise import (LOAD_SEARCH_STEPS, LOAD_SWEEP, PIN_START, CharacterisationError,
+                                  Characteriser, when)
 from drubank.corners import Corner
 from drubank.runner import RunError
 
@@ -35,24 +36,17 @@ def near(expected, rel=1e-9):
 
 # DECK READER
 
-def side_levels(deck):
-    levels = {}
-    for line in deck.splitlines():
-        words = line.split()
-        if len(words) == 4 and words[0] == "v" + words[1].lower() and words[2] == "0" \
-                and words[1] not in ("VPWR", "VGND"):
-            levels[words[1]] = int(float(words[3]) > VDD / 2)
-    return levels
-
-
 def read_trials(deck):
     trials = []
     for line in deck.splitlines():
         if line.startswith("* TRIAL "):
-            trials.append({"name": line.split(": ", 1)[1], "pwl": {}, "measures": [], "windows": {}})
+            trials.append({"name": line.split(": ", 1)[1], "pwl": {}, "side": {}, "measures": [], "windows": {}})
             continue
         if not trials:
             continue
+        side = re.match(r"alter v(\w+) dc = (\S+)$", line)
+        if side:
+            trials[-1]["side"][side.group(1).upper()] = int(float(side.group(2)) > VDD / 2)
         source = re.match(r"alter @v(\w+)\[(pulse|pwl)\] = \[ (.*) \]$", line)
         if source:
             values = [float(value) for value in source.group(3).split()]
@@ -142,33 +136,39 @@ class Simulator:
         self.ramp_factor = thresholds["slew_derate"] / swing
         self.decks = []
         self.points = []
+        self.rounds = []  # the batches of each call
 
-    def answer(self, bench, side, trial):
+    def answer(self, bench, trial):
         if bench == "delay":
             assert trial["pulse"][:2] == [0.0, VDD]
             slew, load = trial["pulse"][3] / self.ramp_factor, trial.get("load", 0.0)
-            self.points.append((dict(side), slew, load))
-            return self.benches[bench](side, slew, load)
+            self.points.append((dict(trial["side"]), slew, load))
+            return self.benches[bench](trial["side"], slew, load)
         return self.benches[bench](trial)
 
-    def run(self, jobs):
+    def run_batches(self, batches):
+        self.rounds.append(batches)
         results = []
-        for job in jobs:
-            bench = job.label.split("-", 1)[0]
-            self.decks.append(job.deck)
-            side = side_levels(job.deck)
-            result = {}
-            for k, trial in enumerate(read_trials(job.deck)):
-                values = window_measures(self.answer(bench, side, trial))
+        for batch in batches:
+            bench = batch.label.split("-", 1)[0]
+            deck = batch.render(batch.trials)
+            self.decks.append(deck)
+            trials = read_trials(deck)
+            assert len(trials) == len(batch.trials)
+            measured = []
+            for k, trial in enumerate(trials):
+                values = window_measures(self.answer(bench, trial))
+                result = {}
                 for name in trial["measures"]:
                     base, index = name.rsplit("_", 1)
                     assert int(index) == k
                     if base in values:
-                        result[name] = values[base]
-            for name in job.required:
-                if name not in result:
-                    raise RunError(f"{job.label}: required measure {name} is missing")
-            results.append(result)
+                        result[base] = values[base]
+                for name in batch.required:
+                    if name not in result:
+                        raise RunError(f"{batch.label}: required measure {name}_{k} is missing")
+                measured.append(result)
+            results.append(measured)
         return results
 
 
@@ -351,12 +351,48 @@ def test_max_load_flat_slew_fails(models):
 
 
 def test_max_load_search_runs_out_of_steps(models):
+    # the slew jumps across the limit, so no interpolated load lands within 1 percent of it
+    def respond(side, slew, load):
+        rise = 1.4 * NS if load < 300 * FF else 1.6 * NS
+        return {**plane(side, slew, load), "slew_rise": rise, "slew_fall": 40 * PS}
+
+    simulator = Simulator(delay=respond)
+    with pytest.raises(CharacterisationError, match="ended 6.7% from the slew limit"):
+        characteriser(simulator).max_load(SDLCLKP_1, "CLK", "GCLK", SIDE_A)
+    assert len(simulator.rounds) == 1 + LOAD_SEARCH_STEPS
+    assert len(simulator.points) == len(LOAD_SWEEP) + LOAD_SEARCH_STEPS
+
+
+@pytest.mark.parametrize("share, accepted", [(1.0101, False), (0.9899, False), (1.0099, True), (0.9901, True)])
+def test_max_load_check_limit(models, share, accepted):
+    # the sweep is linear, and the first checked load reads its slew off by the given share
+    def respond(side, slew, load):
+        checked = [point for point in simulator.points if point[2] not in LOAD_SWEEP]
+        rise = (50 * PS + 5 * PS / FF * load) * (share if len(checked) == 1 else 1)
+        return {**plane(side, slew, load), "slew_rise": rise, "slew_fall": 40 * PS}
+
+    simulator = Simulator(delay=respond)
+    load = characteriser(simulator).max_load(SDLCLKP_1, "CLK", "GCLK", SIDE_A)
+    if accepted:
+        assert load == near(290 * FF, 1e-6)
+        assert len(simulator.rounds) == 2
+    else:
+        assert load != near(290 * FF, 1e-6)
+        assert len(simulator.rounds) == 3
+
+
+def test_max_load_bracketed_by_sweep(models):
+    # a bowed slew makes the first check miss, and the second load comes from the checked point
     def respond(side, slew, load):
         rise = 50 * PS + 3 * PS / FF * load + 1.5 * NS * (load / (400 * FF)) ** 6
         return {**plane(side, slew, load), "slew_rise": rise, "slew_fall": 40 * PS}
 
-    with pytest.raises(CharacterisationError, match="from the slew limit"):
-        characteriser(Simulator(delay=respond)).max_load(SDLCLKP_1, "CLK", "GCLK", SIDE_A)
+    simulator = Simulator(delay=respond)
+    load = characteriser(simulator).max_load(SDLCLKP_1, "CLK", "GCLK", SIDE_A)
+    assert abs(respond(SIDE_A, 0, load)["slew_rise"] / MAX_TRANSITION - 1) <= 0.01
+    checked = [point for point in simulator.points if point[2] not in LOAD_SWEEP]
+    assert 1 < len(checked) <= LOAD_SEARCH_STEPS
+    assert checked[-1][2] == load
 
 
 def test_load_index_ends_at_max_load(models):
@@ -399,7 +435,7 @@ def energy_windows(deck):
 def test_arc_energy_by_hand(models, high, low, rise, fall):
     simulator = Simulator(delay=charges, thresholds=UNIT_RAMP_THRESHOLDS)
     characterise = characteriser(simulator, UNIT_RAMP_THRESHOLDS)
-    characterise.leakage_power = {"CLK&GATE&GCLK&!SCE": high, "!CLK&GATE&!GCLK&!SCE": low}
+    characterise.leakage_power = {"sdlclkp_1": {"CLK&GATE&GCLK&!SCE": high, "!CLK&GATE&!GCLK&!SCE": low}}
     [figure] = characterise.switching(SDLCLKP_1, "CLK", "GCLK", SIDE_A, [(100 * PS, 10 * FF)])
 
     # 108 fJ drawn on the rise, 14.4 fJ on the fall, 32.4 fJ into the load
@@ -437,7 +473,7 @@ def leakage_table(cell, chosen):
 def pin_run(pin, side, stored=None, cell=SDLCLKP_1, respond=None, leakage=None):
     simulator = Simulator(pin_energy=respond or pin_response(PIN_CHARGES), thresholds=UNIT_RAMP_THRESHOLDS)
     characterise = characteriser(simulator, UNIT_RAMP_THRESHOLDS)
-    characterise.leakage_power = leakage
+    characterise.leakage_power = {cell.name: leakage} if leakage else {}
     result = characterise.pin_energy(cell, pin, side, stored)
     return result, [trial for deck in simulator.decks for trial in read_trials(deck)]
 
@@ -669,7 +705,7 @@ def test_leakage_of_every_state(models):
         {"when": "CLK&GATE&!GCLK", "value": near(1.6e-9 * VDD)},
         {"when": "CLK&GATE&GCLK", "value": near(3.2e-9 * VDD)},
     ]
-    assert characterise.leakage_power == {state["when"]: state["value"] for state in states}
+    assert characterise.leakage_power == {"dlclkp_4": {state["when"]: state["value"] for state in states}}
 
 
 def test_leakage_of_scan_gate(models):
@@ -785,3 +821,54 @@ def test_pin_energy_clock_high_needs_stored_bit(models):
     simulator = Simulator(pin_energy=pin_response(), thresholds=UNIT_RAMP_THRESHOLDS)
     with pytest.raises(CharacterisationError, match="stored bit"):
         characteriser(simulator, UNIT_RAMP_THRESHOLDS).pin_energy(SDLCLKP_1, "GATE", {"CLK": 1, "SCE": 0})
+
+
+# ROUNDS
+
+def whole_cell_simulator():
+    return Simulator(delay=plane, capacitance=capacitance_response(), leakage=leakage_response(),
+                     pin_energy=pin_response())
+
+
+def batch_cells(batch):
+    return batch.label.split("-", 1)
+
+
+def test_cells_advance_together(models):
+    alone = {}
+    for cell in (SDLCLKP_1, DLCLKP_4):
+        simulator = whole_cell_simulator()
+        characteriser(simulator).clock_gate(cell.name, 20.0)
+        alone[cell.name] = len(simulator.rounds)
+
+    simulator = whole_cell_simulator()
+    models = characteriser(simulator).clock_gates([("sdlclkp_1", 20.0), ("dlclkp_4", 10.0)])
+    assert [model["cell"] for model in models] == [SDLCLKP_1.full_name, DLCLKP_4.full_name]
+    assert len(simulator.rounds) == max(alone.values())
+    first = {tuple(batch_cells(batch)) for batch in simulator.rounds[0]}
+    assert first == {(bench, cell) for bench in ("leakage", "delay", "capacitance", "pin_energy")
+                     for cell in ("sdlclkp_1", "dlclkp_4")}
+
+
+def test_one_batch_per_bench_and_cell(models):
+    simulator = whole_cell_simulator()
+    characteriser(simulator).clock_gate("sdlclkp_1", 20.0)
+    for batches in simulator.rounds:
+        labels = [batch.label for batch in batches]
+        assert len(labels) == len(set(labels))
+
+    # the three enabled side states share the delay netlist, the three pins the capacitance netlist
+    [grid] = [batch for batch in simulator.rounds[1] if batch.label == "delay-sdlclkp_1"]
+    assert {trial["when"] for trial in grid.trials} == {"GATE&!SCE", "!GATE&SCE", "GATE&SCE"}
+    [capacitance] = [batch for batch in simulator.rounds[0] if batch.label == "capacitance-sdlclkp_1"]
+    assert [trial["pin"] for trial in capacitance.trials] == ["CLK", "GATE", "SCE"]
+
+
+def test_load_check_is_a_grid_point(models):
+    simulator = whole_cell_simulator()
+    model = characteriser(simulator).clock_gate("dlclkp_4", 20.0)
+    load = model["pins"]["GCLK"]["max_capacitance"]
+    [grid] = [batch for batch in simulator.rounds[1] if batch.label == "delay-dlclkp_4"]
+    keys = [grid.render([trial]).split("\n", 1)[1] for trial in grid.trials
+            if trial["slew"] == SETTINGS["slews"][-1] and trial["load"] == load]
+    assert len(keys) == 2 and keys[0] == keys[1]

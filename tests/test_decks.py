@@ -9,25 +9,30 @@ from drubank.corners import Corner
 CORNER = Corner("ss_087C_1v60", "ss", 1.6, 87.0)
 THRESHOLDS = {"input_rise": 0.5, "input_fall": 0.5, "output_on_rise": 0.5, "output_on_fall": 0.5,
               "slew_lower_rise": 0.2, "slew_upper_rise": 0.8, "slew_lower_fall": 0.2, "slew_upper_fall": 0.8}
+ENABLED = {"side": {"GATE": 1.6, "SCE": 0.0}, "when": "GATE&!SCE"}
+SCAN = {"side": {"GATE": 0.0, "SCE": 1.6}, "when": "!GATE&SCE"}
 TRIALS = [
     {"slew": 10e-12, "load": 1e-15, "start": 1e-10, "ramp": 2e-11, "width": 1e-08, "period": 4e-08,
-     "stop": 2.02e-08, "rise_from": 5e-11, "rise_to": 1.012e-08, "fall_from": 1.012e-08, "fall_to": 2.02e-08},
+     "stop": 2.02e-08, "rise_from": 5e-11, "rise_to": 1.012e-08, "fall_from": 1.012e-08, "fall_to": 2.02e-08,
+     **ENABLED},
     {"slew": 300e-12, "load": 40e-15, "start": 1e-10, "ramp": 5e-10, "width": 1e-08, "period": 4.2e-08,
-     "stop": 2.11e-08, "rise_from": 5e-11, "rise_to": 1.06e-08, "fall_from": 1.06e-08, "fall_to": 2.11e-08},
+     "stop": 2.11e-08, "rise_from": 5e-11, "rise_to": 1.06e-08, "fall_from": 1.06e-08, "fall_to": 2.11e-08,
+     **SCAN},
     {"slew": 1.5e-09, "load": 90e-15, "start": 1e-10, "ramp": 2.5e-09, "width": 1e-08, "period": 5.02e-08,
-     "stop": 2.51e-08, "rise_from": 5e-11, "rise_to": 1.26e-08, "fall_from": 1.26e-08, "fall_to": 2.51e-08},
+     "stop": 2.51e-08, "rise_from": 5e-11, "rise_to": 1.26e-08, "fall_from": 1.26e-08, "fall_to": 2.51e-08,
+     **ENABLED},
 ]
 SETTINGS = decks.settings()
 WINDOW_CHARGES = ["charge_rise_from", "charge_rise_to", "charge_fall_from", "charge_fall_to"]
 DELAY_MEASURES = ["delay_inrise", "delay_infall", "slew_rise", "slew_fall"] + WINDOW_CHARGES
 PIN_MEASURES = WINDOW_CHARGES + ["output_low", "output_high"]
 PIN_TRIALS = [
-    {"slew": 10e-12, "stop": 2.304e-08, "rise_from": 2.95e-09, "rise_to": 1.302e-08, "fall_from": 1.302e-08,
+    {"pin": "GATE", "state": "CLK&GCLK&!SCE", "slew": 10e-12, "stop": 2.304e-08, "rise_from": 2.95e-09, "rise_to": 1.302e-08, "fall_from": 1.302e-08,
      "fall_to": 2.304e-08,
      "pwl": {"CLK": "0 0 1e-09 0 1.05e-09 1.6 2.304e-08 1.6",
              "GATE": "0 1.6 2e-09 1.6 2.05e-09 0 3e-09 0 3.02e-09 1.6 1.302e-08 1.6 1.304e-08 0 2.304e-08 0",
              "SCE": "0 0.0 2e-09 0.0 2.05e-09 0.0 2.304e-08 0.0"}},
-    {"slew": 300e-12, "stop": 2.4e-08, "rise_from": 2.95e-09, "rise_to": 1.35e-08, "fall_from": 1.35e-08,
+    {"pin": "GATE", "state": "CLK&GCLK&!SCE", "slew": 300e-12, "stop": 2.4e-08, "rise_from": 2.95e-09, "rise_to": 1.35e-08, "fall_from": 1.35e-08,
      "fall_to": 2.4e-08,
      "pwl": {"CLK": "0 0 1e-09 0 1.05e-09 1.6 2.4e-08 1.6",
              "GATE": "0 1.6 2e-09 1.6 2.05e-09 0 3e-09 0 3.5e-09 1.6 1.35e-08 1.6 1.4e-08 0 2.4e-08 0",
@@ -39,7 +44,7 @@ def delay_deck(netlist="/cells/sky130_fd_sc_hd__sdlclkp_1.sp", scale=1, **change
     context = {
         "title": "* delay sdlclkp_1 CLK to GCLK", "cell": "sky130_fd_sc_hd__sdlclkp_1",
         "ports": ["CLK", "GATE", "SCE", "VGND", "VGND", "VPWR", "VPWR", "GCLK"],
-        "related": "CLK", "output": "GCLK", "side": {"GATE": 1.6, "SCE": 0.0}, "thresholds": THRESHOLDS,
+        "related": "CLK", "output": "GCLK", "sides": ["GATE", "SCE"], "thresholds": THRESHOLDS,
         "edge_on_rise": "RISE", "edge_on_fall": "FALL", "trials": TRIALS,
     }
     context.update(changes)
@@ -50,7 +55,7 @@ def pin_energy_deck(**changes):
     context = {
         "title": "* pin energy sdlclkp_1 GATE with CLK&GCLK&!SCE", "cell": "sky130_fd_sc_hd__sdlclkp_1",
         "ports": ["CLK", "GATE", "SCE", "VGND", "VGND", "VPWR", "VPWR", "GCLK"], "inputs": ("CLK", "GATE", "SCE"),
-        "output": "GCLK", "pin": "GATE", "state": "CLK&GCLK&!SCE", "trials": PIN_TRIALS,
+        "output": "GCLK", "trials": PIN_TRIALS,
     }
     context.update(changes)
     return decks.render("pin_energy", CORNER, ["/cells/sky130_fd_sc_hd__sdlclkp_1.sp"], **context)
@@ -67,14 +72,16 @@ def leakage_deck(**changes):
     return decks.render("leakage", CORNER, ["/cells/sky130_fd_sc_hd__dlclkp_4.sp"], **context)
 
 
+CAPACITANCE_TRIAL = {"pin": "GATE", "side": "!CLK", "stop": 7.43e-09, "rise_from": 9.5e-10, "rise_to": 4.17e-09,
+                     "fall_from": 4.17e-09, "fall_to": 7.33e-09,
+                     "pwl": {"CLK": "0 0 7.43e-09 0", "GATE": "0 0 1e-09 0 1.17e-09 1.6 4.17e-09 1.6 4.33e-09 0"}}
+
+
 def capacitance_deck(drop=(), **changes):
     context = {
         "title": "* capacitance dlclkp_4 GATE with !CLK", "cell": "sky130_fd_sc_hd__dlclkp_4",
         "ports": ["CLK", "GATE", "VGND", "VGND", "VPWR", "VPWR", "GCLK"], "inputs": ("CLK", "GATE"),
-        "output": "GCLK", "pin": "GATE",
-        "trials": [{"side": "!CLK", "stop": 7.43e-09, "rise_from": 9.5e-10, "rise_to": 4.17e-09,
-                    "fall_from": 4.17e-09, "fall_to": 7.33e-09,
-                    "pwl": {"CLK": "0 0 7.43e-09 0", "GATE": "0 0 1e-09 0 1.17e-09 1.6 4.17e-09 1.6 4.33e-09 0"}}],
+        "output": "GCLK", "trials": [CAPACITANCE_TRIAL],
     }
     context.update(changes)
     for name in drop:
@@ -119,7 +126,8 @@ def test_delay_deck_has_one_run_per_trial(models):
     expected = []
     for trial in TRIALS:
         pulse = [0, 1.6, trial["start"], trial["ramp"], trial["ramp"], trial["width"], trial["period"]]
-        expected += [f"alter @vin[pulse] = [ {' '.join(str(value) for value in pulse)} ]",
+        expected += [f"alter vgate dc = {trial['side']['GATE']}", f"alter vsce dc = {trial['side']['SCE']}",
+                     f"alter @vin[pulse] = [ {' '.join(str(value) for value in pulse)} ]",
                      f"alter cload = {trial['load']}",
                      f"tran {SETTINGS['tstep']} {trial['stop']} 0 {SETTINGS['tmax']}"]
     assert steps == expected
@@ -142,12 +150,23 @@ def test_supply_charge_integrated_with_the_circuit(models, deck, source):
     assert not [line for line in lines if line.startswith("meas ") and " INTEG " in line]
 
 
-def test_delay_deck_sets_side_inputs_and_load(models):
+def test_delay_netlist_holds_no_trial_value(models):
+    netlist = delay_deck().split("\n.control\n")[0].splitlines()[1:]
+    assert netlist == delay_deck(trials=TRIALS[::-1], title="* another").split("\n.control\n")[0].splitlines()[1:]
+    assert [line for line in netlist if line.startswith(("v", "c"))] == [
+        "vpwr VPWR 0 {vdd}", "vgnd VGND 0 0", "vgate GATE 0 0", "vsce SCE 0 0", "vin CLK 0 PULSE(0 {vdd})",
+        f"cload GCLK 0 {SETTINGS['load_min']}", "ccharge charge 0 1"]
+    assert "xdut CLK GATE SCE VGND VGND VPWR VPWR GCLK sky130_fd_sc_hd__sdlclkp_1" in netlist
+
+
+def test_delay_trial_sets_every_side_input(models):
     lines = delay_deck().splitlines()
-    assert "vgate GATE 0 1.6" in lines
-    assert "vsce SCE 0 0.0" in lines
-    assert "cload GCLK 0 1e-15" in lines
-    assert "xdut CLK GATE SCE VGND VGND VPWR VPWR GCLK sky130_fd_sc_hd__sdlclkp_1" in lines
+    assert [line for line in lines if line.startswith("* TRIAL ")] == [
+        "* TRIAL 0: slew 1e-11 load 1e-15 with GATE&!SCE", "* TRIAL 1: slew 3e-10 load 4e-14 with !GATE&SCE",
+        "* TRIAL 2: slew 1.5e-09 load 9e-14 with GATE&!SCE"]
+    trials = [{**TRIALS[0], "side": {"GATE": 1.6}}]
+    with pytest.raises(jinja2.UndefinedError, match="SCE"):
+        delay_deck(trials=trials)
 
 
 def test_scale_tightens_transient_control(models):
@@ -179,7 +198,7 @@ def test_missing_context_fails(models):
     context = {"title": "* delay", "cell": "sky130_fd_sc_hd__sdlclkp_1", "ports": ["CLK"], "related": "CLK",
                "output": "GCLK", "thresholds": THRESHOLDS, "edge_on_rise": "RISE", "edge_on_fall": "FALL",
                "trials": TRIALS}
-    with pytest.raises(jinja2.UndefinedError, match="side"):
+    with pytest.raises(jinja2.UndefinedError, match="sides"):
         decks.render("delay", CORNER, [], **context)
 
 
@@ -249,8 +268,10 @@ def test_pin_energy_deck_without_a_source_fails(models):
 
 def test_capacitance_deck_integrates_the_pin_current(models):
     lines = capacitance_deck().splitlines()
-    assert [line for line in lines if re.match(r"(fcharge|ccharge|\.ic) ", line)] == [
-        "fcharge 0 charge vgate 1", "ccharge charge 0 1", ".ic v(charge)=0"]
+    assert [line for line in lines if re.match(r"(fcharge\w*|ccharge|\.ic) ", line)] == [
+        "fcharge_clk 0 charge vclk 0", "fcharge_gate 0 charge vgate 0", "ccharge charge 0 1", ".ic v(charge)=0"]
+    steps = [line for line in lines if re.match(r"(alter|tran) ", line)]
+    assert steps[2:] == ["alter fcharge_clk gain = 0", "alter fcharge_gate gain = 1", "tran 1e-11 7.43e-09 0 1e-10"]
     assert [line for line in lines if line.startswith("meas tran ")] == [
         "meas tran charge_rise_from_0 FIND v(charge) AT=9.5e-10",
         "meas tran charge_rise_to_0 FIND v(charge) AT=4.17e-09",
@@ -261,9 +282,22 @@ def test_capacitance_deck_integrates_the_pin_current(models):
     assert [line.split()[2] for line in lines if line.startswith("tran ")] == ["7.43e-09"]
 
 
+def test_capacitance_trials_of_two_pins_share_the_netlist(models):
+    trial = capacitance_deck().split("* TRIAL 0")[1]
+    clock = {"pin": "CLK", "side": "!GATE", "stop": 7.43e-09, "rise_from": 9.5e-10, "rise_to": 4.17e-09,
+             "fall_from": 4.17e-09, "fall_to": 7.33e-09,
+             "pwl": {"GATE": "0 0 7.43e-09 0", "CLK": "0 0 1e-09 0 1.17e-09 1.6 4.17e-09 1.6 4.33e-09 0"}}
+    deck = capacitance_deck(trials=[clock, CAPACITANCE_TRIAL])
+    assert deck.split("\n.control\n")[0].splitlines()[1:] == capacitance_deck().split("\n.control\n")[0].splitlines()[1:]
+    first, second = deck.split("* TRIAL 1")
+    assert "alter fcharge_clk gain = 1" in first and "alter fcharge_gate gain = 0" in first
+    assert second.replace("_1 ", "_0 ") == trial
+
+
 def test_capacitance_deck_without_a_pin_fails(models):
+    trial = {name: value for name, value in CAPACITANCE_TRIAL.items() if name != "pin"}
     with pytest.raises(jinja2.UndefinedError, match="pin"):
-        capacitance_deck(drop=["pin"])
+        capacitance_deck(trials=[trial])
 
 
 # LEAKAGE BENCH

@@ -77,7 +77,7 @@ def charge(time, current, start, stop):
 
 def test_energy_against_waveform(tmp_path):
     bench = characteriser(tmp_path / "build")
-    bench.leakage_power = None
+    bench.leakage_power = {}
     cell = clock_gate(CELL)
     measured = bench.switching(cell, cell.clock, cell.output, ENABLED, [(SLEW, LOAD)])[0]
 

@@ -59,9 +59,9 @@ def test_tighter_run_renders_scaled_header(tmp_path):
     settings = decks.settings()
     bench = characteriser(tmp_path, "sdlclkp_1", TIGHTER)
     cell = clock_gate("sdlclkp_1")
-    deck = bench.deck("delay", cell, "scaled", trials=[bench.delay_trial(SLEW, LOAD)], related="CLK",
-                      output="GCLK", side={}, thresholds=bench.bench_thresholds(), edge_on_rise="RISE",
-                      edge_on_fall="FALL")
+    trial = {**bench.delay_trial(SLEW, LOAD), "side": {"GATE": 1.8, "SCE": 0.0}, "when": "GATE&!SCE"}
+    deck = bench.deck("delay", cell, "scaled", trials=[trial], related="CLK", output="GCLK", sides=["GATE", "SCE"],
+                      thresholds=bench.bench_thresholds(), edge_on_rise="RISE", edge_on_fall="FALL")
     assert f"reltol={settings['reltol'] / TIGHTER} trtol={settings['trtol'] / TIGHTER}" in deck
     assert f"tran {settings['tstep'] / TIGHTER} " in deck
     assert f" 0 {settings['tmax'] / TIGHTER}\n" in deck

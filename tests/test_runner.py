@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from drubank import runner
-from drubank.runner import Job, Runner, RunError, cache_key, parse_log
+from drubank.runner import FEWEST, Batch, Job, Runner, RunError, cache_key, parse_log, parse_usage, process_sizes, with_usage
 
 CASES = Path(__file__).parent / "cases" / "runner"
 
@@ -127,7 +127,7 @@ def test_missing_required_measure_fails(tmp_path):
     with pytest.raises(RunError, match="absent is missing") as error:
         Runner(tmp_path).run([Job(case("rc"), ["vout", "absent"], label="rc")])
     assert str(tmp_path / "run" / "failed" / "rc.sp") in str(error.value)
-    assert (tmp_path / "run" / "failed" / "rc.sp").read_text() == case("rc")
+    assert (tmp_path / "run" / "failed" / "rc.sp").read_text() == with_usage(case("rc"))
 
 
 def test_failed_required_measure_fails(tmp_path):
@@ -201,3 +201,167 @@ def test_ngspice_runs_single_threaded(tmp_path, processes, monkeypatch):
     monkeypatch.setenv("OMP_NUM_THREADS", "8")
     Runner(tmp_path, jobs=2).run([Job(source(v), ["vin"]) for v in (1, 2)])
     assert [call["env"]["OMP_NUM_THREADS"] for call in processes] == ["1", "1"]
+
+
+# TRIALS
+
+def levels(trials, title="* source levels"):
+    lines = [title, "v1 in 0 0", "r1 in 0 1k", "", ".control"]
+    for k, volts in enumerate(trials):
+        lines += [f"* TRIAL {k}: {volts} V", f"alter v1 dc = {volts}", "tran 10p 1n", f"meas tran vin_{k} FIND v(in) AT=0.5n"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def batch(trials, title="* source levels"):
+    return Batch(lambda chosen: levels(chosen, title), list(trials), ["vin"], label="levels")
+
+
+@pytest.fixture
+def stand_in(monkeypatch):
+    """Answers each trial with its source level and reports 2.5 s of model load in 4 s."""
+    decks = []
+
+    def run(command, cwd, stdout, **options):
+        deck = (Path(cwd) / command[-1]).read_text()
+        decks.append(deck)
+        volts = None
+        for line in deck.splitlines():
+            if line.startswith("alter v1 dc = "):
+                volts = line.split()[-1]
+            elif line.startswith("meas tran "):
+                stdout.write(f"{line.split()[2]} = {float(volts):e}\n")
+        if "rusage all" in deck.splitlines():
+            stdout.write("Total elapsed time (seconds) = 4.000 \nNetlist loading time = 2.5\n")
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(runner.subprocess, "run", run)
+    return decks
+
+
+def refuse(monkeypatch):
+    def run(*args, **options):
+        raise AssertionError("ngspice started for a trial already run")
+    monkeypatch.setattr(runner.subprocess, "run", run)
+
+
+def test_key_ignores_title_and_position(tmp_path, monkeypatch):
+    assert cache_key(levels([2])) == cache_key(levels([2], "* another title"))
+    assert cache_key(levels([2])) != cache_key(levels([3]))
+
+    Runner(tmp_path).run_batches([batch([1, 2])])
+    refuse(monkeypatch)
+    again = Runner(tmp_path)
+    assert again.run_batches([batch([2], "* another title")]) == [[{"vin": 2.0}]]
+    assert again.started == 0
+
+
+def test_process_deck_holds_only_misses(tmp_path):
+    Runner(tmp_path).run_batches([batch([1, 2])])
+    simulator = Runner(tmp_path)
+    assert simulator.run_batches([batch([3, 1, 4, 2])]) == [[{"vin": v} for v in (3.0, 1.0, 4.0, 2.0)]]
+    assert simulator.started == 1
+    assert simulator.simulated == 2
+    [deck] = simulator.decks
+    assert [line for line in deck.splitlines() if line.startswith(("alter", "meas"))] == [
+        "alter v1 dc = 3", "meas tran vin_0 FIND v(in) AT=0.5n", "alter v1 dc = 4", "meas tran vin_1 FIND v(in) AT=0.5n"]
+
+
+def test_trial_asked_twice_runs_once(tmp_path):
+    simulator = Runner(tmp_path)
+    assert simulator.run_batches([batch([5, 5]), batch([5])]) == [[{"vin": 5.0}] * 2, [{"vin": 5.0}]]
+    assert simulator.simulated == 1
+
+
+def test_rerun_with_other_grouping_and_workers_starts_no_process(tmp_path, monkeypatch):
+    volts = [1, 2, 3, 4, 5]
+    first = Runner(tmp_path, jobs=1)
+    assert first.run_batches([batch(volts)]) == [[{"vin": float(v)} for v in volts]]
+    assert first.started == 1
+
+    refuse(monkeypatch)
+    again = Runner(tmp_path, jobs=3)
+    assert again.run_batches([batch([4, 2]), batch([5, 1, 3], "* the rest")]) == [
+        [{"vin": 4.0}, {"vin": 2.0}], [{"vin": 5.0}, {"vin": 1.0}, {"vin": 3.0}]]
+    assert again.started == 0
+    assert not (tmp_path / "run" / "worker-2").exists()
+
+
+# MODEL LOAD
+
+def test_load_and_total_time_are_summed(tmp_path, stand_in):
+    simulator = Runner(tmp_path, jobs=2)
+    simulator.run_batches([batch(range(2 * FEWEST + 1))])
+    assert simulator.started == 2
+    assert (simulator.load_time, simulator.ngspice_time) == (5.0, 8.0)
+    assert simulator.load_share == 0.625
+    assert all(deck.splitlines()[-3:] == ["rusage all", ".endc", ".end"] for deck in stand_in)
+
+
+def test_real_run_reports_its_load(tmp_path):
+    simulator = Runner(tmp_path)
+    simulator.run_batches([batch([1])])
+    assert 0 <= simulator.load_time <= simulator.ngspice_time
+    assert simulator.ngspice_time > 0
+
+
+@pytest.mark.parametrize("log, reason", [
+    ("Total elapsed time (seconds) = 4.000 \n", "no model-load time"),
+    ("Netlist loading time = 2.5\n", "no total time"),
+    ("Total elapsed time (seconds) = 4.000 \nNetlist loading time = 2.5.1\n", "unreadable time figures"),
+    ("Total elapsed time (seconds) = 2.000 \nNetlist loading time = 2.5\n", "outside the total"),
+])
+def test_missing_or_garbled_load_figure_fails(log, reason):
+    with pytest.raises(RunError, match=reason):
+        parse_usage(log, "deck.sp")
+
+
+def test_process_without_load_figure_fails(tmp_path):
+    deck = levels([1]).replace(".endc", "quit 0\n.endc")
+    with pytest.raises(RunError, match="printed no model-load time"):
+        Runner(tmp_path).run_batches([Batch(lambda chosen: deck, [1], ["vin"], label="quits")])
+    assert not (tmp_path / "cache").exists()
+
+
+def test_deck_without_control_section_fails(tmp_path):
+    deck = "* no control\nv1 in 0 1\nr1 in 0 1k\n.op\n.end\n"
+    with pytest.raises(RunError, match="no .control section"):
+        Runner(tmp_path).run([Job(deck, [])])
+
+
+# PROCESS SIZES
+
+def test_odd_round_keeps_both_workers_busy():
+    assert process_sizes([2 * FEWEST + 1], 2) == [[FEWEST + 1, FEWEST]]
+
+
+def test_round_just_short_of_two_processes_stays_whole():
+    assert process_sizes([2 * FEWEST - 1], 2) == [[2 * FEWEST - 1]]
+    assert process_sizes([2 * FEWEST], 2) == [[FEWEST, FEWEST]]
+
+
+@pytest.mark.parametrize("misses, sizes", [
+    ([3 * FEWEST, FEWEST], [[3 * FEWEST // 2] * 2, [FEWEST]]),
+    ([FEWEST, 3 * FEWEST], [[FEWEST], [3 * FEWEST // 2] * 2]),
+    ([0, 5], [[], [5]]),
+])
+def test_every_batch_gets_its_own_process(misses, sizes):
+    assert process_sizes(misses, 2) == sizes
+
+
+def test_both_workers_run_at_once(tmp_path, monkeypatch):
+    running = threading.Barrier(2, timeout=10)
+
+    def run(command, cwd, stdout, **options):
+        running.wait()  # breaks, and so fails the run, unless the second worker starts meanwhile
+        deck = (Path(cwd) / command[-1]).read_text()
+        for line in deck.splitlines():
+            if line.startswith("meas tran "):
+                stdout.write(f"{line.split()[2]} = 1.0\n")
+        stdout.write("Total elapsed time (seconds) = 4.000 \nNetlist loading time = 2.5\n")
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(runner.subprocess, "run", run)
+    simulator = Runner(tmp_path, jobs=2)
+    simulator.run_batches([batch(range(2 * FEWEST + 1))])
+    assert simulator.started == 2
+    assert {path.name for path in (tmp_path / "run").iterdir()} == {"worker-0", "worker-1"}

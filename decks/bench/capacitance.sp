@@ -12,17 +12,18 @@ v{{ pin | lower }} {{ pin }} 0 PWL(0 0 1n 0)
 {%- endfor %}
 xdut {{ ports | join(" ") }} {{ cell }}
 
-{{ charge.integrator("v" ~ pin | lower) }}
+{{ charge.switched_integrator(inputs) }}
 
 .control
 set noaskquit
 {%- for trial in trials %}
 {%- set k = loop.index0 %}
 
-* TRIAL {{ k }}: {{ pin }} with {{ trial.side }}
+* TRIAL {{ k }}: {{ trial.pin }} with {{ trial.side }}
 {%- for pin in inputs %}
 alter @v{{ pin | lower }}[pwl] = [ {{ trial.pwl[pin] }} ]
 {%- endfor %}
+{{- charge.select(inputs, trial.pin) }}
 tran {{ tstep }} {{ trial.stop }} 0 {{ tmax }}
 {{ charge.windows(k, trial) }}
 meas tran output_{{ k }} MAX v({{ output }}) FROM={{ trial.rise_from }} TO={{ trial.fall_to }}

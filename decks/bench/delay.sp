@@ -3,15 +3,16 @@
 {%- import "charge.sp" as charge %}
 
 * SUPPLIES AND SIDE INPUTS
+* Every trial sets the side levels, the pulse and the load, so trials of any side state share this netlist.
 vpwr VPWR 0 {vdd}
 vgnd VGND 0 0
-{%- for pin, level in side.items() %}
-v{{ pin | lower }} {{ pin }} 0 {{ level }}
+{%- for pin in sides %}
+v{{ pin | lower }} {{ pin }} 0 0
 {%- endfor %}
 
 * STIMULUS AND LOAD
-vin {{ related }} 0 PULSE(0 {vdd} {{ trials[0].start }} {{ trials[0].ramp }} {{ trials[0].ramp }} {{ trials[0].width }} {{ trials[0].period }})
-cload {{ output }} 0 {{ trials[0].load }}
+vin {{ related }} 0 PULSE(0 {vdd})
+cload {{ output }} 0 {{ load_min }}
 xdut {{ ports | join(" ") }} {{ cell }}
 
 {{ charge.integrator("vpwr") }}
@@ -21,7 +22,10 @@ set noaskquit
 {%- for trial in trials %}
 {%- set k = loop.index0 %}
 
-* TRIAL {{ k }}: slew {{ trial.slew }} load {{ trial.load }}
+* TRIAL {{ k }}: slew {{ trial.slew }} load {{ trial.load }} with {{ trial.when }}
+{%- for pin in sides %}
+alter v{{ pin | lower }} dc = {{ trial.side[pin] }}
+{%- endfor %}
 alter @vin[pulse] = [ 0 {{ corner.vdd }} {{ trial.start }} {{ trial.ramp }} {{ trial.ramp }} {{ trial.width }} {{ trial.period }} ]
 alter cload = {{ trial.load }}
 tran {{ tstep }} {{ trial.stop }} 0 {{ tmax }}

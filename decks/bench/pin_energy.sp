@@ -19,7 +19,7 @@ set noaskquit
 {%- for trial in trials %}
 {%- set k = loop.index0 %}
 
-* TRIAL {{ k }}: {{ pin }} slew {{ trial.slew }} with {{ state }}
+* TRIAL {{ k }}: {{ trial.pin }} slew {{ trial.slew }} with {{ trial.state }}
 {%- for name in inputs %}
 alter @v{{ name | lower }}[pwl] = [ {{ trial.pwl[name] }} ]
 {%- endfor %}
