@@ -9,10 +9,10 @@ venv:
 	.venv/bin/pip install --quiet --no-cache-dir -r requirements.txt
 
 characterise:
-	$(PYTHON) -m drubank characterise --corner $(CORNER) --cells sdlclkp_1 dlclkp_4 --jobs $(JOBS)
+	$(PYTHON) -m drubank characterise --corner $(CORNER) --cells sdlclkp_1 dlclkp_4 --macros drubank_flop8 drubank_latch8 --jobs $(JOBS)
 
 liberty:
-	$(PYTHON) -m drubank liberty --corner $(CORNER) --cells sdlclkp_1 dlclkp_4
+	$(PYTHON) -m drubank liberty --corner $(CORNER) --cells sdlclkp_1 dlclkp_4 --macros drubank_flop8 drubank_latch8
 
 # TEST STEPS
 unit:

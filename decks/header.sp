@@ -15,7 +15,13 @@
 {%- set trtol = 0.01875 / scale -%}
 {%- set tstep = 10e-12 / scale -%}
 {%- set tmax = 100e-12 / scale -%}
+{%- if full_lib %}
 .lib {{ models }} {{ corner.process }}
+{%- else %}
+{%- for card in model_cards %}
+{{ card }}
+{%- endfor %}
+{%- endif %}
 {%- for path in includes %}
 .include {{ path }}
 {%- endfor %}

@@ -11,8 +11,27 @@ Benches
 -------
 
 Every deck is ``decks/header.sp`` followed by one bench, rendered by
-``drubank.decks``. One ngspice process carries up to 24 trials, each an
-``alter`` and ``tran`` pair, and runs with one thread.
+``drubank.decks``. Each trial is an ``alter`` and ``tran`` pair, and each
+ngspice process runs with one thread.
+
+Trials that share one netlist form a batch, and every cell and macro of a
+corner advances through its rounds together, so one round is one set of
+processes. The runner caches each trial on its own, keyed by the SHA-256 of
+the bench rendered with that trial alone (title line left out) and of every
+file it includes, and builds each process deck from the cache misses only. A
+round is split over as many processes as there are workers, but never into
+processes of fewer than 40 trials, and every batch with a miss gets at least
+one process.
+
+The header includes the kit's models card by card (``drubank.models``): the
+``.param`` cards and the continuous model files of the kit's ``.lib
+<process>`` section, then the four special-fet files of
+``corners/<process>.spice``, all read in place under ``$PDK_ROOT``. The
+legacy discrete models are left out, because no cell of the banks uses them
+and they took 3.3 to 4.4 s of every process to load. The findings of the
+review of this change are rows M1 to M8 of doc/design_review.rst. Every
+process reports its model-load and total time, and each row of
+``reports/runs.csv`` gives the process count and the load share.
 
 .. list-table::
    :header-rows: 1
@@ -72,7 +91,10 @@ Definitions
 - The load index runs geometrically from 0.5 fF to the load at which the
   larger output slew at 1.5 ns input slew reaches the kit's
   ``default_max_transition`` of 1.5 ns. That load is written as
-  ``max_capacitance``.
+  ``max_capacitance``. It is found by one sweep of 15 loads from 10 fF to
+  1.28 pF with 50 ns windows and a linear interpolation, and the slew at the
+  interpolated load must lie within 1 percent of the limit in the next round,
+  whose trial is also the grid's last column. At most four loads are checked.
 
 Tables and refinement
 ---------------------
@@ -205,9 +227,15 @@ Results
 -------
 
 The committed library ``lib/tt_027C_1v80/drubank_cells_tt_027C_1v80.lib`` is
-run ``65b2dc0dadb1`` of ``reports/runs.csv`` (315 CPU seconds on eight
-workers). The figures below are that run's, and the kit comparison is the
-signoff run on it.
+run ``be71bcb5e85c`` of ``reports/runs.csv``. It was made twice, once with the
+full ``.lib`` section (155 CPU seconds, 15 processes, model load 39.9
+percent) and once with the kept model cards and the macro capacitances beside
+it (428 CPU seconds, 18 processes, model load 0.4 percent), with the same
+identifier both times. Against the earlier run ``65b2dc0dadb1`` the largest
+change of any table entry is 0.05 ps (0.067 percent, ``dlclkp_4``
+``fall_transition`` at 1.5 ns), from the new load search, which put
+``dlclkp_4``'s ``max_capacitance`` at 568.8 fF in place of 568.9 fF. The
+figures below are run ``be71bcb5e85c``'s.
 
 .. list-table::
    :header-rows: 1
@@ -221,7 +249,7 @@ signoff run on it.
      - 8 by 7
    * - ``max_capacitance``
      - 142.4 fF
-     - 568.9 fF
+     - 568.8 fF
    * - points simulated in refinement
      - 173
      - 153

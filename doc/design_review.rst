@@ -158,55 +158,125 @@ Second review
 -------------
 
 A second review of the plan and the specification, made by reading them
-without simulation, raised six cases. Each case below held for the plan as it
-was read. Case 4 was shown on a built cell by the probe deck
-``tests/cases/review2/short_clk_pulse.sp``. The other cases concern parts that
-are not built yet, so each stands in the pending list with the rule that the
-part must follow.
+without simulation, raised six cases (S1 to S6). Each case held for the plan
+as it was read. S4 was shown on a built cell by the probe deck
+``tests/cases/review2/short_clk_pulse.sp``. A case whose part is not built
+yet stands in the pending list with the rule that the part must follow.
 
 .. list-table:: Cases of the second review
    :header-rows: 1
-   :widths: 30 14 56
+   :widths: 6 26 12 56
 
-   * - case
+   * - id
+     - case
      - status
-     - rule and where
-   * - 1 Flop hold measured with ``Q`` already equal to the captured data
+     - rule, and the test or run that covers it
+   * - S1
+     - Flop hold measured with ``Q`` already equal to the captured data
      - not built yet
      - The flop hold trial starts ``Q`` opposite to the data captured at the
        edge, and passes when ``Q`` takes that data, keeps it through the
-       cycle and its ``CLK`` to ``Q`` pushout stays within 10 percent. Row
-       design:review2:case1.
-   * - 2 ``SCE`` of ``drubank_flop8`` has a clock-gate and a flop constraint
+       cycle and its ``CLK`` to ``Q`` pushout stays within 10 percent. To be
+       covered by the constraint search and its hand check (row
+       design:review2:case1).
+   * - S2
+     - ``SCE`` of ``drubank_flop8`` has a clock-gate and a flop constraint
      - not built yet
      - ``SCE`` is searched with ``GATE`` low and high, with ``D`` opposite to
        ``SCD``, observing the gated clock and every stored bit, and the
-       strictest setup and hold at each point is written. Row
-       design:review2:case2.
-   * - 3 Load on ``SO`` slows ``Q[7]``
-     - not built yet
-     - ``SO`` gets its own always-enabled buffer, so that its load never
-       reaches the bit 7 flop output, and ``SO`` is characterised at that
-       buffer. Row design:review2:case3.
-   * - 4 No minimum clock pulse width
+       strictest setup and hold at each point is written (row
+       design:review2:case2).
+   * - S3
+     - Load on ``SO`` slows ``Q[7]``
+     - built
+     - ``SO`` has its own ``ebufn_2`` with ``TE_B`` tied to ``VGND``, fed
+       from the bit 7 flop output beside the ``Q[7]`` driver.
+       ``tests/test_assemble.py::test_scan_out_has_its_own_enabled_driver``
+       reads the assembled netlist, and the functional test reads ``SO`` in
+       every scan step. The ``SO`` timing at that buffer comes with the
+       macro arcs (row design:arc:drubank_flop8/CLK/SO).
+   * - S4
+     - No minimum clock pulse width
      - still open, listed
      - On ``dlclkp_4`` at ``tt_027C_1v80`` with ``GATE`` high, 5 fF on
        ``GCLK`` and 20 ps ramps, a ``CLK`` high pulse of 20 ps or 40 ps gives
        a ``GCLK`` peak of 15 mV or 62 mV, 60 ps gives 0.70 V and 80 ps
        1.61 V, yet the library carries no ``min_pulse_width``. The high and
        low pulse widths of every clock gate, bank and sequential cell are to
-       be searched and written. Row design:review2:case4.
-   * - 5 Energy of ``D`` toggling while the bank is gated
+       be searched and written (row design:review2:case4).
+   * - S5
+     - Energy of ``D`` toggling while the bank is gated
      - not built yet
      - Internal power is measured and written on the macro inputs, ``D``
        with the bank gated included, and a gated test toggles ``D`` every
-       cycle. Row design:review2:case5.
-   * - 6 CI signs off committed libraries, not what it built
-     - handled for the clock gates, not built yet for the banks
-     - CI characterises both clock gates afresh, signoff judges that fresh
-       library, and the committed copy is held to it by ``[[rebuilt]]``. For
-       the banks, CI must write every library afresh with the current writer
-       from committed tables plus the fresh sample. Row design:review2:case6.
+       cycle (row design:review2:case5).
+   * - S6
+     - CI signs off committed libraries, not what it built
+     - built
+     - ``make sample`` characterises both clock gates and measures the
+       macro pin capacitances afresh, then ``drubank liberty`` writes both
+       libraries with the current writer, taking committed values from
+       ``lib/<corner>/*.json`` for any part the sample did not make. signoff
+       judges those files, and ``[[rebuilt]]`` holds each committed library
+       to its fresh copy. ``tests/test_library.py`` writes a library from
+       committed values alone and shows that a writer change reaches it.
+
+Review of the changed plan
+--------------------------
+
+One reviewer read the whole plan after the second review's fixes, with the
+next four work items, and raised five faults (T1 to T5). All five are fixed
+in the plan.
+
+.. list-table:: Faults of the changed plan
+   :header-rows: 1
+   :widths: 6 26 12 56
+
+   * - id
+     - fault
+     - status
+     - fix, and the test or run that covers it
+   * - T1
+     - The reference run of a search whose pass has no output edge must
+       print a delay, so it fails and no bracket forms (``sdlclkp_1``
+       ``GATE`` setup, falling edge, and the hold of a rising ``GATE``).
+     - not built yet
+     - The reference prints every delay that a pass produces, and where a
+       pass has no edge it shows the output still, below 10 percent of VDD.
+       A test is to complete one search of each of the four edges (row
+       design:review3:T1).
+   * - T2
+     - A minimum pulse width written as one number is wrong at one end of
+       the ``CLK`` slew range.
+     - not built yet
+     - ``min_pulse_width`` is written in the kit's form, ``rise_constraint``
+       and ``fall_constraint`` tables over ``CLK`` slew, and checked at
+       unseen slews (row design:review3:T2).
+   * - T3
+     - Own checks and fault copies miss the cache, and unseen-point
+       searches from the default bracket cost about 17 trials each.
+     - partly built
+     - The cache is kept per trial, and a process deck is built from the
+       misses only: ``tests/test_runner.py`` reruns a set of trials in
+       another grouping and with another worker count and starts no
+       process. One bank trial is timed in doc/banks.rst. The brackets at
+       unseen points and bank trials that start ``Q`` by initial condition
+       come with the constraint search (row design:review3:T3).
+   * - T4
+     - A ``when`` on ``GATE`` alone gives OpenSTA the gated ``CLK`` energy
+       during a scan shift, about four times too low.
+     - not built yet
+     - ``when`` conditions follow the gate's enable, ``GATE|SCE`` and
+       ``!GATE&!SCE``, and a scan-shift test holds the sum (row
+       design:review3:T4).
+   * - T5
+     - Energy checks that share the characterisation's integration error
+       agree with a wrong figure.
+     - partly built
+     - Every bench that reads a charge integrates it in the simulator
+       (row F1 below, ``tests/test_options.py``). The verification decks of
+       the own energy check, one of them a point of the options test, come
+       with that check (row design:review3:T5).
 
 Repairs after the first cells
 -----------------------------
@@ -247,3 +317,92 @@ test that now covers it.
        ``tests/test_crosscheck.py::test_capacitance_against_small_signal``.
        Every energy table entry is not yet reached by an own check
        (signoff/pending row design:mutation:energy_entries).
+
+Review of the kept model cards
+------------------------------
+
+Loading the kit's ``.lib <process>`` section cost 3.3 to 4.4 s per ngspice
+process, and after the rounds of the clock gates were merged it was still
+39.9 percent of the CI sample's ngspice time (15 processes, 152 s). The plan
+changed the header to include only the section's ``.param`` cards, its
+continuous model files and the four special-fet files of
+``corners/<process>.spice``, and dropped the legacy discrete models, which no
+cell of the banks uses. The plan went, with the requirements and nothing
+else, to one reviewer, who ran decks of their own. Their findings and what
+was done with each:
+
+.. list-table:: Findings on the kept model cards
+   :header-rows: 1
+   :widths: 5 30 8 57
+
+   * - id
+     - finding
+     - severity
+     - handled by
+   * - M1
+     - The ss and ff comparison could pass with the wrong process's
+       special-fet files if its cell has no ``special_nfet_01v8``. A
+       ``dlxtp_1`` deck at ``ss_087C_1v60`` with the tt files gave a
+       ``D`` to ``Q`` fall of 279.2 ps against 300.0 ps.
+     - high
+     - ``tests/test_models.py`` runs ``dlxtp_1`` (which holds
+       ``special_nfet_01v8``) at tt, ss and ff with the full section and
+       with the kept cards, and requires byte-identical raw vector data.
+   * - M2
+     - A card that a dropped file adds to a name the kept models use would
+       change the sign-off simulation silently, because a repeated
+       ``.param`` takes the later value.
+     - high
+     - ``drubank.models`` reads every kept and dropped file when a deck is
+       rendered and fails on any ``.param``, ``.subckt``, ``.model``,
+       ``.option``, ``.func``, ``.global`` or ``.temp`` name defined in
+       both, except the two scale cards, which must be repeated with the
+       same value in the kept set. Planted overlaps fail in
+       ``tests/test_models.py``.
+   * - M3
+     - The plan had no step that measures the load share.
+     - high
+     - The runner reads ngspice's ``Netlist loading time`` and total time
+       from every process, fails a run without them, and each row of
+       ``reports/runs.csv`` carries the process count and the load share.
+       The sample run on the kept cards gave 0.4 percent of 423 s over 18
+       processes. The share is reported, not gated, because it is a ratio
+       of seconds.
+   * - M4
+     - Identical printed measures show neither that no measure failed nor
+       that the results agree beyond seven digits.
+     - medium
+     - The comparison checks that every measure is present and finite,
+       and compares the binary raw data, not the printed values.
+   * - M5
+     - A reader of ``.include`` lines alone would drop a new card silently,
+       and a cut at a comment line depends on the comment text.
+     - medium
+     - Every card of the section and of ``corners/<process>.spice`` must
+       match one entry of an explicit keep or drop list, each entry exactly
+       once, and anything else fails. Paths resolve from the file that names
+       them. Golden lists for tt, ss and ff are in ``tests/cases/models/``.
+   * - M6
+     - A kept ``.model`` whose value lives in a dropped file (``mrcn``)
+       stops ngspice with ``Undefined parameter``, which the runner did not
+       look for.
+     - medium
+     - The runner fails on ``undefined parameter`` and ``fatal error``
+       lines, and ``tests/test_runner.py`` runs such a deck.
+   * - M7
+     - The requirement names ``sky130.lib.spice`` itself, and the subset
+       does not go through it.
+     - low
+     - The kept cards are the kit's own files under
+       ``libs.tech/combined`` and ``libs.ref/sky130_fd_pr``, read in place.
+       M1, M2 and M4 are the evidence that the models are the same, and the
+       cells library of the sample kept its run identifier be71bcb5e85c
+       across the change. signoff simulates with the full section and its
+       ``arcs`` check compares our tables with it. Acceptance of the wording
+       by the owner of the requirement has not been given here.
+   * - M8
+     - The gain of a full characterisation was not measured.
+     - low
+     - Not measured yet. The CI sample's model load went from 39.9 to
+       0.4 percent (``reports/runs.csv``), and a full corner run is still to
+       be timed (row design:review:R9).

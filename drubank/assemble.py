@@ -112,6 +112,12 @@ def bank_subcircuit(macro, library, source, templates=BANKS):
     return found[macro], used
 
 
+def bank_cells(macro, source=None, templates=BANKS):
+    source = Path(source) if source else kit.cell_spice()
+    bank, _ = bank_subcircuit(macro, read_subcircuits(source), source, templates)
+    return [line.split()[-1] for line in bank.splitlines() if line.lower().startswith("x")]
+
+
 def macro_netlist(macro, copies=True, source=None, templates=BANKS):
     source = Path(source) if source else kit.cell_spice()
     library = read_subcircuits(source)

@@ -449,31 +449,39 @@ class Characteriser:
     def capacitances(self, cell, requests):
         return self.drive(self.capacitance_plan(cell, requests))
 
+    def capacitance_window(self, start=1e-9):
+        ramp = self.ramp(self.settings["capacitance_slew"])
+        t1 = start + ramp + 3e-9
+        end = t1 + ramp + 3e-9
+        return {"ramp": ramp, "start": start, "stop": end + RUN_PAST, "rise_from": start - 0.05e-9,
+                "rise_to": t1, "fall_from": t1, "fall_to": end}
+
+    def capacitance_figure(self, title, output, values):
+        vdd = self.corner.vdd
+        if values["output"] > 0.1 * vdd:
+            raise CharacterisationError(f"{title}: {output} moved to {values['output']} V")
+        rise_charge, fall_charge = window_charges(values)
+        rise, fall = -rise_charge / vdd, fall_charge / vdd
+        if not (rise > 0 and fall > 0):
+            raise CharacterisationError(f"{title}: charge gives {rise} F rising and {fall} F falling")
+        return {"rise_capacitance": rise, "fall_capacitance": fall}
+
     def capacitance_plan(self, cell, requests):
         vdd = self.corner.vdd
-        ramp = self.ramp(self.settings["capacitance_slew"])
-        t0 = 1e-9
-        t1 = t0 + ramp + 3e-9
-        end = t1 + ramp + 3e-9
-        stop = end + RUN_PAST
+        window = self.capacitance_window()
+        t0, ramp, stop = window["start"], window["ramp"], window["stop"]
         context = {"inputs": cell.inputs, "output": cell.output}
         groups = []
         for pin, side in requests:
             pwl = {p: f"0 {level(side.get(p, 0), vdd)} {stop} {level(side.get(p, 0), vdd)}" for p in cell.inputs}
-            pwl[pin] = f"0 0 {t0} 0 {t0 + ramp} {vdd} {t1} {vdd} {t1 + ramp} 0 {stop} 0"
-            trial = {"pin": pin, "side": when(side), "pwl": pwl, "stop": stop, "rise_from": t0 - 0.05e-9,
-                     "rise_to": t1, "fall_from": t1, "fall_to": end}
+            pwl[pin] = f"0 0 {t0} 0 {t0 + ramp} {vdd} {window['rise_to']} {vdd} {window['rise_to'] + ramp} 0 {stop} 0"
+            trial = {"pin": pin, "side": when(side), "pwl": pwl, "stop": stop,
+                     **{key: window[key] for key in ("rise_from", "rise_to", "fall_from", "fall_to")}}
             title = f"capacitance {cell.full_name} {pin} with {when(side)}"
             groups.append(Request("capacitance", cell, title, [trial], context, WINDOW_CHARGES + ["output"], ()))
         figures = []
         for (_, side), group, [values] in zip(requests, groups, (yield groups)):
-            if values["output"] > 0.1 * vdd:
-                raise CharacterisationError(f"{group.title}: {cell.output} moved to {values['output']} V")
-            rise_charge, fall_charge = window_charges(values)
-            rise, fall = -rise_charge / vdd, fall_charge / vdd
-            if not (rise > 0 and fall > 0):
-                raise CharacterisationError(f"{group.title}: charge gives {rise} F rising and {fall} F falling")
-            figures.append({"rise_capacitance": rise, "fall_capacitance": fall, "when": when(side)})
+            figures.append({**self.capacitance_figure(group.title, cell.output, values), "when": when(side)})
         return figures
 
     # LEAKAGE

@@ -8,12 +8,13 @@ import subprocess
 import sys
 from pathlib import Path
 
-from drubank import assemble, kit
+from drubank import assemble, kit, library
 from drubank.corners import CornerError, corner as find_corner
 from drubank.liberty.header import read_header, unit_scale
 from drubank.runner import Runner, RunError
 
 DEFAULT_CELLS = ["sdlclkp_1", "dlclkp_4"]
+DEFAULT_MACROS = ["drubank_flop8", "drubank_latch8"]
 PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
 
 
@@ -36,27 +37,34 @@ def kit_header(corner):
 
 
 def characterise(args):
-    from drubank.characterise import Characteriser
+    from drubank import banks
+    from drubank.characterise import Characteriser, together
     corner = find_corner(args.corner)
     header = kit_header(corner)
     build = Path(args.build)
     netlists = {path.stem: path.resolve() for path in assemble.assemble(args.cells, build)}
+    netlists.update((path.stem, path.resolve()) for path in assemble.assemble_macros(args.macros, build))
     runner = Runner(build, jobs=args.jobs)
     max_transition = header["default_max_transition"] * unit_scale(header["time_unit"], "s")
     characteriser = Characteriser(corner, runner, netlists, thresholds(header), max_transition)
     folder = build / "tables" / corner.name
     folder.mkdir(parents=True, exist_ok=True)
-    models = characteriser.clock_gates([(cell, kit.area(cell)) for cell in args.cells])
-    for model in models:
+
+    # all cells and macros of the corner advance through their rounds together
+    plans = [characteriser.clock_gate_plan(cell, kit.area(cell)) for cell in args.cells]
+    plans += [banks.capacitance_plan(characteriser, macro) for macro in args.macros]
+    results = characteriser.drive(together(*plans))
+    for model in results[:len(args.cells)]:
         refinement = split_refinement(model)
-        path = folder / f"{model['cell']}.json"
-        temporary = path.with_suffix(".tmp")
-        temporary.write_text(json.dumps({"model": model, "refinement": refinement}, indent=1, sort_keys=True) + "\n")
-        os.replace(temporary, path)
-        print(path)
+        print(library.write_json(folder / f"{model['cell']}.json", {"model": model, "refinement": refinement}))
+    for macro, capacitances in zip(args.macros, results[len(args.cells):]):
+        print(library.write_json(folder / f"{macro}.json", library.macro_entry(macro, capacitances)))
     print(f"{runner.simulated} trials in {runner.started} ngspice processes, model load {share_text(runner)}")
-    identifier = write_cells_library(corner, header, build, args.cells)
-    record_run(args, corner, build, identifier, runner)
+
+    identifiers = [write_cells_library(corner, header, build, args.cells)]
+    if args.macros:
+        identifiers.append(library.write_macros_library(corner, header, build, args.macros))
+    record_run(args, corner, build, " ".join(identifiers), runner)
     return 0
 
 
@@ -113,15 +121,14 @@ def leave_out_missed(model, refinement, corner):
     return missed
 
 
-def write_cells_library(corner, header, build, cells, pending=PENDING):
+def write_cells_library(corner, header, build, cells, pending=PENDING, committed=library.COMMITTED):
     from drubank.liberty.writer import write_library
-    folder = Path(build) / "tables" / corner.name
+    names = [kit.full_name(cell) for cell in cells]
+    entries, sources = library.gather(names, Path(build) / "tables" / corner.name,
+                                      library.values_path(committed, "cells", corner))
     models, missed = [], []
-    for cell in cells:
-        path = folder / f"{kit.full_name(cell)}.json"
-        if not path.is_file():
-            raise FileNotFoundError(f"{path} is missing; characterise {cell} at {corner.name} first")
-        saved = json.loads(path.read_text())
+    for name in names:
+        saved = json.loads(json.dumps(entries[name]))
         models.append(saved["model"])
         missed.extend(leave_out_missed(saved["model"], saved["refinement"], corner))
     unlisted = [key for key, text in missed if key not in pending_keys(pending)]
@@ -135,6 +142,11 @@ def write_cells_library(corner, header, build, cells, pending=PENDING):
     path = library_path(build, corner)
     path.parent.mkdir(parents=True, exist_ok=True)
     write_library(path, f"drubank_cells_{corner.name}", header, models, comment)
+    library.write_json(library.values_path(Path(build) / "lib", "cells", corner),
+                       {"generated": f"written by drubank liberty with {path.name}, run {identifier}",
+                        "entries": entries})
+    for name in names:
+        print(f"{path}: {name} from {sources[name]} values")
     print(f"{path}: run {identifier}")
     return identifier
 
@@ -154,7 +166,9 @@ def record_run(args, corner, build, identifier, runner):
     cpu = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     share = runner.load_share
-    row = [identifier, f"drubank characterise --corner {corner.name} --cells {' '.join(args.cells)} --jobs {args.jobs}",
+    macros = f" --macros {' '.join(args.macros)}" if args.macros else ""
+    row = [identifier, f"drubank characterise --corner {corner.name} --cells {' '.join(args.cells)}{macros} "
+                       f"--jobs {args.jobs}",
            commit or "none", corner.name, args.jobs, f"{cpu:.0f}", runner.started,
            NOT_MEASURED if share is None else f"{100 * share:.1f}"]
     path = Path(build) / "runs.csv"
@@ -179,7 +193,10 @@ def record_run(args, corner, build, identifier, runner):
 
 def liberty(args):
     corner = find_corner(args.corner)
-    write_cells_library(corner, kit_header(corner), Path(args.build), args.cells)
+    header = kit_header(corner)
+    write_cells_library(corner, header, Path(args.build), args.cells)
+    if args.macros:
+        library.write_macros_library(corner, header, Path(args.build), args.macros)
     return 0
 
 
@@ -189,16 +206,19 @@ def main(argv=None):
     run = commands.add_parser("characterise", help="characterise cells at one corner into build/tables")
     run.add_argument("--corner", default="tt_027C_1v80")
     run.add_argument("--cells", nargs="+", default=DEFAULT_CELLS)
+    run.add_argument("--macros", nargs="*", default=DEFAULT_MACROS)
     run.add_argument("--jobs", type=int, default=2)
     run.add_argument("--build", default="build")
-    write = commands.add_parser("liberty", help="write the Liberty of one corner from build/tables")
+    write = commands.add_parser("liberty", help="write the Liberty of one corner from build/tables and lib/")
     write.add_argument("--corner", default="tt_027C_1v80")
     write.add_argument("--cells", nargs="+", default=DEFAULT_CELLS)
+    write.add_argument("--macros", nargs="*", default=DEFAULT_MACROS)
     write.add_argument("--build", default="build")
     args = parser.parse_args(argv)
     try:
         return {"characterise": characterise, "liberty": liberty}[args.command](args)
-    except (CornerError, kit.KitError, RunError, assemble.AssemblyError, ValueError, RuntimeError) as error:
+    except (CornerError, kit.KitError, RunError, assemble.AssemblyError, library.LibraryError, ValueError,
+            RuntimeError) as error:
         print(f"drubank {args.command}: {error}", file=sys.stderr)
         return 1
 

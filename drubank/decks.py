@@ -2,7 +2,7 @@ from pathlib import Path
 
 import jinja2
 
-from drubank import kit
+from drubank import kit, models
 from drubank.corners import Corner
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
@@ -17,9 +17,10 @@ HEADER_SETTINGS = ["slews", "load_min", "load_points", "constraint_slews", "capa
                    "reltol", "trtol", "tstep", "tmax", "scale"]
 
 
-def header(corner, includes, scale=1):
-    context = {"corner": corner, "includes": [str(path) for path in includes],
-               "models": str(kit.models()), "scale": scale}
+def header(corner, includes, scale=1, full_lib=False):
+    # full_lib loads the whole .lib section of the kit and serves comparison runs only
+    context = {"corner": corner, "includes": [str(path) for path in includes], "scale": scale, "full_lib": full_lib,
+               "models": str(kit.models()), "model_cards": [] if full_lib else list(models.kept(corner.process).cards)}
     module = _environment.get_template("header.sp").make_module(context)
     settings = {name: getattr(module, name) for name in HEADER_SETTINGS}
     return str(module).strip("\n"), settings
@@ -27,12 +28,13 @@ def header(corner, includes, scale=1):
 
 def settings():
     module = _environment.get_template("header.sp").make_module(
-        {"corner": Corner("settings", "tt", 1.8, 27), "includes": [], "models": "", "scale": 1})
+        {"corner": Corner("settings", "tt", 1.8, 27), "includes": [], "scale": 1, "full_lib": False,
+         "models": "", "model_cards": []})
     return {name: getattr(module, name) for name in HEADER_SETTINGS}
 
 
-def render(bench, corner, includes, scale=1, **context):
-    text, values = header(corner, includes, scale)
+def render(bench, corner, includes, scale=1, full_lib=False, **context):
+    text, values = header(corner, includes, scale, full_lib)
     deck = _environment.get_template(f"bench/{bench}.sp").render(
         header=text, corner=corner, **values, **context)
     if not deck.startswith("*") and not deck.split("\n", 1)[0].strip():

@@ -12,7 +12,7 @@ from pathlib import Path
 from typing import Callable
 
 CONVERGENCE = ["timestep too small", "singular matrix", "transient solution failed", "simulation(s) aborted"]
-ERRORS = re.compile(r"^\s*(error\b|.*\berror on line\b|.*\bunknown subckt\b|.*\bcould not find\b|.*\bno such vector\b|.*\bsyntax error\b|.*\bis not a valid \w+ instance line\b)", re.I)
+ERRORS = re.compile(r"^\s*(error\b|.*\berror on line\b|.*\bunknown subckt\b|.*\bcould not find\b|.*\bno such vector\b|.*\bsyntax error\b|.*\bis not a valid \w+ instance line\b|.*\bundefined parameter\b|.*\bfatal error\b)", re.I)
 MEASURE_ERROR = re.compile(r"^\s*error: measure\s+(\S+)|^\s*meas\w*\s+\w+\s+(\S+)\s.*\bfailed!", re.I)
 VALUE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?=\s|$)", re.I)
 INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)", re.I)

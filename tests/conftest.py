@@ -13,9 +13,7 @@ def kit_file(*parts):
 
 
 @pytest.fixture
-def models(tmp_path, monkeypatch):
-    path = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    path.parent.mkdir(parents=True)
-    path.write_text("* stand-in for the kit models, never simulated\n")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    return path
+def models():
+    # decks read their model cards from the kit under PDK_ROOT, so the tests that fake ngspice still render real ones
+    from drubank import kit
+    return kit.models()

@@ -6,6 +6,7 @@ import json
 import pytest
 
 from drubank import cli
+from drubank.library import LibraryError
 from drubank.corners import corner
 from drubank.runner import Runner
 
@@ -69,8 +70,8 @@ def test_unlisted_miss_fails_and_writes_nothing(tmp_path):
 
 
 def test_missing_tables_fail(tmp_path):
-    with pytest.raises(FileNotFoundError, match="characterise dlclkp_4"):
-        cli.write_cells_library(CORNER, {}, tmp_path, ["dlclkp_4"], tmp_path / "pending")
+    with pytest.raises(LibraryError, match="sky130_fd_sc_hd__dlclkp_4 has no fresh table .* and no committed value"):
+        cli.write_cells_library(CORNER, {}, tmp_path, ["dlclkp_4"], tmp_path / "pending", tmp_path / "lib")
 
 
 def test_pending_keys_read_first_word(tmp_path):
@@ -81,7 +82,7 @@ def test_pending_keys_read_first_word(tmp_path):
 
 # RUN RECORD
 
-ARGS = argparse.Namespace(cells=["sdlclkp_1", "dlclkp_4"], jobs=2)
+ARGS = argparse.Namespace(cells=["sdlclkp_1", "dlclkp_4"], macros=["drubank_flop8", "drubank_latch8"], jobs=2)
 OLD_COLUMNS = ["run", "command", "commit", "corner", "cores", "cpu_s"]
 
 
@@ -123,3 +124,11 @@ def test_run_record_with_other_columns_fails(tmp_path):
     with pytest.raises(RuntimeError, match="has the columns run, when"):
         cli.record_run(ARGS, CORNER, tmp_path, "abc123", measured_runner(tmp_path, 1, 1.0, 4.0))
     assert (tmp_path / "runs.csv").read_text() == "run,when\nabc,today\n"
+
+
+def test_run_record_names_the_macros(tmp_path):
+    cli.record_run(ARGS, CORNER, tmp_path, "abc123 def456", measured_runner(tmp_path, 2, 1.0, 40.0))
+    row = read_runs(tmp_path)[1]
+    assert row[0] == "abc123 def456"
+    assert row[1] == ("drubank characterise --corner tt_027C_1v80 --cells sdlclkp_1 dlclkp_4 "
+                      "--macros drubank_flop8 drubank_latch8 --jobs 2")

@@ -5,6 +5,7 @@ import pytest
 
 from drubank import decks, kit
 from drubank.corners import Corner
+from drubank.models import kept
 
 CORNER = Corner("ss_087C_1v60", "ss", 1.6, 87.0)
 THRESHOLDS = {"input_rise": 0.5, "input_fall": 0.5, "output_on_rise": 0.5, "output_on_fall": 0.5,
@@ -38,6 +39,12 @@ PIN_TRIALS = [
              "GATE": "0 1.6 2e-09 1.6 2.05e-09 0 3e-09 0 3.5e-09 1.6 1.35e-08 1.6 1.4e-08 0 2.4e-08 0",
              "SCE": "0 0.0 2e-09 0.0 2.05e-09 0.0 2.4e-08 0.0"}},
 ]
+
+
+@pytest.fixture
+def models():
+    # the header reads its model cards from the kit under PDK_ROOT, so a stand-in kit cannot serve
+    return kit.models()
 
 
 def delay_deck(netlist="/cells/sky130_fd_sc_hd__sdlclkp_1.sp", scale=1, **changes):
@@ -109,9 +116,10 @@ def measure_names(deck):
 
 def test_delay_deck_opens_with_title_and_header(models):
     lines = delay_deck().splitlines()
+    cards = list(kept("ss").cards)
     assert lines[0] == "* delay sdlclkp_1 CLK to GCLK"
-    assert lines[1:7] == [
-        f".lib {models} ss",
+    assert lines[1:len(cards) + 1] == cards
+    assert lines[len(cards) + 1:len(cards) + 6] == [
         ".include /cells/sky130_fd_sc_hd__sdlclkp_1.sp",
         ".temp 87.0",
         ".param vdd=1.6",

@@ -1,11 +1,12 @@
 import shutil
+import string
 import subprocess
 import threading
 from pathlib import Path
 
 import pytest
 
-from drubank import runner
+from drubank import models, runner
 from drubank.runner import FEWEST, Batch, Job, Runner, RunError, cache_key, parse_log, parse_usage, process_sizes, with_usage
 
 CASES = Path(__file__).parent / "cases" / "runner"
@@ -160,6 +161,16 @@ def test_garbled_deck_fails(tmp_path, name, reason):
     # the log alone must fail too, whatever the exit status
     with pytest.raises(RunError):
         parse_log(failed_log(tmp_path, name), job, "deck.sp")
+
+
+def test_parameter_of_a_dropped_model_file_fails(tmp_path):
+    # mrcn is kept in models_resistors.spice, but rcn is set in the dropped rescap/res_typical__cap_typical.spice
+    deck = string.Template(case("mrcn")).substitute(models="\n".join(models.kept("tt").cards))
+    job = Job(deck, ["iin"], label="mrcn")
+    with pytest.raises(RunError, match="mrcn"):
+        Runner(tmp_path).run([job])
+    with pytest.raises(RunError, match=r"ngspice error: Undefined parameter \[rcn\]"):
+        parse_log(failed_log(tmp_path, "mrcn"), job, "deck.sp")
 
 
 @pytest.mark.parametrize("line", ["Warning: singular matrix:  check node a",

@@ -1,0 +1,219 @@
+Register banks
+==============
+
+Two clock-gated banks are built from ``sky130_fd_sc_hd`` cells and
+delivered as macros, ``drubank_flop8`` and ``drubank_latch8``. Each has an
+ungated twin, ``drubank_flop8_ungated`` and ``drubank_latch8_ungated``,
+which only the power comparison uses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 10 24 26
+
+   * - macro
+     - clock gate
+     - spine
+     - storage
+     - outputs
+   * - ``drubank_flop8``
+     - ``sdlclkp_1``
+     - ``clkbuf_8``
+     - 8 ``sdfxtp_1``, scan chain bit 0 to bit 7
+     - 8 ``ebufn_2`` on ``Q``, a ninth on ``SO`` with ``TE_B`` tied to
+       ``VGND``
+   * - ``drubank_latch8``
+     - ``dlclkp_4``
+     - ``clkbuf_8``
+     - 8 ``dlxtp_1``
+     - 8 ``ebufn_2`` on ``Q``
+   * - ``drubank_flop8_ungated``
+     - none
+     - ``clkbuf_8``
+     - as ``drubank_flop8``
+     - as ``drubank_flop8``
+   * - ``drubank_latch8_ungated``
+     - none
+     - ``clkbuf_8``
+     - as ``drubank_latch8``
+     - as ``drubank_latch8``
+
+The ports follow the port tables of the architecture in their order, with
+the supplies ``VPWR``, ``VGND``, ``VPB`` and ``VNB`` last and the buses
+written from bit 7 down to bit 0. A twin has no ``GATE`` port.
+
+Assembly
+--------
+
+Each bank is a Jinja2 template under ``decks/banks/`` that holds only
+connectivity. The eight bits are written by a loop, and every kit cell is
+placed by ``instance(cell, name, PIN=net, ...)``, which reads the cell's
+port order from the kit cell netlist. A pin that the kit subcircuit lacks,
+a pin left unconnected, an instance name used twice, a bank port that
+reaches no instance and a cell missing from the kit each stop the assembly
+with a message, and nothing is written.
+
+``drubank.assemble`` writes ``build/netlist/macros/<macro>.sp`` with the
+bank subcircuit and a copy of each kit subcircuit it uses. Every copy comes
+from one function, ``assemble.copy``, so a patch to that function changes
+the copies of one build and never the kit file. Verification decks take the
+same template through ``macro_netlist(macro, copies=False)`` and include the
+kit's own cell file beside it.
+
+Functional test
+---------------
+
+``decks/bench/function.sp`` runs one bank through a fixed program of input
+steps, 2 ns each, with one input change a step and every ``CLK`` edge a step
+of its own. ``drubank.verify.function`` builds the program, drives the
+bank's inputs by PWL sources, and reads every ``Q[i]`` (and ``SO``) 0.1 ns
+before the next step. The expected levels come from the Verilog model under
+``verilog/``, simulated by Icarus Verilog on the same steps
+(``drubank.functional``). A level must lie within 10 percent of VDD of its
+rail. Steps where the model gives ``x`` (before the first write) are not
+judged.
+
+Every output has a 100 kOhm resistor to a pull node, which sits at 0 V
+except in the high-impedance steps, where it goes to VDD and back to 0 V.
+With ``TE_B`` high the level must follow the pull. Against an enabled
+``ebufn_2`` the resistor draws at most about 20 uA.
+
+The words are 10110010 and its complement, so that two swapped bits
+disagree. The flop program writes a word, holds it with ``GATE`` low for
+three cycles while ``D`` toggles, writes the complement, scans eight bits
+(11010010 in shift order) from ``SCD`` with ``GATE`` low and ``D`` held,
+and ends with the high-impedance steps. The latch program shows
+transparency while the gated clock is high, hold after the closing edge,
+three gated cycles with ``D`` toggling while ``CLK`` is high, a write of
+the complement and the high-impedance steps. The twins take the same
+programs without ``GATE``.
+
+``tests/test_function.py`` runs all four at ``tt_027C_1v80`` from the
+assembled netlists, and a copy of the ``drubank_flop8`` template with
+``D[1]`` and ``D[2]`` crossed, which must fail on ``Q[1]`` and ``Q[2]``
+before the scan starts.
+
+Cost of a bank trial
+--------------------
+
+The bank costs of the architecture were measured at looser options. One
+trial of the functional bench was timed again at the header's options
+(``reltol`` 1.25e-4, ``trtol`` 0.01875, ``tmax`` 100 ps) on one core,
+with ngspice's ``rusage all``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 14 16 16 16
+
+   * - macro
+     - simulated
+     - time points
+     - analysis
+     - model load
+     - per ns
+   * - ``drubank_flop8``
+     - 94 ns
+     - 17,558
+     - 48.6 s
+     - 3.6 s
+     - 0.52 s
+   * - ``drubank_latch8``
+     - 56 ns
+     - 6,710
+     - 12.0 s
+     - 3.7 s
+     - 0.21 s
+
+The flop bank program switches every flop in most steps, so a 5 ns flop
+bank trial is expected near 2.6 s, about twice the architecture's 1.2 s.
+
+Pin capacitance
+---------------
+
+``drubank.banks`` measures every input pin and bit, and every ``Q`` bit,
+on the capacitance bench from the assembled netlist. Each trial first writes
+the word (``GATE`` high, one ``CLK`` pulse, ``GATE`` low again, ``D``
+released low at 2 ns), so the stored state does not depend on the operating
+point that ngspice happens to find. The window starts at 3 ns with the bank
+gated, and the spine output inside the bank must stay below 10 percent of
+VDD through it. ``Q[i]`` is measured with ``TE_B`` high and a source on every
+``Q`` bit. Each pin is measured after a write of all zeros and of all ones,
+and the larger figure of each edge is written. A run in which the operating
+point set the state alone gave one ``Q`` bit 3.18 fF where its neighbours
+gave 2.57 fF, because that flop changed state during the ramp.
+
+Figures of run ``d96ccc71b4dc`` (``lib/tt_027C_1v80/drubank_macros_tt_027C_1v80.lib``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - pin
+     - ``drubank_flop8`` rise, fall (fF)
+     - ``drubank_latch8`` rise, fall (fF)
+   * - ``CLK``
+     - 2.542, 2.496
+     - 3.202, 3.130
+   * - ``GATE``
+     - 1.332, 1.332
+     - 1.276, 1.278
+   * - ``SCE``
+     - 22.08, 22.12
+     - (none)
+   * - ``SCD``
+     - 1.167, 1.150
+     - (none)
+   * - ``D[i]``, each bit
+     - 1.332, 1.332
+     - 1.332, 1.332
+   * - ``TE_B``
+     - 25.71, 25.71
+     - 25.71, 25.71
+   * - ``Q[i]``, each bit, ``TE_B`` high
+     - 3.033, 3.030
+     - 3.034, 3.030
+
+The ``Q`` figures depend on the stored bit (2.573 fF with every bit stored
+0), and ``SCE`` of the flop bank reads 19.7 fF with the bits at zero. The
+``Q`` fall figure agrees with a second transient of the kit netlist within
+0.1 percent (``tests/test_offstate.py``). The rise figure lies 4.7 percent
+below the small-signal figure and below a transient that starts from the
+settled operating point, because the write leaves the ``ebufn_2`` node
+``a_320_309#`` near 0.75 V, where it settles to 0.47 V over a much longer
+time. That miss is listed in ``signoff/pending``.
+
+Liberty view
+------------
+
+``drubank_macros_tt_027C_1v80.lib`` is written by the project's writer from
+``drubank.macros`` and the measured capacitances, which are kept beside it in
+``drubank_macros_tt_027C_1v80.json``. ``D`` and ``Q`` are buses of type
+``byte`` under the kit's ``bus_naming_style``, and ``Q`` is
+``three_state : "TE_B"``.
+
+- ``drubank_flop8`` has one ``ff`` group per bit, clocked on ``CLK``, whose
+  ``next_state`` folds in the clock gate's enable and names the previous
+  bit's state for the scan input (``(SCE&IQ0)|(!SCE&GATE&D[1])|(!SCE&!GATE&IQ1)``
+  for bit 1). Its ``test_cell`` carries the non-scan function and
+  ``signal_type`` on ``SCD``, ``SCE`` and ``SO``.
+- ``drubank_latch8`` has a ``latch`` group ``EN`` for the clock gate's
+  enable state (``enable : "!CLK"``, ``data_in : "GATE"``) and a
+  ``latch_bank`` of eight bits with ``enable : "CLK&EN"``.
+
+Both open risks of the architecture were settled by runs. OpenSTA 3.1.0 reads
+a ``latch_bank`` whose enable names the internal state ``EN`` with no
+warning and times it as a positive level-sensitive latch clocked by ``CLK``,
+with time borrowing (``tests/cases/liberty/latch_spike/``). An enable that
+names an unknown state gives warnings 1130 and 1121 and a flop in its place,
+so every check of the macro library fails on any OpenSTA warning. Yosys reads
+the library only with ``read_liberty -lib`` (bus interfaces are rejected
+otherwise), which the mapping check will have to use.
+
+signoff walks both macros. Its ``logic`` check runs the assembled netlists
+against the Verilog models and the Liberty functions on a sample of the input
+vectors and passes on every ``Q`` bit and ``SO``. Its ``arcs`` check compares
+the input capacitances within its factor of 1.35 and passes. Its ``liberty``
+check notes 63 arcs of ``drubank_flop8`` and 74 of ``drubank_latch8`` as left
+out, which stand in ``signoff/pending`` by arc type. Timed with
+``signoff run --only logic,liberty`` on a library of one bank, pinned to two
+cores with ``taskset -c 0,1``, the ``logic`` check took 115 s on
+``drubank_flop8`` and 119 s on ``drubank_latch8``.

@@ -2,13 +2,13 @@
 
 Drubank characterises clock-gated 8-bit register banks built from sky130_fd_sc_hd cells and writes Liberty that OpenSTA and Yosys read. Every number in the written models comes from our own batch ngspice runs on the kit's transistor netlists with the kit's combined device models. Deck templates under `decks/` are rendered per evaluation point, each ngspice process carries many trials through `alter` and `tran`, and the measures are post-processed in a separate step, after the method of TCLSPICE integration into ngspice, with Distributed parametric simulation with ngspice (section Parametric analysis and netlist assembly).
 
-This first stage covers the two clock-gate cells, `sky130_fd_sc_hd__sdlclkp_1` and `sky130_fd_sc_hd__dlclkp_4`, at `tt_027C_1v80`. Everything else of the design is listed in `signoff/pending`.
+The built part covers the two clock-gate cells, `sky130_fd_sc_hd__sdlclkp_1` and `sky130_fd_sc_hd__dlclkp_4`, characterised in full at `tt_027C_1v80`, and the two banks, `drubank_flop8` and `drubank_latch8`, with their ungated twins. The banks are assembled from the kit's cell netlists, their function is tested in ngspice against Verilog models, and their Liberty view so far holds pins, buses, functions, state and measured pin capacitances (doc/banks.rst). Everything else of the design is listed in `signoff/pending`.
 
 ## Set-up on a fresh machine
 
 The machine must provide ngspice, OpenSTA (`sta`), Yosys, `signoff` and the sky130A kit under `$PDK_ROOT`, as this project's machine image does. Python 3.11 is used in a venv of the project.
 
-Run the main job, which characterises the default sample (both clock gates at `tt_027C_1v80`) into `build/lib`:
+Run the main job, which characterises the default sample (both clock gates and the bank pin capacitances at `tt_027C_1v80`) into `build/lib`:
 
     make venv && make characterise
 
@@ -22,9 +22,9 @@ Pass the tests (this is what `.ci/run` calls after installing the venv):
 
 ## What `make test` runs
 
-1. `unit`: the pytest suite under `tests/`. Some of its tests run ngspice with the kit models: the options test (one point of every bench against tolerances four times tighter), the delay cross-check and the small-signal capacitance cross-check against the committed library, and the energy cross-check against a kept waveform.
-2. `sample`: the CI sample, characterised afresh into `build/` with two workers. It is both clock gates at `tt_027C_1v80`, all arcs.
-3. `signoff`: `signoff run signoff/drubank.toml`, whole, on the library just built. It also plants the faults listed there and compares the rebuilt library with `lib/` through `[[rebuilt]]`.
+1. `unit`: the pytest suite under `tests/`. Some of its tests run ngspice with the kit models: the options test (one point of every bench against tolerances four times tighter), the functional test of all four banks and of a copy with two data pins crossed (`tests/test_function.py`), the comparison of the kept model cards with the full `.lib` section (`tests/test_models.py`), the delay cross-check, the small-signal capacitance cross-checks of a clock-gate pin and of a bank `Q` pin against the committed libraries, and the energy cross-check against a kept waveform. Icarus Verilog gives the expected values of the functional test.
+2. `sample`: the CI sample, characterised afresh into `build/` with two workers. It is both clock gates at `tt_027C_1v80`, all arcs, and every pin capacitance of both banks. `drubank characterise` then writes both libraries with the current writer, `drubank_cells_tt_027C_1v80.lib` and `drubank_macros_tt_027C_1v80.lib`, taking committed values from `lib/tt_027C_1v80/*.json` for any part the sample did not make.
+3. `signoff`: `signoff run signoff/drubank.toml`, whole, on the libraries just built. Its `logic` check walks both banks from their assembled netlists and Verilog models, and it plants the faults listed there and compares the rebuilt libraries with `lib/` through `[[rebuilt]]`.
 4. `pending`: a print of `signoff/pending`.
 
 No own check of the Verification section is built yet, so there is no step for them. They stand in `signoff/pending`.
@@ -47,9 +47,10 @@ The sample's run identifier was 65b2dc0dadb1, the same as the committed library'
 
 | path | contents |
 | --- | --- |
-| `drubank/` | the package: `assemble`, `decks`, `runner`, `characterise`, `tables`, `liberty/`, `cli` |
-| `decks/` | `header.sp`, the charge integrator macros `charge.sp`, and the benches `bench/delay.sp`, `bench/pin_energy.sp`, `bench/capacitance.sp`, `bench/leakage.sp` |
-| `lib/` | committed Liberty, one folder per corner |
+| `drubank/` | the package: `assemble`, `models` (kept model cards), `decks`, `runner`, `characterise`, `banks` (bank capacitance), `macros` (macro descriptions), `library`, `tables`, `liberty/`, `functional` (expected values from the Verilog models), `sequences`, `verify/`, `cli` |
+| `decks/` | `header.sp`, the charge integrator macros `charge.sp`, the bank templates `banks/`, the benches `bench/delay.sp`, `bench/pin_energy.sp`, `bench/capacitance.sp`, `bench/leakage.sp`, `bench/function.sp`, and `sequences.txt` |
+| `verilog/` | functional models of the banks and their twins |
+| `lib/` | committed Liberty, one folder per corner, each library beside the values its writer read (JSON) |
 | `signoff/` | `drubank.toml`, the locked limits and `pending` |
 | `tests/` | pytest tests, `cases/` (inputs we wrote), `fixtures/` (files from elsewhere), `faults/` |
 | `reports/` | `runs.csv`, a row per characterisation run that made a committed library, and the options and capacitance studies with their generators |
