@@ -97,7 +97,7 @@ Cost of a bank trial
 
 The bank costs of the architecture were measured at looser options. One
 trial of the functional bench was timed again at the header's options
-(``reltol`` 1.25e-4, ``trtol`` 0.01875, ``tmax`` 100 ps) on one core,
+(``reltol`` 1.25e-4, ``trtol`` 0.01875, ``tmax`` 100 ps) on one core, with the full ``.lib`` section, whose load the kept model cards have since cut to about 0.1 s,
 with ngspice's ``rusage all``.
 
 .. list-table::

@@ -399,7 +399,8 @@ was done with each:
        cells library of the sample kept its run identifier be71bcb5e85c
        across the change. signoff simulates with the full section and its
        ``arcs`` check compares our tables with it. Acceptance of the wording
-       by the owner of the requirement has not been given here.
+       by the owner of the requirement has not been given (row
+       design:review:M7).
    * - M8
      - The gain of a full characterisation was not measured.
      - low

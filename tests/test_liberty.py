@@ -3,11 +3,12 @@ import json
 import math
 import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
+
+from conftest import opensta_report, run_tool, yosys_reads
 
 from drubank.liberty import HeaderError, ModelError, read_header, write_library
 
@@ -166,24 +167,9 @@ def test_header_bad_corner(corner, voltage, temperature):
 
 # TOOLS READ THE LIBRARY
 
-def run_tool(command, cwd):
-    assert shutil.which(command[0]), f"{command[0]} is not on PATH"
-    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    return result.returncode, result.stdout + result.stderr
-
-
 def test_opensta_reads_library(tmp_path, header):
     library = write_library(tmp_path / "test.lib", LIBRARY, header, models(), COMMENT)
-    script = tmp_path / "read.tcl"
-    script.write_text(
-        f"read_liberty {library}\n"
-        f"report_lib_cell {LIBRARY}/sky130_fd_sc_hd__sdlclkp_1\n"
-        f"report_lib_cell {LIBRARY}/sky130_fd_sc_hd__dlclkp_4\n"
-    )
-    code, output = run_tool(["sta", "-no_init", "-exit", str(script)], tmp_path)
-    assert code == 0, output
-    flagged = [line for line in output.splitlines() if "Warning" in line or "Error" in line]
-    assert not flagged, output
+    output = opensta_report(tmp_path, library, LIBRARY, ["sky130_fd_sc_hd__sdlclkp_1", "sky130_fd_sc_hd__dlclkp_4"])
     assert "Cell sky130_fd_sc_hd__sdlclkp_1" in output, output
     assert "Cell sky130_fd_sc_hd__dlclkp_4" in output, output
     assert output.count("setup") == 3 and output.count("hold") == 3, output
@@ -192,11 +178,7 @@ def test_opensta_reads_library(tmp_path, header):
 
 def test_yosys_reads_library(tmp_path, header):
     library = write_library(tmp_path / "test.lib", LIBRARY, header, models(), COMMENT)
-    code, output = run_tool(["yosys", "-p", f"read_liberty -lib {library}"], tmp_path)
-    assert code == 0, output
-    flagged = [line for line in output.splitlines() if "warning" in line.lower() or "error" in line.lower()]
-    assert not flagged, output
-    assert "Imported 2 cell types from liberty file." in output, output
+    yosys_reads(tmp_path, library, 2)
 
 
 # VALUES READ BACK
@@ -495,16 +477,7 @@ def bank_back(tmp_path_factory, header):
 
 def test_opensta_reads_buses_and_states(tmp_path, header):
     library = write_library(tmp_path / "test.lib", LIBRARY, header, bank_models(), COMMENT)
-    script = tmp_path / "read.tcl"
-    script.write_text(
-        f"read_liberty {library}\n"
-        f"report_lib_cell {LIBRARY}/test_flop2\n"
-        f"report_lib_cell {LIBRARY}/test_latch2\n"
-    )
-    code, output = run_tool(["sta", "-no_init", "-exit", str(script)], tmp_path)
-    assert code == 0, output
-    flagged = [line for line in output.splitlines() if "Warning" in line or "Error" in line]
-    assert not flagged, output
+    output = opensta_report(tmp_path, library, LIBRARY, ["test_flop2", "test_latch2"])
     assert output.count("Q[1] tristate enable=!TE_B function=IQ1 ") == 1, output
     assert output.count("Q[1] tristate enable=!TE_B function=IQ[1] ") == 1, output
     assert " IQ[1:0] internal" in output and " EN internal" in output, output
@@ -512,11 +485,7 @@ def test_opensta_reads_buses_and_states(tmp_path, header):
 
 def test_yosys_reads_buses_and_states(tmp_path, header):
     library = write_library(tmp_path / "test.lib", LIBRARY, header, bank_models(), COMMENT)
-    code, output = run_tool(["yosys", "-p", f"read_liberty -lib {library}"], tmp_path)
-    assert code == 0, output
-    flagged = [line for line in output.splitlines() if "warning" in line.lower() or "error" in line.lower()]
-    assert not flagged, output
-    assert "Imported 2 cell types from liberty file." in output, output
+    yosys_reads(tmp_path, library, 2)
 
 
 def test_type_written_once(bank_back):

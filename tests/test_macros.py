@@ -1,12 +1,12 @@
 import math
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
+
+from conftest import opensta_report, yosys_reads
 
 from drubank import assemble
 from drubank.liberty import ModelError, read_header, write_library
@@ -46,12 +46,6 @@ def kit_liberty():
     path = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
     assert path.is_file(), f"kit Liberty {path} is missing"
     return path
-
-
-def run_tool(command, cwd):
-    assert shutil.which(command[0]), f"{command[0]} is not on PATH"
-    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    return result.returncode, result.stdout + result.stderr
 
 
 def close(actual, expected):
@@ -102,16 +96,7 @@ def test_made_up_values_all_differ():
 # TOOLS READ THE LIBRARY
 
 def test_opensta_reads_macros(tmp_path, written):
-    script = tmp_path / "read.tcl"
-    script.write_text(
-        f"read_liberty {written}\n"
-        f"report_lib_cell {LIBRARY}/drubank_flop8\n"
-        f"report_lib_cell {LIBRARY}/drubank_latch8\n"
-    )
-    code, output = run_tool(["sta", "-no_init", "-exit", str(script)], tmp_path)
-    assert code == 0, output
-    flagged = [line for line in output.splitlines() if "Warning" in line or "Error" in line]
-    assert not flagged, output
+    output = opensta_report(tmp_path, written, LIBRARY, ["drubank_flop8", "drubank_latch8"])
     assert " Q[7:0] tristate enable=!TE_B" in output, output
     assert output.count(" Q[3] tristate enable=!TE_B function=IQ3 ") == 1, output
     assert output.count(" Q[3] tristate enable=!TE_B function=IQ[3] ") == 1, output
@@ -119,11 +104,7 @@ def test_opensta_reads_macros(tmp_path, written):
 
 
 def test_yosys_reads_macros(tmp_path, written):
-    code, output = run_tool(["yosys", "-p", f"read_liberty -lib {written}"], tmp_path)
-    assert code == 0, output
-    flagged = [line for line in output.splitlines() if "warning" in line.lower() or "error" in line.lower()]
-    assert not flagged, output
-    assert "Imported 2 cell types from liberty file." in output, output
+    yosys_reads(tmp_path, written, 2)
 
 
 # PINS AND CAPACITANCE

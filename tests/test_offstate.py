@@ -24,7 +24,7 @@ VDD = 1.8
 TEMPERATURE = 27
 HELD = 0.01  # stored bit and gated clock against VDD, volts
 FREQUENCY = 1e3
-LEVEL_STEP = 0.005
+LEVEL_STEP = 0.02  # 0.07 percent below the figure at 5 mV steps, a quarter of the run time
 
 RAMP = 100e-12 / 0.6  # the bench's 100 ps table slew
 WINDOW = 3e-9  # after each ramp, as in the bench
@@ -63,8 +63,9 @@ def kit_paths():
 def test_q_capacitance_against_small_signal(tmp_path):
     """Q[0] of drubank_latch8 with TE_B high and every bit stored 1, library against small signal.
 
-    A run of this test at tt_027C_1v80 on one core printed a small-signal figure of 3.1839 fF against
-    3.03428 fF rise and 3.0297 fF fall in the library (run d96ccc71b4dc), 4.7 and 4.8 percent below it.
+    A run of this test at tt_027C_1v80 with 5 mV steps printed a small-signal figure of 3.1839 fF, and
+    with 20 mV steps 3.1818 fF, against 3.03428 fF rise and 3.0297 fF fall in the library (run
+    d96ccc71b4dc), 4.7 and 4.8 percent below it.
     The node a_320_309# of the ebufn_2 driver sits at 0.474 V in the operating point with Q[0] low, but a
     probe of the bench deck found it at 0.750 V when the rising ramp starts and 0.725 V after the falling
     ramp, so the bench never counts the charge that takes it from 0.47 to 0.75 V. Rise and fall differ by
