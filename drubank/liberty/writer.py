@@ -576,6 +576,14 @@ def _write_statetable(text, statetable, pins, where):
         text.attribute("table", _quote(_text(statetable["table"], f"{where} table")))
 
 
+def _write_bus_attributes(text, scope, bus_name, bus, where):
+    text.attribute("bus_type", _quote(bus["bus_type"]))
+    text.attribute("direction", bus["direction"])
+    if "three_state" in bus:
+        three_state = scope.check(bus["three_state"], f"{where} bus {bus_name} three_state")
+        text.attribute("three_state", _quote(three_state))
+
+
 def _whole(value, where):
     if isinstance(value, bool) or not isinstance(value, int):
         raise ModelError(f"{where} is not a whole number: {value!r}")
@@ -693,11 +701,7 @@ def _write_test_cell(text, test_cell, layout, style, where):
         for bus_name in sorted(buses):
             bus = buses[bus_name]
             with text.group("bus", _quote(bus_name)):
-                text.attribute("bus_type", _quote(bus["bus_type"]))
-                text.attribute("direction", bus["direction"])
-                if "three_state" in bus:
-                    three_state = scope.check(bus["three_state"], f"{where} bus {bus_name} three_state")
-                    text.attribute("three_state", _quote(three_state))
+                _write_bus_attributes(text, scope, bus_name, bus, where)
                 for bit in bus_bits[bus_name]:
                     if bit in signal_types or any(key in pins[bit] for key in ("function", "three_state")):
                         mirror(bit, pins[bit], False)
@@ -794,11 +798,7 @@ def _write_cell(text, tables, cell, voltage_names, style):
         for bus_name in sorted(buses):
             bus = buses[bus_name]
             with text.group("bus", _quote(bus_name)):
-                text.attribute("bus_type", _quote(bus["bus_type"]))
-                text.attribute("direction", bus["direction"])
-                if "three_state" in bus:
-                    three_state = scope.check(bus["three_state"], f"{where} bus {bus_name} three_state")
-                    text.attribute("three_state", _quote(three_state))
+                _write_bus_attributes(text, scope, bus_name, bus, where)
                 for bit in bus_bits[bus_name]:
                     _write_pin(text, tables, bit, pins[bit], pins, scope, f"{where} pin {bit}", (bus_name, bus))
 

@@ -31,17 +31,19 @@ No own check of the Verification section is built yet, so there is no step for t
 
 ## Step timings on 2 cores
 
-The figures come from one run of `.ci/run` on a fresh clone of commit 431424d with an empty HOME, pinned to two cores with `taskset -c 0,1` on this project's 8-core machine. The unit tests grew from 26 s because the options test now runs one point of every bench at two tolerance settings and the capacitance cross-check sweeps 361 operating points.
+The figures come from one run of `.ci/run` on a fresh clone of commit 031216b with an empty HOME, pinned to two cores with `taskset -c 0,1` on this project's 8-core machine, while other work ran on the remaining cores. The unit tests now simulate the four banks and the crossed copy (`tests/test_function.py` took 122 to 125 s in its own runs with two workers), the off-state `Q` cross-checks and the model-card comparison. The sample grew by the bank pin capacitances, 80 bank trials of about 4.7 s each, and lost most of its model load (0.4 percent of 441 s of ngspice time in 18 processes, against 39.9 percent of 152 s before the kept model cards). signoff's `logic` and `arcs` checks run side by side and now walk both banks.
 
 | step | time on 2 cores | budget |
 | --- | --- | --- |
-| install (venv and pip), the rest of the whole run | 15 s | 5 min with the unit tests |
-| `unit` (308 tests) | 50 s | |
-| `sample` | 167 s | 15 min |
-| `signoff`, one fault included | 6 s | 25 min |
-| whole `.ci/run` | 238 s | 55 min |
+| install (venv and pip), the rest of the whole run | 21 s | 5 min with the unit tests |
+| `unit` (603 tests, one of them an expected failure listed in `signoff/pending`) | 188 s | |
+| `sample` | 241 s | 15 min |
+| `signoff`, one fault included (`logic` 141 s, `arcs` 202 s) | 207 s | 25 min |
+| whole `.ci/run` | 657 s | 55 min |
 
-The sample's run identifier was 65b2dc0dadb1, the same as the committed library's, so the rebuild reproduced the committed models exactly.
+The install and unit steps together take 209 s, inside their 5 minutes. The sample's run identifiers were be71bcb5e85c (cells) and d96ccc71b4dc (macros), the same as the committed libraries', so the rebuild reproduced the committed models exactly.
+
+signoff's `logic` check on one bank, timed alone with `signoff run --only logic,liberty` on a library of that bank and pinned to two cores, took 115 s on `drubank_flop8` and 119 s on `drubank_latch8`.
 
 ## Layout
 
