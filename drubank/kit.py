@@ -1,5 +1,6 @@
 import os
 import re
+from functools import lru_cache
 from pathlib import Path
 
 LIBRARY = "sky130_fd_sc_hd"
@@ -45,9 +46,14 @@ def full_name(cell):
     return cell if cell.startswith(LIBRARY + "__") else f"{LIBRARY}__{cell}"
 
 
+@lru_cache(maxsize=4)
+def _text(path):
+    return path.read_text()
+
+
 def area(cell):
     name = full_name(cell)
-    text = lef(cell).read_text()
+    text = _text(lef(cell))
     match = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$", text, re.M | re.S)
     if not match:
         raise KitError(f"cell {name} not found in the kit LEF")

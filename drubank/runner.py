@@ -68,12 +68,25 @@ def included_files(deck):
     return files
 
 
+_kit_digests = {}
+
+
+def file_digest(path):
+    # kit files do not change under a run, so their digests are taken once; every other file is read each time
+    root = os.environ.get("PDK_ROOT")
+    if not root or not path.resolve().is_relative_to(Path(root).resolve()):
+        return hashlib.sha256(path.read_bytes()).hexdigest()
+    if path not in _kit_digests:
+        _kit_digests[path] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return _kit_digests[path]
+
+
 def cache_key(deck):
     # the title line names the deck, not the trial
     body = deck.split("\n", 1)[1] if "\n" in deck else ""
     digest = hashlib.sha256(body.encode())
     for path in included_files(deck):
-        digest.update(hashlib.sha256(path.read_bytes()).hexdigest().encode())
+        digest.update(file_digest(path).encode())
     return digest.hexdigest()
 
 

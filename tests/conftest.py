@@ -14,6 +14,10 @@ def kit_file(*parts):
     return path
 
 
+def kit_liberty():
+    return kit_file("libs.ref", "sky130_fd_sc_hd", "lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")
+
+
 @pytest.fixture
 def models():
     # decks read their model cards from the kit under PDK_ROOT, so the tests that fake ngspice still render real ones

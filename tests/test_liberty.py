@@ -1,14 +1,13 @@
 import copy
 import json
 import math
-import os
 import shutil
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
-from conftest import opensta_report, run_tool, yosys_reads
+from conftest import kit_liberty, opensta_report, run_tool, yosys_reads
 
 from drubank.liberty import HeaderError, ModelError, read_header, write_library
 
@@ -21,14 +20,6 @@ NS = 1e9  # seconds to ns
 PF = 1e12  # farads to pF
 PJ = 1e12  # joules to pJ
 NW = 1e9  # watts to nW
-
-
-def kit_liberty():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    path = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
-    assert path.is_file(), f"kit Liberty {path} is missing"
-    return path
 
 
 def kit_header_text():

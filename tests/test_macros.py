@@ -1,12 +1,11 @@
 import math
-import os
 import re
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
-from conftest import opensta_report, yosys_reads
+from conftest import kit_liberty, opensta_report, yosys_reads
 
 from drubank import assemble
 from drubank.liberty import ModelError, read_header, write_library
@@ -38,14 +37,6 @@ def made_up_capacitances(name):
 
 def models():
     return [functional_model(name, made_up_capacitances(name), AREA[name]) for name in MACROS]
-
-
-def kit_liberty():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    path = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
-    assert path.is_file(), f"kit Liberty {path} is missing"
-    return path
 
 
 def close(actual, expected):

@@ -376,3 +376,16 @@ def test_both_workers_run_at_once(tmp_path, monkeypatch):
     simulator.run_batches([batch(range(2 * FEWEST + 1))])
     assert simulator.started == 2
     assert {path.name for path in (tmp_path / "run").iterdir()} == {"worker-0", "worker-1"}
+
+
+def test_only_kit_file_digests_are_kept(tmp_path, monkeypatch):
+    kit_file = tmp_path / "pdk" / "models.spice"
+    own_file = tmp_path / "own.spice"
+    kit_file.parent.mkdir()
+    kit_file.write_text("* first\n")
+    own_file.write_text("* first\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    kit_before, own_before = runner.file_digest(kit_file), runner.file_digest(own_file)
+    own_file.write_text("* second\n")
+    assert runner.file_digest(own_file) != own_before
+    assert runner.file_digest(kit_file) == kit_before
