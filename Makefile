@@ -18,12 +18,9 @@ liberty:
 unit:
 	$(PYTHON) -m pytest -q
 
-# the SCE groups of sdlclkp_1 come from lib/ in the sample, to keep it within its 15 minutes on 2 cores
-SAMPLE_LEAVE = sdlclkp_1/SCE/setup_rising sdlclkp_1/SCE/hold_rising
-
 sample:
 	rm -rf build/cache build/tables build/lib build/run build/netlist
-	$(PYTHON) -m drubank characterise --corner tt_027C_1v80 --cells sdlclkp_1 dlclkp_4 --macros drubank_flop8 drubank_latch8 --leave $(SAMPLE_LEAVE) --jobs $(JOBS)
+	$(PYTHON) -m drubank characterise --corner tt_027C_1v80 --cells sdlclkp_1 dlclkp_4 --macros drubank_flop8 drubank_latch8 --jobs $(JOBS)
 
 check:
 	$(PYTHON) -m drubank check-constraints --corner tt_027C_1v80 --jobs $(JOBS)

@@ -15,6 +15,8 @@
 {%- set leakage_gmin = 1e-15 -%}
 {#- TRANSIENT CONTROL; scale 4 gives the tighter run of the options study -#}
 {%- set scale = scale | default(1) -%}
+{#- The still rule of a pulse width reads a latch decision whose boundary trtol moved by up to 5 ps (dlclkp_4, 700 to 1000 ps slew), so that bench runs at the study's tighter tolerances. -#}
+{%- if bench == "pulse_width" %}{% set scale = 4 * scale %}{% endif -%}
 {%- set reltol = 1.25e-4 / scale -%}
 {%- set trtol = 0.01875 / scale -%}
 {%- set tstep = 10e-12 / scale -%}

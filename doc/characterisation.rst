@@ -23,6 +23,15 @@ round is split over as many processes as there are workers, but never into
 processes of fewer than 40 trials, and every batch with a miss gets at least
 one process.
 
+Each measurement method is its own module that renders its trials and works
+out its figures (``delay``, ``capacitance``, ``energy``, ``leakage``,
+``constraint``, ``pulse_width``), on the round machinery of ``plans``, and
+``characterise`` only composes them for a cell. After the methods were moved
+into these modules, the CI sample was built again from the cache kept from
+the run before the move. It started no ngspice process and wrote the same
+tables and the same run identifiers, ``0e3d6a5432b5`` and ``d96ccc71b4dc``,
+so the rendered decks and their cache keys did not change.
+
 The header includes the kit's models card by card (``drubank.models``): the
 ``.param`` cards and the continuous model files of the kit's ``.lib
 <process>`` section, then the four special-fet files of
@@ -105,6 +114,18 @@ the other axis. A midpoint joins the index when bilinear interpolation misses
 it by more than 2.5 percent and 1 ps (delays and slews), or 2.5 percent and
 1.5 fJ (energy). No axis grows past 12 points.
 
+A midpoint alone cannot see a bend that lies between it and either end of its
+interval. A table that rises 30 ps between the quarter points of one interval
+and is flat outside misses by 7.5 ps at both quarter points and by nothing at
+the midpoint. So every one-axis table (pulse width, input-pin energy) is also
+probed at both quarter points of every interval. A two-axis table is probed at
+the quarter points of an interval, on the grid line where it shows, when the
+slope changes at either end of the interval by more than four times the bound
+over the interval's width, since a kink of that size inside the interval
+could miss by more than the bound. An interval is judged on the largest miss
+among its probes, and a missed interval adds its midpoint to the index
+(``drubank.tables``, ``probe_points_1d`` and ``bend_probe_points``).
+
 A table that still misses at 12 points is left out of the written library
 with its arc or power group. The Liberty step prints its worst error and stops
 with an error unless ``signoff/pending`` lists it under
@@ -149,11 +170,24 @@ and it must show the rule's own outcome (a full pulse with a delay, or an
 output that stays below 10 percent of VDD) or the run fails. Larger offsets
 are the safe side of every rule, so the search keeps one passing and one
 failing end. The default bracket spans both full ramps plus 1 ns either side
-of the ``CLK`` edge. Where the committed values hold the same point, the
-bracket starts at that value plus and minus 8 ps. A bracket whose ends do not
-show one pass and one fail doubles its width, at most six times, and a search
-that still has no bracket fails its run. Every open search of a corner
-advances in the same round, so one round is one set of processes.
+of the ``CLK`` edge. A bracket whose ends do not show one pass and one fail
+doubles its width, at most six times, and a search that still has no bracket
+fails its run. Every open search of a corner advances in the same round, so
+one round is one set of processes.
+
+Where the committed values hold the same point, that lattice point is
+confirmed first on the same decks. It must pass, and the point one step on
+the unsafe side must fail, in every search the entry merges (at least one
+failing, for a pulse width that is the longest of three). That is exactly
+where a search from any holding bracket ends, so a confirmed entry is the
+lattice result, at two trials a search. A pulse rule also runs its far
+reference trial, whose delay bounds the pushout. A still rule judges nothing
+against its reference, and the pair itself shows one still and one pulsing
+output, so a still pair runs without it. An entry that does not confirm is
+searched, reference trial included, from its committed value plus and minus
+8 ps
+(``tests/test_constraint.py``, the tests under CONFIRMATION OF A COMMITTED
+ENTRY).
 
 The tables start on the header's five ``constraint_slews`` (related ``CLK``
 slew by constrained slew). The midpoint of every interval is searched too,
@@ -167,31 +201,56 @@ group can be rebuilt while the rest of the cell comes from committed values
 The minimum pulse width is searched on ``decks/bench/pulse_width.sp``. The
 width runs between the 50 percent points of ``CLK``, and a pulse shorter than
 its ramp is a triangle. The bracket runs from 1 ps to both full ramps plus
-1 ns. Each table entry is the longest of the searches below.
+1 ns. Each table entry is the longest of the searches below, and every
+search first runs its reference trial alone, the widest pulse of the default
+bracket, since the other trials are judged against its delay. The rules
+below are the only statement of them, and ``drubank.pulse_width.passes``
+follows them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 24 60
+   :widths: 14 22 22 42
 
    * - pulse
      - ``GATE``
+     - reference delay
      - passes when
    * - high
      - high throughout
-     - ``GCLK`` rises above 90 percent of VDD, falls back below 10 percent
-       before the next ``CLK`` rise, and a full ``CLK`` pulse after it still
-       gives a full ``GCLK`` pulse
+     - ``CLK`` rise to ``GCLK`` rise, 50 percent points
+     - ``GCLK`` rises above 90 percent of VDD within 110 percent of the
+       reference delay, falls back below 10 percent before the next ``CLK``
+       rise, and a full ``CLK`` pulse after it still gives ``GCLK`` above
+       90 percent
    * - low
      - high throughout
-     - ``GCLK`` falls below 10 percent of VDD and is back above 90 percent
-       2 ns after ``CLK`` returns
+     - ``CLK`` rise that ends the pulse to ``GCLK`` rise
+     - ``GCLK`` falls below 10 percent of VDD, rises again within 110 percent
+       of the reference delay, and is above 90 percent 2 ns after ``CLK``
+       returns
    * - low, taking a high
      - rises while ``CLK`` is high, with the latch holding a low
-     - ``GCLK`` is above 90 percent of VDD 2 ns after ``CLK`` returns
+     - ``CLK`` rise that ends the pulse to ``GCLK`` rise
+     - ``GCLK`` rises within 110 percent of the reference delay and is above
+       90 percent of VDD 2 ns after ``CLK`` returns
    * - low, taking a low
      - falls while ``CLK`` is high, with the latch holding a high
-     - ``GCLK`` falls below 10 percent of VDD and stays there 2 ns after
-       ``CLK`` returns
+     - ``CLK`` fall (50 percent) to ``GCLK`` falling through 5 percent of VDD
+     - the highest ``GCLK`` from the ``CLK`` fall plus the reference delay to
+       the decision time, 2 ns after ``CLK`` returns, is below 10 percent of
+       VDD
+
+The still window of the last row is anchored on stimulus times, the ``CLK``
+fall of the trial plus the reference delay, so its ``MAX`` exists in every
+trial, also when a short pulse never brings ``GCLK`` down. The reference
+delay runs to half the still level, because a trial that follows the
+reference until ``CLK`` returns would otherwise open its window with
+``GCLK`` exactly at 10 percent. A level read at one time point lets a runt
+through. On ``dlclkp_4`` at 0.06 ns slew a 156 ps low pulse ends low but
+first sends a full-height runt down the gated clock, and the first width
+whose ``GCLK`` stays below 10 percent through the window is 171 ps
+(``tests/test_constraint.py::test_dlclkp_4_runt_low_pulse_fails_the_still_rule``,
+on the kit's cell file).
 
 The two searches that load a new level were added after signoff's ``arcs``
 check found ``sdlclkp_1`` failing a low pulse of 75.6 ps at 10 ps slew from
@@ -213,14 +272,16 @@ text for constraint groups was not found, so the kit's form stands.
 Constraint results
 ~~~~~~~~~~~~~~~~~~
 
-Run ``ac0ecea98123`` searched every setup and hold table from default
-brackets (37518 new trials in 350 processes on 5 workers, 2648 CPU seconds,
-14.3 minutes, model load 1.5 percent). The pulse-width tables were searched
-again with the four pulse kinds by the run before ``0e3d6a5432b5`` (2070
-trials in 97 processes, 223 s of ngspice time), whose library stopped at the
-shared-index miss of ``dlclkp_4``. Run ``0e3d6a5432b5`` then refined the two
-tables on their own indexes from the cache and wrote the committed library.
-No table missed its bound.
+Run ``617f65cbd4b3`` searched every setup, hold and pulse-width table of both
+clock gates from default brackets, with the quarter-point probes and the
+pulse-width rules above (52919 new trials in 565 processes on 7 workers,
+3428 CPU seconds, model load 1.9 percent). Its pulse-width trials came from
+the cache of an earlier run of the same decks (4616 trials in 141 processes,
+1037 s of ngspice time), which stopped at the Liberty step because the two
+misses below were not yet listed. The setup and hold tables kept the indexes
+and values of run ``ac0ecea98123``, since no quarter probe missed (46 to 84
+quarter probes a group), and the delay and energy tables of both cells came
+out unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -229,7 +290,7 @@ No table missed its bound.
    * - group
      - points
      - range (ps), rise and fall
-     - worst midpoint miss
+     - worst probe miss
    * - ``sdlclkp_1`` ``GATE`` ``setup_rising``
      - 9 by 10
      - 57 to 298, 79 to 548
@@ -255,13 +316,37 @@ No table missed its bound.
      - -165 to -27, -422 to -24
      - 2.0 ps
    * - ``sdlclkp_1`` ``CLK`` ``min_pulse_width``
-     - 9 and 11
-     - 72 to 157, 125 to 666
-     - 2.5 ps (high)
+     - 10 (high), 12 (low)
+     - 72 to 187, 127 to 805
+     - 2.5 ps (high), 5.5 ps (low, left out)
    * - ``dlclkp_4`` ``CLK`` ``min_pulse_width``
-     - 10 and 9
-     - 89 to 267, 151 to 874
-     - 2.0 ps
+     - 10 (high), 12 (low)
+     - 89 to 307, 151 to 990
+     - 2.5 ps (high), 6.0 ps (low, left out)
+
+The pushout bound lengthened the high pulse above 100 ps slew (``sdlclkp_1``
+at 1.1 ns from 151 to 186 ps), and the still rule and the pushout lengthened
+the low pulse at every slew but the smallest (``dlclkp_4`` at 1.5 ns from 874
+to 990 ps). The low-pulse tables of both cells still miss their 2.5 ps
+refinement bound at 12 points: the bend between 60 and 107.5 ps (5.5 ps at
+83.75 ps on ``sdlclkp_1``, 5.0 ps on ``dlclkp_4``) and the curvature above
+700 ps (6.0 ps at 800 ps on ``dlclkp_4``). Each is left out of the library
+alone, since it has its own index, and stands in ``signoff/pending`` under
+``design:missed:CELL/tt_027C_1v80/CLK/min_pulse_width/fall_constraint``. The
+high-pulse tables are written. At 84 ps the ``dlclkp_4`` low-pulse values
+interpolate 193.2 ps where a search on the kit's cell file gives 188 ps, and
+``tests/test_constraint.py::test_dlclkp_4_low_pulse_between_midpoints`` keeps
+that case as a listed expected failure (row
+``design:probe:dlclkp_4/CLK/min_pulse_width``). At 60 ps the values hold
+exactly (171 ps).
+
+The still boundary needs the tighter tolerances. At the header's options the
+``dlclkp_4`` low pulse that takes a low ``GATE`` came out at 684, 717, 745,
+765, 793, 807 and 828 ps for ``CLK`` slews of 700 to 1000 ps in 50 ps steps.
+At tolerances four times tighter it was 689, 718, 746, 769, 791, 811 and
+829 ps, a smooth curve. A quarter ``tmax`` alone did not move it, and a
+quarter ``trtol`` alone came within 1 ps except at 1000 ps, so the pulse-width
+bench runs at the options study's scale 4 (``decks/header.sp``).
 
 At 10 ps on both axes the rising ``GATE`` setup of ``sdlclkp_1`` is 86 ps
 and the falling one 121 ps, where the kit gives 97 ps and 174 ps. signoff's
@@ -272,9 +357,21 @@ a rising edge is set by the 10 percent pushout. The second simulation of
 2 ps past the value the delay is 137.5 ps against a reference of 125.8 ps (the
 bound is 138.4 ps) and 2 ps short it is 139.0 ps.
 
-The own check (``drubank check-constraints``, ``make check``) found the
-worst errors below at the unseen points on run ``0e3d6a5432b5``, 32 searches
-on the kit's cell file.
+Own constraint check
+~~~~~~~~~~~~~~~~~~~~
+
+``drubank check-constraints`` (``make check``) runs on decks that include the
+kit's own cell file. It confirms every written entry, which must pass 2 ps on
+its safe side and fail 3 ps on its unsafe side. A merged entry (a low pulse,
+the longest of three searches) must pass in every search and fail in at least
+one. The margins keep numerical noise between the two decks of one circuit
+from failing a clean library, while an entry off by more than 3 ps fails.
+Each table is also searched again at the unseen points of the header from
+the library's interpolated value plus and minus 8 ps, where an arc class may
+miss by 5 ps. A table that ``signoff/pending`` lists as left out must be
+absent from the library, and is not judged. On run ``617f65cbd4b3`` all 938
+written entries confirmed, and the worst unseen-point errors were those
+below (reports/constraints_unseen.txt).
 
 .. list-table::
    :header-rows: 1
@@ -298,16 +395,11 @@ on the kit's cell file.
    * - ``min_pulse_width`` ``rise_constraint``
      - 1.94 ps
      - ``sdlclkp_1``, 37 ps
-   * - ``min_pulse_width`` ``fall_constraint``
-     - 2.25 ps
-     - ``dlclkp_4``, 1230 ps
 
-Midpoint refinement cannot see a bend that lies between two probes. The low
-pulse of ``dlclkp_4`` bends near 72 ps, where its longest search changes from
-taking a low ``GATE`` to passing the pulse. A search at 84 ps gives 168 ps
-where the table interpolates 174.8 ps, a 6.8 ps miss on the pessimistic side.
-The case stays in ``tests/test_constraint.py`` as an expected failure and in
-``signoff/pending`` as ``design:probe:dlclkp_4/CLK/min_pulse_width``.
+The same check on the library of run ``0e3d6a5432b5``, written under the old
+pulse-width rules, confirmed every setup and hold entry and failed 33
+pulse-width entries, for example the ``dlclkp_4`` low pulse of 441 ps at
+475 ps slew, which fails the still rule 2 ps long.
 
 The ``doubled_length`` fault doubles the length of ``X8``, the p device of
 the ``sdlclkp_1`` latch's forward inverter, in the assembled copy.

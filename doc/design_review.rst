@@ -430,3 +430,213 @@ was done with each:
      - Not measured yet. The CI sample's model load went from 39.9 to
        0.4 percent (``reports/runs.csv``), and a full corner run is still to
        be timed (row design:review:R9).
+
+Faults found by outside decks, and the review of the changed method
+--------------------------------------------------------------------
+
+Runs with decks outside the project found three faults in the constraint
+method of the clock gates (U1 to U3). The method was changed to a still rule
+over a whole window for the pulse width, quarter-point probes, confirmation
+of written entries and confirmation in the CI sample. One reviewer with no
+part in the change read the requirements, the whole plan and the change, and
+reported five faults (V1 to V5), each fixed in the plan before the work.
+
+.. list-table:: Faults found by outside decks and by the review of the change
+   :header-rows: 1
+   :widths: 5 22 22 8 25 18
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - The pulse-width search that must leave ``GCLK`` low read it at one
+       time point, and the searches that must give a full pulse took a pulse
+       of any delay.
+     - ``dlclkp_4`` at 0.06 ns ``CLK`` slew, a 156 ps low pulse loading a
+       low ``GATE``: ``GCLK`` ends low but first rises to 1.79 V. The table
+       of run ``0e3d6a5432b5`` wrote 156 ps there.
+     - high
+     - ``GCLK`` must stay below 10 percent of VDD over the whole window
+       from the ``CLK`` fall plus the reference delay to the decision time,
+       a ``MAX`` anchored on stimulus times. The full-pulse searches hold
+       the 10 percent pushout against their reference trial's ``CLK`` to
+       ``GCLK`` delay. The bench runs at the options study's tighter
+       tolerances, because at the header's the still boundary moved by up
+       to 5 ps between neighbouring slews.
+     - ``tests/test_constraint.py``: the PULSE RULES tests (a trial just
+       past each limit on each side, and one whose ``GCLK`` never falls),
+       ``test_dlclkp_4_runt_low_pulse_fails_the_still_rule`` on the kit's
+       cell file, and ``test_dlclkp_4_low_pulse_between_midpoints`` at
+       0.06 and 0.084 ns against the committed table.
+   * - U2
+     - A listed accuracy miss stood in the pending list while its table
+       stayed in the library.
+     - ``design:probe:dlclkp_4/CLK/min_pulse_width``, 6.8 ps at 84 ps in a
+       written table.
+     - high
+     - A table that misses its bound at a probed point is left out of the
+       library and listed by name with its error, and quarter-point probes
+       reach the bend.
+     - Run ``617f65cbd4b3`` searched the pulse-width tables of both clock
+       gates again. Both low-pulse tables miss at 12 points (5.5 and 6.0 ps)
+       and are left out, each listed under its ``design:missed`` row, and
+       ``tests/test_constraint.py::test_dlclkp_4_low_pulse_between_midpoints``
+       passes at 0.06 ns and is a listed expected failure at 0.084 ns
+       (5.2 ps).
+   * - U3
+     - No check reached a single constraint entry away from the two unseen
+       points of a table.
+     - A mutation draw moved one entry at a time (for example the
+       ``sdlclkp_1`` ``GATE`` ``setup_rising`` entry (5,5) from 154 to
+       108 ps), and 7 of 8 survived ``signoff run --only arcs`` and the own
+       check.
+     - The own check confirms every written entry on the verification
+       decks with a margin (V1, V3).
+     - ``tests/test_verify_constraints.py::test_one_entry_moved_by_ten_picoseconds_fails_on_the_kit_cell_file``
+       and the WRITTEN ENTRIES tests, and ``make check`` on the built and
+       the committed library.
+   * - V1
+     - An exact one-step confirmation on other decks fails on numerical
+       noise.
+     - The verification decks include the kit's cell file, and a boundary
+       moved by 0.01 ps flips about one entry in a hundred across a lattice
+       step, so a clean library fails.
+     - high
+     - The own check passes an entry 2 ps on its safe side and fails it
+       3 ps on its unsafe side. The exact confirmation is kept to the CI
+       sample on the characterisation decks, where a failure starts a
+       search.
+     - ``tests/test_verify_constraints.py::test_one_entry_moved_by_ten_picoseconds_fails_on_the_kit_cell_file``
+       (moved by 10 ps either way fails, unmoved passes) and
+       ``test_margins_lie_on_the_lattice``.
+   * - V2
+     - Confirming every entry of every corner in CI overruns the budget.
+     - About 1,360 constraint entries a corner with the banks at two trials
+       each cost 94 to 162 minutes for six corners on 2 cores.
+     - high
+     - CI confirms every clock-gate entry at ``tt_027C_1v80``, and the
+       README says what CI leaves out once the banks have tables.
+     - The timed CI run on 2 cores in the README. The bank part comes with
+       the bank constraint tables (row design:bench:constraint).
+   * - V3
+     - Two trials cannot confirm an entry merged from several searches.
+     - A low pulse width is the longest of three searches with two rules,
+       so confirmed in one search a correct entry fails, or one 10 ps short
+       in another search passes.
+     - medium
+     - An entry is confirmed in every search it merges: all pass on the
+       safe side and at least one fails on the unsafe side, in the own
+       check and in the sample.
+     - ``tests/test_verify_constraints.py::test_merged_pulse_entry_with_one_mode_moved``
+       and ``test_merged_entry_confirms_in_every_mode``.
+   * - V4
+     - The stay-low pulse rule had no passing trial for a bank and no
+       window start for a short pulse.
+     - At a 1.5 ns slew a short pulse no longer brings ``GCLK`` below
+       10 percent, so a window that starts at ``GCLK``'s own fall has no
+       start and its measure is missing.
+     - medium
+     - The window starts at the ``CLK`` fall plus the reference delay, a
+       stimulus time, and in the stay-low case a bank's registers must keep
+       their old word.
+     - ``tests/test_constraint.py::test_still_window_starts_at_the_clock_fall_plus_the_reference_delay``
+       and ``test_pulse_whose_gclk_never_falls_fails``. The bank part comes
+       with the bank pulse widths (row design:arc:drubank_flop8/CLK/min_pulse_width).
+   * - V5
+     - A midpoint probe misses an S-shaped interval.
+     - A table that rises 30 ps between the quarter points of one interval
+       and is flat outside misses by 7.5 ps at both quarter points and by
+       nothing at the midpoint.
+     - low
+     - One-axis tables are probed at the quarter points of every interval,
+       two-axis tables where the slope changes between adjacent intervals
+       by more than the bound, and an interval is judged on its largest
+       miss.
+     - ``tests/test_refinement.py`` (the grid loop and the pulse-width loop
+       on such a table) and the S-SHAPED INTERVAL tests of
+       ``tests/test_tables.py``.
+
+Review of the pulse-width changes made in the work
+--------------------------------------------------
+
+Three changes were made to the method while the clock gates were searched
+again: the still window opens at the reference trial's fall to 5 percent of
+VDD, the pulse-width bench renders at the options study's scale 4, and a
+pulse-width table that misses is left out alone. One reviewer got the
+requirements and these three changes with their measured figures, and
+nothing else. Their findings and what was done with each:
+
+.. list-table:: Findings on the pulse-width changes
+   :header-rows: 1
+   :widths: 5 30 8 57
+
+   * - id
+     - finding
+     - severity
+     - handled by
+   * - P1
+     - The pulse-width bench ran at options that no test held, and the
+       header's options fail it (``dlclkp_4`` low pulse taking a low
+       ``GATE`` at 700 ps slew, 684 ps against 689 ps at scale 4).
+     - high
+     - ``tests/test_options.py::test_pulse_width_bench`` holds one trial
+       2 ps past a committed low-pulse entry at 900 ps slew against scale
+       16, and it passes (the highest ``GCLK`` in the window 0.1766 V
+       against 0.1758 V, 0.43 percent). One option set for every bench was
+       not adopted, because it would change every table of both cells.
+   * - P2
+     - The setup and hold bench stayed at scale 1 on the evidence of the
+       own check, which runs at the same options.
+     - medium
+     - ``tests/test_options.py::test_constraint_bench`` holds one trial
+       2 ps past a committed ``GATE`` setup entry against scale 4, and it
+       passes (delay 96.779 ps against 96.755 ps).
+   * - P3
+     - Where ``CLK`` never reaches its low rail, the still outcome may
+       depend on the 5 percent anchor.
+     - medium
+     - Confirmed by a run on ``dlclkp_4``: with the anchor at 3, 5 and
+       7 percent of VDD the low pulse taking a low ``GATE`` is 671, 689
+       and 707 ps at 700 ps slew and 797, 829 and 857 ps at 1000 ps, and
+       171 ps at 60 ps for all three. A window that opens at the later of
+       the anchor and the ``CLK`` return gave 472, 538 and 171 ps for all
+       three anchors, but it would not see a runt that ends before ``CLK``
+       reaches 50 percent on its way back. Not fixed. No written value
+       rests on it, because both low-pulse tables are left out, and row
+       design:method:pulse_width_still_window stands for it.
+   * - P4
+     - A pending row left behind would keep a table out with no check
+       failing.
+     - medium
+     - A table leaves the library only through its own refinement record,
+       never through the pending list, so a table that meets its bound is
+       written, and the own check then fails because a listed table is
+       present (``tests/test_verify_constraints.py::test_table_listed_as_left_out_but_written_fails``).
+       Each row names its measured error.
+   * - P5
+     - The 12 points of a low-pulse table may go to a kink where the
+       longest of the three searches changes, which midpoints cannot fit.
+     - medium
+     - Checked by searching each of the three at 60, 71.9, 83.75, 95.6 and
+       107.5 ps on both cells. The low pulse taking a low ``GATE`` is the
+       longest at every one of them (``dlclkp_4`` 171, 177, 188, 201 and
+       215 ps), so the bend between 60 and 107.5 ps is that search's own and
+       not a change of search. Placing index points where a table bends is
+       a change of method for a later issue, under row
+       design:method:pulse_width_still_window.
+   * - P6
+     - The plan did not say where the own check gets its reference delay.
+     - low
+     - The own check runs every reference trial on its own decks of the
+       kit's cell file, and a reference that breaks its rule fails the run.
+   * - P7
+     - Both pulse tables missing, and a group holding only
+       ``rise_constraint``, were undefined.
+     - low
+     - When both miss, the whole group is left out with both keys
+       (``tests/test_library.py::test_pulse_group_with_both_tables_missed_is_left_out``).
+       signoff's ``liberty`` check reads the library with OpenSTA and
+       Yosys in CI, with the ``rise_constraint``-only groups of both cells.

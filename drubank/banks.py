@@ -1,7 +1,8 @@
 from dataclasses import dataclass
 
-from drubank.characterise import WINDOW_CHARGES, CharacterisationError, Request, together
+from drubank import capacitance
 from drubank.macros import MACROS, SUPPLIES
+from drubank.plans import WINDOW_CHARGES, CharacterisationError, Request
 from drubank.verify.function import node
 
 SPINE = "xdut.clock"  # clkbuf_8 output inside the bank
@@ -51,7 +52,7 @@ def preamble(pin_node, stored, side):
 
 def trial(characteriser, bank, pin, side, stored):
     vdd = characteriser.corner.vdd
-    window = characteriser.capacitance_window(WINDOW_START)
+    window = capacitance.capacitance_window(characteriser, WINDOW_START)
     ramp, t0, stop = window["ramp"], window["start"], window["stop"]
     pwl = {}
     for name in bank.inputs:
@@ -99,5 +100,5 @@ def capacitance_plan(characteriser, macro):
     by_state = [{}, {}]
     for (stored, title, request), [values] in zip(groups, measured):
         port = names[[node(name) for name in names].index(request.trials[0]["pin"])]
-        by_state[stored][port] = characteriser.capacitance_figure(title, SPINE, values)
+        by_state[stored][port] = capacitance.capacitance_figure(characteriser, title, SPINE, values)
     return largest(by_state)

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from drubank import search, tables
-from drubank.characterise import CharacterisationError, Request, refine_grid, together
+from drubank.plans import CharacterisationError, Request, refine_grid, together
 
 PULSE, STILL = "pulse", "still"
 RULES = {("setup", "rise"): PULSE, ("hold", "rise"): STILL, ("setup", "fall"): STILL, ("hold", "fall"): PULSE}
@@ -117,34 +117,56 @@ def reference_delay(arc, values, vdd, where):
 
 # ONE SEARCH
 
-def search_plan(characteriser, arc, related_slew, constrained_slew, bracket=None):
+def outcomes_plan(characteriser, arc, related_slew, constrained_slew, points, reference=None):
+    """Pass or fail at lattice points; the far reference trial joins the first round, and reference is
+    ("delay", seconds or None) once known."""
     vdd = characteriser.corner.vdd
     where = f"{arc.name} at {related_slew:.4g}, {constrained_slew:.4g}"
-    low, high = bracket or search.default_bracket(span(characteriser, related_slew, constrained_slew))
-    bisection = search.Search(where, low, high)
     far = reference_point(characteriser, related_slew, constrained_slew)
-    shared = context(characteriser, arc.cell)
+    asked = list(points) + ([far] if reference is None and far not in points else [])
+    trials = [trial(characteriser, arc, related_slew, constrained_slew, point) for point in asked]
+    [measured] = yield [Request("constraint", arc.cell, f"constraint {arc.name}", trials,
+                                context(characteriser, arc.cell), REQUIRED, OPTIONAL)]
+    values = dict(zip(asked, measured))
+    if reference is None:
+        reference = ("delay", reference_delay(arc, values[far], vdd, where))
+    return {point: passes(arc, values[point], reference[1], vdd) for point in points}, reference, len(trials)
+
+
+def pair_reference(arc):
+    """Reference of a confirmation pair. A still rule judges nothing against its far trial, and a confirmed pair
+    shows one still and one pulsing output, so a still pair runs without it; a search keeps it."""
+    return ("delay", None) if arc.rule == STILL else None
+
+
+def search_plan(characteriser, arc, related_slew, constrained_slew, bracket=None, committed=None):
+    """Bisection to the lattice boundary. A committed lattice point is confirmed first, passing there and failing
+    one step on the unsafe side, which is exactly where a search ends; only when it does not confirm is the
+    boundary searched from the committed value plus and minus 8 ps."""
+    where = f"{arc.name} at {related_slew:.4g}, {constrained_slew:.4g}"
     reference = None
     trials = 0
+    if committed is not None:
+        outcomes, reference, count = yield from outcomes_plan(characteriser, arc, related_slew, constrained_slew,
+                                                              [committed - 1, committed], pair_reference(arc))
+        trials += count
+        if outcomes[committed] and not outcomes[committed - 1]:
+            return {"value": search.seconds(committed), "failing": search.seconds(committed - 1),
+                    "reference_delay": reference[1], "trials": trials, "confirmed": True}
+        bracket = search.narrow_bracket(search.seconds(committed))
+        if arc.rule == STILL:
+            reference = None
+    low, high = bracket or search.default_bracket(span(characteriser, related_slew, constrained_slew))
+    bisection = search.Search(where, low, high)
     while not bisection.done:
         points = bisection.wanted()
-        if reference is None and far not in points:
-            points = points + [far]
-        round_trials = [trial(characteriser, arc, related_slew, constrained_slew, p) for p in points]
-        trials += len(round_trials)
-        [measured] = yield [Request("constraint", arc.cell, f"constraint {arc.name}", round_trials, shared,
-                                    REQUIRED, OPTIONAL)]
-        outcomes = dict(zip(points, measured))
-        if reference is None:
-            reference = ("delay", reference_delay(arc, outcomes[far], vdd, where))
-        while True:
-            ready = [point for point in bisection.wanted() if point in outcomes]
-            if not ready:
-                break
-            for point in ready:
-                bisection.record(point, passes(arc, outcomes[point], reference[1], vdd))
+        outcomes, reference, count = yield from outcomes_plan(characteriser, arc, related_slew, constrained_slew,
+                                                              points, reference)
+        trials += count
+        for point in points:
+            bisection.record(point, outcomes[point])
     return {"value": search.seconds(bisection.result), "failing": search.seconds(bisection.low),
-            "reference_delay": reference[1], "trials": trials}
+            "reference_delay": reference[1], "trials": trials, "confirmed": False}
 
 
 # TABLES
@@ -161,13 +183,13 @@ def group_plan(characteriser, cell, pin, kind, committed=None):
     index_2 = list(characteriser.settings["constraint_slews"])
     found = {}
 
-    def bracket(arc, x, y):
+    def known(arc, x, y):
         value = committed(arc.timing_type, arc.table, x, y) if committed else None
-        return None if value is None else search.narrow_bracket(value)
+        return None if value is None else search.lattice(value)
 
     def measure(points):
         new = sorted({(round(x, 15), round(y, 15)) for x, y in points} - found.keys())
-        plans = [search_plan(characteriser, arcs[edge], x, y, bracket(arcs[edge], x, y))
+        plans = [search_plan(characteriser, arcs[edge], x, y, committed=known(arcs[edge], x, y))
                  for x, y in new for edge in EDGES]
         results = yield from together(*plans)
         for n, point in enumerate(new):
@@ -183,7 +205,8 @@ def group_plan(characteriser, cell, pin, kind, committed=None):
                  **{TABLES[edge]: found[(x, y)][edge]["value"] for edge in EDGES},
                  **{f"{TABLES[edge]}_failing": found[(x, y)][edge]["failing"] for edge in EDGES}}
                 for x, y in sorted(found)]
-    refinement.update(searched=searched, trials=sum(r[edge]["trials"] for r in found.values() for edge in EDGES))
+    refinement.update(searched=searched, trials=sum(r[edge]["trials"] for r in found.values() for edge in EDGES),
+                      confirmed=sum(r[edge]["confirmed"] for r in found.values() for edge in EDGES))
     return group, refinement
 
 

@@ -2,6 +2,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from drubank import kit
+from drubank.liberty.header import read_header
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "drubank.limits.toml"
 
@@ -81,3 +84,23 @@ def corner(name, limits=LIMITS):
     if name not in table:
         raise CornerError(f"unknown corner {name!r}; the specification has {', '.join(table)}")
     return table[name]
+
+
+# KIT HEADER VALUES
+
+def kit_header(corner):
+    return read_header(kit.liberty(corner.kit_header), corner.name, corner.vdd, corner.temp)
+
+
+def thresholds(header):
+    return {
+        "input_rise": header["input_threshold_pct_rise"] / 100,
+        "input_fall": header["input_threshold_pct_fall"] / 100,
+        "output_rise": header["output_threshold_pct_rise"] / 100,
+        "output_fall": header["output_threshold_pct_fall"] / 100,
+        "slew_lower_rise": header["slew_lower_threshold_pct_rise"] / 100,
+        "slew_upper_rise": header["slew_upper_threshold_pct_rise"] / 100,
+        "slew_lower_fall": header["slew_lower_threshold_pct_fall"] / 100,
+        "slew_upper_fall": header["slew_upper_threshold_pct_fall"] / 100,
+        "slew_derate": header["slew_derate_from_library"],
+    }

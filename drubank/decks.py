@@ -17,9 +17,10 @@ HEADER_SETTINGS = ["slews", "load_min", "load_points", "constraint_slews", "cons
                    "reltol", "trtol", "tstep", "tmax", "scale"]
 
 
-def header(corner, includes, scale=1, full_lib=False):
+def header(corner, includes, scale=1, full_lib=False, bench=None):
     # full_lib loads the whole .lib section of the kit and serves comparison runs only
     context = {"corner": corner, "includes": [str(path) for path in includes], "scale": scale, "full_lib": full_lib,
+               "bench": bench,
                "models": str(kit.models()), "model_cards": [] if full_lib else list(models.kept(corner.process).cards)}
     module = _environment.get_template("header.sp").make_module(context)
     settings = {name: getattr(module, name) for name in HEADER_SETTINGS}
@@ -29,12 +30,12 @@ def header(corner, includes, scale=1, full_lib=False):
 def settings():
     module = _environment.get_template("header.sp").make_module(
         {"corner": Corner("settings", "tt", 1.8, 27), "includes": [], "scale": 1, "full_lib": False,
-         "models": "", "model_cards": []})
+         "bench": None, "models": "", "model_cards": []})
     return {name: getattr(module, name) for name in HEADER_SETTINGS}
 
 
 def render(bench, corner, includes, scale=1, full_lib=False, **context):
-    text, values = header(corner, includes, scale, full_lib)
+    text, values = header(corner, includes, scale, full_lib, bench)
     deck = _environment.get_template(f"bench/{bench}.sp").render(
         header=text, corner=corner, **values, **context)
     if not deck.startswith("*") and not deck.split("\n", 1)[0].strip():

@@ -3,11 +3,14 @@ import json
 import os
 from pathlib import Path
 
-from drubank import assemble, kit
+from drubank import assemble, constraint, kit
+from drubank.cells import clock_gate
+from drubank.liberty.writer import write_library
 from drubank.macros import MACROS, functional_model
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "lib"
+PENDING = ROOT / "signoff" / "pending"
 
 
 class LibraryError(RuntimeError):
@@ -76,11 +79,138 @@ def group_name(cell, pin, timing_type):
 
 
 def cell_groups(cell):
-    from drubank import constraint
-    from drubank.cells import clock_gate
     gate = clock_gate(cell)
     names = [group_name(gate.full_name, pin, f"{kind}_rising") for pin, kind in constraint.groups(gate)]
     return names + [group_name(gate.full_name, gate.clock, "min_pulse_width")]
+
+
+# CELL LIBRARY
+
+def library_path(build, corner):
+    return Path(build) / "lib" / corner.name / f"drubank_cells_{corner.name}.lib"
+
+
+def split_refinement(model):
+    refinement = {}
+    for name, pin in model["pins"].items():
+        if "refinement" in pin:
+            refinement[name] = pin.pop("refinement")
+    return refinement
+
+
+MISSED = "design:missed:"  # pending keys of the parts left out, fields joined by "/"
+
+
+def missed_key(*fields):
+    return MISSED + "/".join(fields)
+
+
+def pending_keys(path):
+    keys = set()
+    for line in Path(path).read_text().splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            keys.add(line.split()[0])
+    return keys
+
+
+def leave_out_missed(model, refinement, corner):
+    missed = []
+    for name, pin in model["pins"].items():
+        record = refinement.get(name)
+        if record is None:
+            continue
+        if isinstance(record, dict) and record["missed"]:
+            worst = max(record["worst"].items(), key=lambda item: item[1]["size"])
+            related = pin["timing"][0]["related_pin"]
+            key = missed_key(model["cell"], corner.name, name, related)
+            missed.append((key, f"{model['cell']} {related} to {name} misses its bound by {worst[1]['size']:.2f} "
+                                f"times on {worst[0]} ({worst[1]['error']:.3g} SI units) at {record['points']} points"))
+            pin.pop("timing")
+            pin.pop("internal_power", None)
+        elif isinstance(record, list):
+            kept = []
+            for group, entry in zip(pin["internal_power"], record):
+                if entry["missed"]:
+                    worst = max(entry["worst"].items(), key=lambda item: item[1]["size"])
+                    key = missed_key(model["cell"], corner.name, name, "power", group["when"])
+                    missed.append((key, f"{model['cell']} {name} power when {group['when']} misses its bound by "
+                                        f"{worst[1]['size']:.2f} times on {worst[0]} ({worst[1]['error']:.3g} J)"))
+                else:
+                    kept.append(group)
+            pin["internal_power"] = kept
+    return missed
+
+
+def add_groups(model, entries, names, corner):
+    """Add each constraint group to its pin, less what missed its bound. A pulse-width table has its own index,
+    so it is left out alone; the two tables of a setup or hold group share one and leave together."""
+    missed = []
+    for name in names:
+        entry = json.loads(json.dumps(entries[name]))
+        group, refinement = entry["group"], entry["refinement"]
+        pin = name.split(".")[-2]
+        fields = (model["cell"], corner.name, pin, group["timing_type"])
+        own_indexes = [table for table in constraint.TABLES.values() if f"{table}_index_1" in group]
+        if refinement["missed"] and own_indexes:
+            for table in missed_tables(refinement):
+                worst = refinement["worst"][table]
+                missed.append((missed_key(*fields, table),
+                               f"{model['cell']} {pin} {group['timing_type']} {table} misses its bound by "
+                               f"{worst['size']:.2f} times ({worst['error']:.3g} s) at "
+                               f"{len(group[f'{table}_index_1'])} points"))
+                del group[table], group[f"{table}_index_1"]
+            if not any(table in group for table in own_indexes):
+                continue
+        elif refinement["missed"]:
+            worst = max(refinement["worst"].items(), key=lambda item: item[1]["size"])
+            missed.append((missed_key(*fields),
+                           f"{model['cell']} {pin} {group['timing_type']} misses its bound by "
+                           f"{worst[1]['size']:.2f} times on {worst[0]} ({worst[1]['error']:.3g} s) "
+                           f"at {refinement['points']} points"))
+            continue
+        model["pins"][pin].setdefault("timing", []).append(group)
+    return missed
+
+
+def missed_tables(refinement):
+    if "missed_tables" in refinement:
+        return refinement["missed_tables"]
+    return [table for table, worst in refinement["worst"].items() if worst["size"] > 1]
+
+
+def write_cells_library(corner, header, build, cells, pending=PENDING, committed=COMMITTED):
+    names = [kit.full_name(cell) for cell in cells]
+    groups = {name: cell_groups(name) for name in names}
+    entries, sources = gather(names + [group for name in names for group in groups[name]],
+                              Path(build) / "tables" / corner.name, values_path(committed, "cells", corner))
+    models, missed = [], []
+    for name in names:
+        saved = json.loads(json.dumps(entries[name]))
+        models.append(saved["model"])
+        missed.extend(leave_out_missed(saved["model"], saved["refinement"], corner))
+        missed.extend(add_groups(saved["model"], entries, groups[name], corner))
+    unlisted = [key for key, text in missed if key not in pending_keys(pending)]
+    for key, text in missed:
+        print(f"left out of the library: {text} ({key})")
+    if unlisted:
+        raise RuntimeError(f"{len(unlisted)} parts missed their bound and are not in {pending}: {', '.join(unlisted)}")
+    return write_both("cells", f"--cells {' '.join(cells)}", corner, header, build, models, entries, sources)
+
+
+def write_both(kind, option, corner, header, build, models, entries, sources):
+    """The Liberty of one kind and, beside it, the values its writer read."""
+    run = identifier(models if kind == "cells" else entries)
+    comment = (f"Generated by drubank characterise --corner {corner.name} {option}, "
+               f"run {run}, from our own ngspice runs")
+    path = Path(build) / "lib" / corner.name / f"drubank_{kind}_{corner.name}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    write_library(path, f"drubank_{kind}_{corner.name}", header, models, comment)
+    write_json(values_path(Path(build) / "lib", kind, corner),
+               {"generated": f"written by drubank liberty with {path.name}, run {run}", "entries": entries})
+    for name in sorted(sources):
+        print(f"{path}: {name} from {sources[name]} values")
+    print(f"{path}: run {run}")
+    return run
 
 
 # MACROS
@@ -94,19 +224,9 @@ def macro_models(entries):
 
 
 def write_macros_library(corner, header, build, macros, committed=COMMITTED):
-    from drubank.liberty.writer import write_library
     unknown = [macro for macro in macros if macro not in MACROS]
     if unknown:
         raise LibraryError(f"no Liberty view for {', '.join(unknown)}; the macros are {', '.join(MACROS)}")
     entries, sources = gather(macros, Path(build) / "tables" / corner.name, values_path(committed, "macros", corner))
-    run = identifier(entries)
-    comment = (f"Generated by drubank characterise --corner {corner.name} --macros {' '.join(sorted(macros))}, "
-               f"run {run}, from our own ngspice runs")
-    path = Path(build) / "lib" / corner.name / f"drubank_macros_{corner.name}.lib"
-    write_library(path, f"drubank_macros_{corner.name}", header, macro_models(entries), comment)
-    write_json(values_path(Path(build) / "lib", "macros", corner),
-               {"generated": f"written by drubank liberty with {path.name}, run {run}", "entries": entries})
-    for name in sorted(sources):
-        print(f"{path}: {name} from {sources[name]} values")
-    print(f"{path}: run {run}")
-    return run
+    return write_both("macros", f"--macros {' '.join(sorted(macros))}", corner, header, build, macro_models(entries),
+                      entries, sources)

@@ -106,6 +106,13 @@ def interpolate_1d(index, values, x):
 
 
 # PROBE POINTS
+# Every interval is probed at its midpoint. A midpoint alone misses a bend
+# between it and either end, so a one-axis table is probed at the quarter
+# points of every interval too, and a two-axis table where the slope changes
+# between adjacent intervals enough to hide a miss above the bound.
+
+QUARTERS = (0.25, 0.5, 0.75)
+
 
 def _midpoints(points):
     return [(a + b) / 2 for a, b in zip(points, points[1:])]
@@ -115,12 +122,53 @@ def midpoints(index):
     return _midpoints(_index(index, "index"))
 
 
+def probe_points_1d(index):
+    """Quarter points and midpoint of every interval, as (interval, x)."""
+    axis = _index(index, "index")
+    return [(k, a + share * (b - a)) for k, (a, b) in enumerate(zip(axis, axis[1:])) for share in QUARTERS]
+
+
 def axis_probe_points(index_1, index_2):
     axis_1 = _index(index_1, "index_1")
     axis_2 = _index(index_2, "index_2")
     points_1 = [(x, y) for x in _midpoints(axis_1) for y in axis_2]
     points_2 = [(x, y) for x in axis_1 for y in _midpoints(axis_2)]
     return points_1, points_2
+
+
+def _slopes(axis, line):
+    return [(line[k + 1] - line[k]) / (axis[k + 1] - axis[k]) for k in range(len(axis) - 1)]
+
+
+def _bent(axis, line, slopes, interval, bound):
+    """A slope change at either end of the interval that, kinked inside it, would miss by more than the bound."""
+    changes = [abs(slopes[k] - slopes[k - 1]) for k in (interval, interval + 1) if 0 < k < len(slopes)]
+    width = axis[interval + 1] - axis[interval]
+    allowance = bound.allowance(min(abs(line[interval]), abs(line[interval + 1])))
+    return bool(changes) and max(changes) * width / 4 > allowance
+
+
+def bend_probe_points(index_1, index_2, values, bound):
+    """Quarter points of each interval next to a large slope change, on the grid line where it shows,
+    as (axis, interval, (x, y))."""
+    axis_1 = _index(index_1, "index_1")
+    axis_2 = _index(index_2, "index_2")
+    table = _values_2d(values, len(axis_1), len(axis_2), "values")
+    points = []
+    for j, y in enumerate(axis_2):
+        line = [row[j] for row in table]
+        slopes = _slopes(axis_1, line)
+        for i in range(len(axis_1) - 1):
+            if _bent(axis_1, line, slopes, i, bound):
+                a, b = axis_1[i], axis_1[i + 1]
+                points += [(1, i, (a + share * (b - a), y)) for share in (QUARTERS[0], QUARTERS[2])]
+    for i, x in enumerate(axis_1):
+        slopes = _slopes(axis_2, table[i])
+        for j in range(len(axis_2) - 1):
+            if _bent(axis_2, table[i], slopes, j, bound):
+                a, b = axis_2[j], axis_2[j + 1]
+                points += [(2, j, (x, a + share * (b - a))) for share in (QUARTERS[0], QUARTERS[2])]
+    return points
 
 
 # MISS RULE
@@ -188,7 +236,8 @@ def _interval_misses(probes, bound):
     return missed, worst_size, worst_error
 
 
-def find_misses(index_1, index_2, values, measured_1, measured_2, bound):
+def find_misses(index_1, index_2, values, measured_1, measured_2, bound, extra=()):
+    """Missed intervals of each axis; extra holds further probes as (axis, interval, (x, y), measured)."""
     axis_1 = _index(index_1, "index_1")
     axis_2 = _index(index_2, "index_2")
     table = _values_2d(values, len(axis_1), len(axis_2), "values")
@@ -209,6 +258,19 @@ def find_misses(index_1, index_2, values, measured_1, measured_2, bound):
         for k, ((x, y), measured) in enumerate(zip(points_2, measured_2))
     ]
 
+    for probe in extra:
+        try:
+            axis, interval, (x, y), measured = probe
+        except (TypeError, ValueError):
+            raise TableError(f"extra probe {probe!r} is not (axis, interval, (x, y), measured)") from None
+        if axis not in (1, 2):
+            raise TableError(f"extra probe {probe!r} names axis {axis!r}")
+        size = len(axis_1) if axis == 1 else len(axis_2)
+        if isinstance(interval, bool) or not isinstance(interval, int) or not 0 <= interval < size - 1:
+            raise TableError(f"extra probe {probe!r} names no interval of index_{axis}")
+        x, y, measured = _number(x, "extra x"), _number(y, "extra y"), _number(measured, "extra measured")
+        (probes_1 if axis == 1 else probes_2).append((interval, _bilinear(axis_1, axis_2, table, x, y), measured))
+
     missed_1, size_1, error_1 = _interval_misses(probes_1, bound)
     missed_2, size_2, error_2 = _interval_misses(probes_2, bound)
     if size_2 > size_1:
@@ -217,11 +279,12 @@ def find_misses(index_1, index_2, values, measured_1, measured_2, bound):
 
 
 def find_misses_1d(index, values, measured, bound):
+    """Missed intervals of a one-axis table, measured at probe_points_1d."""
     axis = _index(index, "index")
     row = _values_1d(values, len(axis), "values")
-    middles = _midpoints(axis)
-    measured = _values_1d(measured, len(middles), "measured")
-    probes = [(k, _linear(axis, row, x), m) for k, (x, m) in enumerate(zip(middles, measured))]
+    points = probe_points_1d(axis)
+    measured = _values_1d(measured, len(points), "measured")
+    probes = [(k, _linear(axis, row, x), m) for (k, x), m in zip(points, measured)]
     missed, size, error = _interval_misses(probes, bound)
     return TableMisses(missed, [], size, error)
 

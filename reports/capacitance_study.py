@@ -7,10 +7,10 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from drubank import assemble, kit
+from drubank.capacitance import capacitances
 from drubank.cells import clock_gate
 from drubank.characterise import Characteriser
-from drubank.cli import kit_header, thresholds
-from drubank.corners import corner
+from drubank.corners import corner, kit_header, thresholds
 from drubank.liberty.header import capacitance_scale
 from drubank.runner import Runner
 
@@ -72,7 +72,7 @@ def main():
         cell = clock_gate(name)
         written = library.get_group("cell", cell.full_name)
         sides = [(pin, {other: 0 for other in cell.inputs if other != pin}) for pin in cell.inputs]
-        for (pin, side), scaled in zip(sides, tight.capacitances(cell, sides)):
+        for (pin, side), scaled in zip(sides, capacitances(tight, cell, sides)):
             group = written.get_group("pin", pin)
             rise, fall = (float(group[edge]) * farad for edge in ("rise_capacitance", "fall_capacitance"))
             with tempfile.TemporaryDirectory() as folder:

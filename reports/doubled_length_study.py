@@ -8,10 +8,9 @@ from pathlib import Path
 
 from drubank import assemble, constraint, kit, models
 from drubank.cells import clock_gate
-from drubank.characterise import Characteriser, together
-from drubank.cli import kit_header, thresholds
-from drubank.corners import corner as find_corner
-from drubank.liberty.header import unit_scale
+from drubank.characterise import Characteriser
+from drubank.corners import corner as find_corner, kit_header
+from drubank.plans import together
 from drubank.runner import ERRORS, Runner, RunError
 
 CORNER = "tt_027C_1v80"
@@ -191,9 +190,7 @@ def variant(copy, device):
 
 def run(name, netlist, corner, header, cell):
     runner = Runner(BUILD / name, jobs=1)
-    max_transition = header["default_max_transition"] * unit_scale(header["time_unit"], "s")
-    characteriser = Characteriser(corner, runner, {cell.full_name: netlist.resolve()}, thresholds(header),
-                                  max_transition)
+    characteriser = Characteriser.from_header(corner, runner, {cell.full_name: netlist.resolve()}, header)
     slews = characteriser.settings["constraint_slews"]
     for pair in PAIRS:
         if not all(any(abs(slew - index) < 1e-15 for index in slews) for slew in pair):

@@ -3,11 +3,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from drubank import assemble
+from drubank import assemble, capacitance, delay, energy, leakage
 from drubank.cells import clock_gate
 from drubank.characterise import Characteriser
-from drubank.cli import kit_header, thresholds
-from drubank.corners import corner
+from drubank.corners import corner, kit_header, thresholds
 from drubank.runner import Runner
 
 # Scales divide reltol, trtol, tstep and tmax of decks/header.sp; the last scale is the reference.
@@ -28,7 +27,7 @@ def figures(scale, setting, netlists):
 
     # DELAY BENCH
     gate = clock_gate("sdlclkp_1")
-    for n, point in enumerate(characteriser.switching(gate, "CLK", "GCLK", {"GATE": 1, "SCE": 0}, POINTS)):
+    for n, point in enumerate(delay.switching(characteriser, gate, "CLK", "GCLK", {"GATE": 1, "SCE": 0}, POINTS)):
         for name, value in point.items():
             rows[("delay bench", name, n)] = value
 
@@ -38,7 +37,7 @@ def figures(scale, setting, netlists):
 
         # CAPACITANCE BENCH
         sides = {pin: {other: 0 for other in cell.inputs if other != pin} for pin in cell.inputs}
-        for pin, values in zip(cell.inputs, characteriser.capacitances(cell, list(sides.items()))):
+        for pin, values in zip(cell.inputs, capacitance.capacitances(characteriser, cell, list(sides.items()))):
             for edge in ("rise_capacitance", "fall_capacitance"):
                 rows[("capacitance bench", edge, f"{name} {pin}")] = values[edge]
 
@@ -46,7 +45,7 @@ def figures(scale, setting, netlists):
         characteriser.leakage_power = {}
         for pin in others:
             side = {other: 0 for other in cell.inputs if other != pin}
-            values = characteriser.pin_energy(cell, pin, side)
+            values = energy.pin_energy(characteriser, cell, pin, side)
             for edge in ("rise_energy", "fall_energy"):
                 for slew, value in zip(values["index_1"], values[edge]):
                     if min(abs(slew - start) for start in PIN_SLEWS) > 1e-15:
@@ -54,7 +53,7 @@ def figures(scale, setting, netlists):
                     rows[("pin energy bench", edge, f"{name} {pin} {slew:g}")] = value
 
         # LEAKAGE BENCH
-        for state in characteriser.leakage(cell):
+        for state in leakage.leakage(characteriser, cell):
             rows[("leakage bench", "leakage", f"{name} {state['when']}")] = state["value"]
     return rows
 

@@ -1,8 +1,9 @@
 import pytest
 
 from drubank import banks
-from drubank.characterise import CharacterisationError, Characteriser
+from drubank.characterise import Characteriser
 from drubank.corners import corner as find_corner
+from drubank.plans import CharacterisationError
 
 CORNER = find_corner("tt_027C_1v80")
 THRESHOLDS = {"input_rise": 0.5, "input_fall": 0.5, "output_rise": 0.5, "output_fall": 0.5,

@@ -3,11 +3,13 @@ import re
 
 import pytest
 
-from drubank import decks
+from drubank import capacitance, decks, delay, energy, leakage
 from drubank.cells import DLCLKP_4, SDLCLKP_1
-from drubank.characterise import (LOAD_SEARCH_STEPS, LOAD_SWEEP, PIN_START, CharacterisationError,
-                                  Characteriser, when)
+from drubank.characterise import Characteriser
 from drubank.corners import Corner
+from drubank.delay import LOAD_SEARCH_STEPS, LOAD_SWEEP
+from drubank.energy import PIN_START
+from drubank.plans import CharacterisationError, when
 from drubank.runner import RunError
 
 PS = 1e-12
@@ -261,7 +263,7 @@ def test_arc_keeps_the_slower_side(models, rise_side, fall_side):
         return values
 
     simulator = Simulator(delay=respond)
-    arc = characteriser(simulator).arc(SDLCLKP_1, "CLK", "GCLK", [SIDE_A, SIDE_B], 100 * FF)
+    arc = delay.arc(characteriser(simulator), SDLCLKP_1, "CLK", "GCLK", [SIDE_A, SIDE_B], 100 * FF)
     assert {tuple(sorted(side.items())) for side, _, _ in simulator.points} == \
         {tuple(sorted(SIDE_A.items())), tuple(sorted(SIDE_B.items()))}
 
@@ -278,9 +280,9 @@ def test_arc_keeps_the_slower_side(models, rise_side, fall_side):
 
 def test_plane_keeps_starting_points(models):
     characterise = characteriser(Simulator(delay=plane))
-    arc = characterise.arc(SDLCLKP_1, "CLK", "GCLK", [SIDE_A], 100 * FF)
+    arc = delay.arc(characterise, SDLCLKP_1, "CLK", "GCLK", [SIDE_A], 100 * FF)
     assert arc["index_1"] == SETTINGS["slews"]
-    assert arc["index_2"] == characterise.load_index(100 * FF)
+    assert arc["index_2"] == delay.load_index(characterise, 100 * FF)
     assert len(arc["index_2"]) == SETTINGS["load_points"]
     assert arc["refinement"]["missed"] is False
     assert arc["refinement"]["points"] == [len(SETTINGS["slews"]), SETTINGS["load_points"]]
@@ -290,11 +292,11 @@ def test_plane_keeps_starting_points(models):
 
 def test_bow_along_slew_grows_slew_index(models):
     characterise = characteriser(Simulator(delay=bowed))
-    arc = characterise.arc(SDLCLKP_1, "CLK", "GCLK", [SIDE_A], 100 * FF)
+    arc = delay.arc(characterise, SDLCLKP_1, "CLK", "GCLK", [SIDE_A], 100 * FF)
     assert len(arc["index_1"]) > len(SETTINGS["slews"])
     assert set(SETTINGS["slews"]) <= set(arc["index_1"])
     assert arc["index_1"] == sorted(arc["index_1"])
-    assert arc["index_2"] == characterise.load_index(100 * FF)
+    assert arc["index_2"] == delay.load_index(characterise, 100 * FF)
     assert arc["refinement"]["missed"] is False
     assert arc["refinement"]["worst"]["cell_rise"]["size"] <= 1
 
@@ -305,7 +307,7 @@ def test_bow_along_slew_grows_slew_index(models):
 
 def test_step_stops_at_twelve_points(models):
     simulator = Simulator(delay=stepped)
-    arc = characteriser(simulator).arc(SDLCLKP_1, "CLK", "GCLK", [SIDE_A], 100 * FF)
+    arc = delay.arc(characteriser(simulator), SDLCLKP_1, "CLK", "GCLK", [SIDE_A], 100 * FF)
     assert len(arc["index_1"]) == 12
     assert len(arc["index_2"]) == SETTINGS["load_points"]
     assert arc["refinement"]["missed"] is True
@@ -336,7 +338,7 @@ def test_max_load_meets_slew_limit(models, steeper):
         return values
 
     simulator = Simulator(delay=respond)
-    load = characteriser(simulator).max_load(SDLCLKP_1, "CLK", "GCLK", SIDE_A)
+    load = delay.max_load(characteriser(simulator), SDLCLKP_1, "CLK", "GCLK", SIDE_A)
     assert load == near(290 * FF, 1e-6)
     assert respond(SIDE_A, SETTINGS["slews"][-1], load)[steeper] == near(MAX_TRANSITION, 1e-6)
     assert all(slew == near(SETTINGS["slews"][-1]) for _, slew, _ in simulator.points)
@@ -347,7 +349,7 @@ def test_max_load_flat_slew_fails(models):
         return {**plane(side, slew, load), "slew_rise": 300 * PS, "slew_fall": 250 * PS}
 
     with pytest.raises(CharacterisationError, match="does not change with load"):
-        characteriser(Simulator(delay=respond)).max_load(SDLCLKP_1, "CLK", "GCLK", SIDE_A)
+        delay.max_load(characteriser(Simulator(delay=respond)), SDLCLKP_1, "CLK", "GCLK", SIDE_A)
 
 
 def test_max_load_search_runs_out_of_steps(models):
@@ -358,7 +360,7 @@ def test_max_load_search_runs_out_of_steps(models):
 
     simulator = Simulator(delay=respond)
     with pytest.raises(CharacterisationError, match="ended 6.7% from the slew limit"):
-        characteriser(simulator).max_load(SDLCLKP_1, "CLK", "GCLK", SIDE_A)
+        delay.max_load(characteriser(simulator), SDLCLKP_1, "CLK", "GCLK", SIDE_A)
     assert len(simulator.rounds) == 1 + LOAD_SEARCH_STEPS
     assert len(simulator.points) == len(LOAD_SWEEP) + LOAD_SEARCH_STEPS
 
@@ -372,7 +374,7 @@ def test_max_load_check_limit(models, share, accepted):
         return {**plane(side, slew, load), "slew_rise": rise, "slew_fall": 40 * PS}
 
     simulator = Simulator(delay=respond)
-    load = characteriser(simulator).max_load(SDLCLKP_1, "CLK", "GCLK", SIDE_A)
+    load = delay.max_load(characteriser(simulator), SDLCLKP_1, "CLK", "GCLK", SIDE_A)
     if accepted:
         assert load == near(290 * FF, 1e-6)
         assert len(simulator.rounds) == 2
@@ -388,7 +390,7 @@ def test_max_load_bracketed_by_sweep(models):
         return {**plane(side, slew, load), "slew_rise": rise, "slew_fall": 40 * PS}
 
     simulator = Simulator(delay=respond)
-    load = characteriser(simulator).max_load(SDLCLKP_1, "CLK", "GCLK", SIDE_A)
+    load = delay.max_load(characteriser(simulator), SDLCLKP_1, "CLK", "GCLK", SIDE_A)
     assert abs(respond(SIDE_A, 0, load)["slew_rise"] / MAX_TRANSITION - 1) <= 0.01
     checked = [point for point in simulator.points if point[2] not in LOAD_SWEEP]
     assert 1 < len(checked) <= LOAD_SEARCH_STEPS
@@ -396,7 +398,7 @@ def test_max_load_bracketed_by_sweep(models):
 
 
 def test_load_index_ends_at_max_load(models):
-    index = characteriser(Simulator()).load_index(290 * FF)
+    index = delay.load_index(characteriser(Simulator()), 290 * FF)
     assert index[0] == SETTINGS["load_min"]
     assert index[-1] == 290 * FF
     assert len(index) == SETTINGS["load_points"]
@@ -408,7 +410,8 @@ def test_zero_delay_fails(models):
         return {**plane(side, slew, load), "delay_infall": 0.0}
 
     with pytest.raises(CharacterisationError, match="cell_fall 0.0"):
-        characteriser(Simulator(delay=respond)).switching(SDLCLKP_1, "CLK", "GCLK", SIDE_A, [(100 * PS, 10 * FF)])
+        delay.switching(characteriser(Simulator(delay=respond)), SDLCLKP_1, "CLK", "GCLK", SIDE_A,
+                        [(100 * PS, 10 * FF)])
 
 
 # ENERGY
@@ -436,7 +439,7 @@ def test_arc_energy_by_hand(models, high, low, rise, fall):
     simulator = Simulator(delay=charges, thresholds=UNIT_RAMP_THRESHOLDS)
     characterise = characteriser(simulator, UNIT_RAMP_THRESHOLDS)
     characterise.leakage_power = {"sdlclkp_1": {"CLK&GATE&GCLK&!SCE": high, "!CLK&GATE&!GCLK&!SCE": low}}
-    [figure] = characterise.switching(SDLCLKP_1, "CLK", "GCLK", SIDE_A, [(100 * PS, 10 * FF)])
+    [figure] = delay.switching(characterise, SDLCLKP_1, "CLK", "GCLK", SIDE_A, [(100 * PS, 10 * FF)])
 
     # 108 fJ drawn on the rise, 14.4 fJ on the fall, 32.4 fJ into the load
     assert figure["rise_energy"] == near(rise)
@@ -448,7 +451,7 @@ def test_arc_energy_by_hand(models, high, low, rise, fall):
 
 def test_energy_without_leakage_table(models):
     characterise = characteriser(Simulator(delay=charges, thresholds=UNIT_RAMP_THRESHOLDS), UNIT_RAMP_THRESHOLDS)
-    [figure] = characterise.switching(DLCLKP_4, "CLK", "GCLK", {"GATE": 1}, [(100 * PS, 10 * FF)])
+    [figure] = delay.switching(characterise, DLCLKP_4, "CLK", "GCLK", {"GATE": 1}, [(100 * PS, 10 * FF)])
     assert figure["rise_energy"] == near(75.6 * FJ)
     assert figure["fall_energy"] == near(14.4 * FJ)
 
@@ -464,7 +467,7 @@ PIN_CHARGES = {pin: (-50 * FF, -10 * FF) for pin in ("CLK", "GATE", "SCE")}
 def leakage_table(cell, chosen):
     # every other state leaks far more, so a wrong state shows in the energy
     table = {}
-    for number, (levels, _, output) in enumerate(characteriser(Simulator()).leakage_states(cell)):
+    for number, (levels, _, output) in enumerate(leakage.leakage_states(cell)):
         table[when({**levels, cell.output: output})] = (5 + number) * 1e-6
     assert set(chosen) <= set(table)
     return {**table, **chosen}
@@ -474,7 +477,7 @@ def pin_run(pin, side, stored=None, cell=SDLCLKP_1, respond=None, leakage=None):
     simulator = Simulator(pin_energy=respond or pin_response(PIN_CHARGES), thresholds=UNIT_RAMP_THRESHOLDS)
     characterise = characteriser(simulator, UNIT_RAMP_THRESHOLDS)
     characterise.leakage_power = {cell.name: leakage} if leakage else {}
-    result = characterise.pin_energy(cell, pin, side, stored)
+    result = energy.pin_energy(characterise, cell, pin, side, stored)
     return result, [trial for deck in simulator.decks for trial in read_trials(deck)]
 
 
@@ -536,7 +539,7 @@ def measured_ramp(trial, pin):
 def test_gate_preamble_stores_one(models):
     result, trials = pin_run("GATE", {"CLK": 1, "SCE": 0}, 1)
     assert result["when"] == "CLK&GCLK&!SCE"
-    assert len(trials) == len(SETTINGS["slews"]) + len(SETTINGS["slews"]) - 1
+    assert len(trials) == len(SETTINGS["slews"]) + 3 * (len(SETTINGS["slews"]) - 1)  # quarters and midpoint of each interval
     for trial in trials:
         gate = trial["pwl"]["GATE"]
         assert gate[1] == VDD
@@ -638,7 +641,7 @@ def test_pin_energy_missing_measure_fails(models):
 
 def test_capacitance_from_charge(models):
     simulator = Simulator(capacitance=capacitance_response())
-    figures = characteriser(simulator).capacitance(SDLCLKP_1, "GATE", {"CLK": 0, "SCE": 0})
+    figures = capacitance.capacitance(characteriser(simulator), SDLCLKP_1, "GATE", {"CLK": 0, "SCE": 0})
     assert figures == {"rise_capacitance": near(2.0 * FF), "fall_capacitance": near(1.9 * FF),
                        "when": "!CLK&!SCE"}
 
@@ -652,16 +655,16 @@ def test_capacitance_output_limit(models, output, fails):
     characterise = characteriser(Simulator(capacitance=capacitance_response(output=output)))
     if fails:
         with pytest.raises(CharacterisationError, match="GCLK moved"):
-            characterise.capacitance(DLCLKP_4, "CLK", {"GATE": 0})
+            capacitance.capacitance(characterise, DLCLKP_4, "CLK", {"GATE": 0})
     else:
-        assert characterise.capacitance(DLCLKP_4, "CLK", {"GATE": 0})["rise_capacitance"] == near(2.0 * FF)
+        assert capacitance.capacitance(characterise, DLCLKP_4, "CLK", {"GATE": 0})["rise_capacitance"] == near(2.0 * FF)
 
 
 @pytest.mark.parametrize("charge_rise, charge_fall", [(3.6 * FF, 3.42 * FF), (-3.6 * FF, 0.0)])
 def test_capacitance_sign_fails(models, charge_rise, charge_fall):
     respond = capacitance_response(charge_rise=charge_rise, charge_fall=charge_fall)
     with pytest.raises(CharacterisationError, match="charge gives"):
-        characteriser(Simulator(capacitance=respond)).capacitance(DLCLKP_4, "GATE", {"CLK": 0})
+        capacitance.capacitance(characteriser(Simulator(capacitance=respond)), DLCLKP_4, "GATE", {"CLK": 0})
 
 
 # LEAKAGE
@@ -677,11 +680,11 @@ DLCLKP_4_STATES = [
 
 
 def test_leakage_states_of_dlclkp_4(models):
-    assert characteriser(Simulator()).leakage_states(DLCLKP_4) == DLCLKP_4_STATES
+    assert leakage.leakage_states(DLCLKP_4) == DLCLKP_4_STATES
 
 
 def test_leakage_states_of_sdlclkp_1(models):
-    states = characteriser(Simulator()).leakage_states(SDLCLKP_1)
+    states = leakage.leakage_states(SDLCLKP_1)
     assert len(states) == 12
     assert len({(tuple(sorted(levels.items())), stored) for levels, stored, _ in states}) == 12
     for levels, stored, output in states:
@@ -696,7 +699,7 @@ def test_leakage_states_of_sdlclkp_1(models):
 
 def test_leakage_of_every_state(models):
     characterise = characteriser(Simulator(leakage=leakage_response()))
-    states = characterise.leakage(DLCLKP_4)
+    states = leakage.leakage(characterise, DLCLKP_4)
     assert states == [
         {"when": "!CLK&!GATE&!GCLK", "value": near(1.0e-9 * VDD)},
         {"when": "CLK&!GATE&!GCLK", "value": near(1.2e-9 * VDD)},
@@ -709,7 +712,7 @@ def test_leakage_of_every_state(models):
 
 
 def test_leakage_of_scan_gate(models):
-    states = characteriser(Simulator(leakage=leakage_response())).leakage(SDLCLKP_1)
+    states = leakage.leakage(characteriser(Simulator(leakage=leakage_response())), SDLCLKP_1)
     assert len(states) == 12
     assert len({state["when"] for state in states}) == 12
     assert "CLK&!GATE&GCLK&SCE" in {state["when"] for state in states}
@@ -723,16 +726,16 @@ def test_leakage_settling_limit(models, factor, fails):
     characterise = characteriser(Simulator(leakage=respond))
     if fails:
         with pytest.raises(CharacterisationError, match="CLK&GATE&GCLK: supply current still moves"):
-            characterise.leakage(DLCLKP_4)
+            leakage.leakage(characterise, DLCLKP_4)
     else:
-        assert len(characterise.leakage(DLCLKP_4)) == 6
+        assert len(leakage.leakage(characterise, DLCLKP_4)) == 6
 
 
 @pytest.mark.parametrize("current", [0.0, 1e-9])
 def test_leakage_power_must_be_positive(models, current):
     respond = leakage_response({"!CLK&GATE&!GCLK": lambda values: {"current": current, "earlier": current}})
     with pytest.raises(CharacterisationError, match="!CLK&GATE&!GCLK: supply power"):
-        characteriser(Simulator(leakage=respond)).leakage(DLCLKP_4)
+        leakage.leakage(characteriser(Simulator(leakage=respond)), DLCLKP_4)
 
 
 @pytest.mark.parametrize("state, output, fails", [
@@ -746,9 +749,9 @@ def test_leakage_output_level(models, state, output, fails):
     characterise = characteriser(Simulator(leakage=respond))
     if fails:
         with pytest.raises(CharacterisationError, match=f"{re.escape(state)}: GCLK at"):
-            characterise.leakage(DLCLKP_4)
+            leakage.leakage(characterise, DLCLKP_4)
     else:
-        assert len(characterise.leakage(DLCLKP_4)) == 6
+        assert len(leakage.leakage(characterise, DLCLKP_4)) == 6
 
 
 def test_missing_measure_fails(models):
@@ -756,7 +759,7 @@ def test_missing_measure_fails(models):
         return {"current": -1e-9, "output": 0.0}
 
     with pytest.raises(RunError, match="earlier_0 is missing"):
-        characteriser(Simulator(leakage=respond)).leakage(DLCLKP_4)
+        leakage.leakage(characteriser(Simulator(leakage=respond)), DLCLKP_4)
 
 
 # WHOLE CELL
@@ -811,7 +814,7 @@ def test_pin_energy_step_stops_at_twelve_points(models):
         return {"charge_inrise": rise, "charge_infall": -5 * FF, "output_low": low, "output_high": high}
 
     simulator = Simulator(pin_energy=respond, thresholds=UNIT_RAMP_THRESHOLDS)
-    result = characteriser(simulator, UNIT_RAMP_THRESHOLDS).pin_energy(SDLCLKP_1, "GATE", {"CLK": 0, "SCE": 0})
+    result = energy.pin_energy(characteriser(simulator, UNIT_RAMP_THRESHOLDS), SDLCLKP_1, "GATE", {"CLK": 0, "SCE": 0})
     assert len(result["index_1"]) == 12
     assert result["refinement"]["missed"] is True
     assert result["refinement"]["worst"]["rise_energy"]["error"] > 1.5 * FJ
@@ -820,7 +823,7 @@ def test_pin_energy_step_stops_at_twelve_points(models):
 def test_pin_energy_clock_high_needs_stored_bit(models):
     simulator = Simulator(pin_energy=pin_response(), thresholds=UNIT_RAMP_THRESHOLDS)
     with pytest.raises(CharacterisationError, match="stored bit"):
-        characteriser(simulator, UNIT_RAMP_THRESHOLDS).pin_energy(SDLCLKP_1, "GATE", {"CLK": 1, "SCE": 0})
+        energy.pin_energy(characteriser(simulator, UNIT_RAMP_THRESHOLDS), SDLCLKP_1, "GATE", {"CLK": 1, "SCE": 0})
 
 
 # ROUNDS

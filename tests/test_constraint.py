@@ -2,7 +2,8 @@ import pytest
 
 from drubank import assemble, constraint, pulse_width, search
 from drubank.cells import DLCLKP_4, SDLCLKP_1
-from drubank.characterise import CharacterisationError, Characteriser, together
+from drubank.characterise import Characteriser
+from drubank.plans import CharacterisationError, together
 from drubank.runner import Runner
 from drubank.search import SearchError
 
@@ -110,15 +111,17 @@ def test_reference_lies_beyond_both_ramps():
 
 # SEARCH WITH A FAKE CELL
 
-def fake_search(bracket, boundary, kind="setup", edge="rise"):
+def fake_search(bracket, boundary, kind="setup", edge="rise", committed=None, asked=None):
     """Answers every trial from a boundary in lattice points, with a pushout that grows near it."""
     arc = constraint.Arc(SDLCLKP_1, "GATE", kind, edge)
-    plan = constraint.search_plan(characteriser(), arc, 60 * PS, 60 * PS, bracket)
+    plan = constraint.search_plan(characteriser(), arc, 60 * PS, 60 * PS, bracket, committed)
     requests = next(plan)
     while True:
         measured = []
         for trial in requests[0].trials:
             point = search.lattice(trial["offset"])
+            if asked is not None:
+                asked.append(point)
             good = point >= boundary
             if arc.rule == constraint.PULSE:
                 values = {"peak": VDD, "level": VDD if good else 0.0, "delay": REFERENCE * (1.05 if good else 1.3)}
@@ -173,44 +176,109 @@ def test_pulse_of_no_width_fails():
         pulse_width.pulse_points(1e-9, 1e-10, 0.0, 0.0, VDD)
 
 
-def test_pulse_rules_just_past_each_limit():
-    high = {"high": 0.901 * VDD, "low": 0.0, "settled": 0.099 * VDD, "check": 0.901 * VDD}
-    assert pulse_width.passes("high", high, VDD)
-    for name, value in (("high", 0.899 * VDD), ("settled", 0.101 * VDD), ("check", 0.899 * VDD)):
-        assert not pulse_width.passes("high", {**high, name: value}, VDD)
-    low = {"high": VDD, "low": 0.099 * VDD, "settled": 0.901 * VDD, "check": 0.901 * VDD}
-    assert pulse_width.passes("low", low, VDD)
-    for name, value in (("low", 0.101 * VDD), ("settled", 0.899 * VDD)):
-        assert not pulse_width.passes("low", {**low, name: value}, VDD)
-    taking_high = {"high": VDD, "low": 0.0, "settled": 0.901 * VDD, "check": 0.901 * VDD}
-    assert pulse_width.passes("low_taking_high", taking_high, VDD)
-    assert not pulse_width.passes("low_taking_high", {**taking_high, "settled": 0.899 * VDD}, VDD)
-    taking_low = {"high": VDD, "low": 0.099 * VDD, "settled": 0.099 * VDD, "check": 0.099 * VDD}
-    assert pulse_width.passes("low_taking_low", taking_low, VDD)
-    for name in ("low", "settled"):
-        assert not pulse_width.passes("low_taking_low", {**taking_low, name: 0.101 * VDD}, VDD)
+# PULSE RULES
+# Each rule is held just inside and just outside every limit, and against a
+# trial whose GCLK never falls.
+
+PULSE_REFERENCE = 60 * PS
 
 
-def fake_entry(table, boundaries):
-    """Drive one table entry against a boundary per sense, in lattice points."""
+def pulse_values(sense, **changes):
+    good = {"high": {"high": VDD, "low": 0.0, "settled": 0.0, "check": VDD, "delay": PULSE_REFERENCE},
+            "low": {"high": VDD, "low": 0.0, "settled": VDD, "check": VDD, "delay": PULSE_REFERENCE},
+            "low_taking_high": {"high": VDD, "low": 0.0, "settled": VDD, "check": VDD, "delay": PULSE_REFERENCE},
+            "low_taking_low": {"high": 0.0, "low": 0.0, "settled": 0.0, "check": 0.0, "delay": PULSE_REFERENCE}}
+    return {**good[sense], **changes}
+
+
+@pytest.mark.parametrize("sense, name, inside, outside", [
+    ("high", "high", 0.901 * VDD, 0.899 * VDD),
+    ("high", "settled", 0.099 * VDD, 0.101 * VDD),
+    ("high", "check", 0.901 * VDD, 0.899 * VDD),
+    ("high", "delay", 1.0999 * PULSE_REFERENCE, 1.1001 * PULSE_REFERENCE),
+    ("low", "low", 0.099 * VDD, 0.101 * VDD),
+    ("low", "settled", 0.901 * VDD, 0.899 * VDD),
+    ("low", "delay", 1.0999 * PULSE_REFERENCE, 1.1001 * PULSE_REFERENCE),
+    ("low_taking_high", "settled", 0.901 * VDD, 0.899 * VDD),
+    ("low_taking_high", "delay", 1.0999 * PULSE_REFERENCE, 1.1001 * PULSE_REFERENCE),
+    ("low_taking_low", "high", 0.099 * VDD, 0.101 * VDD),
+])
+def test_pulse_rules_just_past_each_limit(sense, name, inside, outside):
+    assert pulse_width.passes(sense, pulse_values(sense, **{name: inside}), PULSE_REFERENCE, VDD)
+    assert not pulse_width.passes(sense, pulse_values(sense, **{name: outside}), PULSE_REFERENCE, VDD)
+
+
+@pytest.mark.parametrize("sense", pulse_width.SENSES)
+def test_pulse_whose_gclk_never_falls_fails(sense):
+    # a high pulse swallowed leaves GCLK low, so its GCLK never rises, and every low pulse leaves it high
+    if sense == "high":
+        values = {"high": 0.0, "low": 0.0, "settled": 0.0, "check": VDD}
+    else:
+        values = {"high": VDD, "low": VDD, "settled": VDD, "check": VDD}
+    if sense == "low_taking_high":
+        values = {"high": 0.0, "low": 0.0, "settled": 0.0, "check": 0.0}
+    assert not pulse_width.passes(sense, values, PULSE_REFERENCE, VDD)
+
+
+def test_full_pulse_without_its_edge_fails():
+    for sense in ("high", "low", "low_taking_high"):
+        values = pulse_values(sense)
+        del values["delay"]
+        assert not pulse_width.passes(sense, values, PULSE_REFERENCE, VDD)
+
+
+def test_pulse_reference_must_show_the_rule():
+    assert pulse_width.reference_delay("low", pulse_values("low"), VDD, "t") == PULSE_REFERENCE
+    assert pulse_width.reference_delay("low_taking_low", pulse_values("low_taking_low"), VDD, "t") == PULSE_REFERENCE
+    with pytest.raises(CharacterisationError, match="no GCLK full pulse"):
+        pulse_width.reference_delay("high", {k: v for k, v in pulse_values("high").items() if k != "delay"}, VDD, "t")
+    with pytest.raises(CharacterisationError, match="no full pulse"):
+        pulse_width.reference_delay("low", pulse_values("low", low=0.5 * VDD), VDD, "t")
+    with pytest.raises(CharacterisationError, match="no GCLK fall"):
+        pulse_width.reference_delay("low_taking_low", {"high": VDD, "low": VDD, "settled": VDD, "check": VDD}, VDD, "t")
+    with pytest.raises(CharacterisationError, match="must end below"):
+        pulse_width.reference_delay("low_taking_low", pulse_values("low_taking_low", settled=0.2 * VDD), VDD, "t")
+
+
+def test_still_window_starts_at_the_clock_fall_plus_the_reference_delay():
     bench = characteriser()
-    plan = pulse_width.entry_plan(bench, SDLCLKP_1, table, 10 * PS)
+    slew = 60 * PS
+    start = pulse_width.still_window(bench, "low_taking_low", slew, 145 * PS)
+    trial = pulse_width.trial(bench, DLCLKP_4, "low_taking_low", slew, 156, start)
+    points = pwl_points(trial["pwl"]["CLK"])
+    falls = [t0 + (VDD / 2 - v0) * (t1 - t0) / (v1 - v0) for (t0, v0), (t1, v1) in zip(points, points[1:])
+             if v0 > VDD / 2 > v1]
+    assert trial["window_from"] == pytest.approx(falls[0] + 145 * PS, abs=0.01 * PS)
+    assert (trial["trigger_edge"], trial["target_edge"]) == ("FALL", "FALL")
+    assert float(trial["target_level"]) == pytest.approx(pulse_width.ANCHOR_SHARE * VDD)
+    # the window is anchored on stimulus times, so it is the same for every width
+    longer = pulse_width.trial(bench, DLCLKP_4, "low_taking_low", slew, 400, start)
+    assert longer["window_from"] == trial["window_from"] and longer["window_to"] > trial["window_to"]
+    with pytest.raises(CharacterisationError, match="outside the pulse's window"):
+        pulse_width.trial(bench, DLCLKP_4, "low_taking_low", slew, 156, trial["window_to"] + PS)
+
+
+def fake_entry(table, boundaries, committed=None):
+    """Drive one table entry against a boundary per sense, in lattice points; the trials of each round are kept."""
+    bench = characteriser()
+    plan = pulse_width.entry_plan(bench, SDLCLKP_1, table, 10 * PS, committed=committed)
     requests = next(plan)
+    rounds = []
     while True:
         measured = []
+        rounds.append([trial for request in requests for trial in request.trials])
         for request in requests:
             values = []
             for trial in request.trials:
                 sense = trial["name"].split()[2]
                 good = search.lattice(trial["width"]) >= boundaries[sense]
-                high, low = (VDD, 0.0) if good else (0.5, 1.0)
-                settled = {"high": 0.0, "low": VDD, "low_taking_high": VDD, "low_taking_low": 0.0}[sense]
-                values.append({"high": high, "low": low, "settled": settled if good else VDD / 2, "check": VDD})
+                values.append(pulse_values(sense) if good else
+                              pulse_values(sense, high=VDD / 2, low=VDD / 2, settled=VDD / 2, delay=2 * PULSE_REFERENCE))
             measured.append(values)
         try:
             requests = plan.send(measured)
         except StopIteration as stop:
-            return stop.value
+            return {**stop.value, "rounds": rounds}
 
 
 @pytest.mark.parametrize("boundaries", [{"low": 72, "low_taking_high": 81, "low_taking_low": 125},
@@ -218,7 +286,14 @@ def fake_entry(table, boundaries):
                                         {"low": 81, "low_taking_high": 125, "low_taking_low": 72}])
 def test_low_pulse_entry_takes_the_longest_sense(boundaries):
     result = fake_entry("fall_constraint", {"high": 50, **boundaries})
-    assert result["value"] == 125 * PS
+    assert (result["value"], result["failing"]) == (search.seconds(125), search.seconds(124))
+
+
+def test_pulse_reference_runs_alone_before_any_width():
+    result = fake_entry("fall_constraint", {"high": 50, "low": 72, "low_taking_high": 81, "low_taking_low": 125})
+    first = result["rounds"][0]
+    assert len(first) == 3 and all(trial["width"] == first[0]["width"] for trial in first)
+    assert first[0]["width"] == search.seconds(pulse_width.default_bracket(characteriser(), 10 * PS)[1])
 
 
 def test_high_pulse_entry_is_the_high_sense_alone():
@@ -226,6 +301,37 @@ def test_high_pulse_entry_is_the_high_sense_alone():
     assert result["value"] == 64 * PS
     with pytest.raises(CharacterisationError, match="no pulse width"):
         next(pulse_width.entry_plan(characteriser(), SDLCLKP_1, "cell_rise", 10 * PS))
+
+
+# CONFIRMATION OF A COMMITTED ENTRY
+# A committed point that passes in every merged search and fails one step
+# shorter in at least one is where a search ends, so it stands with two trials
+# a search; anything else is searched as before.
+
+BOUNDARIES = {"high": 50, "low": 72, "low_taking_high": 81, "low_taking_low": 125}
+
+
+@pytest.mark.parametrize("committed, confirmed", [(125, True), (126, False), (124, False), (140, False)])
+def test_committed_pulse_entry_gives_the_searched_value(committed, confirmed):
+    searched = fake_entry("fall_constraint", BOUNDARIES)
+    result = fake_entry("fall_constraint", BOUNDARIES, committed)
+    assert result["value"] == searched["value"] == search.seconds(125)
+    assert result["failing"] == searched["failing"]
+    assert result["confirmed"] is confirmed
+    assert (len(result["rounds"]) == 2) is confirmed
+
+
+@pytest.mark.parametrize("kind, edge", [("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall")])
+@pytest.mark.parametrize("committed, confirmed", [(-37, True), (-36, False), (-38, False), (-10, False)])
+def test_committed_constraint_entry_gives_the_searched_value(kind, edge, committed, confirmed):
+    searched = fake_search(None, -37, kind, edge)
+    result = fake_search(None, -37, kind, edge, committed)
+    assert result["value"] == searched["value"] == search.seconds(-37)
+    assert result["failing"] == searched["failing"] == search.seconds(-38)
+    assert result["confirmed"] is confirmed
+    # a confirmed pulse pair runs with its far reference, a still pair without
+    pair = 3 if constraint.Arc(SDLCLKP_1, "GATE", kind, edge).rule == constraint.PULSE else 2
+    assert (result["trials"] == pair) is confirmed
 
 
 # NGSPICE
@@ -264,11 +370,36 @@ def test_dlclkp_4_swallows_the_review_pulse(gate_bench):
     assert result["value"] > 40 * PS
 
 
-# PROBE BETWEEN MIDPOINTS
-# The low-pulse table of dlclkp_4 bends near 72 ps, where the longest of its
-# pulses changes from taking a low GATE to passing the pulse through. The
-# bend lies between the midpoints that refinement probes, so the committed
-# table misses a probe at 84 ps by more than the 5 ps of the own check.
+# RUNT PULSE ON THE KIT CELL FILE
+# A 156 ps low pulse on dlclkp_4 at 0.06 ns slew, loading a low GATE, ends
+# with GCLK low but first sends a full-height runt down the gated clock. The
+# still rule looks at the whole window from the CLK fall plus the reference
+# delay, so it fails that pulse, and the first clean width is 171 ps.
+
+@pytest.fixture(scope="module")
+def kit_bench(tmp_path_factory):
+    from drubank.verify.constraints import kit_characteriser
+    return kit_characteriser(CORNER, Runner(tmp_path_factory.mktemp("kit"), jobs=2))
+
+
+def test_dlclkp_4_runt_low_pulse_fails_the_still_rule(kit_bench):
+    slew = 60 * PS
+    reference = kit_bench.drive(pulse_width.reference_plan(kit_bench, DLCLKP_4, "low_taking_low", slew))
+    window = pulse_width.still_window(kit_bench, "low_taking_low", slew, reference)
+    trials = [pulse_width.trial(kit_bench, DLCLKP_4, "low_taking_low", slew, width, window) for width in (156, 171)]
+    runt, clean = kit_bench.run("pulse_width", DLCLKP_4, "runt pulse", trials, pulse_width.REQUIRED,
+                                pulse_width.OPTIONAL, pulse_width.context(DLCLKP_4))
+    print(f"GCLK highest in the window: {runt['high']:.3f} V at 156 ps, {clean['high']:.3f} V at 171 ps")
+    assert runt["high"] > 0.9 * VDD and runt["settled"] < 0.1 * VDD
+    assert not pulse_width.passes("low_taking_low", runt, reference, VDD)
+    assert pulse_width.passes("low_taking_low", clean, reference, VDD)
+
+
+# COMMITTED TABLE AGAINST A SEARCH
+# The low-pulse table of dlclkp_4 bends between 60 and 107.5 ps. It must hold
+# within the 5 ps of the own check at the runt slew and between the old
+# midpoints. At 84 ps it misses by 5.2 ps even at 12 points, so the table is
+# left out of the library and the case is a listed miss.
 
 def committed_group(name):
     import json
@@ -277,12 +408,26 @@ def committed_group(name):
     return json.loads(values.read_text())["entries"][name]["group"]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: design:probe:dlclkp_4/CLK/min_pulse_width in signoff/pending")
-def test_dlclkp_4_low_pulse_between_midpoints(gate_bench):
+@pytest.mark.parametrize("slew", [
+    60 * PS,
+    pytest.param(84 * PS, marks=pytest.mark.xfail(strict=True, reason="listed miss, the table is left out of the "
+                                                  "library: design:probe:dlclkp_4/CLK/min_pulse_width")),
+])
+def test_dlclkp_4_low_pulse_between_midpoints(kit_bench, slew):
     from drubank import tables
     group = committed_group("sky130_fd_sc_hd__dlclkp_4.CLK.min_pulse_width")
-    slew = 84e-12
     table = tables.interpolate_1d(group["fall_constraint_index_1"], group["fall_constraint"], slew)
-    result = gate_bench.drive(pulse_width.entry_plan(gate_bench, DLCLKP_4, "fall_constraint", slew))
+    # a confirmed lattice point is the search's result, so the table's value is confirmed first
+    result = kit_bench.drive(pulse_width.entry_plan(kit_bench, DLCLKP_4, "fall_constraint", slew,
+                                                    committed=search.lattice(table)))
     print(f"dlclkp_4 low pulse at {slew:.3g} s slew: table {table:.4g} s, searched {result['value']:.4g} s")
     assert abs(result["value"] - table) <= 5 * PS
+
+
+@pytest.mark.parametrize("kind, edge", [("setup", "fall"), ("hold", "rise")])
+def test_still_search_after_a_failed_confirmation_runs_its_reference(kind, edge):
+    far = constraint.reference_point(characteriser(), 60 * PS, 60 * PS)
+    confirmed, searched = [], []
+    fake_search(None, -37, kind, edge, -37, confirmed)
+    fake_search(None, -37, kind, edge, -20, searched)
+    assert far not in confirmed and far in searched

@@ -9,8 +9,7 @@ from liberty.parser import parse_liberty
 
 from conftest import kit_file
 
-from drubank.cli import kit_header, thresholds
-from drubank.corners import corner
+from drubank.corners import corner, kit_header, thresholds
 from drubank.liberty.header import capacitance_scale, unit_scale
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -202,6 +202,17 @@ def test_header_settings_follow_scale(models):
     assert decks.settings()["tstep"] == plain["tstep"]
 
 
+@pytest.mark.parametrize("scale", [1, 4])
+def test_pulse_width_bench_alone_runs_four_times_tighter(models, scale):
+    _, plain = decks.header(CORNER, [], scale=scale)
+    for bench in ("constraint", "delay", "capacitance", "pin_energy", "leakage"):
+        assert decks.header(CORNER, [], scale=scale, bench=bench)[1] == plain
+    _, pulse = decks.header(CORNER, [], scale=scale, bench="pulse_width")
+    assert pulse["scale"] == 4 * scale
+    for name in ("reltol", "trtol", "tstep", "tmax"):
+        assert pulse[name] == pytest.approx(plain[name] / 4, rel=1e-12)
+
+
 def test_missing_context_fails(models):
     context = {"title": "* delay", "cell": "sky130_fd_sc_hd__sdlclkp_1", "ports": ["CLK"], "related": "CLK",
                "output": "GCLK", "thresholds": THRESHOLDS, "edge_on_rise": "RISE", "edge_on_fall": "FALL",

@@ -7,12 +7,10 @@ import numpy as np
 
 from conftest import kit_file
 
-from drubank import assemble, decks
+from drubank import assemble, decks, delay
 from drubank.cells import clock_gate
 from drubank.characterise import Characteriser
-from drubank.cli import kit_header, thresholds
-from drubank.corners import corner
-from drubank.liberty.header import unit_scale
+from drubank.corners import corner, kit_header
 from drubank.runner import Runner
 
 CORNER = "tt_027C_1v80"
@@ -36,8 +34,7 @@ def characteriser(build):
     assert chosen.vdd == VDD, f"corner {CORNER} is at {chosen.vdd} V, the deck at {VDD} V"
     header = kit_header(chosen)
     netlists = {path.stem: path.resolve() for path in assemble.assemble([CELL], build / "assembled")}
-    max_transition = header["default_max_transition"] * unit_scale(header["time_unit"], "s")
-    return Characteriser(chosen, Runner(build), netlists, thresholds(header), max_transition)
+    return Characteriser.from_header(chosen, Runner(build), netlists, header)
 
 
 def waveform(trial, folder):
@@ -79,10 +76,10 @@ def test_energy_against_waveform(tmp_path):
     bench = characteriser(tmp_path / "build")
     bench.leakage_power = {}
     cell = clock_gate(CELL)
-    measured = bench.switching(cell, cell.clock, cell.output, ENABLED, [(SLEW, LOAD)])[0]
+    measured = delay.switching(bench, cell, cell.clock, cell.output, ENABLED, [(SLEW, LOAD)])[0]
 
     # WAVEFORM INTEGRATION
-    trial = bench.delay_trial(SLEW, LOAD)
+    trial = delay.delay_trial(bench, SLEW, LOAD)
     time, current = waveform(trial, tmp_path)
     rise = -charge(time, current, trial["rise_from"], trial["rise_to"]) * VDD - LOAD * VDD * VDD
     fall = -charge(time, current, trial["fall_from"], trial["fall_to"]) * VDD

@@ -1,3 +1,4 @@
+import copy
 import json
 
 import pytest
@@ -87,3 +88,141 @@ def test_unknown_macro_fails(tmp_path, header):
 def test_area_is_the_sum_of_the_placed_cells():
     expected = (kit.area("sdlclkp_1") + kit.area("clkbuf_8") + 8 * kit.area("sdfxtp_1") + 9 * kit.area("ebufn_2"))
     assert library.macro_area("drubank_flop8") == pytest.approx(expected, abs=1e-6)
+
+
+# CELL LIBRARY
+
+MODEL = {
+    "cell": "sky130_fd_sc_hd__dlclkp_4",
+    "pins": {
+        "GCLK": {"direction": "output",
+                 "timing": [{"related_pin": "CLK", "timing_type": "combinational"}],
+                 "internal_power": [{"related_pin": "CLK"}]},
+        "GATE": {"direction": "input",
+                 "internal_power": [{"when": "!CLK"}, {"when": "CLK&!GCLK"}, {"when": "CLK&GCLK"}]},
+        "CLK": {"direction": "input"},
+    },
+}
+
+
+def record(missed, size=0.5):
+    return {"missed": missed, "points": [12, 7],
+            "worst": {"cell_rise": {"size": size, "error": 3e-12}, "cell_fall": {"size": size / 2, "error": 1e-12}}}
+
+
+def power(missed):
+    return {"missed": missed, "points": [12], "worst": {"rise_energy": {"size": 1.4, "error": 2e-15}}}
+
+
+def test_passing_tables_stay():
+    model = copy.deepcopy(MODEL)
+    refinement = {"GCLK": record(False), "GATE": [power(False)] * 3}
+    assert library.leave_out_missed(model, refinement, CORNER) == []
+    assert model == MODEL
+
+
+def test_missed_arc_is_left_out_with_its_error():
+    model = copy.deepcopy(MODEL)
+    [(key, text)] = library.leave_out_missed(model, {"GCLK": record(True, 1.8)}, CORNER)
+    assert key == "design:missed:sky130_fd_sc_hd__dlclkp_4/tt_027C_1v80/GCLK/CLK"
+    assert "1.80 times on cell_rise" in text and "3e-12" in text
+    assert "timing" not in model["pins"]["GCLK"] and "internal_power" not in model["pins"]["GCLK"]
+
+
+def test_missed_power_group_is_left_out_alone():
+    model = copy.deepcopy(MODEL)
+    [(key, _)] = library.leave_out_missed(model, {"GATE": [power(False), power(True), power(False)]}, CORNER)
+    assert key.endswith("/GATE/power/CLK&!GCLK")
+    assert [group["when"] for group in model["pins"]["GATE"]["internal_power"]] == ["!CLK", "CLK&GCLK"]
+
+
+def write_tables(build, refinement):
+    folder = build / "tables" / CORNER.name
+    folder.mkdir(parents=True)
+    (folder / f"{MODEL['cell']}.json").write_text(json.dumps({"model": MODEL, "refinement": refinement}))
+    for name in library.cell_groups(MODEL["cell"]):
+        timing_type = name.rsplit(".", 1)[1]
+        group = {"related_pin": "CLK", "timing_type": timing_type, "index_1": [1e-11], "rise_constraint": [1e-10]}
+        (folder / f"{name}.json").write_text(json.dumps({"group": group, "refinement": {"missed": False}}))
+
+
+def test_unlisted_miss_fails_and_writes_nothing(tmp_path):
+    write_tables(tmp_path, {"GCLK": record(True, 1.8)})
+    pending = tmp_path / "pending"
+    pending.write_text("# nothing listed\n")
+    with pytest.raises(RuntimeError, match="GCLK/CLK"):
+        library.write_cells_library(CORNER, {}, tmp_path, ["dlclkp_4"], pending)
+    assert not (tmp_path / "lib").exists()
+
+
+def test_missing_tables_fail(tmp_path):
+    with pytest.raises(LibraryError, match="sky130_fd_sc_hd__dlclkp_4 has no fresh table .* and no committed value"):
+        library.write_cells_library(CORNER, {}, tmp_path, ["dlclkp_4"], tmp_path / "pending", tmp_path / "lib")
+
+
+def test_pending_keys_read_first_word(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# comment\n\ndesign:missed:a/b/c/d  reason words\n  drubank:liberty:x/present  more\n")
+    assert library.pending_keys(pending) == {"design:missed:a/b/c/d", "drubank:liberty:x/present"}
+
+
+def test_missed_group_is_left_out_and_must_be_listed(tmp_path):
+    write_tables(tmp_path, {"GCLK": record(False), "GATE": [power(False)] * 3})
+    name = "sky130_fd_sc_hd__dlclkp_4.GATE.setup_rising"
+    entry = tmp_path / "tables" / CORNER.name / f"{name}.json"
+    saved = json.loads(entry.read_text())
+    saved["refinement"] = {"missed": True, "points": [12, 12],
+                           "worst": {"rise_constraint": {"size": 1.6, "error": 4e-12},
+                                     "fall_constraint": {"size": 0.8, "error": 2e-12}}}
+    entry.write_text(json.dumps(saved))
+    key = "design:missed:sky130_fd_sc_hd__dlclkp_4/tt_027C_1v80/GATE/setup_rising"
+    pending = tmp_path / "pending"
+    pending.write_text("# nothing listed\n")
+    with pytest.raises(RuntimeError, match="GATE/setup_rising"):
+        library.write_cells_library(CORNER, {}, tmp_path, ["dlclkp_4"], pending)
+    model = copy.deepcopy(MODEL)
+    entries = {name: saved}
+    [(found, text)] = library.add_groups(model, entries, [name], CORNER)
+    assert found == key and "1.60 times on rise_constraint" in text
+    assert "timing" not in model["pins"]["GATE"]
+
+
+def pulse_entry(missed_tables):
+    group = {"related_pin": "CLK", "timing_type": "min_pulse_width", "related_output_pin": "GCLK",
+             "rise_constraint_index_1": [1e-11, 6e-11], "rise_constraint": [9e-11, 1.1e-10],
+             "fall_constraint_index_1": [1e-11, 3.5e-11, 6e-11], "fall_constraint": [1.5e-10, 1.6e-10, 1.7e-10]}
+    worst = {"rise_constraint": {"size": 1.4 if "rise_constraint" in missed_tables else 0.9, "error": 3.5e-12},
+             "fall_constraint": {"size": 2.4 if "fall_constraint" in missed_tables else 0.7, "error": 6e-12}}
+    return {"group": group, "refinement": {"missed": bool(missed_tables), "missed_tables": list(missed_tables),
+                                           "worst": worst, "points": [2, 3]}}
+
+
+PULSE_NAME = "sky130_fd_sc_hd__dlclkp_4.CLK.min_pulse_width"
+PULSE_KEY = "design:missed:sky130_fd_sc_hd__dlclkp_4/tt_027C_1v80/CLK/min_pulse_width"
+
+
+@pytest.mark.parametrize("missed, kept", [(["fall_constraint"], ["rise_constraint"]),
+                                          (["rise_constraint"], ["fall_constraint"])])
+def test_missed_pulse_table_is_left_out_alone(missed, kept):
+    model = copy.deepcopy(MODEL)
+    [(key, text)] = library.add_groups(model, {PULSE_NAME: pulse_entry(missed)}, [PULSE_NAME], CORNER)
+    assert key == f"{PULSE_KEY}/{missed[0]}" and f"{missed[0]} misses its bound" in text
+    [group] = model["pins"]["CLK"]["timing"]
+    assert [name for name in ("rise_constraint", "fall_constraint") if name in group] == kept
+    assert f"{missed[0]}_index_1" not in group and f"{kept[0]}_index_1" in group
+
+
+def test_pulse_group_with_both_tables_missed_is_left_out():
+    model = copy.deepcopy(MODEL)
+    found = library.add_groups(model, {PULSE_NAME: pulse_entry(["rise_constraint", "fall_constraint"])},
+                               [PULSE_NAME], CORNER)
+    assert [key for key, _ in found] == [f"{PULSE_KEY}/rise_constraint", f"{PULSE_KEY}/fall_constraint"]
+    assert "timing" not in model["pins"]["CLK"]
+
+
+def test_pulse_misses_read_from_older_values_without_their_list():
+    entry = pulse_entry(["fall_constraint"])
+    del entry["refinement"]["missed_tables"]
+    model = copy.deepcopy(MODEL)
+    [(key, _)] = library.add_groups(model, {PULSE_NAME: entry}, [PULSE_NAME], CORNER)
+    assert key == f"{PULSE_KEY}/fall_constraint"

@@ -7,8 +7,7 @@ from liberty.parser import parse_liberty
 from conftest import kit_file
 
 from drubank import assemble
-from drubank.cli import kit_header
-from drubank.corners import corner
+from drubank.corners import corner, kit_header
 from drubank.liberty.header import capacitance_scale
 from drubank.macros import MACROS
 from drubank.runner import Job, simulate

@@ -3,12 +3,10 @@ import shutil
 
 import pytest
 
-from drubank import assemble, decks
+from drubank import assemble, capacitance, decks, delay, energy, leakage
 from drubank.cells import clock_gate
 from drubank.characterise import Characteriser
-from drubank.cli import kit_header, thresholds
-from drubank.corners import corner
-from drubank.liberty.header import unit_scale
+from drubank.corners import corner, kit_header
 from drubank.runner import Runner
 
 CORNER = "tt_027C_1v80"
@@ -29,8 +27,7 @@ def characteriser(build, cell, scale):
     chosen = corner(CORNER)
     header = kit_header(chosen)
     netlists = {path.stem: path.resolve() for path in assemble.assemble([cell], build / "assembled")}
-    max_transition = header["default_max_transition"] * unit_scale(header["time_unit"], "s")
-    return Characteriser(chosen, Runner(build, jobs=1), netlists, thresholds(header), max_transition, scale=scale)
+    return Characteriser.from_header(chosen, Runner(build, jobs=1), netlists, header, scale)
 
 
 def compare(chosen, tight, unit, delays=()):
@@ -59,7 +56,7 @@ def test_tighter_run_renders_scaled_header(tmp_path):
     settings = decks.settings()
     bench = characteriser(tmp_path, "sdlclkp_1", TIGHTER)
     cell = clock_gate("sdlclkp_1")
-    trial = {**bench.delay_trial(SLEW, LOAD), "side": {"GATE": 1.8, "SCE": 0.0}, "when": "GATE&!SCE"}
+    trial = {**delay.delay_trial(bench, SLEW, LOAD), "side": {"GATE": 1.8, "SCE": 0.0}, "when": "GATE&!SCE"}
     deck = bench.deck("delay", cell, "scaled", trials=[trial], related="CLK", output="GCLK", sides=["GATE", "SCE"],
                       thresholds=bench.bench_thresholds(), edge_on_rise="RISE", edge_on_fall="FALL")
     assert f"reltol={settings['reltol'] / TIGHTER} trtol={settings['trtol'] / TIGHTER}" in deck
@@ -71,7 +68,7 @@ def test_delay_bench(scales):
     runs = []
     for bench in scales("sdlclkp_1"):
         cell = clock_gate("sdlclkp_1")
-        runs.append(bench.switching(cell, cell.clock, cell.output, ENABLED, [(SLEW, LOAD)])[0])
+        runs.append(delay.switching(bench, cell, cell.clock, cell.output, ENABLED, [(SLEW, LOAD)])[0])
         assert bench.runner.started == 1
     misses = compare(*runs, "J", delays=("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
     assert not misses, "tighter tolerances move " + "; ".join(misses)
@@ -83,7 +80,7 @@ def test_capacitance_bench(scales):
     fall_capacitance 2.495328e-15 F against 2.496222e-15 F."""
     runs = []
     for bench in scales("sdlclkp_1"):
-        figures = bench.capacitance(clock_gate("sdlclkp_1"), "CLK", GATED)
+        figures = capacitance.capacitance(bench, clock_gate("sdlclkp_1"), "CLK", GATED)
         runs.append({name: figures[name] for name in ("rise_capacitance", "fall_capacitance")})
     misses = compare(*runs, "F")
     assert not misses, "tighter tolerances move " + "; ".join(misses)
@@ -93,7 +90,7 @@ def test_pin_energy_bench(scales):
     runs = []
     for bench in scales("sdlclkp_1"):
         bench.settings = {**bench.settings, "slews": [SLEW]}
-        figures = bench.pin_energy(clock_gate("sdlclkp_1"), "GATE", PIN_SIDE)
+        figures = energy.pin_energy(bench, clock_gate("sdlclkp_1"), "GATE", PIN_SIDE)
         assert figures["index_1"] == [SLEW]
         runs.append({"rise_energy": figures["rise_energy"][0], "fall_energy": figures["fall_energy"][0]})
     misses = compare(*runs, "J")
@@ -103,7 +100,53 @@ def test_pin_energy_bench(scales):
 def test_leakage_bench(scales):
     runs = []
     for bench in scales("dlclkp_4"):
-        runs.append({state["when"]: state["value"] for state in bench.leakage(clock_gate("dlclkp_4"))})
+        runs.append({state["when"]: state["value"] for state in leakage.leakage(bench, clock_gate("dlclkp_4"))})
     assert runs[0].keys() == runs[1].keys()
     misses = compare(*runs, "W")
+    assert not misses, "tighter tolerances move " + "; ".join(misses)
+
+
+# CONSTRAINT AND PULSE-WIDTH BENCHES
+# One trial each, 2 ps on the safe side of the committed entry, where the
+# outcome figures decide the search.
+
+def committed_group(name):
+    import json
+    from pathlib import Path
+    values = Path(__file__).resolve().parent.parent / "lib" / CORNER / f"drubank_cells_{CORNER}.json"
+    return json.loads(values.read_text())["entries"][name]["group"]
+
+
+def test_constraint_bench(scales):
+    from drubank import constraint, search
+    group = committed_group("sky130_fd_sc_hd__sdlclkp_1.GATE.setup_rising")
+    i, j = group["index_1"].index(60e-12), group["index_2"].index(60e-12)
+    point = search.lattice(group["rise_constraint"][i][j]) + 2
+    runs = []
+    for bench in scales("sdlclkp_1"):
+        arc = constraint.Arc(clock_gate("sdlclkp_1"), "GATE", "setup", "rise")
+        trials = [constraint.trial(bench, arc, 60e-12, 60e-12, point)]
+        [values] = bench.run("constraint", arc.cell, "options", trials, constraint.REQUIRED, constraint.OPTIONAL,
+                             constraint.context(bench, arc.cell))
+        runs.append(values)
+    misses = compare(*runs, "V", delays=("delay",))
+    assert not misses, "tighter tolerances move " + "; ".join(misses)
+
+
+def test_pulse_width_bench(scales):
+    """The bench renders at the study's scale 4 on its own, so this holds it against scale 16."""
+    from drubank import pulse_width, search
+    group = committed_group("sky130_fd_sc_hd__dlclkp_4.CLK.min_pulse_width")
+    slew = 900e-12
+    point = search.lattice(group["fall_constraint"][group["fall_constraint_index_1"].index(slew)]) + 2
+    cell = clock_gate("dlclkp_4")
+    runs = []
+    for bench in scales("dlclkp_4"):
+        reference = bench.drive(pulse_width.reference_plan(bench, cell, "low_taking_low", slew))
+        window = pulse_width.still_window(bench, "low_taking_low", slew, reference)
+        trials = [pulse_width.trial(bench, cell, "low_taking_low", slew, point, window)]
+        [values] = bench.run("pulse_width", cell, "options", trials, pulse_width.REQUIRED, pulse_width.OPTIONAL,
+                             pulse_width.context(cell))
+        runs.append({"reference_delay": reference, **values})
+    misses = compare(*runs, "V", delays=("reference_delay", "delay"))
     assert not misses, "tighter tolerances move " + "; ".join(misses)

@@ -12,11 +12,13 @@ from drubank.tables import (
     TableError,
     TableMisses,
     axis_probe_points,
+    bend_probe_points,
     find_misses,
     find_misses_1d,
     interpolate,
     interpolate_1d,
     midpoints,
+    probe_points_1d,
     misses,
     refine_index,
 )
@@ -294,14 +296,110 @@ def test_find_misses_interval_takes_its_largest_probe(first, second):
 
 
 def test_find_misses_1d():
-    middles = midpoints(SLEW)
-    measured = [interpolate_1d(SLEW, ENERGY, x) for x in middles]
-    measured[1] += 1.6 * FJ
+    probes = [x for _, x in probe_points_1d(SLEW)]
+    measured = [interpolate_1d(SLEW, ENERGY, x) for x in probes]
+    measured[4] += 1.6 * FJ  # midpoint of the second interval
     result = find_misses_1d(SLEW, ENERGY, measured, ENERGY_BOUND)
     assert result.axis_1 == [(1, near(1.6 / 1.5))]
     assert result.axis_2 == []
-    measured[1] -= 0.2 * FJ
+    measured[4] -= 0.2 * FJ
     assert not find_misses_1d(SLEW, ENERGY, measured, ENERGY_BOUND).missed
+
+
+def test_probe_points_1d_are_the_quarters_of_every_interval():
+    assert probe_points_1d(SLEW) == [(0, near(20 * PS)), (0, near(30 * PS)), (0, near(40 * PS)),
+                                     (1, near(87.5 * PS)), (1, near(125 * PS)), (1, near(162.5 * PS))]
+    assert probe_points_1d([50 * PS]) == []
+
+
+# S-SHAPED INTERVAL
+# A table that rises 30 ps between the quarter points of one interval and is
+# flat outside it misses by 7.5 ps at both quarter points and by nothing at the
+# midpoint, so a midpoint probe alone never sees it.
+
+def s_step(x, low=100 * PS, high=200 * PS, rise=30 * PS):
+    first, last = low + (high - low) / 4, low + 3 * (high - low) / 4
+    if x <= first:
+        return 0.0
+    if x >= last:
+        return rise
+    return rise * (x - first) / (last - first)
+
+
+def test_s_shaped_interval_misses_at_its_quarter_points():
+    index = [0.0, 100 * PS, 200 * PS, 300 * PS]
+    values = [s_step(x) for x in index]
+    probes = probe_points_1d(index)
+    measured = [s_step(x) for _, x in probes]
+    assert interpolate_1d(index, values, 150 * PS) == near(s_step(150 * PS))
+    result = find_misses_1d(index, values, measured, CONSTRAINT_BOUND)
+    assert result.axis_1 == [(1, near(7.5 / 2.5))]
+    assert result.worst_error == near(7.5 * PS)
+
+
+def test_s_shaped_interval_is_refined():
+    index = [0.0, 100 * PS, 200 * PS, 300 * PS]
+    for _ in range(2 * LIMIT):
+        result = find_misses_1d(index, [s_step(x) for x in index], [s_step(x) for _, x in probe_points_1d(index)],
+                                CONSTRAINT_BOUND)
+        if not result.missed:
+            break
+        index, full = refine_index(index, result.axis_1)
+        assert not full
+    assert not result.missed
+    assert 150 * PS in index and len(index) <= LIMIT
+    for x in [k * PS for k in range(0, 301, 5)]:
+        assert abs(interpolate_1d(index, [s_step(x) for x in index], x) - s_step(x)) <= 2.5 * PS
+
+
+def s_grid(x, y):
+    # the step runs along index_1 and slants with index_2; no two corners of a cell are equal
+    return s_step(x) + 0.02 * y + 1e-3 * x
+
+
+def test_bend_probes_find_the_s_shaped_interval_in_two_axes():
+    index_1, index_2 = [0.0, 100 * PS, 200 * PS, 300 * PS], [0.0, 500 * PS, 1000 * PS]
+    values = [[s_grid(x, y) for y in index_2] for x in index_1]
+    bends = bend_probe_points(index_1, index_2, values, CONSTRAINT_BOUND)
+    assert {(axis, interval) for axis, interval, _ in bends} == {(1, 0), (1, 1), (1, 2)}
+    assert [point for axis, interval, point in bends if interval == 1][:2] == [near((125 * PS, 0.0)),
+                                                                              near((175 * PS, 0.0))]
+    points_1, points_2 = axis_probe_points(index_1, index_2)
+    plain = find_misses(index_1, index_2, values, [s_grid(x, y) for x, y in points_1],
+                        [s_grid(x, y) for x, y in points_2], CONSTRAINT_BOUND)
+    assert not plain.missed
+    extra = [(axis, interval, point, s_grid(*point)) for axis, interval, point in bends]
+    probed = find_misses(index_1, index_2, values, [s_grid(x, y) for x, y in points_1],
+                         [s_grid(x, y) for x, y in points_2], CONSTRAINT_BOUND, extra)
+    assert probed.axis_1 == [(1, near(7.5 / 2.5))] and probed.axis_2 == []
+
+
+def test_no_bend_probes_on_a_plane():
+    index_1, index_2 = [0.0, 100 * PS, 200 * PS, 300 * PS], [0.0, 500 * PS, 1000 * PS]
+    values = [[3 * PS + 0.4 * x + 0.1 * y for y in index_2] for x in index_1]
+    assert bend_probe_points(index_1, index_2, values, CONSTRAINT_BOUND) == []
+
+
+@pytest.mark.parametrize("change, probed", [(0.999, False), (1.001, True)])
+def test_bend_rule_just_past_the_bound(change, probed):
+    # a slope change s over an interval of width h may hide a kink missing by s h / 4
+    index_1, index_2 = [0.0, 100 * PS, 200 * PS], [0.0, 1 * PS]
+    slope = change * 4 * 2.5 * PS / (100 * PS)
+    values = [[0.0, 1 * PS], [0.0, 1 * PS], [slope * 100 * PS, slope * 100 * PS + 1 * PS]]
+    found = bend_probe_points(index_1, index_2, values, CONSTRAINT_BOUND)
+    assert bool(found) is probed
+
+
+@pytest.mark.parametrize("extra, message", [
+    ([(3, 0, (1 * PS, 1 * FF), 1.0)], "names axis"),
+    ([(1, 2, (1 * PS, 1 * FF), 1.0)], "names no interval"),
+    ([(1, 0, (1 * PS, 1 * FF))], "is not"),
+    ([(1, 0, (1 * PS, math.nan), 1.0)], "not finite"),
+])
+def test_find_misses_rejects_garbled_extra_probes(extra, message):
+    measured_1, measured_2 = probe_values(SLEW, LOAD, DELAY)
+    with pytest.raises(TableError, match=message):
+        find_misses(SLEW, LOAD, DELAY, measured_1, measured_2, DELAY_BOUND, extra)
 
 
 def test_find_misses_rejects_garbled_probes():

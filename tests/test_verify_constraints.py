@@ -14,7 +14,7 @@ from drubank.liberty import read_header
 from drubank.liberty.writer import format_library
 from drubank.runner import Runner
 from drubank.verify import constraints
-from drubank.verify.constraints import CheckError, Group, Outcome, Point
+from drubank.verify.constraints import CheckError, Confirmation, Entry, Group, Outcome, Point
 
 CORNER = corner("tt_027C_1v80")
 CASES = Path(__file__).parent / "cases"
@@ -220,6 +220,11 @@ def test_searches_start_from_the_interpolated_value(tmp_path, timing_type, table
     plan = constraints.search_plan(constraints.kit_characteriser(CORNER, Runner(tmp_path)), chosen)
     requests = next(plan)
     assert requests and {request.bench for request in requests} == {bench}
+    if bench == "pulse_width":
+        # each merged search runs its widest pulse alone first
+        references = [{"high": VDD, "low": 0.0, "settled": VDD, "check": VDD, "delay": 100e-12} for _ in requests]
+        references[-1] = {**references[-1], "high": 0.0, "settled": 0.0}
+        requests = plan.send([[values] for values in references])
     ends = {search.seconds(123 - 8), search.seconds(123 + 8)}
     for request in requests:
         placed = {trial["width" if bench == "pulse_width" else "offset"] for trial in request.trials}
@@ -231,7 +236,8 @@ def test_searches_start_from_the_interpolated_value(tmp_path, timing_type, table
 
 @pytest.fixture
 def build(tmp_path):
-    path = cli.library_path(tmp_path, CORNER)
+    (tmp_path / "pending").write_text("# nothing left out\n")
+    path = library.library_path(tmp_path, CORNER)
     path.parent.mkdir(parents=True)
     shutil.copy(LIBRARY, path)
     return tmp_path
@@ -244,19 +250,122 @@ def fake_searches(error):
     return search_points
 
 
+def fake_confirmations(moved=None):
+    def confirm_entries(characteriser, entries):
+        assert all(Path(netlist) == kit.cell_spice().resolve() for netlist in characteriser.netlists.values())
+        return [Confirmation(entry, {"mode": (True, entry == moved)}) for entry in entries]
+    return confirm_entries
+
+
 @pytest.mark.parametrize("error, code", [(4.9 * PS, 0), (5.1 * PS, 1), (-5.1 * PS, 1)])
 def test_command_exit_code_and_report(build, monkeypatch, capsys, error, code):
     monkeypatch.setattr(constraints, "search_points", fake_searches(error))
+    monkeypatch.setattr(constraints, "confirm_entries", fake_confirmations())
     chosen = ["dlclkp_4/GATE/setup_rising", "dlclkp_4/CLK/min_pulse_width"]
-    assert cli.main(["check-constraints", "--build", str(build), "--tables", *chosen]) == code
+    command = ["check-constraints", "--build", str(build), "--pending", str(build / "pending")]
+    assert cli.main([*command, "--tables", *chosen]) == code
     out, err = capsys.readouterr()
     assert len([line for line in out.splitlines() if " worst " in line]) == 4
     assert f"worst {abs(error) / PS:7.3f} ps, {CELL} GATE at CLK slew 1230 ps, GATE slew 1370 ps" in out
-    assert ("exceed 5 ps" in err) == bool(code)
+    assert "setup_rising rise_constraint     16 of 16 entries confirm" in out
+    assert ("exceed 5 ps" in err) == bool(code) and "do not confirm" not in err
     report = (build / "reports" / "constraints_unseen.txt").read_text()
     assert "run 0a1b2c3d4e5f" in report
-    assert "8 searches, 56 trials" in report
+    assert "40 confirmations and 8 searches, 56 search trials" in report
     assert len(re.findall(r"^sky130_fd_sc_hd__dlclkp_4 +(GATE|CLK) ", report, re.M)) == 8
+
+
+def test_command_fails_on_an_entry_that_does_not_confirm(build, monkeypatch, capsys):
+    _, entries = constraints.library_entries(LIBRARY, [Group(CELL, "GATE", "hold_rising")])
+    moved = entries[5]
+    monkeypatch.setattr(constraints, "search_points", fake_searches(0.0))
+    monkeypatch.setattr(constraints, "confirm_entries", fake_confirmations(moved))
+    command = ["check-constraints", "--build", str(build), "--pending", str(build / "pending")]
+    assert cli.main([*command, "--tables", "dlclkp_4/GATE/hold_rising"]) == 1
+    out, err = capsys.readouterr()
+    assert "1 written entries do not confirm 2 ps safe and 3 ps unsafe" in err and "exceed" not in err
+    assert "hold_rising rise_constraint      15 of 16 entries confirm  1 DO NOT CONFIRM" in out
+    assert f"does not confirm: hold_rising rise_constraint {moved.value / PS:g} ps, {moved.where}" in out
+    report = (build / "reports" / "constraints_unseen.txt").read_text()
+    assert "DOES NOT CONFIRM hold_rising rise_constraint" in report and "mode passes at +2 ps and PASSES" in report
+
+
+# WRITTEN ENTRIES
+
+def test_every_written_entry_is_read():
+    identifier, entries = constraints.library_entries(LIBRARY, GROUPS)
+    assert identifier == "0a1b2c3d4e5f"
+    assert len(entries) == 2 * 16 + 2 * 16 + 2 * 4
+    first = entries[0]
+    assert (first.timing_type, first.table, first.related, first.constrained) == (
+        "setup_rising", "rise_constraint", pytest.approx(10e-12), pytest.approx(60e-12))
+    pulse = [entry for entry in entries if entry.timing_type == "min_pulse_width"]
+    assert [entry.value for entry in pulse[:4]] == pytest.approx([150e-12, 170e-12, 300e-12, 900e-12])
+    assert all(entry.constrained is None for entry in pulse)
+
+
+def entry(value):
+    return Entry(CELL, "GATE", "setup_rising", "rise_constraint", 10e-12, 60e-12, value)
+
+
+@pytest.mark.parametrize("value, safe, unsafe", [(121e-12, 123, 118), (-49e-12, -47, -52), (0.0, 2, -3)])
+def test_margins_lie_on_the_lattice(value, safe, unsafe):
+    assert (entry(value).safe, entry(value).unsafe) == (safe, unsafe)
+
+
+@pytest.mark.parametrize("outcomes, confirmed", [
+    ({"a": (True, False)}, True),
+    ({"a": (True, True)}, False),  # the entry is pessimistic by more than 3 ps
+    ({"a": (False, False)}, False),  # the entry is optimistic by more than 2 ps
+    ({"a": (True, False), "b": (True, True)}, True),
+    ({"a": (True, True), "b": (True, False)}, True),
+    ({"a": (True, False), "b": (False, False)}, False),
+    ({"a": (False, False), "b": (True, False)}, False),
+    ({"a": (True, True), "b": (True, True)}, False),
+])
+def test_merged_entry_confirms_in_every_mode(outcomes, confirmed):
+    assert Confirmation(entry(100e-12), outcomes).confirmed is confirmed
+
+
+def fake_pulse_confirmation(value, boundaries):
+    """Confirm one low-pulse entry against a boundary per search, in lattice points."""
+    chosen = Entry(CELL, "CLK", "min_pulse_width", "fall_constraint", 60e-12, None, value)
+    characteriser = constraints.kit_characteriser(CORNER, None)
+    plan = constraints.confirm_plan(characteriser, chosen)
+    requests = next(plan)
+    while True:
+        measured = []
+        for request in requests:
+            values = []
+            for trial in request.trials:
+                sense = trial["name"].split()[2]
+                good = search.lattice(trial["width"]) >= boundaries[sense]
+                still = sense == "low_taking_low"
+                values.append({"high": (0.0 if good else VDD) if still else VDD, "low": 0.0,
+                               "settled": (0.0 if still else VDD) if good else VDD / 2, "check": VDD,
+                               "delay": 100e-12 if good else 300e-12})
+            measured.append(values)
+        try:
+            requests = plan.send(measured)
+        except StopIteration as stop:
+            return stop.value
+
+
+VDD = CORNER.vdd
+LOW_PULSE = {"low": 150, "low_taking_high": 140, "low_taking_low": 171}
+
+
+@pytest.mark.parametrize("boundaries, confirmed", [
+    (LOW_PULSE, True),
+    ({**LOW_PULSE, "low_taking_low": 181}, False),  # the entry is 10 ps short in one search
+    ({**LOW_PULSE, "low_taking_low": 161}, False),  # 10 ps long, and no search fails 3 ps short
+    ({**LOW_PULSE, "low": 174}, False),  # 3 ps short in another search
+    ({**LOW_PULSE, "low": 173}, True),
+])
+def test_merged_pulse_entry_with_one_mode_moved(boundaries, confirmed):
+    found = fake_pulse_confirmation(171e-12, boundaries)
+    assert set(found.outcomes) == {"low", "low_taking_high", "low_taking_low"}
+    assert found.confirmed is confirmed
 
 
 def test_command_fails_on_missing_library(tmp_path, capsys):
@@ -269,7 +378,8 @@ def test_command_fails_on_missing_library(tmp_path, capsys):
 
 
 def test_command_fails_on_unknown_group(build, capsys):
-    assert cli.main(["check-constraints", "--build", str(build), "--tables", "dlclkp_4/SCE/hold_rising"]) == 1
+    command = ["check-constraints", "--build", str(build), "--pending", str(build / "pending")]
+    assert cli.main([*command, "--tables", "dlclkp_4/SCE/hold_rising"]) == 1
     assert "no constraint group" in capsys.readouterr().err
 
 
@@ -291,3 +401,99 @@ def test_one_search_on_the_kit_cell_file(tmp_path):
         assert cells == [str(kit.cell_spice().resolve())]
     assert math.isclose(outcome.searched / PS, round(outcome.searched / PS), abs_tol=1e-9)
     assert not constraints.exceeds(outcome.error), f"{outcome.searched / PS} ps against {chosen.interpolated / PS} ps"
+
+
+COMMITTED = Path(__file__).resolve().parent.parent / "lib" / "tt_027C_1v80" / "drubank_cells_tt_027C_1v80.lib"
+
+
+def moved_copy(tmp_path, shift):
+    """The committed library with the first rising GATE setup entry of dlclkp_4 moved by shift seconds."""
+    text = COMMITTED.read_text()
+    cell = text.index(f'cell ("{CELL}")')
+    group = text.index("timing_type : setup_rising;", cell)
+    table = text.index("rise_constraint (", group)
+    values = text.index('values ( \\\n', table) + len('values ( \\\n')
+    row = text.index('"', values) + 1
+    end = text.index(",", row)
+    written = float(text[row:end])
+    path = tmp_path / f"moved_{shift / PS:+g}.lib"
+    path.write_text(text[:row] + f"{written + shift / 1e-9:.6g}" + text[end:])
+    return path, written * 1e-9
+
+
+def test_one_entry_moved_by_ten_picoseconds_fails_on_the_kit_cell_file(tmp_path):
+    chosen = []
+    for shift in (0.0, 10 * PS, -10 * PS):
+        path, written = moved_copy(tmp_path, shift)
+        _, entries = constraints.library_entries(path, [Group(CELL, "GATE", "setup_rising")])
+        [first] = [e for e in entries if e.table == "rise_constraint" and math.isclose(e.related, 10e-12)
+                   and math.isclose(e.constrained, 10e-12)]
+        assert math.isclose(first.value, written + shift, abs_tol=1e-16)
+        chosen.append(first)
+    runner = Runner(tmp_path, jobs=2)
+    unmoved, later, earlier = constraints.confirm_entries(constraints.kit_characteriser(CORNER, runner), chosen)
+    assert unmoved.confirmed, unmoved.text()
+    assert not later.confirmed and not earlier.confirmed
+    assert later.outcomes[next(iter(later.outcomes))] == (True, True)
+    assert earlier.outcomes[next(iter(earlier.outcomes))] == (False, False)
+
+
+# TABLES LEFT OUT
+# A table that missed its bound is left out of the library and listed in
+# signoff/pending; the check then expects it absent and judges the rest.
+
+PULSE_GROUP = Group(CELL, "CLK", "min_pulse_width")
+
+
+def test_left_out_tables_follow_the_pending_keys():
+    keys = {f"design:missed:{CELL}/tt_027C_1v80/CLK/min_pulse_width/fall_constraint",
+            f"design:missed:{CELL}/tt_027C_1v80/GATE/hold_rising",
+            f"design:missed:{CELL}/ss_027C_1v60/GATE/setup_rising",
+            f"design:missed:{CELL}/tt_027C_1v80/CLK/GCLK",
+            "design:check:mapping"}
+    assert constraints.left_out_tables(keys, CORNER) == {
+        (PULSE_GROUP, "fall_constraint"),
+        (Group(CELL, "GATE", "hold_rising"), "rise_constraint"),
+        (Group(CELL, "GATE", "hold_rising"), "fall_constraint")}
+
+
+def without_low_pulse(tmp_path):
+    text = LIBRARY.read_text()
+    start = text.index("        fall_constraint (\"constraint_4\") {\n          index_1 (\"0.01, 0.06, 0.7, 1.5\");\n"
+                       "          values (\"0.2, 0.22, 0.5, 1.1\");")
+    end = text.index("}\n", start) + 2
+    path = tmp_path / "left_out.lib"
+    path.write_text(text[:start] + text[end:])
+    return path
+
+
+def test_table_left_out_and_listed_is_not_read(tmp_path):
+    left_out = frozenset({(PULSE_GROUP, "fall_constraint")})
+    _, found = constraints.library_entries(without_low_pulse(tmp_path), GROUPS, left_out)
+    assert len(found) == 2 * 16 + 2 * 16 + 4
+    assert {entry.table for entry in found if entry.timing_type == "min_pulse_width"} == {"rise_constraint"}
+    _, unseen = constraints.library_points(without_low_pulse(tmp_path), GROUPS, UNSEEN, PULSE_UNSEEN, left_out)
+    assert len(unseen) == 10
+
+
+def test_table_left_out_but_not_listed_fails(tmp_path):
+    with pytest.raises(CheckError, match="0 fall_constraint tables"):
+        constraints.library_entries(without_low_pulse(tmp_path), GROUPS)
+
+
+def test_table_listed_as_left_out_but_written_fails():
+    with pytest.raises(CheckError, match="is written, but signoff/pending lists it as left out"):
+        constraints.library_entries(LIBRARY, GROUPS, frozenset({(PULSE_GROUP, "fall_constraint")}))
+
+
+def test_whole_group_listed_as_left_out_but_written_fails():
+    left_out = frozenset({(PULSE_GROUP, "rise_constraint"), (PULSE_GROUP, "fall_constraint")})
+    with pytest.raises(CheckError, match="min_pulse_width is written, but signoff/pending lists it"):
+        constraints.library_entries(LIBRARY, GROUPS, left_out)
+
+
+def test_command_reads_the_left_out_tables_from_pending(build, capsys):
+    (build / "pending").write_text(f"design:missed:{CELL}/tt_027C_1v80/CLK/min_pulse_width/fall_constraint  missed\n")
+    command = ["check-constraints", "--build", str(build), "--pending", str(build / "pending")]
+    assert cli.main([*command, "--tables", "dlclkp_4/CLK/min_pulse_width"]) == 1
+    assert "fall_constraint is written, but signoff/pending lists it as left out" in capsys.readouterr().err

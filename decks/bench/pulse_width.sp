@@ -26,6 +26,7 @@ meas tran high_{{ k }} MAX v({{ output }}) FROM={{ trial.window_from }} TO={{ tr
 meas tran low_{{ k }} MIN v({{ output }}) FROM={{ trial.window_from }} TO={{ trial.window_to }}
 meas tran settled_{{ k }} FIND v({{ output }}) AT={{ trial.window_to }}
 meas tran check_{{ k }} FIND v({{ output }}) AT={{ trial.check }}
+meas tran delay_{{ k }} TRIG v({{ clock }}) VAL={{ trial.trigger_level }} TD={{ trial.start }} {{ trial.trigger_edge }}=1 TARG v({{ output }}) VAL={{ trial.target_level }} TD={{ trial.start }} {{ trial.target_edge }}=1
 {%- endfor %}
 .endc
 .end

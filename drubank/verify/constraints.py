@@ -8,17 +8,21 @@ from liberty.parser import parse_liberty
 
 from drubank import constraint, decks, kit, library, pulse_width, search, tables
 from drubank.cells import CELLS, clock_gate
-from drubank.characterise import CharacterisationError, Characteriser, together
-from drubank.cli import kit_header, library_path, thresholds
+from drubank.characterise import Characteriser
+from drubank.corners import kit_header
 from drubank.liberty.header import HeaderError, unit_scale
+from drubank.plans import CharacterisationError, together
 from drubank.runner import RunError, Runner
 
 LIMIT = 5e-12  # seconds, absolute, one figure per arc class
 ROUNDING = 1e-18  # float rounding of the difference of two times, so an error of exactly 5 ps passes
+SAFE_MARGIN = 2e-12  # a written entry passes this far on its safe side
+UNSAFE_MARGIN = 3e-12  # and fails this far on its unsafe side, in at least one mode it merges
 PULSE = "min_pulse_width"
 TABLES = ("rise_constraint", "fall_constraint")
 VARIABLES = {2: ("related_pin_transition", "constrained_pin_transition"), 1: ("related_pin_transition",)}
-CLASS_ORDER = [f"{timing_type} {table}" for timing_type in ("setup_rising", "hold_rising", PULSE) for table in TABLES]
+TIMING_TYPES = ("setup_rising", "hold_rising", PULSE)
+CLASS_ORDER = [f"{timing_type} {table}" for timing_type in TIMING_TYPES for table in TABLES]
 RUN = re.compile(r"\brun ([0-9a-f]{12})\b")
 REPORT = Path("reports") / "constraints_unseen.txt"
 COMMITTED_REPORT = Path("reports") / "constraints_unseen_committed.txt"
@@ -65,6 +69,40 @@ class Outcome:
         return abs(self.searched - self.point.interpolated)
 
 
+@dataclass(frozen=True)
+class Entry(Point):
+    """A written entry, where the library's value is the entry itself."""
+
+    @property
+    def value(self):
+        return self.interpolated
+
+    @property
+    def safe(self):
+        return search.lattice(self.value + SAFE_MARGIN)
+
+    @property
+    def unsafe(self):
+        return search.lattice(self.value - UNSAFE_MARGIN)
+
+
+@dataclass(frozen=True)
+class Confirmation:
+    entry: Entry
+    outcomes: dict  # mode: (passes on the safe side, passes on the unsafe side)
+
+    @property
+    def confirmed(self):
+        return (all(safe for safe, _ in self.outcomes.values())
+                and any(not unsafe for _, unsafe in self.outcomes.values()))
+
+    def text(self):
+        modes = ", ".join(f"{mode} {'passes' if safe else 'FAILS'} at +{SAFE_MARGIN / PS:g} ps and "
+                          f"{'PASSES' if unsafe else 'fails'} at -{UNSAFE_MARGIN / PS:g} ps"
+                          for mode, (safe, unsafe) in self.outcomes.items())
+        return f"{self.entry.arc_class} {self.entry.value / PS:g} ps, {self.entry.where}: {modes}"
+
+
 def exceeds(error):
     return error > LIMIT + ROUNDING
 
@@ -91,6 +129,25 @@ def chosen_groups(texts=None):
         if group not in chosen:
             chosen.append(group)
     return chosen
+
+
+def left_out_tables(keys, corner):
+    """(group, table) pairs that signoff/pending lists as left out of the library at this corner."""
+    found = set()
+    for key in keys:
+        if not key.startswith(library.MISSED):
+            continue
+        fields = key.removeprefix(library.MISSED).split("/")
+        if len(fields) not in (4, 5) or fields[1] != corner.name:
+            continue
+        cell, _, pin, timing_type = fields[:4]
+        if timing_type not in TIMING_TYPES:
+            continue
+        group = Group(cell, pin, timing_type)
+        for table in (fields[4:] or TABLES):
+            if table in TABLES:
+                found.add((group, table))
+    return frozenset(found)
 
 
 # LIBRARY
@@ -201,44 +258,99 @@ def timing_group(parsed, group, path):
     return timing, where
 
 
-def library_points(path, groups, unseen, pulse_unseen):
-    """Run identifier and the library's interpolated value at every unseen point of every table."""
+def whole_group_left_out(parsed, group, path, left_out):
+    if not all((group, name) in left_out for name in TABLES):
+        return False
+    for cell in _named(parsed, "cell", group.cell):
+        for pin in _named(cell, "pin", group.pin):
+            if any(_plain(found.get("timing_type")) == group.timing_type for found in pin.get_groups("timing")):
+                raise CheckError(f"library {path} {group.cell} {group.pin} {group.timing_type} is written, but "
+                                 f"signoff/pending lists it as left out")
+    return True
+
+
+def written_tables(group, timing, where, left_out):
+    """Tables a group must hold: every table but those listed as left out, which must be absent."""
+    names = []
+    for name in TABLES:
+        if (group, name) in left_out:
+            if timing.get_groups(name):
+                raise CheckError(f"{where} {name} is written, but signoff/pending lists it as left out")
+            continue
+        names.append(name)
+    return names
+
+
+def written_group_tables(path, groups, left_out):
+    """Run identifier, and each written table as (group, name, indexes, values, where), in seconds."""
     parsed = read_library(path)
     identifier = run_identifier(parsed, path)
     scale = time_scale(parsed, path)
-    points = []
+    found = []
     for group in groups:
+        if whole_group_left_out(parsed, group, path, left_out):
+            continue
         timing, where = timing_group(parsed, group, path)
+        dimensions = 1 if group.timing_type == PULSE else 2
+        for name in written_tables(group, timing, where, left_out):
+            indexes, values = read_table(parsed, timing, name, dimensions, scale, where)
+            found.append((group, name, indexes, values, f"{where} {name}"))
+    return identifier, found
+
+
+def library_points(path, groups, unseen, pulse_unseen, left_out=frozenset()):
+    """Run identifier and the library's interpolated value at every unseen point of every table."""
+    identifier, found = written_group_tables(path, groups, left_out)
+    return identifier, unseen_points(found, unseen, pulse_unseen)
+
+
+def library_entries(path, groups, left_out=frozenset()):
+    """Run identifier and every written entry of every table."""
+    identifier, found = written_group_tables(path, groups, left_out)
+    return identifier, written_entries(found)
+
+
+def unseen_points(found, unseen, pulse_unseen):
+    points = []
+    for group, name, indexes, values, where in found:
         pulse = group.timing_type == PULSE
-        for name in TABLES:
-            indexes, values = read_table(parsed, timing, name, 1 if pulse else 2, scale, where)
-            for unseen_point in (pulse_unseen if pulse else unseen):
-                coordinates = [unseen_point] if pulse else list(unseen_point)
-                for axis, (value, index) in enumerate(zip(coordinates, indexes), 1):
-                    if _on_index(value, index):
-                        raise CheckError(f"{where} {name}: the unseen slew {value / PS:g} ps is a point of "
-                                         f"index_{axis}, so the check would not test interpolation")
-                try:
-                    if pulse:
-                        value = tables.interpolate_1d(indexes[0], values, coordinates[0])
-                    else:
-                        value = tables.interpolate(indexes[0], indexes[1], values, *coordinates)
-                except tables.TableError as error:
-                    raise CheckError(f"{where} {name}: {error}") from None
-                points.append(Point(group.cell, group.pin, group.timing_type, name, coordinates[0],
-                                    None if pulse else coordinates[1], value))
-    return identifier, points
+        for unseen_point in (pulse_unseen if pulse else unseen):
+            coordinates = [unseen_point] if pulse else list(unseen_point)
+            for axis, (value, index) in enumerate(zip(coordinates, indexes), 1):
+                if _on_index(value, index):
+                    raise CheckError(f"{where}: the unseen slew {value / PS:g} ps is a point of "
+                                     f"index_{axis}, so the check would not test interpolation")
+            try:
+                if pulse:
+                    value = tables.interpolate_1d(indexes[0], values, coordinates[0])
+                else:
+                    value = tables.interpolate(indexes[0], indexes[1], values, *coordinates)
+            except tables.TableError as error:
+                raise CheckError(f"{where}: {error}") from None
+            points.append(Point(group.cell, group.pin, group.timing_type, name, coordinates[0],
+                                None if pulse else coordinates[1], value))
+    return points
+
+
+def written_entries(found):
+    entries = []
+    for group, name, indexes, values, _ in found:
+        if group.timing_type == PULSE:
+            entries += [Entry(group.cell, group.pin, group.timing_type, name, x, None, value)
+                        for x, value in zip(indexes[0], values)]
+        else:
+            entries += [Entry(group.cell, group.pin, group.timing_type, name, x, y, values[i][j])
+                        for i, x in enumerate(indexes[0]) for j, y in enumerate(indexes[1])]
+    return entries
 
 
 # SEARCHES
 
 def kit_characteriser(corner, runner):
     """A characteriser whose decks include the kit's own cell file, never an assembled copy."""
-    header = kit_header(corner)
-    max_transition = header["default_max_transition"] * unit_scale(header["time_unit"], "s")
     netlist = kit.cell_spice().resolve()
-    return Characteriser(corner, runner, {cell.full_name: netlist for cell in CELLS.values()}, thresholds(header),
-                         max_transition)
+    return Characteriser.from_header(corner, runner, {cell.full_name: netlist for cell in CELLS.values()},
+                                     kit_header(corner))
 
 
 def search_plan(characteriser, point):
@@ -260,6 +372,28 @@ def search_points(characteriser, points):
     return [Outcome(point, result["value"], result["trials"]) for point, result in zip(points, results)]
 
 
+def confirm_plan(characteriser, entry):
+    gate = clock_gate(entry.cell)
+    points = [entry.unsafe, entry.safe]
+    if entry.timing_type == PULSE:
+        found = yield from pulse_width.entry_outcomes_plan(characteriser, gate, entry.table, entry.related, points)
+        return Confirmation(entry, {mode: (outcomes[entry.safe], outcomes[entry.unsafe])
+                                    for mode, outcomes in found.items()})
+    edge = {table: edge for edge, table in constraint.TABLES.items()}[entry.table]
+    arc = constraint.Arc(gate, entry.pin, entry.timing_type.removesuffix("_rising"), edge)
+    outcomes, _, _ = yield from constraint.outcomes_plan(characteriser, arc, entry.related, entry.constrained, points,
+                                                         constraint.pair_reference(arc))
+    return Confirmation(entry, {arc.name: (outcomes[entry.safe], outcomes[entry.unsafe])})
+
+
+def confirm_entries(characteriser, entries):
+    """Every confirmation advances in the same rounds."""
+    try:
+        return characteriser.drive(together(*[confirm_plan(characteriser, entry) for entry in entries]))
+    except (search.SearchError, CharacterisationError, RunError) as error:
+        raise CheckError(f"a confirmation failed to run: {error}") from None
+
+
 # JUDGEMENT
 
 def worst_by_class(outcomes):
@@ -276,15 +410,32 @@ def class_lines(worst):
             f"{f'  EXCEEDS {LIMIT / PS:g} ps' if exceeds(outcome.error) else ''}" for name, outcome in worst.items()]
 
 
-def report_text(corner, path, identifier, outcomes, worst, runner):
-    failing = [name for name, outcome in worst.items() if exceeds(outcome.error)]
-    lines = [f"Own constraint check at unseen points, {corner.name}", "",
+def confirmation_lines(confirmations):
+    lines = []
+    for name in CLASS_ORDER:
+        chosen = [c for c in confirmations if c.entry.arc_class == name]
+        if chosen:
+            missed = [c for c in chosen if not c.confirmed]
+            lines.append(f"{name:<32} {len(chosen) - len(missed)} of {len(chosen)} entries confirm"
+                         f"{f'  {len(missed)} DO NOT CONFIRM' if missed else ''}")
+    return lines
+
+
+def report_text(corner, path, identifier, verdict, runner):
+    outcomes, worst, confirmations = verdict.outcomes, verdict.worst, verdict.confirmations
+    failing = verdict.failing
+    lines = [f"Own constraint check, {corner.name}", "",
              f"Generated by drubank check-constraints on library {path}, run {identifier}.",
-             f"The bound is {LIMIT / PS:g} ps absolute per arc class. "
+             f"Every written entry must pass {SAFE_MARGIN / PS:g} ps on its safe side and fail "
+             f"{UNSAFE_MARGIN / PS:g} ps on its unsafe side, in every search it merges (at least one failing). "
+             f"At the unseen points the bound is {LIMIT / PS:g} ps absolute per arc class. "
              + (f"Failed on {', '.join(failing)}." if failing else "Every class passes."), "",
-             *class_lines(worst), "",
-             f"{len(outcomes)} searches, {sum(outcome.trials for outcome in outcomes)} trials "
-             f"({runner.simulated} simulated in this run, in {runner.started} ngspice processes).", "",
+             "Written entries", *confirmation_lines(confirmations), "",
+             *[f"DOES NOT CONFIRM {c.text()}" for c in confirmations if not c.confirmed],
+             "Unseen points", *class_lines(worst), "",
+             f"{len(confirmations)} confirmations and {len(outcomes)} searches, "
+             f"{sum(outcome.trials for outcome in outcomes)} search trials "
+             f"({runner.simulated} trials simulated in this run, in {runner.started} ngspice processes).", "",
              f"{'cell':<28} {'pin':<5} {'class':<32} {'related ps':>10} {'constrained ps':>14} "
              f"{'searched ps':>11} {'library ps':>11} {'error ps':>8}"]
     for outcome in outcomes:
@@ -301,25 +452,42 @@ class Verdict:
     identifier: str
     outcomes: list
     worst: dict
-    report: Path
+    confirmations: list
+    report: Path = None
+
+    @property
+    def unseen_failing(self):
+        return [name for name, outcome in self.worst.items() if exceeds(outcome.error)]
+
+    @property
+    def unconfirmed(self):
+        return [confirmation for confirmation in self.confirmations if not confirmation.confirmed]
 
     @property
     def failing(self):
-        return [name for name, outcome in self.worst.items() if exceeds(outcome.error)]
+        names = self.unseen_failing
+        if self.unconfirmed:
+            names = names + [f"{len(self.unconfirmed)} written entries"]
+        return names
 
 
-def check(corner, build, groups, jobs=2, path=None):
+def check(corner, build, groups, jobs=2, path=None, left_out=frozenset()):
     build = Path(build)
     report = build / (REPORT if path is None else COMMITTED_REPORT)
     report.unlink(missing_ok=True)  # a failed check leaves no report of an earlier pass
-    path = Path(path) if path else library_path(build, corner)
+    path = Path(path) if path else library.library_path(build, corner)
     settings = decks.settings()
-    identifier, points = library_points(path, groups, settings["constraint_unseen"], settings["pulse_unseen"])
-    if not points:
+    identifier, found = written_group_tables(path, groups, left_out)
+    points = unseen_points(found, settings["constraint_unseen"], settings["pulse_unseen"])
+    entries = written_entries(found)
+    if not points or not entries:
         raise CheckError("no table to check")
     runner = Runner(build, jobs=jobs)
-    outcomes = search_points(kit_characteriser(corner, runner), points)
-    worst = worst_by_class(outcomes)
+    characteriser = kit_characteriser(corner, runner)
+    confirmations = confirm_entries(characteriser, entries)
+    outcomes = search_points(characteriser, points)
+    verdict = Verdict(identifier, outcomes, worst_by_class(outcomes), confirmations)
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(report_text(corner, path, identifier, outcomes, worst, runner))
-    return Verdict(identifier, outcomes, worst, report)
+    report.write_text(report_text(corner, path, identifier, verdict, runner))
+    verdict.report = report
+    return verdict

@@ -2,7 +2,7 @@
 
 Drubank characterises clock-gated 8-bit register banks built from sky130_fd_sc_hd cells and writes Liberty that OpenSTA and Yosys read. Every number in the written models comes from our own batch ngspice runs on the kit's transistor netlists with the kit's combined device models. Deck templates under `decks/` are rendered per evaluation point, each ngspice process carries many trials through `alter` and `tran`, and the measures are post-processed in a separate step, after the method of TCLSPICE integration into ngspice, with Distributed parametric simulation with ngspice (section Parametric analysis and netlist assembly).
 
-The built part covers the two clock-gate cells, `sky130_fd_sc_hd__sdlclkp_1` and `sky130_fd_sc_hd__dlclkp_4`, characterised in full at `tt_027C_1v80` with their setup, hold and minimum pulse width found by bisection on a 1 ps lattice (doc/characterisation.rst), and the two banks, `drubank_flop8` and `drubank_latch8`, with their ungated twins. The banks are assembled from the kit's cell netlists, their function is tested in ngspice against Verilog models, and their Liberty view so far holds pins, buses, functions, state and measured pin capacitances (doc/banks.rst). Everything else of the design is listed in `signoff/pending`.
+The built part covers the two clock-gate cells, `sky130_fd_sc_hd__sdlclkp_1` and `sky130_fd_sc_hd__dlclkp_4`, characterised at `tt_027C_1v80` with their setup, hold and minimum pulse width found by bisection on a 1 ps lattice (doc/characterisation.rst), and the two banks, `drubank_flop8` and `drubank_latch8`, with their ungated twins. The banks are assembled from the kit's cell netlists, their function is tested in ngspice against Verilog models, and their Liberty view so far holds pins, buses, functions, state and measured pin capacitances (doc/banks.rst). The low-pulse tables of both clock gates miss their refinement bound at 12 points and are left out of the library, each listed in `signoff/pending` with its error. Everything else of the design not built yet is listed there too.
 
 ## Set-up on a fresh machine
 
@@ -22,9 +22,9 @@ Pass the tests (this is what `.ci/run` calls after installing the venv):
 
 ## What `make test` runs
 
-1. `unit`: the pytest suite under `tests/`. Some of its tests run ngspice with the kit models: the options test (one point of every bench against tolerances four times tighter), the functional test of all four banks and of a copy with two data pins crossed (`tests/test_function.py`), the comparison of the kept model cards with the full `.lib` section (`tests/test_models.py`), the delay cross-check, the small-signal capacitance cross-checks of a clock-gate pin and of a bank `Q` pin against the committed libraries, the energy cross-check against a kept waveform, one search of each of the four constrained edges of `sdlclkp_1` from two brackets, and the setup and hold cross-check (two transients 2 ps either side of one committed setup and one hold value). Icarus Verilog gives the expected values of the functional test.
-2. `sample`: the CI sample, characterised afresh into `build/` with two workers. It is both clock gates at `tt_027C_1v80`, all arcs with every setup, hold and pulse-width table (each search starting from its committed value plus and minus 8 ps), and every pin capacitance of both banks. `drubank characterise` then writes both libraries with the current writer, `drubank_cells_tt_027C_1v80.lib` and `drubank_macros_tt_027C_1v80.lib`, taking committed values from `lib/tt_027C_1v80/*.json` for any part the sample did not make.
-3. `check`: `drubank check-constraints`, the own constraint check. Every setup, hold and pulse-width table of both clock gates is read from `build/lib/tt_027C_1v80/drubank_cells_tt_027C_1v80.lib`, and each is searched again at the unseen points of `decks/header.sp`, starting from the library's interpolated value plus and minus 8 ps, on decks that include the kit's own cell file. The step fails when an arc class misses by more than 5 ps. It checks the committed library `lib/tt_027C_1v80/drubank_cells_tt_027C_1v80.lib` the same way, and writes `build/reports/constraints_unseen.txt` and `constraints_unseen_committed.txt`.
+1. `unit`: the pytest suite under `tests/`. Some of its tests run ngspice with the kit models: the options test (one point of every bench against tolerances four times tighter), the functional test of all four banks and of a copy with two data pins crossed (`tests/test_function.py`), the comparison of the kept model cards with the full `.lib` section (`tests/test_models.py`), the delay cross-check, the small-signal capacitance cross-checks of a clock-gate pin and of a bank `Q` pin against the committed libraries, the energy cross-check against a kept waveform, one search of each of the four constrained edges of `sdlclkp_1` from two brackets, the setup and hold cross-check (two transients 2 ps either side of one committed setup and one hold value), the runt low pulse of `dlclkp_4` at 0.06 ns slew on the kit's cell file (156 ps must fail the still rule, 171 ps must pass), the committed low-pulse values of `dlclkp_4` against a search at 0.06 and 0.084 ns, and the own check's confirmation of one committed entry moved by 10 ps either way on the kit's cell file. Icarus Verilog gives the expected values of the functional test.
+2. `sample`: the CI sample, characterised afresh into `build/` with two workers. It is both clock gates at `tt_027C_1v80`, all arcs with every setup, hold and pulse-width table, and every pin capacitance of both banks. A constraint entry whose value is committed in `lib/tt_027C_1v80/*.json` is confirmed on the characterisation decks (it passes at that lattice point and fails one step on the unsafe side, in every search it merges) and searched only when it does not confirm; new points are searched from their default bracket. `drubank characterise` then writes both libraries with the current writer, `drubank_cells_tt_027C_1v80.lib` and `drubank_macros_tt_027C_1v80.lib`, taking committed values for any part the sample did not make.
+3. `check`: `drubank check-constraints`, the own constraint check, on `build/lib/tt_027C_1v80/drubank_cells_tt_027C_1v80.lib` and on the committed `lib/tt_027C_1v80/drubank_cells_tt_027C_1v80.lib`, on decks that include the kit's own cell file. Every written entry of every setup, hold and pulse-width table of both clock gates must pass 2 ps on its safe side and fail 3 ps on its unsafe side (in every search an entry merges, at least one failing), and each table is searched again at the unseen points of `decks/header.sp` from the library's interpolated value plus and minus 8 ps, where an arc class may miss by 5 ps at most. A table that `signoff/pending` lists as left out must be absent and is not judged. The step writes `build/reports/constraints_unseen.txt` and `constraints_unseen_committed.txt`. There are no bank constraint tables yet, so CI confirms every written constraint entry of the project.
 4. `signoff`: `signoff run signoff/drubank.toml`, whole, on the libraries just built. Its `logic` check walks both banks from their assembled netlists and Verilog models, and it plants the faults listed there (`gclk_sense_inverted`, `gate_setup_swapped` and `doubled_length`, the last two caught by the own constraint check) and compares the rebuilt libraries with `lib/` through `[[rebuilt]]`.
 5. `pending`: a print of `signoff/pending`.
 
@@ -32,18 +32,18 @@ The other own checks of the Verification section are not built yet and stand in 
 
 ## Step timings on 2 cores
 
-The figures come from one run of `.ci/run` on a fresh clone of commit c71be25 with an empty HOME, pinned to two cores with `taskset -c 0,1` on this project's 8-core machine, while other work ran on the remaining cores. The sample now searches the setup, hold and pulse-width tables of both clock gates, each search from its committed value plus and minus 8 ps (14084 trials in 117 processes, model load 0.8 percent of 1302 s of ngspice time). With every constraint group in it, the sample took 1068 s on 2 cores (commit 486cc32, 20020 trials), past its 15 minutes, so the `SCE` groups of `sdlclkp_1` (`setup_rising` and `hold_rising`) are left out of the sample by whole tables (`SAMPLE_LEAVE` in the Makefile) and their committed values are written into the sample's library. The own constraint check still reads them. signoff's `faults` step now rebuilds the `GATE` setup of `sdlclkp_1` from the doubled-length copy.
+The figures come from one run of `.ci/run` on a fresh clone of commit c94a40d with an empty HOME, pinned to two cores with `taskset -c 0,1` on this project's 8-core machine, while lighter work ran on the remaining cores. The sample holds every constraint group of both clock gates again, the `SCE` groups of `sdlclkp_1` included. Each committed entry is confirmed with two trials (and the far reference of a pulse rule) in place of a search of about six, and the pulse-width trials run at the options study's scale 4 (11408 trials in 47 processes, model load 0.3 percent of 1390 s of ngspice time). An earlier pinned run of efbcbb3, whose still-rule pairs still ran their far reference, took 969 s for the sample (13202 trials).
 
 | step | time on 2 cores | budget |
 | --- | --- | --- |
-| install (venv and pip), the rest of the whole run | 16 s | 5 min with the unit tests |
-| `unit` (713 tests, two of them expected failures listed in `signoff/pending`) | 197 s | |
-| `sample` | 723 s | 15 min |
-| `check` (own constraint check, built and committed library) | 18 s | 10 min |
-| `signoff`, three faults included (`logic` 162 s, `arcs` 175 s, `faults` 179 s) | 355 s | 25 min |
-| whole `.ci/run` | 1309 s | 55 min |
+| install (venv and pip), the rest of the whole run | 20 s | 5 min with the unit tests |
+| `unit` (801 tests, two of them expected failures listed in `signoff/pending`) | 213 s | |
+| `sample` | 745 s | 15 min |
+| `check` (own constraint check on the built and the committed library, 938 entries confirmed and 28 unseen-point searches each) | 144 s | 10 min |
+| `signoff`, three faults included (`logic` 140 s, `arcs` 201 s, `faults` 331 s) | 534 s | 25 min |
+| whole `.ci/run` | 1656 s | 55 min |
 
-The install and unit steps together take 213 s, inside their 5 minutes. The sample's run identifiers were 0e3d6a5432b5 (cells) and d96ccc71b4dc (macros), the same as the committed libraries', so the searches from committed brackets reproduced every committed constraint value.
+The install and unit steps together take 233 s, inside their 5 minutes. The sample's run identifiers were 617f65cbd4b3 (cells) and d96ccc71b4dc (macros), the same as the committed libraries', so every committed constraint entry confirmed on the characterisation decks and the quarter probes added no index point. There are no bank constraint tables yet, so CI confirms every written constraint entry of the project.
 
 signoff's `logic` check on one bank, timed alone with `signoff run --only logic,liberty` on a library of that bank and pinned to two cores, took 115 s on `drubank_flop8` and 119 s on `drubank_latch8`.
 
@@ -51,7 +51,7 @@ signoff's `logic` check on one bank, timed alone with `signoff run --only logic,
 
 | path | contents |
 | --- | --- |
-| `drubank/` | the package: `assemble`, `models` (kept model cards), `decks`, `runner`, `characterise`, `search` (lattice bisection), `constraint` (setup and hold), `pulse_width`, `banks` (bank capacitance), `macros` (macro descriptions), `library`, `tables`, `liberty/`, `functional` (expected values from the Verilog models), `sequences`, `verify/` (function test and own constraint check), `cli` |
+| `drubank/` | the package: `assemble`, `models` (kept model cards), `decks`, `runner`, `corners` (corners and their kit header), `plans` (rounds of trial requests), `characterise` (the characteriser and the whole clock gate), `delay` (arcs, arc energy and load range), `capacitance`, `energy` (input pin energy), `leakage`, `search` (lattice bisection), `constraint` (setup and hold), `pulse_width`, `banks` (bank capacitance), `macros` (macro descriptions), `library` (table values and the written libraries), `runs` (run record), `tables`, `liberty/`, `functional` (expected values from the Verilog models), `sequences`, `verify/` (function test and own constraint check), `cli` |
 | `decks/` | `header.sp`, the charge integrator macros `charge.sp`, the bank templates `banks/`, the benches `bench/delay.sp`, `bench/pin_energy.sp`, `bench/capacitance.sp`, `bench/leakage.sp`, `bench/constraint.sp`, `bench/pulse_width.sp`, `bench/function.sp`, and `sequences.txt` |
 | `verilog/` | functional models of the banks and their twins |
 | `lib/` | committed Liberty, one folder per corner, each library beside the values its writer read (JSON) |
