@@ -20,7 +20,7 @@ unit:
 
 sample:
 	rm -rf build/cache build/tables build/lib build/run build/netlist
-	$(PYTHON) -m drubank characterise --corner tt_027C_1v80 --cells sdlclkp_1 dlclkp_4 --macros drubank_flop8 drubank_latch8 --jobs $(JOBS)
+	$(PYTHON) -m drubank characterise --corner tt_027C_1v80 --cells sdlclkp_1 dlclkp_4 --macros drubank_flop8 drubank_latch8 --sample-macros --jobs $(JOBS)
 
 check:
 	$(PYTHON) -m drubank check-constraints --corner tt_027C_1v80 --jobs $(JOBS)

@@ -2,11 +2,11 @@ import itertools
 import json
 import math
 
-from drubank import capacitance, constraint, decks, delay, energy, leakage, pulse_width
+from drubank import bank_delay, bank_leakage, banks, capacitance, constraint, decks, delay, energy, leakage, pulse_width
 from drubank.cells import clock_gate
 from drubank.corners import thresholds
 from drubank.liberty.header import unit_scale
-from drubank.plans import Request, together
+from drubank.plans import CharacterisationError, Request, together
 from drubank.runner import Batch
 
 
@@ -167,3 +167,27 @@ def group_plan(characteriser, name, entry):
         return pulse_width.group_plan(characteriser, cell, pulse_width.committed_values(entry))
     return constraint.group_plan(characteriser, cell, pin, timing_type.removesuffix("_rising"),
                                  constraint.committed_values(entry))
+
+
+# MACROS
+
+LEAKAGE_STATES = {"drubank_flop8": bank_leakage.leakage_plan}
+
+
+def macro_plan(characteriser, macro):
+    """Pin capacitances of a macro and, where its states are written, its leakage."""
+    if macro not in LEAKAGE_STATES:
+        return (yield from banks.capacitance_plan(characteriser, macro)), None
+    capacitances, states = yield from together(banks.capacitance_plan(characteriser, macro),
+                                               LEAKAGE_STATES[macro](characteriser, macro))
+    return capacitances, states
+
+
+def macro_group_plan(characteriser, name, sample=None):
+    """The plan of one measured arc group of a macro: whole, or, given its committed entry, one sample point."""
+    macro, pin, timing_type = name.split(".")
+    if (pin, timing_type) != ("CLK", "rising_edge"):
+        raise CharacterisationError(f"no plan for the macro group {name}")
+    if sample is None:
+        return bank_delay.bank_arcs_plan(characteriser, macro)
+    return bank_delay.sample_plan(characteriser, sample, macro)

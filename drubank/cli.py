@@ -2,8 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from drubank import assemble, banks, kit, library, runs
-from drubank.characterise import Characteriser, group_plan
+from drubank import assemble, kit, library, runs
+from drubank.characterise import Characteriser, group_plan, macro_group_plan, macro_plan
 from drubank.corners import CornerError, corner as find_corner, kit_header
 from drubank.plans import together
 from drubank.runner import Runner, RunError
@@ -14,6 +14,8 @@ DEFAULT_MACROS = ["drubank_flop8", "drubank_latch8"]
 
 
 def characterise(args):
+    if not args.cells and not args.macros:
+        raise ValueError("characterise needs at least one cell or macro")
     corner = find_corner(args.corner)
     header = kit_header(corner)
     build = Path(args.build)
@@ -27,23 +29,33 @@ def characterise(args):
     # all cells and macros of the corner advance through their rounds together
     committed = ({} if args.default_brackets
                  else library.read_values(library.values_path(library.COMMITTED, "cells", corner)))
+    committed_macros = library.read_values(library.values_path(library.COMMITTED, "macros", corner))
     chosen = constraint_groups(args.cells, args.only, args.leave)
     cells = [] if args.only else args.cells
     macros = [] if args.only else args.macros
     plans = [characteriser.clock_gate_plan(cell, kit.area(cell)) for cell in cells]
-    plans += [banks.capacitance_plan(characteriser, macro) for macro in macros]
+    plans += [macro_plan(characteriser, macro) for macro in macros]
+    arcs = [(macro, group) for macro in macros for group in library.macro_groups(macro)]
+    unsampled = [group for _, group in arcs if args.sample_macros and group not in committed_macros]
+    if unsampled:
+        raise ValueError(f"--sample-macros needs committed tables of {', '.join(unsampled)}")
+    plans += [macro_group_plan(characteriser, group, committed_macros.get(group) if args.sample_macros else None)
+              for _, group in arcs]
     plans += [group_plan(characteriser, name, committed.get(name)) for name in chosen]
     results = characteriser.drive(together(*plans))
     for model in results[:len(cells)]:
         refinement = library.split_refinement(model)
         print(library.write_json(folder / f"{model['cell']}.json", {"model": model, "refinement": refinement}))
-    for macro, capacitances in zip(macros, results[len(cells):len(cells) + len(macros)]):
-        print(library.write_json(folder / f"{macro}.json", library.macro_entry(macro, capacitances)))
-    for name, (group, refinement) in zip(chosen, results[len(cells) + len(macros):]):
+    for macro, (capacitances, states) in zip(macros, results[len(cells):len(cells) + len(macros)]):
+        print(library.write_json(folder / f"{macro}.json", library.macro_entry(macro, capacitances, states)))
+    start = len(cells) + len(macros)
+    for (_, group), (measured, refinement) in zip(arcs, results[start:start + len(arcs)]):
+        print(library.write_json(folder / f"{group}.json", {"arcs": measured, "refinement": refinement}))
+    for name, (group, refinement) in zip(chosen, results[start + len(arcs):]):
         print(library.write_json(folder / f"{name}.json", {"group": group, "refinement": refinement}))
     print(f"{runner.simulated} trials in {runner.started} ngspice processes, model load {runs.share_text(runner)}")
 
-    identifiers = [library.write_cells_library(corner, header, build, args.cells)]
+    identifiers = [library.write_cells_library(corner, header, build, args.cells)] if args.cells else []
     if args.macros:
         identifiers.append(library.write_macros_library(corner, header, build, args.macros))
     runs.record_run(args, corner, build, " ".join(identifiers), runner)
@@ -114,7 +126,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     run = commands.add_parser("characterise", help="characterise cells at one corner into build/tables")
     run.add_argument("--corner", default="tt_027C_1v80")
-    run.add_argument("--cells", nargs="+", default=DEFAULT_CELLS)
+    run.add_argument("--cells", nargs="*", default=DEFAULT_CELLS)
     run.add_argument("--macros", nargs="*", default=DEFAULT_MACROS)
     run.add_argument("--jobs", type=int, default=2)
     run.add_argument("--only", nargs="+", metavar="CELL/PIN/TIMING_TYPE",
@@ -123,6 +135,8 @@ def main(argv=None):
                      help="search every constraint group but these, whose values come from lib/")
     run.add_argument("--default-brackets", action="store_true",
                      help="start every search from its default bracket, not from the committed value")
+    run.add_argument("--sample-macros", action="store_true",
+                     help="measure one point of each macro arc against its committed tables, which give the rest")
     run.add_argument("--build", default="build")
     write = commands.add_parser("liberty", help="write the Liberty of one corner from build/tables and lib/")
     write.add_argument("--corner", default="tt_027C_1v80")

@@ -103,21 +103,30 @@ def max_load(characteriser, cell, related, output, side):
 
 
 def load_plan(characteriser, cell, related, output, side, alongside=None):
-    # One sweep brackets the load, and the interpolated load is checked in the next round.
-    # The plan from alongside(load) starts in that same round and is dropped when the check fails.
+    def slews(points, settle=SETTLE):
+        [figures] = yield from switching_plan(characteriser, cell, related, output, [(side, points)], settle)
+        return [max(f["rise_transition"], f["fall_transition"]) for f in figures]
+    return (yield from load_search(characteriser, cell.name, slews, alongside))
+
+
+def load_search(characteriser, name, slews, alongside=None):
+    """The load at which the output slew reaches the limit at the largest input slew.
+
+    slews(points, settle) is a plan giving the largest output slew at each point. One sweep brackets
+    the load, and the interpolated load is checked in the next round. The plan from alongside(load)
+    starts in that same round and is dropped when the check fails."""
     limit = characteriser.max_transition
     slew = characteriser.settings["slews"][-1]
-    [figures] = yield from switching_plan(characteriser, cell, related, output,
-                                          [(side, [(slew, load) for load in LOAD_SWEEP])], SWEEP_SETTLE)
-    points = [(load, max(f["rise_transition"], f["fall_transition"])) for load, f in zip(LOAD_SWEEP, figures)]
+    reached_slews = yield from slews([(slew, load) for load in LOAD_SWEEP], SWEEP_SETTLE)
+    points = list(zip(LOAD_SWEEP, reached_slews))
     error = None
     for _ in range(LOAD_SEARCH_STEPS):
         guess = crossing(points, limit)
         if guess is None:
-            raise CharacterisationError(f"{cell.name}: output slew does not change with load")
+            raise CharacterisationError(f"{name}: output slew does not change with load")
         guess = float(f"{guess:.4g}")
         if not guess > 0:
-            raise CharacterisationError(f"{cell.name}: load search left the positive range ({guess})")
+            raise CharacterisationError(f"{name}: load search left the positive range ({guess})")
         known = dict(points)
         if guess in known:
             error = abs(known[guess] - limit) / limit
@@ -125,7 +134,7 @@ def load_plan(characteriser, cell, related, output, side, alongside=None):
                 result = (yield from alongside(guess)) if alongside else None
                 return guess, result
             break
-        check = switching_plan(characteriser, cell, related, output, [(side, [(slew, guess)])])
+        check = slews([(slew, guess)])
         partner = alongside(guess) if alongside else None
         check_requests = next(check)
         partner_requests = next(partner) if partner else []
@@ -133,8 +142,7 @@ def load_plan(characteriser, cell, related, output, side, alongside=None):
         try:
             check.send(measured[:len(check_requests)])
         except StopIteration as stop:
-            [[figure]] = stop.value
-        reached = max(figure["rise_transition"], figure["fall_transition"])
+            [reached] = stop.value
         error = abs(reached - limit) / limit
         if error <= SLEW_LIMIT_SHARE:
             result = (yield from resume(partner, measured[len(check_requests):])) if partner else None
@@ -143,8 +151,8 @@ def load_plan(characteriser, cell, related, output, side, alongside=None):
             partner.close()
         points.append((guess, reached))
     if error is None:
-        raise CharacterisationError(f"{cell.name}: load search found no new load to check")
-    raise CharacterisationError(f"{cell.name}: load search ended {error:.1%} from the slew limit")
+        raise CharacterisationError(f"{name}: load search found no new load to check")
+    raise CharacterisationError(f"{name}: load search ended {error:.1%} from the slew limit")
 
 
 def load_index(characteriser, load_max):

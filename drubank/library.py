@@ -215,18 +215,53 @@ def write_both(kind, option, corner, header, build, models, entries, sources):
 
 # MACROS
 
-def macro_entry(macro, capacitances):
-    return {"area": macro_area(macro), "capacitances": capacitances}
+def macro_entry(macro, capacitances, leakage=None):
+    entry = {"area": macro_area(macro), "capacitances": capacitances}
+    if leakage is not None:
+        entry["leakage"] = leakage
+    return entry
 
 
-def macro_models(entries):
-    return [functional_model(name, entry["capacitances"], entry["area"]) for name, entry in sorted(entries.items())]
+# measured arc groups of each macro, each an entry of its own
+MACRO_GROUPS = {"drubank_flop8": ("CLK.rising_edge",)}
 
 
-def write_macros_library(corner, header, build, macros, committed=COMMITTED):
+def macro_groups(macro):
+    return [f"{macro}.{group}" for group in MACRO_GROUPS.get(macro, ())]
+
+
+def macro_models(entries, corner):
+    """Models of the macros among the entries, each with its arc groups, less any group that missed its bound."""
+    models, missed = [], []
+    for name in sorted(name for name in entries if name in MACROS):
+        entry = entries[name]
+        arcs = None
+        for group_name in macro_groups(name):
+            group = entries[group_name]
+            refinement = group["refinement"]
+            if refinement["missed"]:
+                worst = max(refinement["worst"].items(), key=lambda item: item[1]["size"])
+                pin, timing_type = group_name.split(".")[1:]
+                missed.append((missed_key(name, corner.name, pin, timing_type),
+                               f"{name} {pin} {timing_type} misses its bound by {worst[1]['size']:.2f} times on "
+                               f"{worst[0]} ({worst[1]['error']:.3g} SI units) at {refinement['points']} points"))
+            else:
+                arcs = group["arcs"]
+        models.append(functional_model(name, entry["capacitances"], entry["area"], arcs, entry.get("leakage")))
+    return models, missed
+
+
+def write_macros_library(corner, header, build, macros, committed=COMMITTED, pending=PENDING):
     unknown = [macro for macro in macros if macro not in MACROS]
     if unknown:
         raise LibraryError(f"no Liberty view for {', '.join(unknown)}; the macros are {', '.join(MACROS)}")
-    entries, sources = gather(macros, Path(build) / "tables" / corner.name, values_path(committed, "macros", corner))
-    return write_both("macros", f"--macros {' '.join(sorted(macros))}", corner, header, build, macro_models(entries),
-                      entries, sources)
+    names = [name for macro in macros for name in (macro, *macro_groups(macro))]
+    entries, sources = gather(names, Path(build) / "tables" / corner.name, values_path(committed, "macros", corner))
+    models, missed = macro_models(entries, corner)
+    listed = pending_keys(pending)
+    for key, text in missed:
+        print(f"left out of the library: {text} ({key})")
+    unlisted = [key for key, _ in missed if key not in listed]
+    if unlisted:
+        raise RuntimeError(f"{len(unlisted)} parts missed their bound and are not in {pending}: {', '.join(unlisted)}")
+    return write_both("macros", f"--macros {' '.join(sorted(macros))}", corner, header, build, models, entries, sources)

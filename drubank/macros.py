@@ -74,9 +74,51 @@ def latch_model():
 BEHAVIOUR = {"drubank_flop8": flop_model, "drubank_latch8": latch_model}
 
 
+# CLOCK ARCS
+# The when of each arc is every state in which CLK moves the output; sdf_cond says the same in SDF.
+CLOCK_ARCS = {
+    "drubank_flop8": {
+        "Q": ("(GATE|SCE)&!TE_B", "(GATE == 1'b1 || SCE == 1'b1) && TE_B == 1'b0"),
+        "SO": ("GATE|SCE", "GATE == 1'b1 || SCE == 1'b1"),
+    },
+}
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def output_port(bench_node):
+    """q3 is Q[3] and so is SO."""
+    return f"Q[{bench_node[1:]}]" if bench_node[1:].isdigit() else bench_node.upper()
+
+
+def clock_arcs(name, arcs):
+    """Timing group, max_capacitance and max_transition of every output CLK moves."""
+    if name not in CLOCK_ARCS:
+        raise ModelError(f"{name} has no clock arcs to write")
+    if not isinstance(arcs, dict) or "tables" not in arcs:
+        raise ModelError(f"{name} clock arcs carry no tables: {arcs!r}")
+    conditions = CLOCK_ARCS[name]
+    wanted = {*bus_bits("Q"), *(pin for pin in conditions if pin != "Q")}
+    given = {output_port(pin): tables for pin, tables in arcs["tables"].items()}
+    if set(given) != wanted:
+        raise ModelError(f"{name} clock arcs cover {', '.join(sorted(given))}, not {', '.join(sorted(wanted))}")
+    pins = {}
+    for port, tables in given.items():
+        if set(tables) != set(DELAY_TABLES):
+            raise ModelError(f"{name} clock arc to {port} holds {', '.join(sorted(tables))}, "
+                             f"not {', '.join(DELAY_TABLES)}")
+        when, sdf_cond = conditions["Q" if port.startswith("Q[") else port]
+        pins[port] = {
+            "max_capacitance": arcs["max_capacitance"], "max_transition": arcs["max_transition"],
+            "timing": [{"related_pin": "CLK", "timing_type": "rising_edge", "timing_sense": "non_unate",
+                        "when": when, "sdf_cond": sdf_cond, "index_1": arcs["index_1"], "index_2": arcs["index_2"],
+                        **tables}],
+        }
+    return pins
+
+
 # MODEL
 
-def functional_model(name, capacitances, area):
+def functional_model(name, capacitances, area, arcs=None, leakage=None):
     if name not in MACROS:
         raise ModelError(f"{name!r} is not a macro; the macros are {', '.join(sorted(MACROS))}")
     macro = MACROS[name]
@@ -96,6 +138,7 @@ def functional_model(name, capacitances, area):
                              f"fall_capacitance: {entry!r}")
 
     behaviour = BEHAVIOUR[name]()
+    timed = clock_arcs(name, arcs) if arcs is not None else {}
     pins = {}
     for port in macro.ports:
         if port in SUPPLIES:
@@ -105,6 +148,7 @@ def functional_model(name, capacitances, area):
             pin["clock"] = True
         pin.update(behaviour["pins"].get(port, {}))
         pin.update(capacitances.get(port, {}))
+        pin.update(timed.get(port, {}))
         pins[port] = pin
 
     model = {
@@ -119,4 +163,8 @@ def functional_model(name, capacitances, area):
         "pins": pins,
     }
     model.update((key, value) for key, value in behaviour.items() if key != "pins")
+    if leakage is not None:
+        if not isinstance(leakage, dict) or set(leakage) != {"leakage", "cell_leakage_power"}:
+            raise ModelError(f"{name} leakage is not exactly its states and cell_leakage_power: {leakage!r}")
+        model.update(leakage)
     return model

@@ -23,6 +23,7 @@ def record_run(args, corner, build, identifier, runner):
     only = f" --only {' '.join(args.only)}" if getattr(args, "only", None) else ""
     only += f" --leave {' '.join(args.leave)}" if getattr(args, "leave", None) else ""
     brackets = " --default-brackets" if getattr(args, "default_brackets", False) else ""
+    brackets += " --sample-macros" if getattr(args, "sample_macros", False) else ""
     row = [identifier, f"drubank characterise --corner {corner.name} --cells {' '.join(args.cells)}{macros}"
                        f"{only}{brackets} --jobs {args.jobs}",
            commit or "none", corner.name, args.jobs, f"{cpu:.0f}", runner.started,

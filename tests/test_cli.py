@@ -26,3 +26,15 @@ def test_leave_drops_named_groups():
     assert len(chosen) == 6 and not any(".SCE." in name for name in chosen)
     with pytest.raises(ValueError, match="--leave names no constraint group"):
         cli.constraint_groups(["dlclkp_4"], leave=["dlclkp_4/SCE/setup_rising"])
+
+
+def test_characterise_needs_a_cell_or_a_macro(tmp_path, capsys):
+    assert cli.main(["characterise", "--cells", "--macros", "--build", str(tmp_path)]) == 1
+    assert "needs at least one cell or macro" in capsys.readouterr().err
+
+
+def test_sample_macros_needs_committed_tables(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(cli.library, "COMMITTED", tmp_path / "lib")
+    assert cli.main(["characterise", "--cells", "--macros", "drubank_flop8", "--sample-macros",
+                     "--build", str(tmp_path / "build")]) == 1
+    assert "--sample-macros needs committed tables of drubank_flop8.CLK.rising_edge" in capsys.readouterr().err

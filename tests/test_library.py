@@ -24,6 +24,25 @@ def made_up_entry(macro, offset):
     return library.macro_entry(macro, capacitances)
 
 
+def made_up_arcs(offset=0.0, missed=False):
+    # test values only: a 2 by 2 table whose corners all differ, each output its own
+    index_1, index_2 = [10e-12, 100e-12], [1e-15, 50e-15]
+    outputs = [f"q{i}" for i in range(8)] + ["so"]
+    tables = {pin: {name: [[(400 + 10 * k + n + offset + 3 * a + 7 * b) * 1e-12 for b in range(2)] for a in range(2)]
+                    for n, name in enumerate(macros.DELAY_TABLES)} for k, pin in enumerate(outputs)}
+    worst = {f"{pin}/{name}": {"size": 1.4 if missed else 0.3, "error": 1.7e-12} for pin in outputs
+             for name in macros.DELAY_TABLES}
+    return {"arcs": {"index_1": index_1, "index_2": index_2, "tables": tables, "max_capacitance": 50e-15,
+                     "max_transition": 1.5e-9},
+            "refinement": {"missed": missed, "worst": worst, "points": [2, 2]}}
+
+
+def made_up_entries(offset=0.0):
+    entries = {macro: made_up_entry(macro, offset) for macro in macros.MACROS}
+    entries.update((group, made_up_arcs(offset)) for macro in macros.MACROS for group in library.macro_groups(macro))
+    return entries
+
+
 def commit(folder, entries):
     library.write_json(library.values_path(folder, "macros", CORNER), {"entries": entries})
 
@@ -33,7 +52,8 @@ def written(build):
 
 
 def test_library_from_committed_values_alone(tmp_path, header):
-    entries = {macro: made_up_entry(macro, k) for k, macro in enumerate(macros.MACROS)}
+    entries = made_up_entries()
+    entries["drubank_latch8"] = made_up_entry("drubank_latch8", 1)
     commit(tmp_path / "lib", entries)
     run = library.write_macros_library(CORNER, header, tmp_path / "build", list(macros.MACROS), tmp_path / "lib")
     text = written(tmp_path / "build")
@@ -44,7 +64,7 @@ def test_library_from_committed_values_alone(tmp_path, header):
 
 
 def test_writer_change_reaches_a_library_from_committed_values(tmp_path, header, monkeypatch):
-    commit(tmp_path / "lib", {macro: made_up_entry(macro, 0) for macro in macros.MACROS})
+    commit(tmp_path / "lib", made_up_entries())
     library.write_macros_library(CORNER, header, tmp_path / "before", list(macros.MACROS), tmp_path / "lib")
     monkeypatch.setattr(macros, "flop_next_state", lambda i: f"(SCE&SCD)|(!SCE&GATE&D[{i}])|(!SCE&!GATE&IQ{i})")
     library.write_macros_library(CORNER, header, tmp_path / "after", list(macros.MACROS), tmp_path / "lib")
@@ -53,7 +73,7 @@ def test_writer_change_reaches_a_library_from_committed_values(tmp_path, header,
 
 
 def test_fresh_table_takes_the_place_of_the_committed_value(tmp_path, header):
-    commit(tmp_path / "lib", {macro: made_up_entry(macro, 0) for macro in macros.MACROS})
+    commit(tmp_path / "lib", made_up_entries())
     fresh = made_up_entry("drubank_latch8", 0.5)
     library.write_json(tmp_path / "build" / "tables" / CORNER.name / "drubank_latch8.json", fresh)
     library.write_macros_library(CORNER, header, tmp_path / "build", list(macros.MACROS), tmp_path / "lib")
@@ -63,7 +83,9 @@ def test_fresh_table_takes_the_place_of_the_committed_value(tmp_path, header):
 
 
 def test_macro_without_any_value_fails(tmp_path, header):
-    commit(tmp_path / "lib", {"drubank_flop8": made_up_entry("drubank_flop8", 0)})
+    entries = made_up_entries()
+    del entries["drubank_latch8"]
+    commit(tmp_path / "lib", entries)
     with pytest.raises(LibraryError, match="drubank_latch8 has no fresh table"):
         library.write_macros_library(CORNER, header, tmp_path / "build", list(macros.MACROS), tmp_path / "lib")
     assert not (tmp_path / "build" / "lib").exists()
@@ -77,6 +99,46 @@ def test_garbled_committed_values_fail(tmp_path, header):
         library.write_macros_library(CORNER, header, tmp_path / "build", list(macros.MACROS), tmp_path / "lib")
     path.write_text('{"drubank_flop8": {}}')
     with pytest.raises(LibraryError, match="no entries mapping"):
+        library.write_macros_library(CORNER, header, tmp_path / "build", list(macros.MACROS), tmp_path / "lib")
+
+
+def test_clock_arcs_of_every_output_are_written_with_their_condition(tmp_path, header):
+    commit(tmp_path / "lib", made_up_entries())
+    library.write_macros_library(CORNER, header, tmp_path / "build", list(macros.MACROS), tmp_path / "lib")
+    text = written(tmp_path / "build")
+    flop = text[text.index('cell ("drubank_flop8")'):text.index('cell ("drubank_latch8")')]
+    assert flop.count("timing_type : rising_edge") == 9
+    assert flop.count('when : "(GATE|SCE)&!TE_B"') == 8
+    assert flop.count('when : "GATE|SCE"') == 1
+    assert "sdf_cond : \"(GATE == 1'b1 || SCE == 1'b1) && TE_B == 1'b0\"" in flop
+    q3 = flop[flop.index('pin ("Q[3]")'):flop.index('pin ("Q[2]")')]
+    # bit 3 is output k = 3 of the made-up tables; its cell_rise ends 400 + 30 + 3 + 7 ps
+    rise = q3[q3.index("cell_rise"):q3.index("cell_fall")]
+    assert '"0.43, 0.437"' in rise and '"0.433, 0.44"' in rise
+    assert "max_capacitance : 0.05;" in q3
+
+
+def test_clock_arcs_that_miss_are_left_out_and_must_be_listed(tmp_path, header):
+    entries = made_up_entries()
+    entries["drubank_flop8.CLK.rising_edge"] = made_up_arcs(missed=True)
+    commit(tmp_path / "lib", entries)
+    pending = tmp_path / "pending"
+    pending.write_text("# nothing listed\n")
+    with pytest.raises(RuntimeError, match="design:missed:drubank_flop8/tt_027C_1v80/CLK/rising_edge"):
+        library.write_macros_library(CORNER, header, tmp_path / "build", list(macros.MACROS), tmp_path / "lib",
+                                     pending=pending)
+    pending.write_text("design:missed:drubank_flop8/tt_027C_1v80/CLK/rising_edge  test row\n")
+    library.write_macros_library(CORNER, header, tmp_path / "build", list(macros.MACROS), tmp_path / "lib",
+                                 pending=pending)
+    text = written(tmp_path / "build")
+    assert "rising_edge" not in text[text.index('cell ("drubank_flop8")'):text.index('cell ("drubank_latch8")')]
+
+
+def test_macro_without_its_clock_arcs_fails(tmp_path, header):
+    entries = made_up_entries()
+    del entries["drubank_flop8.CLK.rising_edge"]
+    commit(tmp_path / "lib", entries)
+    with pytest.raises(LibraryError, match="drubank_flop8.CLK.rising_edge has no fresh table"):
         library.write_macros_library(CORNER, header, tmp_path / "build", list(macros.MACROS), tmp_path / "lib")
 
 

@@ -9,7 +9,7 @@ from conftest import kit_liberty, opensta_report, yosys_reads
 
 from drubank import assemble
 from drubank.liberty import ModelError, read_header, write_library
-from drubank.macros import MACROS, functional_model
+from drubank.macros import DELAY_TABLES, MACROS, functional_model
 
 CORNER = "tt_027C_1v80"
 LIBRARY = "drubank_macros_test"
@@ -249,3 +249,63 @@ def test_models_are_independent():
     second = functional_model("drubank_flop8", made_up_capacitances("drubank_flop8"), 1.0)
     assert second["pins"]["Q[0]"]["function"] == "IQ0"
     assert second["buses"]["Q"]["three_state"] == "TE_B"
+
+
+# CLOCK ARCS AND LEAKAGE
+
+def made_up_arcs():
+    # test values only: every output its own, each table's corners all different
+    outputs = [f"q{i}" for i in range(8)] + ["so"]
+    tables = {pin: {name: [[(400 + 10 * k + n + 3 * a + 7 * b) * 1e-12 for b in range(2)] for a in range(2)]
+                    for n, name in enumerate(DELAY_TABLES)} for k, pin in enumerate(outputs)}
+    return {"index_1": [10e-12, 100e-12], "index_2": [1e-15, 50e-15], "tables": tables,
+            "max_capacitance": 50e-15, "max_transition": 1.5e-9}
+
+
+MADE_UP_LEAKAGE = {"leakage": [{"when": "!CLK&GATE&!TE_B&Q[0]", "value": 2.1e-10},
+                               {"when": "!CLK&!GATE&!TE_B&!Q[0]", "value": 1.9e-10}],
+                   "cell_leakage_power": 2.0e-10}
+
+
+@pytest.fixture(scope="module")
+def timed(tmp_path_factory, header):
+    flop = functional_model("drubank_flop8", made_up_capacitances("drubank_flop8"), AREA["drubank_flop8"],
+                            made_up_arcs(), MADE_UP_LEAKAGE)
+    return write_library(tmp_path_factory.mktemp("timed") / "timed.lib", LIBRARY, header, [flop], COMMENT)
+
+
+def test_opensta_reads_the_clock_arcs(tmp_path, timed):
+    output = opensta_report(tmp_path, timed, LIBRARY, ["drubank_flop8"])
+    assert "Q[0]" in output
+    text = timed.read_text()
+    assert text.count("timing_type : rising_edge") == 9
+    assert text.count("leakage_power ()") == 2 and "cell_leakage_power : 0.2;" in text
+
+
+def test_yosys_reads_the_clock_arcs(tmp_path, timed):
+    yosys_reads(tmp_path, timed, 1)
+
+
+def test_clock_arcs_must_cover_every_output():
+    arcs = made_up_arcs()
+    del arcs["tables"]["so"]
+    with pytest.raises(ModelError, match="clock arcs cover"):
+        functional_model("drubank_flop8", made_up_capacitances("drubank_flop8"), 1.0, arcs)
+
+
+def test_clock_arc_without_a_table_fails():
+    arcs = made_up_arcs()
+    del arcs["tables"]["q3"]["fall_transition"]
+    with pytest.raises(ModelError, match="clock arc to Q\\[3\\] holds"):
+        functional_model("drubank_flop8", made_up_capacitances("drubank_flop8"), 1.0, arcs)
+
+
+def test_latch_bank_has_no_clock_arcs_yet():
+    with pytest.raises(ModelError, match="drubank_latch8 has no clock arcs"):
+        functional_model("drubank_latch8", made_up_capacitances("drubank_latch8"), 1.0, made_up_arcs())
+
+
+def test_garbled_leakage_fails():
+    with pytest.raises(ModelError, match="leakage is not exactly"):
+        functional_model("drubank_flop8", made_up_capacitances("drubank_flop8"), 1.0, None,
+                         {"leakage": MADE_UP_LEAKAGE["leakage"]})

@@ -150,3 +150,18 @@ def test_pulse_width_bench(scales):
         runs.append({"reference_delay": reference, **values})
     misses = compare(*runs, "V", delays=("reference_delay", "delay"))
     assert not misses, "tighter tolerances move " + "; ".join(misses)
+
+
+def test_bank_delay_bench(tmp_path):
+    from drubank import bank_delay
+    runs = []
+    for scale in (1, TIGHTER):
+        build = tmp_path / f"scale-{scale}"
+        chosen = corner(CORNER)
+        netlists = {path.stem: path.resolve() for path in assemble.assemble_macros(["drubank_flop8"], build / "assembled")}
+        bench = Characteriser.from_header(chosen, Runner(build, jobs=1), netlists, kit_header(chosen), scale)
+        bank = bank_delay.flop_bank()
+        [[point]] = bench.drive(bank_delay.switching_plan(bench, bank, bank_delay.CLOCKED[:1], [(SLEW, LOAD)]))
+        runs.append({f"{pin} {name}": value for pin in ("q0", "q7", "so") for name, value in point[pin].items()})
+    misses = compare(*runs, "s", delays=tuple(runs[0]))
+    assert not misses, "tighter tolerances move " + "; ".join(misses)

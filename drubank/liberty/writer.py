@@ -48,7 +48,8 @@ PIN_KEYS = {"direction", "clock", "attributes", "capacitance", "rise_capacitance
             "max_capacitance", "max_transition", "function", "state_function", "three_state",
             "internal_node", "timing", "internal_power"}
 WRITTEN_PIN_ATTRIBUTES = PIN_KEYS | {"power_down_function", "related_power_pin", "related_ground_pin"}
-TIMING_KEYS = {"related_pin", "related_output_pin", "timing_type", "timing_sense", "when", "index_1", "index_2",
+TIMING_KEYS = {"related_pin", "related_output_pin", "timing_type", "timing_sense", "when", "sdf_cond", "index_1",
+               "index_2",
                *DELAY_TABLES, *CONSTRAINT_TABLES, *(f"{name}_index_1" for name in CONSTRAINT_TABLES)}
 POWER_KEYS = {"related_pin", "when", "index_1", "index_2", *POWER_TABLES}
 
@@ -395,6 +396,10 @@ def _write_timing(text, tables, arcs, pins, where):
             raise ModelError(f"{arc_where} related_pin {arc['related_pin']} is not a pin of the cell")
         if "when" in arc:
             _text(arc["when"], f"{arc_where} when")
+        if "sdf_cond" in arc:
+            if "when" not in arc:
+                raise ModelError(f"{arc_where} has an sdf_cond but no when")
+            _text(arc["sdf_cond"], f"{arc_where} sdf_cond")
         key = _timing_order(arc)
         if key in seen:
             raise ModelError(f"{arc_where} repeats the arc {key}")
@@ -434,6 +439,8 @@ def _write_timing(text, tables, arcs, pins, where):
                 text.attribute("related_output_pin", _quote(arc["related_output_pin"]))
             if "when" in arc:
                 text.attribute("when", _quote(arc["when"]))
+            if "sdf_cond" in arc:
+                text.attribute("sdf_cond", _quote(arc["sdf_cond"]))
             tables.write(text, arc, kind, names, arc_where, one_axis=timing_type in PULSE_ARCS)
 
 
