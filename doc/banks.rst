@@ -126,6 +126,17 @@ with ngspice's ``rusage all``.
 The flop bank program switches every flop in most steps, so a 5 ns flop
 bank trial is expected near 2.6 s, about twice the architecture's 1.2 s.
 
+A delay trial of ``decks/bench/bank_delay.sp`` (two ``CLK`` edges, every bit
+toggling on each) was timed at the header's options on a machine whose ngspice
+ran the CI sample of commit ``d6dc530`` 1.85 times slower than the machine of
+the table above (2571 s of ngspice time for the same 11408
+trials, against 1390 s). One process of three trials at 53 ps and 5 fF, one
+per clocked side state, took 45 s on one core; a deck holding only the
+header and the netlist took 5.3 s to load and solve its operating point, so
+one trial costs about 13 s there. One trial at 53 ps ``CLK`` slew and 10 ns of
+settling after each edge took 2 s longer than with 1 ns, so the settling time
+costs little and the edges most.
+
 Pin capacitance
 ---------------
 
@@ -180,6 +191,90 @@ below the small-signal figure and below a transient that starts from the
 settled operating point, because the write leaves the ``ebufn_2`` node
 ``a_320_309#`` near 0.75 V, where it settles to 0.47 V over a much longer
 time. That miss is listed in ``signoff/pending``.
+
+Clock arcs of drubank_flop8
+---------------------------
+
+``drubank.bank_delay`` measures ``CLK`` to every ``Q[i]`` and to ``SO`` on
+``decks/bench/bank_delay.sp`` from the assembled netlist, all nine outputs in
+one transient. Each trial gives two ``CLK`` rises with the ramp of its table
+slew, ``period`` apart, and the same load on every output.
+
+- Each register's slave latch starts at the word ``10101010`` (bit ``i`` at
+  ``i`` mod 2) through ``.ic`` on the ``sdfxtp_1`` nodes ``a_1349_413#``
+  (the level ``Q`` follows) and ``a_1520_315#``, with ``CLK`` low, so no
+  write comes before the measured edges.
+- ``D[i]`` holds the inverse of that bit up to the first edge and the bit
+  itself after it; ``SCD`` does the same for bit 0. Every output so toggles
+  on both edges, rising on one and falling on the other, in every side state:
+  with ``SCE`` low each bit takes ``D[i]``, with ``SCE`` high its scan
+  predecessor.
+- Each output must hold its rail within 10 percent of VDD over the whole of
+  three windows (``MAX`` and ``MIN``): before the first edge, from the first
+  edge plus 5 ns to the second, and for 1 ns from the second edge plus 5 ns.
+  A trial that breaks one fails its run.
+
+The arcs are measured in the three states in which ``CLK`` moves the outputs,
+``GATE&!SCE``, ``!GATE&SCE`` and ``GATE&SCE``, all with ``TE_B`` low, and
+each table takes the largest figure of the three at each point. They are
+written as one ``rising_edge`` group per output, ``when :
+"(GATE|SCE)&!TE_B"`` on ``Q[i]`` and ``when : "GATE|SCE"`` on ``SO``, each
+with its ``sdf_cond``, so the ``when`` is every state in which the output can
+switch. The load index runs from 0.5 fF to the load at which an output slew
+reaches ``default_max_transition`` at 1.5 ns ``CLK`` slew, found by a sweep of
+15 loads and one check, and is written as ``max_capacitance`` on every output.
+
+In the CI sample (``--sample-macros``) the arcs are measured at one grid point,
+the middle of both indexes, in the three states. Each figure must agree with
+the committed table there within 0.5 percent or 0.5 ps, the spread the options
+study allows between two runs of one deck, or the sample fails; the committed
+tables, with that point from the sample, are written.
+
+Run ``28a67198fc11`` (commit ``71ec681``, ``reports/runs.csv``) wrote the
+committed tables: 500 trials in 13 processes, 11249 s of ngspice time, one
+refinement round to 7 by 7 with no miss (worst interval size 0.38 of the
+bound, largest spread between side states 1.19 ps), ``max_capacitance``
+138.2 fF. Figures at three diagonal points of the grid, in ps:
+
+===================  ==================  ===================  ====================
+table                10 ps, 0.5 fF       122 ps, 8.3 fF       1500 ps, 138.2 fF
+===================  ==================  ===================  ====================
+``Q[0]`` cell_rise   447.1               543.5                1643.4
+``Q[0]`` cell_fall   438.5               500.8                935.3
+``Q[0]`` rise slew   24.2                108.3                1499.8
+``Q[0]`` fall slew   16.7                44.1                 506.0
+``SO`` cell_rise     446.7               543.1                1643.0
+``SO`` cell_fall     439.1               501.5                936.0
+===================  ==================  ===================  ====================
+
+Even and odd bits differ by 0.4 to 0.6 ps in ``cell_rise`` and ``cell_fall``,
+since they toggle in opposite directions on each edge; ``SO`` follows ``Q[7]``.
+
+Leakage states of drubank_flop8
+-------------------------------
+
+``drubank.bank_leakage`` runs ``decks/bench/bank_leakage.sp`` for 1 ms per
+state, with ``gmin`` at 1e-15 S as for the cells. Each trial first writes the
+word (``GATE`` high from 0.2 to 1.5 ns, one ``CLK`` pulse from 0.6 to 1.2 ns,
+``D`` at the word), then moves ``GATE`` to its state at 2 ns. Every ``Q[i]``
+and ``SO`` must hold the stored bit within 10 percent of VDD from 5 ns to the
+end, and the supply current may move by 1 percent at most over the second
+half. The states are the words ``00000000``, ``11111111`` and ``10110010``,
+each gated and enabled, with ``CLK``, ``SCE``, ``SCD`` and ``TE_B`` low and
+``D`` holding the word. Each state's ``when`` names every input and every
+``Q`` bit, and ``cell_leakage_power`` is their mean.
+
+Run ``28a67198fc11`` gave, in nW:
+
+==========  =======  =======
+word        gated    enabled
+==========  =======  =======
+00000000    0.2168   0.2208
+11111111    0.1833   0.1873
+10110010    0.1989   0.2029
+==========  =======  =======
+
+``cell_leakage_power`` is 0.2017 nW.
 
 Liberty view
 ------------

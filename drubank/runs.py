@@ -24,8 +24,8 @@ def record_run(args, corner, build, identifier, runner):
     only += f" --leave {' '.join(args.leave)}" if getattr(args, "leave", None) else ""
     brackets = " --default-brackets" if getattr(args, "default_brackets", False) else ""
     brackets += " --sample-macros" if getattr(args, "sample_macros", False) else ""
-    row = [identifier, f"drubank characterise --corner {corner.name} --cells {' '.join(args.cells)}{macros}"
-                       f"{only}{brackets} --jobs {args.jobs}",
+    cells = " ".join(["--cells", *args.cells])
+    row = [identifier, f"drubank characterise --corner {corner.name} {cells}{macros}{only}{brackets} --jobs {args.jobs}",
            commit or "none", corner.name, args.jobs, f"{cpu:.0f}", runner.started,
            NOT_MEASURED if share is None else f"{100 * share:.1f}"]
     path = Path(build) / "runs.csv"

@@ -1,3 +1,4 @@
+import json
 import re
 import shutil
 import subprocess
@@ -8,6 +9,7 @@ import pytest
 from drubank.functional import MACROS, SimulationError, expected
 
 VERILOG = Path(__file__).resolve().parent.parent / "verilog"
+LIBRARY = VERILOG.parent / "lib" / "tt_027C_1v80" / "drubank_macros_tt_027C_1v80.json"
 MODELS = list(MACROS)
 FLOPS = ["drubank_flop8", "drubank_flop8_ungated"]
 GATED = ["drubank_flop8", "drubank_latch8"]
@@ -67,6 +69,24 @@ def test_yosys_reads(macro, defines, tmp_path):
 @pytest.mark.parametrize("macro", MODELS)
 def test_verilator_lints(macro, defines, tmp_path):
     run(["verilator", "--lint-only", *defines, str(VERILOG / f"{macro}.v")], tmp_path)
+
+
+# SPECIFY DELAYS
+def committed_worst(table, outputs):
+    entry = json.loads(LIBRARY.read_text())["entries"]["drubank_flop8.CLK.rising_edge"]["arcs"]
+    assert entry["index_1"][3] == pytest.approx(122e-12) and entry["index_2"][3] == pytest.approx(8.313e-15)
+    return max(entry["tables"][output][table][3][3] for output in outputs) * 1e9
+
+
+def test_flop8_specify_holds_the_worst_bit_at_the_middle_point():
+    text = (VERILOG / "drubank_flop8.v").read_text()
+    paths = dict((path, (float(rise), float(fall))) for path, rise, fall in
+                 re.findall(r"^\s*\((CLK [*=]> \w+)\) = \(([\d.]+), ([\d.]+)\);", text, re.M))
+    assert set(paths) == {"CLK *> Q", "CLK => SO"}
+    for path, outputs in (("CLK *> Q", [f"q{i}" for i in range(8)]), ("CLK => SO", ["so"])):
+        rise, fall = paths[path]
+        assert rise == pytest.approx(committed_worst("cell_rise", outputs), abs=1e-4)
+        assert fall == pytest.approx(committed_worst("cell_fall", outputs), abs=1e-4)
 
 
 # EXPECTED VALUES

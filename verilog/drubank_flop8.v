@@ -1,4 +1,5 @@
 // Clock-gated bank of eight scan flops with three-state outputs.
+`timescale 1ns / 1ps
 `default_nettype none
 
 module drubank_flop8 (
@@ -44,6 +45,14 @@ module drubank_flop8 (
     // OUTPUTS
     assign Q  = TE_B ? 8'bz : stored;
     assign SO = stored[7];
+
+    // CLK ARCS AT 122 PS AND 8.313 FF, WORST BIT
+    /* verilator lint_off SPECIFYIGN */
+    specify
+        (CLK *> Q) = (0.5435, 0.5015);
+        (CLK => SO) = (0.5431, 0.5015);
+    endspecify
+    /* verilator lint_on SPECIFYIGN */
 
 endmodule
 

@@ -2,7 +2,7 @@
 
 Drubank characterises clock-gated 8-bit register banks built from sky130_fd_sc_hd cells and writes Liberty that OpenSTA and Yosys read. Every number in the written models comes from our own batch ngspice runs on the kit's transistor netlists with the kit's combined device models. Deck templates under `decks/` are rendered per evaluation point, each ngspice process carries many trials through `alter` and `tran`, and the measures are post-processed in a separate step, after the method of TCLSPICE integration into ngspice, with Distributed parametric simulation with ngspice (section Parametric analysis and netlist assembly).
 
-The built part covers the two clock-gate cells, `sky130_fd_sc_hd__sdlclkp_1` and `sky130_fd_sc_hd__dlclkp_4`, characterised at `tt_027C_1v80` with their setup, hold and minimum pulse width found by bisection on a 1 ps lattice (doc/characterisation.rst), and the two banks, `drubank_flop8` and `drubank_latch8`, with their ungated twins. The banks are assembled from the kit's cell netlists, their function is tested in ngspice against Verilog models, and their Liberty view so far holds pins, buses, functions, state and measured pin capacitances (doc/banks.rst). The low-pulse tables of both clock gates miss their refinement bound at 12 points and are left out of the library, each listed in `signoff/pending` with its error. Everything else of the design not built yet is listed there too.
+The built part covers the two clock-gate cells, `sky130_fd_sc_hd__sdlclkp_1` and `sky130_fd_sc_hd__dlclkp_4`, characterised at `tt_027C_1v80` with their setup, hold and minimum pulse width found by bisection on a 1 ps lattice (doc/characterisation.rst), and the two banks, `drubank_flop8` and `drubank_latch8`, with their ungated twins. The banks are assembled from the kit's cell netlists, their function is tested in ngspice against Verilog models, and their Liberty view holds pins, buses, functions, state and measured pin capacitances, and for `drubank_flop8` also the `CLK` to `Q[i]` and `CLK` to `SO` delay and slew tables and six leakage states, measured from the whole macro (doc/banks.rst). The low-pulse tables of both clock gates miss their refinement bound at 12 points and are left out of the library, each listed in `signoff/pending` with its error. Everything else of the design not built yet is listed there too.
 
 ## Set-up on a fresh machine
 
@@ -23,7 +23,7 @@ Pass the tests (this is what `.ci/run` calls after installing the venv):
 ## What `make test` runs
 
 1. `unit`: the pytest suite under `tests/`. Some of its tests run ngspice with the kit models: the options test (one point of every bench against tolerances four times tighter), the functional test of all four banks and of a copy with two data pins crossed (`tests/test_function.py`), the comparison of the kept model cards with the full `.lib` section (`tests/test_models.py`), the delay cross-check, the small-signal capacitance cross-checks of a clock-gate pin and of a bank `Q` pin against the committed libraries, the energy cross-check against a kept waveform, one search of each of the four constrained edges of `sdlclkp_1` from two brackets, the setup and hold cross-check (two transients 2 ps either side of one committed setup and one hold value), the runt low pulse of `dlclkp_4` at 0.06 ns slew on the kit's cell file (156 ps must fail the still rule, 171 ps must pass), the committed low-pulse values of `dlclkp_4` against a search at 0.06 and 0.084 ns, and the own check's confirmation of one committed entry moved by 10 ps either way on the kit's cell file. Icarus Verilog gives the expected values of the functional test.
-2. `sample`: the CI sample, characterised afresh into `build/` with two workers. It is both clock gates at `tt_027C_1v80`, all arcs with every setup, hold and pulse-width table, and every pin capacitance of both banks. A constraint entry whose value is committed in `lib/tt_027C_1v80/*.json` is confirmed on the characterisation decks (it passes at that lattice point and fails one step on the unsafe side, in every search it merges) and searched only when it does not confirm; new points are searched from their default bracket. `drubank characterise` then writes both libraries with the current writer, `drubank_cells_tt_027C_1v80.lib` and `drubank_macros_tt_027C_1v80.lib`, taking committed values for any part the sample did not make.
+2. `sample`: the CI sample, characterised afresh into `build/` with two workers. It is both clock gates at `tt_027C_1v80`, all arcs with every setup, hold and pulse-width table, every pin capacitance of both banks, the six leakage states of `drubank_flop8`, and its `CLK` arcs to all nine outputs at one grid point (`--sample-macros`), which must agree with the committed tables there within 0.5 percent or 0.5 ps. A constraint entry whose value is committed in `lib/tt_027C_1v80/*.json` is confirmed on the characterisation decks (it passes at that lattice point and fails one step on the unsafe side, in every search it merges) and searched only when it does not confirm; new points are searched from their default bracket. `drubank characterise` then writes both libraries with the current writer, `drubank_cells_tt_027C_1v80.lib` and `drubank_macros_tt_027C_1v80.lib`, taking committed values for any part the sample did not make: every point of the `drubank_flop8` `CLK` tables but the one it measured.
 3. `check`: `drubank check-constraints`, the own constraint check, on `build/lib/tt_027C_1v80/drubank_cells_tt_027C_1v80.lib` and on the committed `lib/tt_027C_1v80/drubank_cells_tt_027C_1v80.lib`, on decks that include the kit's own cell file. Every written entry of every setup, hold and pulse-width table of both clock gates must pass 2 ps on its safe side and fail 3 ps on its unsafe side (in every search an entry merges, at least one failing), and each table is searched again at the unseen points of `decks/header.sp` from the library's interpolated value plus and minus 8 ps, where an arc class may miss by 5 ps at most. A table that `signoff/pending` lists as left out must be absent and is not judged. The step writes `build/reports/constraints_unseen.txt` and `constraints_unseen_committed.txt`. There are no bank constraint tables yet, so CI confirms every written constraint entry of the project.
 4. `signoff`: `signoff run signoff/drubank.toml`, whole, on the libraries just built. Its `logic` check walks both banks from their assembled netlists and Verilog models, and it plants the faults listed there (`gclk_sense_inverted`, `gate_setup_swapped` and `doubled_length`, the last two caught by the own constraint check) and compares the rebuilt libraries with `lib/` through `[[rebuilt]]`.
 5. `pending`: a print of `signoff/pending`.
