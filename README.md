@@ -32,20 +32,20 @@ The other own checks of the Verification section are not built yet and stand in 
 
 ## Step timings on 2 cores
 
-The figures come from one run of `.ci/run` on a fresh clone of commit c94a40d with an empty HOME, pinned to two cores with `taskset -c 0,1` on this project's 8-core machine, while lighter work ran on the remaining cores. The sample holds every constraint group of both clock gates again, the `SCE` groups of `sdlclkp_1` included. Each committed entry is confirmed with two trials (and the far reference of a pulse rule) in place of a search of about six, and the pulse-width trials run at the options study's scale 4 (11408 trials in 47 processes, model load 0.3 percent of 1390 s of ngspice time). An earlier pinned run of efbcbb3, whose still-rule pairs still ran their far reference, took 969 s for the sample (13202 trials).
+The figures come from one run of `.ci/run` on a fresh clone of commit 7980bcb with an empty HOME, pinned to two cores with `taskset -c 0,1` on this project's 8-core machine, while lighter work (unit tests and single ngspice runs) went on on the other cores. The sample holds every constraint group of both clock gates, the `SCE` groups of `sdlclkp_1` included. Each committed entry is confirmed with two trials (and the far reference of a pulse rule) in place of a search of about six, and the pulse-width trials run at the options study's scale 4 (11417 trials in 49 processes, model load 0.3 percent of 1303 s of ngspice time).
 
 | step | time on 2 cores | budget |
 | --- | --- | --- |
-| install (venv and pip), the rest of the whole run | 20 s | 5 min with the unit tests |
-| `unit` (801 tests, two of them expected failures listed in `signoff/pending`) | 213 s | |
-| `sample` | 745 s | 15 min |
-| `check` (own constraint check on the built and the committed library, 938 entries confirmed and 28 unseen-point searches each) | 144 s | 10 min |
-| `signoff`, three faults included (`logic` 140 s, `arcs` 201 s, `faults` 331 s) | 534 s | 25 min |
-| whole `.ci/run` | 1656 s | 55 min |
+| install (venv and pip), the rest of the whole run | 15 s | 5 min with the unit tests |
+| `unit` (839 tests passed, and two expected failures listed in `signoff/pending`) | 233 s | |
+| `sample` | 707 s | 15 min |
+| `check` (own constraint check on the built and the committed library, 938 entries confirmed and 28 unseen-point searches each) | 121 s | 10 min |
+| `signoff`, three faults included (`logic` 114 s, `arcs` 473 s with 141 items, `faults` 301 s) | 775 s | 25 min |
+| whole `.ci/run` | 1851 s | 55 min |
 
-The install and unit steps together take 233 s, inside their 5 minutes. The sample's run identifiers were 617f65cbd4b3 (cells) and d96ccc71b4dc (macros), the same as the committed libraries', so every committed constraint entry confirmed on the characterisation decks and the quarter probes added no index point. There are no bank constraint tables yet, so CI confirms every written constraint entry of the project.
+The install and unit steps together take 248 s, inside their 5 minutes. The sample's cells run identifier was 617f65cbd4b3, the same as the committed library's, so every committed constraint entry confirmed on the characterisation decks and the quarter probes added no index point. Its macros run was 8e00a123e9f4, not the committed 28a67198fc11, because the sample's own point of the `drubank_flop8` `CLK` tables and its fresh capacitances and leakage states take the place of the committed ones. `[[rebuilt]]` held the two libraries within 1 percent. There are no bank constraint tables yet, so CI confirms every written constraint entry of the project.
 
-signoff's `logic` check on one bank, timed alone with `signoff run --only logic,liberty` on a library of that bank and pinned to two cores, took 115 s on `drubank_flop8` and 119 s on `drubank_latch8`.
+On the machine of an earlier session, whose ngspice ran the sample 1.85 times slower, the CI run of d6dc530 (without the `drubank_flop8` arcs) took 3495 s while other runs loaded its remaining cores, so the margin to 60 minutes depends on the machine.
 
 ## Layout
 
