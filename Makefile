@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt_027C_1v80
 JOBS ?= 2
 
-.PHONY: venv characterise liberty unit sample check signoff pending test
+.PHONY: venv characterise liberty unit sample check signoff noted readers pending test release
 
 venv:
 	python3 -m venv .venv
@@ -27,7 +27,13 @@ check:
 	$(PYTHON) -m drubank check-constraints --corner tt_027C_1v80 --jobs $(JOBS) --library lib/tt_027C_1v80/drubank_cells_tt_027C_1v80.lib
 
 signoff:
-	signoff run signoff/drubank.toml
+	signoff run signoff/sample.toml
+
+noted:
+	$(PYTHON) -m drubank check-noted --report build/signoff/sample/report.json --corner tt_027C_1v80 --library build/lib/tt_027C_1v80/drubank_sample_tt_027C_1v80.lib --jobs $(JOBS)
+
+readers:
+	signoff run signoff/drubank.toml --only lock,liberty,reference,rebuilt
 
 pending:
 	@echo "signoff/pending:"
@@ -39,4 +45,17 @@ test:
 	step $(MAKE) --no-print-directory sample && \
 	step $(MAKE) --no-print-directory check && \
 	step $(MAKE) --no-print-directory signoff && \
+	step $(MAKE) --no-print-directory noted && \
+	step $(MAKE) --no-print-directory readers && \
 	$(MAKE) --no-print-directory pending
+
+# RELEASE
+# every cell and macro of the full libraries, after a full characterisation; the report is written whatever the verdict
+RELEASE_LIBS = $(wildcard build/lib/*/drubank_cells_*.lib build/lib/*/drubank_macros_*.lib)
+
+release:
+	@mkdir -p build/reports; \
+	signoff run signoff/drubank.toml --release > build/reports/signoff_release.log 2>&1; status=$$?; \
+	tail -n 3 build/reports/signoff_release.log; \
+	$(PYTHON) -m drubank.release --log build/reports/signoff_release.log $(addprefix --library ,$(RELEASE_LIBS)) || exit 1; \
+	exit $$status

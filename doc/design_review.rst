@@ -640,3 +640,86 @@ nothing else. Their findings and what was done with each:
        (``tests/test_library.py::test_pulse_group_with_both_tables_missed_is_left_out``).
        signoff's ``liberty`` check reads the library with OpenSTA and
        Yosys in CI, with the ``rise_constraint``-only groups of both cells.
+
+Review of the sign-off split
+----------------------------
+
+signoff's cost on the flop bank made sign-off of the full libraries too slow
+for every landing, so the plan was changed to judge a fixed sample whole in
+CI and the full libraries in a release run, with a ``when`` on every macro
+arc. One reviewer with no part in the change read the requirements, the plan,
+the change and signoff's own help pages, and reported five faults (W1 to W5).
+Each was checked against the measured figures before the plan was fixed
+again.
+
+.. list-table:: Faults found by the review of the sign-off split
+   :header-rows: 1
+   :widths: 5 22 22 8 25 18
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - The sample run cannot fit its budget at six corners on 2 cores.
+     - ``logic`` on both banks costs about 150 s a corner, the clock gates'
+       full tables about 190 s a corner in ``arcs``, so signoff alone comes
+       near 47 minutes at six corners.
+     - high
+     - Bank points are characterised afresh at ``tt_027C_1v80`` only, each
+       bank view keeps few arcs, and the README holds the cost of each item
+       kind with the six-corner projection on 2 and on 8 cores.
+     - The per-item cost table and the projection in the README, from the
+       timed CI run named there. The corners issue sizes the sample from it.
+   * - W2
+     - A ``when`` of the measured state removes the scan-shift arcs in
+       OpenSTA and SDF.
+     - With ``when : "GATE&!SCE"`` on ``CLK`` to ``SO``, a two-bank chain
+       timed with ``SCE`` held at 1 shows the ``SCD`` hold of the second
+       bank as unconstrained.
+     - high
+     - The ``when`` is every state in which the output can switch,
+       ``(GATE|SCE)&!TE_B`` on ``Q[i]`` and ``GATE|SCE`` on ``SO``, and the
+       writer refuses an arc of a cell with buses that carries no ``when``
+       and ``sdf_cond``.
+     - ``tests/test_scan_chain.py`` (both modes report the ``SO`` to
+       ``SCD`` hold path, and a copy with the narrow condition loses it),
+       ``tests/test_macros.py::test_writer_refuses_a_macro_arc_without_its_condition``,
+       and signoff ``arcs`` on the committed ``drubank_flop8`` arcs with
+       the wider conditions (82 of 82 items passed, on a library of that
+       bank alone).
+   * - W3
+     - Arcs that signoff notes as not simulated pass every gate.
+     - signoff notes ``drubank_flop8`` ``CLK`` to ``Q[6]`` rise and the
+       high-pulse widths of both clock gates as not simulated, and a note
+       fails nothing.
+     - high
+     - ``drubank check-noted`` reads the notes of the sample run's
+       ``report.json`` and runs each noted arc at one grid point and one
+       unseen point, failing beyond 5 percent or 2 ps. A report it cannot
+       read, or an item it has no method for, fails.
+     - ``tests/test_noted.py`` and the ``noted`` step of CI.
+   * - W4
+     - The full libraries written in CI are read by no tool.
+     - A writer change that OpenSTA warns about in a bit outside the sample
+       views would land unseen.
+     - medium
+     - CI runs ``signoff/drubank.toml`` with ``--only
+       lock,liberty,reference,rebuilt`` on the full libraries after the
+       sample run, and the sample views carry every construct the writer
+       produces.
+     - The ``readers`` step of CI, and
+       ``tests/test_library.py::test_sample_holds_the_views_of_the_full_libraries``.
+   * - W5
+     - The merged ``SCE`` constraint of the flop bank cannot carry one
+       ``when``.
+     - With ``when : "GATE"`` signoff tests the entry in the state where
+       the multiplexer's setup is shorter, and a design that ties ``GATE``
+       high loses the ``!GATE`` check.
+     - medium
+     - Two timing groups, ``when : "GATE"`` and ``when : "!GATE"``, each
+       with its own searched value.
+     - Not built yet: the flop bank's constraint search. Row
+       design:review4:W5 stands for it.

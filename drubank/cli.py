@@ -7,7 +7,7 @@ from drubank.characterise import Characteriser, group_plan, macro_group_plan, ma
 from drubank.corners import CornerError, corner as find_corner, kit_header
 from drubank.plans import together
 from drubank.runner import Runner, RunError
-from drubank.verify import constraints
+from drubank.verify import constraints, noted
 
 DEFAULT_CELLS = ["sdlclkp_1", "dlclkp_4"]
 DEFAULT_MACROS = ["drubank_flop8", "drubank_latch8"]
@@ -55,11 +55,18 @@ def characterise(args):
         print(library.write_json(folder / f"{name}.json", {"group": group, "refinement": refinement}))
     print(f"{runner.simulated} trials in {runner.started} ngspice processes, model load {runs.share_text(runner)}")
 
-    identifiers = [library.write_cells_library(corner, header, build, args.cells)] if args.cells else []
-    if args.macros:
-        identifiers.append(library.write_macros_library(corner, header, build, args.macros))
+    identifiers = write_libraries(corner, header, build, args.cells, args.macros)
     runs.record_run(args, corner, build, " ".join(identifiers), runner)
     return 0
+
+
+def write_libraries(corner, header, build, cells, macros):
+    identifiers = [library.write_cells_library(corner, header, build, cells)] if cells else []
+    if macros:
+        identifiers.append(library.write_macros_library(corner, header, build, macros))
+    if library.has_sample(cells, macros):
+        library.write_sample_library(corner, header, build, *identifiers)
+    return identifiers
 
 
 def named_groups(texts, names, option):
@@ -91,10 +98,7 @@ def constraint_groups(cells, only=None, leave=None):
 
 def liberty(args):
     corner = find_corner(args.corner)
-    header = kit_header(corner)
-    library.write_cells_library(corner, header, Path(args.build), args.cells)
-    if args.macros:
-        library.write_macros_library(corner, header, Path(args.build), args.macros)
+    write_libraries(corner, kit_header(corner), Path(args.build), args.cells, args.macros)
     return 0
 
 
@@ -118,6 +122,23 @@ def check_constraints(args):
     if verdict.unseen_failing:
         print(f"drubank check-constraints: {', '.join(verdict.unseen_failing)} exceed "
               f"{constraints.LIMIT / 1e-12:g} ps at unseen points", file=sys.stderr)
+    return 1 if verdict.failing else 0
+
+
+def check_noted(args):
+    corner = find_corner(args.corner)
+    verdict = noted.check(corner, Path(args.report), [Path(path) for path in args.library], Path(args.build),
+                          args.jobs)
+    for line in verdict.lines:
+        print(line)
+    if not verdict.items:
+        return 0
+    print(f"{verdict.report}: {len(verdict.items)} noted items, {len(verdict.comparisons)} comparisons, "
+          f"{verdict.simulated} trials simulated")
+    if verdict.failing:
+        print(f"drubank check-noted: {len(verdict.failing)} of {len(verdict.comparisons)} comparisons lie beyond "
+              f"{noted.RELATIVE:.0%} or {noted.ABSOLUTE / 1e-12:g} ps ({noted.LEAKAGE_RELATIVE:.0%} on leakage)",
+              file=sys.stderr)
     return 1 if verdict.failing else 0
 
 
@@ -155,10 +176,19 @@ def main(argv=None):
                        help="the list whose design:missed rows name the tables left out of the library")
     check.add_argument("--library", help="check this library in place of the one under --build, "
                                          "such as the committed copy under lib/")
+    recheck = commands.add_parser("check-noted",
+                                  help="run each arc that signoff's arcs check notes as not simulated at one grid "
+                                       "point and one unseen point against the written library")
+    recheck.add_argument("--report", required=True, help="signoff's report.json")
+    recheck.add_argument("--corner", default="tt_027C_1v80")
+    recheck.add_argument("--library", action="append", required=True,
+                         help="a Liberty file of the configuration's corner; repeat for each")
+    recheck.add_argument("--jobs", type=int, default=2)
+    recheck.add_argument("--build", default="build")
     args = parser.parse_args(argv)
     try:
         return {"characterise": characterise, "liberty": liberty,
-                "check-constraints": check_constraints}[args.command](args)
+                "check-constraints": check_constraints, "check-noted": check_noted}[args.command](args)
     except (CornerError, kit.KitError, RunError, assemble.AssemblyError, library.LibraryError, ValueError,
             RuntimeError) as error:
         print(f"drubank {args.command}: {error}", file=sys.stderr)

@@ -90,8 +90,8 @@ def output_port(bench_node):
     return f"Q[{bench_node[1:]}]" if bench_node[1:].isdigit() else bench_node.upper()
 
 
-def clock_arcs(name, arcs):
-    """Timing group, max_capacitance and max_transition of every output CLK moves."""
+def clock_arcs(name, arcs, outputs=None):
+    """Timing group, max_capacitance and max_transition of every output CLK moves, or of the named outputs."""
     if name not in CLOCK_ARCS:
         raise ModelError(f"{name} has no clock arcs to write")
     if not isinstance(arcs, dict) or "tables" not in arcs:
@@ -101,6 +101,9 @@ def clock_arcs(name, arcs):
     given = {output_port(pin): tables for pin, tables in arcs["tables"].items()}
     if set(given) != wanted:
         raise ModelError(f"{name} clock arcs cover {', '.join(sorted(given))}, not {', '.join(sorted(wanted))}")
+    unknown = sorted(set(outputs or ()) - wanted)
+    if unknown:
+        raise ModelError(f"{name} view names outputs {', '.join(unknown)}, which CLK does not move")
     pins = {}
     for port, tables in given.items():
         if set(tables) != set(DELAY_TABLES):
@@ -113,12 +116,12 @@ def clock_arcs(name, arcs):
                         "when": when, "sdf_cond": sdf_cond, "index_1": arcs["index_1"], "index_2": arcs["index_2"],
                         **tables}],
         }
-    return pins
+    return pins if outputs is None else {port: pins[port] for port in outputs}
 
 
 # MODEL
 
-def functional_model(name, capacitances, area, arcs=None, leakage=None):
+def functional_model(name, capacitances, area, arcs=None, leakage=None, outputs=None):
     if name not in MACROS:
         raise ModelError(f"{name!r} is not a macro; the macros are {', '.join(sorted(MACROS))}")
     macro = MACROS[name]
@@ -138,7 +141,7 @@ def functional_model(name, capacitances, area, arcs=None, leakage=None):
                              f"fall_capacitance: {entry!r}")
 
     behaviour = BEHAVIOUR[name]()
-    timed = clock_arcs(name, arcs) if arcs is not None else {}
+    timed = clock_arcs(name, arcs, outputs) if arcs is not None else {}
     pins = {}
     for port in macro.ports:
         if port in SUPPLIES:

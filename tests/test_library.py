@@ -288,3 +288,63 @@ def test_pulse_misses_read_from_older_values_without_their_list():
     model = copy.deepcopy(MODEL)
     [(key, _)] = library.add_groups(model, {PULSE_NAME: entry}, [PULSE_NAME], CORNER)
     assert key == f"{PULSE_KEY}/fall_constraint"
+
+
+# SAMPLE LIBRARY
+
+def cell_block(text, name):
+    start = text.index(f'cell ("{name}")')
+    end = text.find("\n  cell (", start + 1)
+    return text[start:end if end > 0 else text.rstrip().rindex("\n}")]
+
+
+@pytest.fixture
+def full_libraries(tmp_path, header):
+    committed = library.values_path(library.COMMITTED, "cells", CORNER)
+    library.write_json(library.values_path(tmp_path / "lib", "cells", CORNER), json.loads(committed.read_text()))
+    commit(tmp_path / "lib", made_up_entries())
+    build = tmp_path / "build"
+    cells_run = library.write_cells_library(CORNER, header, build, list(library.SAMPLE_CELLS),
+                                            committed=tmp_path / "lib")
+    macros_run = library.write_macros_library(CORNER, header, build, list(macros.MACROS), tmp_path / "lib")
+    return build, cells_run, macros_run
+
+
+def test_sample_holds_the_views_of_the_full_libraries(full_libraries, header):
+    build, cells_run, macros_run = full_libraries
+    path = library.write_sample_library(CORNER, header, build, cells_run, macros_run)
+    sample = path.read_text()
+    assert f"runs {cells_run} and {macros_run}" in sample
+    cells = (build / "lib" / CORNER.name / f"drubank_cells_{CORNER.name}.lib").read_text()
+    for name in ("sky130_fd_sc_hd__sdlclkp_1", "sky130_fd_sc_hd__dlclkp_4"):
+        assert cell_block(sample, name) == cell_block(cells, name)
+    assert cell_block(sample, "drubank_latch8") == cell_block(written(build), "drubank_latch8")
+    flop = cell_block(sample, "drubank_flop8")
+    assert flop.count("timing_type : rising_edge") == 2
+    for pin in ('pin ("Q[0]")', 'pin ("SO")'):
+        assert "rising_edge" in flop[flop.index(pin):flop.index(pin) + 3000]
+    full = cell_block(written(build), "drubank_flop8")
+    for construct in ("test_cell ()", "ff (", "bus (\"Q\")", "three_state"):
+        assert flop.count(construct) == full.count(construct) > 0
+
+
+def test_sample_without_values_fails(full_libraries, header):
+    build, cells_run, macros_run = full_libraries
+    values = library.values_path(build / "lib", "macros", CORNER)
+    kept = json.loads(values.read_text())
+    del kept["entries"]["drubank_flop8.CLK.rising_edge"]
+    library.write_json(values, kept)
+    with pytest.raises(LibraryError, match="the sample needs drubank_flop8.CLK.rising_edge"):
+        library.write_sample_library(CORNER, header, build, cells_run, macros_run)
+    assert not library.sample_path(build, CORNER).exists()
+
+
+@pytest.mark.parametrize("cells, macros_given, expected", [
+    (["sdlclkp_1", "dlclkp_4"], ["drubank_flop8", "drubank_latch8"], True),
+    (["dlclkp_4", "sdlclkp_1"], ["drubank_latch8", "drubank_flop8"], True),
+    (["sdlclkp_1"], ["drubank_flop8", "drubank_latch8"], False),
+    (["sdlclkp_1", "dlclkp_4"], ["drubank_flop8"], False),
+    ([], [], False),
+])
+def test_sample_is_written_only_with_every_part(cells, macros_given, expected):
+    assert library.has_sample(cells, macros_given) is expected

@@ -309,3 +309,38 @@ def test_garbled_leakage_fails():
     with pytest.raises(ModelError, match="leakage is not exactly"):
         functional_model("drubank_flop8", made_up_capacitances("drubank_flop8"), 1.0, None,
                          {"leakage": MADE_UP_LEAKAGE["leakage"]})
+
+
+# VIEWS AND CONDITIONS
+
+def test_view_keeps_only_the_named_clock_arcs(tmp_path, header):
+    flop = functional_model("drubank_flop8", made_up_capacitances("drubank_flop8"), 1.0, made_up_arcs(),
+                            outputs=("Q[0]", "SO"))
+    timed = sorted(pin for pin, values in flop["pins"].items() if "timing" in values)
+    assert timed == ["Q[0]", "SO"]
+    text = write_library(tmp_path / "view.lib", LIBRARY, header, [flop], COMMENT).read_text()
+    assert text.count("timing_type : rising_edge") == 2
+
+
+def test_view_naming_an_output_clk_does_not_move_fails():
+    with pytest.raises(ModelError, match="view names outputs GATE"):
+        functional_model("drubank_flop8", made_up_capacitances("drubank_flop8"), 1.0, made_up_arcs(),
+                         outputs=("Q[0]", "GATE"))
+
+
+def test_view_still_needs_every_output_measured():
+    arcs = made_up_arcs()
+    del arcs["tables"]["q5"]
+    with pytest.raises(ModelError, match="clock arcs cover"):
+        functional_model("drubank_flop8", made_up_capacitances("drubank_flop8"), 1.0, arcs, outputs=("Q[0]",))
+
+
+@pytest.mark.parametrize("key", ["when", "sdf_cond"])
+def test_writer_refuses_a_macro_arc_without_its_condition(tmp_path, header, key):
+    flop = functional_model("drubank_flop8", made_up_capacitances("drubank_flop8"), 1.0, made_up_arcs())
+    flop["pins"]["Q[6]"]["timing"][0].pop(key)
+    if key == "when":
+        flop["pins"]["Q[6]"]["timing"][0].pop("sdf_cond")
+    with pytest.raises(ModelError, match=r"pin Q\[6\] timing\[0\] has no "):
+        write_library(tmp_path / "bare.lib", LIBRARY, header, [flop], COMMENT)
+    assert not (tmp_path / "bare.lib").exists()

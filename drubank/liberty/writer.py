@@ -773,6 +773,17 @@ def _layout(cell, pins, pg_pins, style, where):
     return pins, plain, buses, bus_bits, directions, taken
 
 
+def _conditioned(pins, where):
+    """A macro's arc holds only in the states where its output can switch, so each must name them."""
+    for pin_name, pin in pins.items():
+        arcs = pin.get("timing", []) if isinstance(pin, dict) else []
+        for k, arc in enumerate(arcs if isinstance(arcs, list) else []):
+            missing = [key for key in ("when", "sdf_cond") if not isinstance(arc, dict) or key not in arc]
+            if missing:
+                raise ModelError(f"{where} pin {pin_name} timing[{k}] has no {' and no '.join(missing)}; "
+                                 f"every arc of a cell with buses needs both")
+
+
 def _write_cell(text, tables, cell, voltage_names, style):
     _mapping(cell, "cell model", CELL_KEYS, ("cell", "area", "pg_pins", "pins"))
     name = _name(cell["cell"], "cell model name")
@@ -783,6 +794,8 @@ def _write_cell(text, tables, cell, voltage_names, style):
         raise ModelError(f"{where} has no pins")
     layout = _layout(cell, pins, pg_pins, style, where)
     _, plain, buses, bus_bits, _, taken = layout
+    if buses:
+        _conditioned(pins, where)
     groups = _sequentials(cell, style, where)
     scope = _scope(where, pins, {bus: len(bits) for bus, bits in bus_bits.items()}, groups, taken)
     units = tables.units

@@ -18,15 +18,25 @@ Pass the tests (this is what `.ci/run` calls after installing the venv):
 
 ## Sign-off
 
-`signoff` is a tool the project needs. It is installed on the machine, judges the written Liberty against fresh ngspice runs of the same netlists, and is never edited or wrapped here. Its configuration is `signoff/drubank.toml`, which includes the locked limits `signoff/drubank.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, and no release is cut while that list holds a row.
+`signoff` is a tool the project needs. It is installed on the machine, judges the written Liberty against fresh ngspice runs of the same netlists, and is never edited or wrapped here. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, and no release is cut while that list holds a row. It runs in two configurations, both of which include the locked limits `signoff/drubank.limits.toml`.
+
+| configuration | judges | run by |
+| --- | --- | --- |
+| `signoff/sample.toml` | `build/lib/<corner>/drubank_sample_<corner>.lib`, written by the writer from the values of the full libraries: both clock gates whole, `drubank_flop8` with the `CLK` arcs to `Q[0]` and `SO` only, `drubank_latch8` whole, and the three planted faults | `.ci/run`, whole, on every landing |
+| `signoff/drubank.toml`, `--only lock,liberty,reference,rebuilt` | the full libraries written afresh in CI: OpenSTA and Yosys read them, the kit comparison, and `[[rebuilt]]` against `lib/` | `.ci/run`, after the sample |
+| `signoff/drubank.toml`, whole, with `--release` | every cell and macro of the full libraries at every corner | `make release`, which writes `reports/signoff_release.txt` |
+
+The sample views together carry every construct the writer produces today: the clock gates' `statetable`, `clock_gating_integrated_cell` and every arc kind, the bus groups, the eight `ff` groups and the `test_cell` of `drubank_flop8`, the `latch` and `latch_bank` of `drubank_latch8`, three-state pins, conditioned `rising_edge` arcs and state leakage. Only the release run times the `CLK` arcs of `drubank_flop8` to `Q[1]` through `Q[7]`, which are the same measurement as `Q[0]` with the other bit polarity. signoff notes some arcs as not simulated, for want of an input sequence that shows them under their `when`. `drubank check-noted` runs each of them after the sample run, at one grid point and one unseen point with our own benches, and fails beyond 5 percent or 2 ps (5 percent on leakage).
 
 ## What `make test` runs
 
-1. `unit`: the pytest suite under `tests/`. Some of its tests run ngspice with the kit models: the options test (one point of every bench against tolerances four times tighter), the functional test of all four banks and of a copy with two data pins crossed (`tests/test_function.py`), the comparison of the kept model cards with the full `.lib` section (`tests/test_models.py`), the delay cross-check, the small-signal capacitance cross-checks of a clock-gate pin and of a bank `Q` pin against the committed libraries, the energy cross-check against a kept waveform, one search of each of the four constrained edges of `sdlclkp_1` from two brackets, the setup and hold cross-check (two transients 2 ps either side of one committed setup and one hold value), the runt low pulse of `dlclkp_4` at 0.06 ns slew on the kit's cell file (156 ps must fail the still rule, 171 ps must pass), the committed low-pulse values of `dlclkp_4` against a search at 0.06 and 0.084 ns, and the own check's confirmation of one committed entry moved by 10 ps either way on the kit's cell file. Icarus Verilog gives the expected values of the functional test.
+1. `unit`: the pytest suite under `tests/`. Some of its tests run ngspice with the kit models: the options test (one point of every bench against tolerances four times tighter), the functional test of all four banks and of a copy with two data pins crossed (`tests/test_function.py`), the comparison of the kept model cards with the full `.lib` section (`tests/test_models.py`), the delay cross-check, the small-signal capacitance cross-checks of a clock-gate pin and of a bank `Q` pin against the committed libraries, the energy cross-check against a kept waveform, one search of each of the four constrained edges of `sdlclkp_1` from two brackets, the setup and hold cross-check (two transients 2 ps either side of one committed setup and one hold value), the runt low pulse of `dlclkp_4` at 0.06 ns slew on the kit's cell file (156 ps must fail the still rule, 171 ps must pass), the committed low-pulse values of `dlclkp_4` against a search at 0.06 and 0.084 ns, and the own check's confirmation of one committed entry moved by 10 ps either way on the kit's cell file, an operating point of one `drubank_flop8` leakage state against its committed figure, and `drubank check-noted` on a report that notes `CLK` to `Q[6]` rise, against the committed table and a copy moved by 10 percent (six bank trials). OpenSTA times a two-bank scan chain (`sta/scan_chain.tcl`) with `SCE` held at 1 and with `TE_B` tied high. Icarus Verilog gives the expected values of the functional test.
 2. `sample`: the CI sample, characterised afresh into `build/` with two workers. It is both clock gates at `tt_027C_1v80`, all arcs with every setup, hold and pulse-width table, every pin capacitance of both banks, the six leakage states of `drubank_flop8`, and its `CLK` arcs to all nine outputs at one grid point (`--sample-macros`), which must agree with the committed tables there within 0.5 percent or 0.5 ps. A constraint entry whose value is committed in `lib/tt_027C_1v80/*.json` is confirmed on the characterisation decks (it passes at that lattice point and fails one step on the unsafe side, in every search it merges) and searched only when it does not confirm; new points are searched from their default bracket. `drubank characterise` then writes both libraries with the current writer, `drubank_cells_tt_027C_1v80.lib` and `drubank_macros_tt_027C_1v80.lib`, taking committed values for any part the sample did not make: every point of the `drubank_flop8` `CLK` tables but the one it measured.
 3. `check`: `drubank check-constraints`, the own constraint check, on `build/lib/tt_027C_1v80/drubank_cells_tt_027C_1v80.lib` and on the committed `lib/tt_027C_1v80/drubank_cells_tt_027C_1v80.lib`, on decks that include the kit's own cell file. Every written entry of every setup, hold and pulse-width table of both clock gates must pass 2 ps on its safe side and fail 3 ps on its unsafe side (in every search an entry merges, at least one failing), and each table is searched again at the unseen points of `decks/header.sp` from the library's interpolated value plus and minus 8 ps, where an arc class may miss by 5 ps at most. A table that `signoff/pending` lists as left out must be absent and is not judged. The step writes `build/reports/constraints_unseen.txt` and `constraints_unseen_committed.txt`. There are no bank constraint tables yet, so CI confirms every written constraint entry of the project.
-4. `signoff`: `signoff run signoff/drubank.toml`, whole, on the libraries just built. Its `logic` check walks both banks from their assembled netlists and Verilog models, and it plants the faults listed there (`gclk_sense_inverted`, `gate_setup_swapped` and `doubled_length`, the last two caught by the own constraint check) and compares the rebuilt libraries with `lib/` through `[[rebuilt]]`.
-5. `pending`: a print of `signoff/pending`.
+4. `signoff`: `signoff run signoff/sample.toml`, whole, on the sample library just written. Its `logic` check walks both banks from their assembled netlists and Verilog models, and it plants the faults listed there (`gclk_sense_inverted`, `gate_setup_swapped` and `doubled_length`, the last two caught by the own constraint check).
+5. `noted`: `drubank check-noted` on the sample run's `report.json`. The grid point of a `drubank_flop8` arc is the point the sample measured, so there it compares the writer's copy of the same figure. The unseen point (200 ps, 30 fF) is a fresh run.
+6. `readers`: `signoff run signoff/drubank.toml --only lock,liberty,reference,rebuilt` on the full libraries just built.
+7. `pending`: a print of `signoff/pending`.
 
 The other own checks of the Verification section are not built yet and stand in `signoff/pending`.
 
@@ -51,11 +61,12 @@ On the machine of an earlier session, whose ngspice ran the sample 1.85 times sl
 
 | path | contents |
 | --- | --- |
-| `drubank/` | the package: `assemble`, `models` (kept model cards), `decks`, `runner`, `corners` (corners and their kit header), `plans` (rounds of trial requests), `characterise` (the characteriser and the whole clock gate), `delay` (arcs, arc energy and load range), `capacitance`, `energy` (input pin energy), `leakage`, `search` (lattice bisection), `constraint` (setup and hold), `pulse_width`, `banks` (bank capacitance), `macros` (macro descriptions), `library` (table values and the written libraries), `runs` (run record), `tables`, `liberty/`, `functional` (expected values from the Verilog models), `sequences`, `verify/` (function test and own constraint check), `cli` |
-| `decks/` | `header.sp`, the charge integrator macros `charge.sp`, the bank templates `banks/`, the benches `bench/delay.sp`, `bench/pin_energy.sp`, `bench/capacitance.sp`, `bench/leakage.sp`, `bench/constraint.sp`, `bench/pulse_width.sp`, `bench/function.sp`, and `sequences.txt` |
+| `drubank/` | the package: `assemble`, `models` (kept model cards), `decks`, `runner`, `corners` (corners and their kit header), `plans` (rounds of trial requests), `characterise` (the characteriser and the whole clock gate), `delay` (arcs, arc energy and load range), `capacitance`, `energy` (input pin energy), `leakage`, `search` (lattice bisection), `constraint` (setup and hold), `pulse_width`, `banks` (bank capacitance), `macros` (macro descriptions), `library` (table values and the written libraries), `runs` (run record), `tables`, `liberty/`, `functional` (expected values from the Verilog models), `sequences`, `bank_delay` and `bank_leakage` (the bank benches), `verify/` (function test, own constraint check and the check of arcs signoff notes), `release` (the release report), `cli` |
+| `decks/` | `header.sp`, the charge integrator macros `charge.sp`, the bank templates `banks/`, the benches `bench/delay.sp`, `bench/pin_energy.sp`, `bench/capacitance.sp`, `bench/leakage.sp`, `bench/constraint.sp`, `bench/pulse_width.sp`, `bench/function.sp`, `bench/bank_delay.sp`, `bench/bank_leakage.sp`, and `sequences.txt` |
 | `verilog/` | functional models of the banks and their twins |
 | `lib/` | committed Liberty, one folder per corner, each library beside the values its writer read (JSON) |
-| `signoff/` | `drubank.toml`, the locked limits and `pending` |
+| `signoff/` | `sample.toml` (CI), `drubank.toml` (release), the locked limits and `pending` |
+| `sta/` | OpenSTA scripts: `scan_chain.tcl` |
 | `tests/` | pytest tests, `cases/` (inputs we wrote), `fixtures/` (files from elsewhere), `faults/` |
 | `reports/` | `runs.csv`, a row per characterisation run that made a committed library, the options, capacitance and doubled-length studies with their generators, and the own constraint check's report on the committed library |
 | `doc/` | engineering notes and `design_review.rst` |
