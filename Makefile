@@ -57,5 +57,7 @@ release:
 	@mkdir -p build/reports; \
 	signoff run signoff/drubank.toml --release > build/reports/signoff_release.log 2>&1; status=$$?; \
 	tail -n 3 build/reports/signoff_release.log; \
-	$(PYTHON) -m drubank.release --log build/reports/signoff_release.log $(addprefix --library ,$(RELEASE_LIBS)) || exit 1; \
+	$(PYTHON) -m drubank check-noted --report build/signoff/drubank/report.json --corner tt_027C_1v80 $(addprefix --library ,$(RELEASE_LIBS)) --jobs $(JOBS) > build/reports/noted_release.log 2>&1 || status=1; \
+	tail -n 1 build/reports/noted_release.log; \
+	$(PYTHON) -m drubank.release --log build/reports/signoff_release.log --noted build/reports/noted_release.log $(addprefix --library ,$(RELEASE_LIBS)) || exit 1; \
 	exit $$status

@@ -47,7 +47,17 @@ def last_lines(log, count=TAIL):
     return lines[-count:]
 
 
-def text(report, runs, lines):
+def noted_lines(log):
+    log = Path(log)
+    if not log.is_file():
+        raise ReleaseError(f"{log}: no output of drubank check-noted")
+    lines = [line for line in log.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise ReleaseError(f"{log}: drubank check-noted printed nothing")
+    return lines
+
+
+def text(report, runs, lines, noted=()):
     out = [GENERATED, "", "libraries:"]
     out += [f"  {name}  run {run}" for name, run in sorted(runs.items())]
     out += ["", "checks:"]
@@ -60,6 +70,9 @@ def text(report, runs, lines):
         out.append(f"  not run: {', '.join(report['not_run'])}")
     out += ["", "figures:"]
     out += [f"  {name} = {value}" for name, value in sorted(report["figures"].items())] or ["  none"]
+    if noted:
+        out += ["", "arcs noted as not simulated, run by drubank check-noted:"]
+        out += [f"  {line}" for line in noted]
     out += ["", "last lines:"]
     out += [f"  {line}" for line in lines]
     return "\n".join(out) + "\n"
@@ -70,10 +83,12 @@ def main(argv=None):
     parser.add_argument("--report", default="build/signoff/drubank/report.json")
     parser.add_argument("--log", required=True)
     parser.add_argument("--library", action="append", required=True)
+    parser.add_argument("--noted", help="the output of drubank check-noted on the same report")
     parser.add_argument("--output", default="reports/signoff_release.txt")
     args = parser.parse_args(argv)
     try:
-        written = text(read_report(args.report), run_identifiers(args.library), last_lines(args.log))
+        noted = noted_lines(args.noted) if args.noted else ()
+        written = text(read_report(args.report), run_identifiers(args.library), last_lines(args.log), noted)
     except ReleaseError as error:
         print(f"drubank.release: {error}", file=sys.stderr)
         return 1

@@ -55,3 +55,19 @@ def test_log_without_a_verdict_fails(tmp_path, libraries):
 def test_library_without_its_run_fails(tmp_path, libraries):
     libraries[1].write_text('library (x) {\n  comment : "no run here";\n}\n')
     assert release.main(arguments(tmp_path, libraries)) == 1
+
+
+def test_noted_arcs_are_carried_into_the_report(tmp_path, libraries):
+    noted = tmp_path / "noted.log"
+    noted.write_text("drubank_flop8 CLK-Q[6] rise cell_rise at 200 ps, 30 fF: table 731.2 ps, ngspice 731.8 ps\n")
+    assert release.main([*arguments(tmp_path, libraries), "--noted", str(noted)]) == 0
+    assert "table 731.2 ps, ngspice 731.8 ps" in (tmp_path / "release.txt").read_text()
+
+
+@pytest.mark.parametrize("content", [None, ""])
+def test_missing_or_empty_noted_output_fails(tmp_path, libraries, content):
+    noted = tmp_path / "noted.log"
+    if content is not None:
+        noted.write_text(content)
+    assert release.main([*arguments(tmp_path, libraries), "--noted", str(noted)]) == 1
+    assert not (tmp_path / "release.txt").exists()
