@@ -216,7 +216,10 @@ slew, ``period`` apart, and the same load on every output.
 
 The arcs are measured in the three states in which ``CLK`` moves the outputs,
 ``GATE&!SCE``, ``!GATE&SCE`` and ``GATE&SCE``, all with ``TE_B`` low, and
-each table takes the largest figure of the three at each point. They are
+each table takes the largest figure of the three at each point. Where two
+states differ by more than 5 percent or 2 ps at a point, the run fails,
+because one group would then be too slow for the faster state and the arc
+needs one group per state. They are
 written as one ``rising_edge`` group per output, ``when :
 "(GATE|SCE)&!TE_B"`` on ``Q[i]`` and ``when : "GATE|SCE"`` on ``SO``, each
 with its ``sdf_cond``, so the ``when`` is every state in which the output can
@@ -274,7 +277,10 @@ word        gated    enabled
 10110010    0.1989   0.2029
 ==========  =======  =======
 
-``cell_leakage_power`` is 0.2017 nW.
+``cell_leakage_power`` is 0.2017 nW. An operating point of the gated
+``10110010`` state, with each slave latch set by ``.nodeset`` and the inputs
+at their levels, gives 0.1990 nW against the bench's 0.1989 nW, and every
+output sits at its stored bit there (``tests/test_bank_leakage.py``).
 
 Liberty view
 ------------

@@ -154,15 +154,25 @@ def switching_plan(characteriser, bank, sides, points, settle=SETTLE):
     return [figures(characteriser, bank, r, m) for r, m in zip(requests, measured)]
 
 
+# one timing group takes the largest figure of its side states, so states further apart need a group each
+SIDE_BOUND = tables.Bound(0.05, 2e-12)
+
+
 def worst(per_side):
     """Per output and figure, the largest over the side states, and the spread between them."""
     outputs = per_side[0].keys()
     if any(point.keys() != outputs for point in per_side):
         raise CharacterisationError("side states of one point cover different outputs")
     largest = {pin: {name: max(point[pin][name] for point in per_side) for name in TABLES} for pin in outputs}
-    spread = max(max(point[pin][name] for point in per_side) - min(point[pin][name] for point in per_side)
-                 for pin in outputs for name in TABLES)
-    return largest, spread
+    spreads = {(pin, name): largest[pin][name] - min(point[pin][name] for point in per_side)
+               for pin in outputs for name in TABLES}
+    apart = [f"{pin} {name} {spread * 1e12:.2f} ps" for (pin, name), spread in spreads.items()
+             if spread > SIDE_BOUND.allowance(largest[pin][name])]
+    if apart:
+        raise CharacterisationError(f"side states differ by more than {SIDE_BOUND.relative:.0%} or "
+                                    f"{SIDE_BOUND.absolute * 1e12:g} ps, so one group per state is needed: "
+                                    f"{', '.join(apart)}")
+    return largest, max(spreads.values())
 
 
 # LOAD RANGE AND TABLES

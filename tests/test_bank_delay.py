@@ -120,6 +120,23 @@ def test_worst_side_state_is_picked_in_every_order(order):
     assert spread == pytest.approx(6e-12)
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("apart, fails", [(1.99e-12, False), (2.01e-12, True), (26.2e-12, False), (26.4e-12, True)])
+def test_side_states_further_apart_than_the_bound_fail(order, apart, fails):
+    # 2 ps at 30 ps, 5 percent of the larger figure near 526 ps
+    base = 30e-12 if apart < 3e-12 else 500e-12
+    states = [{"q3": {"cell_rise": base + k * apart, "cell_fall": 470e-12, "rise_transition": 70e-12,
+                      "fall_transition": 30e-12}} for k in range(2)]
+    picked = [states[k] for k in order]
+    if fails:
+        with pytest.raises(CharacterisationError, match="one group per state is needed: q3 cell_rise"):
+            bank_delay.worst(picked)
+    else:
+        largest, spread = bank_delay.worst(picked)
+        assert largest["q3"]["cell_rise"] == pytest.approx(base + apart)
+        assert spread == pytest.approx(apart)
+
+
 def test_states_covering_other_outputs_fail():
     with pytest.raises(CharacterisationError, match="different outputs"):
         bank_delay.worst([{"q0": {}}, {"q1": {}}])

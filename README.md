@@ -34,7 +34,7 @@ The sample views together carry every construct the writer produces today: the c
 2. `sample`: the CI sample, characterised afresh into `build/` with two workers. It is both clock gates at `tt_027C_1v80`, all arcs with every setup, hold and pulse-width table, every pin capacitance of both banks, the six leakage states of `drubank_flop8`, and its `CLK` arcs to all nine outputs at one grid point (`--sample-macros`), which must agree with the committed tables there within 0.5 percent or 0.5 ps. A constraint entry whose value is committed in `lib/tt_027C_1v80/*.json` is confirmed on the characterisation decks (it passes at that lattice point and fails one step on the unsafe side, in every search it merges) and searched only when it does not confirm; new points are searched from their default bracket. `drubank characterise` then writes both libraries with the current writer, `drubank_cells_tt_027C_1v80.lib` and `drubank_macros_tt_027C_1v80.lib`, taking committed values for any part the sample did not make: every point of the `drubank_flop8` `CLK` tables but the one it measured.
 3. `check`: `drubank check-constraints`, the own constraint check, on `build/lib/tt_027C_1v80/drubank_cells_tt_027C_1v80.lib` and on the committed `lib/tt_027C_1v80/drubank_cells_tt_027C_1v80.lib`, on decks that include the kit's own cell file. Every written entry of every setup, hold and pulse-width table of both clock gates must pass 2 ps on its safe side and fail 3 ps on its unsafe side (in every search an entry merges, at least one failing), and each table is searched again at the unseen points of `decks/header.sp` from the library's interpolated value plus and minus 8 ps, where an arc class may miss by 5 ps at most. A table that `signoff/pending` lists as left out must be absent and is not judged. The step writes `build/reports/constraints_unseen.txt` and `constraints_unseen_committed.txt`. There are no bank constraint tables yet, so CI confirms every written constraint entry of the project.
 4. `signoff`: `signoff run signoff/sample.toml`, whole, on the sample library just written. Its `logic` check walks both banks from their assembled netlists and Verilog models, and it plants the faults listed there (`gclk_sense_inverted`, `gate_setup_swapped` and `doubled_length`, the last two caught by the own constraint check).
-5. `noted`: `drubank check-noted` on the sample run's `report.json`. The grid point of a `drubank_flop8` arc is the point the sample measured, so there it compares the writer's copy of the same figure. The unseen point (200 ps, 30 fF) is a fresh run.
+5. `noted`: `drubank check-noted` on the sample run's `report.json`. In the CI run of 6539ee7 signoff noted the high-pulse widths of both clock gates and the `drubank_flop8` leakage, and the release run also notes `CLK` to `Q[6]` rise. A pulse width is searched again at a grid slew and at the unseen 37 ps. The leakage state and a grid point of a bank arc rerun the characterisation deck of that point, which the sample has just run, so they compare the writer's copy of the same figure, and only the unseen point of a bank arc (200 ps, 30 fF) is a new run.
 6. `readers`: `signoff run signoff/drubank.toml --only lock,liberty,reference,rebuilt` on the full libraries just built.
 7. `pending`: a print of `signoff/pending`.
 
@@ -42,20 +42,22 @@ The other own checks of the Verification section are not built yet and stand in 
 
 ## Step timings on 2 cores
 
-The figures come from one run of `.ci/run` on a fresh clone of commit 7980bcb with an empty HOME, pinned to two cores with `taskset -c 0,1` on this project's 8-core machine, while lighter work (unit tests and single ngspice runs) went on on the other cores. The sample holds every constraint group of both clock gates, the `SCE` groups of `sdlclkp_1` included. Each committed entry is confirmed with two trials (and the far reference of a pulse rule) in place of a search of about six, and the pulse-width trials run at the options study's scale 4 (11417 trials in 49 processes, model load 0.3 percent of 1303 s of ngspice time).
+The figures come from one run of `.ci/run` on a fresh clone of commit 6539ee7 with an empty HOME, pinned to two cores with `taskset -c 0,1` on this project's 8-core machine, while single test runs went on on the other cores. The sample holds every constraint group of both clock gates, the `SCE` groups of `sdlclkp_1` included. Each committed entry is confirmed with two trials (and the far reference of a pulse rule) in place of a search of about six, and the pulse-width trials run at the options study's scale 4 (11417 trials in 49 processes, model load 0.3 percent of 1287 s of ngspice time).
 
 | step | time on 2 cores | budget |
 | --- | --- | --- |
-| install (venv and pip), the rest of the whole run | 15 s | 5 min with the unit tests |
-| `unit` (839 tests passed, and two expected failures listed in `signoff/pending`) | 233 s | |
-| `sample` | 707 s | 15 min |
-| `check` (own constraint check on the built and the committed library, 938 entries confirmed and 28 unseen-point searches each) | 121 s | 10 min |
-| `signoff`, three faults included (`logic` 114 s, `arcs` 473 s with 141 items, `faults` 301 s) | 775 s | 25 min |
-| whole `.ci/run` | 1851 s | 55 min |
+| install (venv and pip), the rest of the whole run | 14 s | 5 min with the unit tests |
+| `unit` (957 tests passed, and two expected failures listed in `signoff/pending`) | 286 s | |
+| `sample` | 703 s | 15 min |
+| `check` (own constraint check on the built and the committed library, 938 entries confirmed and 28 unseen-point searches each) | 118 s | 10 min |
+| `signoff`, the sample configuration whole with three faults (`logic` 128 s, `arcs` 267 s with 89 items, `faults` 307 s) | 576 s | 25 min |
+| `noted` (three noted items, five comparisons) | 3 s | |
+| `readers` (`lock`, `liberty`, `reference` and `rebuilt` on the full libraries) | 4 s | |
+| whole `.ci/run` | 1704 s | 55 min |
 
-The install and unit steps together take 248 s, inside their 5 minutes. The sample's cells run identifier was 617f65cbd4b3, the same as the committed library's, so every committed constraint entry confirmed on the characterisation decks and the quarter probes added no index point. Its macros run was 8e00a123e9f4, not the committed 28a67198fc11, because the sample's own point of the `drubank_flop8` `CLK` tables and its fresh capacitances and leakage states take the place of the committed ones. `[[rebuilt]]` held the two libraries within 1 percent. There are no bank constraint tables yet, so CI confirms every written constraint entry of the project.
+The install and unit steps together take 300 s, at their 5 minutes. The largest unit tests are the functional test of `drubank_flop8` (91 s) and the six bank trials of the `check-noted` test (45 s). The sample's cells run identifier was 617f65cbd4b3, the same as the committed library's, so every committed constraint entry confirmed on the characterisation decks and the quarter probes added no index point. Its macros run was 8e00a123e9f4, not the committed 28a67198fc11, because the sample's own point of the `drubank_flop8` `CLK` tables and its fresh capacitances and leakage states take the place of the committed ones. `[[rebuilt]]` held the two libraries within 1 percent. There are no bank constraint tables yet, so CI confirms every written constraint entry of the project.
 
-On the machine of an earlier session, whose ngspice ran the sample 1.85 times slower, the CI run of d6dc530 (without the `drubank_flop8` arcs) took 3495 s while other runs loaded its remaining cores, so the margin to 60 minutes depends on the machine.
+The CI run of 7980bcb, before the split, ran `signoff/drubank.toml` whole in 775 s (`arcs` 473 s with 141 items) and took 1851 s in all. On the machine of an earlier session, whose ngspice ran the sample 1.85 times slower, the CI run of d6dc530 (without the `drubank_flop8` arcs) took 3495 s while other runs loaded its remaining cores, so the margin to 60 minutes depends on the machine.
 
 ## Release run
 
@@ -70,30 +72,32 @@ signoff runs its checks side by side, so the whole is less than their sum. `arcs
 
 ## signoff cost per item, and six corners
 
-Each figure is from a run on 2 cores (`taskset -c 0,1`) of this machine.
+Each figure is from a run on 2 cores of this machine, pinned with `taskset` in every run but the last row's, which ran with 2 jobs beside other work.
 
 | item | time on 2 cores | from |
 | --- | --- | --- |
-| `logic`, both banks, one corner | 114 to 116 s | CI run of 7980bcb, release run on 2 cores |
+| `logic`, both banks, one corner | 114 to 128 s | CI runs of 7980bcb and 6539ee7, release run on 2 cores |
 | `arcs`, one `drubank_flop8` `CLK` arc under its `when` (rise and fall, delay and slew, a grid point and a point between) | 36 s | 323 s for the nine arcs (82 items) on a library of that bank alone |
-| `arcs`, both clock gates' full tables with the latch bank's capacitances (59 items), one corner | about 150 s | 473 s for the whole library less the 323 s above |
-| a planted fault | about 100 s | 301 s for the three in the CI run of 7980bcb |
-| `lock`, `liberty`, `reference` and `rebuilt`, one corner | 6 s | CI run of 7980bcb |
-| `drubank check-noted`, the four items noted today | 48 s | one run on 2 jobs |
+| `arcs` of the sample library at one corner: both clock gates' full tables, the `drubank_flop8` view's two arcs and both banks' capacitances (89 items) | 267 s | CI run of 6539ee7 |
+| `arcs`, both clock gates' full tables with the latch bank's capacitances, one corner | about 195 s | the 267 s above less two bank arcs |
+| a planted fault | about 100 s | 307 s for the three in the CI run of 6539ee7 |
+| `lock`, `liberty`, `reference` and `rebuilt`, one corner | 4 to 7 s | CI runs of 7980bcb and 6539ee7 |
+| `drubank check-noted`, the three items the sample run notes | 3 s | CI run of 6539ee7 |
+| `drubank check-noted`, the four items the release run notes (`CLK` to `Q[6]` among them) | 48 s | one run with 2 jobs |
 
-The sample configuration costs, per corner, `logic` 114 s, `arcs` about 150 + 2 × 36 = 222 s and `liberty` 4 s, 340 s in all, and the three faults 301 s once. At six corners, with bank points characterised at `tt_027C_1v80` only and the other corners' sample libraries written from committed values, this projects to:
+The sample configuration costs, per corner, `logic` 128 s, `arcs` 267 s and `liberty` 4 s, 399 s in all, and the three faults 307 s once. At six corners, with bank points characterised at `tt_027C_1v80` only and the other corners' sample libraries written from committed values, this projects to:
 
 | part | 2 cores | 8 cores |
 | --- | --- | --- |
 | install and `unit` | 300 s | 300 s |
-| `sample` at `tt_027C_1v80` (its points at the other corners not costed yet) | 707 s | about 200 s |
-| `check` at `tt_027C_1v80` | 121 s | about 40 s |
-| `signoff` of the sample, 6 × 340 s and the faults | 2341 s | 6 × (114 + 72 + 4) + 301 = 1441 s |
-| `noted`, 6 × 48 s | 288 s | about 100 s |
-| `readers`, 6 × 6 s | 36 s | 36 s |
-| whole | 3793 s (63 min) | about 2117 s (35 min) |
+| `sample` at `tt_027C_1v80` (its points at the other corners not costed yet) | 703 s | about 200 s |
+| `check` at `tt_027C_1v80` | 118 s | about 40 s |
+| `signoff` of the sample, 6 × 399 s and the faults | 2701 s | 6 × (128 + 86 + 4) + 307 = 1615 s |
+| `noted`, 6 × 3 s | 18 s | 18 s |
+| `readers`, 6 × 4 s | 24 s | 24 s |
+| whole | 3864 s (64 min) | about 2197 s (37 min) |
 
-On 2 cores six corners do not fit 60 minutes, mostly because `logic` (684 s) and the clock gates' full tables (900 s) repeat at every corner. The 8-core figures scale the ngspice steps and `arcs` by the measured 3.1 and keep `logic` and the faults as measured. The corners issue decides the sample from this table.
+On 2 cores six corners do not fit 60 minutes, mostly because `logic` (768 s) and the clock gates' full tables (about 1170 s) repeat at every corner. The 8-core figures scale the ngspice steps and `arcs` by the measured 3.1 and keep `logic` and the faults as measured. The corners issue decides the sample from this table.
 
 ## Layout
 
