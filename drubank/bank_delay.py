@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from drubank import delay, tables
-from drubank.macros import MACROS, SUPPLIES
+from drubank.macros import DELAY_TABLES as TABLES, MACROS, SUPPLIES
 from drubank.plans import CharacterisationError, Request, level, point_key, refine_grid, when
 from drubank.verify.function import node
 
@@ -10,7 +10,6 @@ SETTLE = 5e-9  # after each clock ramp; CLK to Q at 1.5 ns slew into 150 fF reac
 DATA_EDGE = 50e-12
 HOLD_WINDOW = 1e-9  # after the second edge has settled
 SETTLED_SHARE = 0.1  # a held output stays within this share of VDD of its rail
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 MEASURES = ("delay_rise", "delay_fall", "slew_rise", "slew_fall",
             "before", "low_before", "between", "low_between", "after", "low_after")
 

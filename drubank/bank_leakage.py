@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 
 from drubank.bank_delay import SETTLED_SHARE
-from drubank.leakage import LEAKAGE_SETTLED
+from drubank.leakage import state_power
 from drubank.macros import MACROS, SUPPLIES
 from drubank.plans import CharacterisationError, Request, level
 from drubank.verify.function import node
@@ -42,12 +42,12 @@ def bits(word):
     return [int(word[7 - i]) for i in range(8)]  # bit i
 
 
-def states(words=WORDS):
+def states(words=WORDS, gates=(0, 1)):
     """Every stored word, gated and enabled, with CLK, SCE, SCD and TE_B low and D holding the word."""
     found = []
     for word in words:
         stored = bits(word)
-        for gate in (0, 1):
+        for gate in gates:
             levels = {"CLK": 0, "GATE": gate, "SCE": 0, "SCD": 0, "TE_B": 0}
             levels.update((f"D[{i}]", bit) for i, bit in enumerate(stored))
             found.append((word, levels, stored))
@@ -89,10 +89,10 @@ def trial(characteriser, bank, levels, stored):
     return {"when": condition(levels, stored), "pwl": waves, "held_from": HELD_FROM, "stored": stored}
 
 
-def leakage_plan(characteriser, macro="drubank_flop8", words=WORDS):
+def leakage_plan(characteriser, macro="drubank_flop8", words=WORDS, gates=(0, 1)):
     bank = flop_bank(macro)
     vdd = characteriser.corner.vdd
-    trials = [trial(characteriser, bank, levels, stored) for _, levels, stored in states(words)]
+    trials = [trial(characteriser, bank, levels, stored) for _, levels, stored in states(words, gates)]
     required = ["current", "earlier"] + [f"{edge}_{pin}" for pin in bank.outputs for edge in ("high", "low")]
     [measured] = yield [Request("bank_leakage", bank, f"leakage {macro}", trials,
                                 {"inputs": list(bank.inputs), "outputs": list(bank.outputs)}, required, ())]
@@ -105,11 +105,5 @@ def leakage_plan(characteriser, macro="drubank_flop8", words=WORDS):
             if max(abs(values[f"high_{pin}"] - rail), abs(values[f"low_{pin}"] - rail)) > SETTLED_SHARE * vdd:
                 raise CharacterisationError(f"{name}: {pin} leaves {rail} V (between {values[f'low_{pin}']:.4g} "
                                             f"and {values[f'high_{pin}']:.4g} V)")
-        power = -values["current"] * vdd
-        if not power > 0:
-            raise CharacterisationError(f"{name}: supply power {power} W")
-        if abs(values["earlier"] - values["current"]) > LEAKAGE_SETTLED * abs(values["current"]):
-            raise CharacterisationError(f"{name}: supply current still moves "
-                                        f"({values['earlier']} A at half time, {values['current']} A at the end)")
-        found.append({"when": trial_values["when"], "value": power})
+        found.append({"when": trial_values["when"], "value": state_power(name, values, vdd)})
     return {"leakage": found, "cell_leakage_power": math.fsum(s["value"] for s in found) / len(found)}

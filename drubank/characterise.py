@@ -6,6 +6,7 @@ from drubank import bank_delay, bank_leakage, banks, capacitance, constraint, de
 from drubank.cells import clock_gate
 from drubank.corners import thresholds
 from drubank.liberty.header import unit_scale
+from drubank.liberty.writer import DELAY_TABLES
 from drubank.plans import CharacterisationError, Request, together
 from drubank.runner import Batch
 
@@ -140,8 +141,7 @@ class Characteriser:
             "max_capacitance": load_max,
             "timing": [{"related_pin": cell.clock, "timing_type": "combinational", "timing_sense": "positive_unate",
                         "index_1": arc["index_1"], "index_2": arc["index_2"],
-                        **{name: arc["tables"][name] for name in
-                           ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}}],
+                        **{name: arc["tables"][name] for name in DELAY_TABLES}}],
             "internal_power": [{"related_pin": cell.clock, "index_1": arc["index_1"], "index_2": arc["index_2"],
                                 "rise_power": arc["tables"]["rise_energy"],
                                 "fall_power": arc["tables"]["fall_energy"]}],

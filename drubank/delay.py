@@ -1,4 +1,5 @@
 from drubank import tables
+from drubank.liberty.writer import DELAY_TABLES
 from drubank.plans import (RUN_PAST, SETTLE, WINDOW_CHARGES, CharacterisationError, Request, level, point_key,
                            refine_grid, resume, when, window_charges)
 
@@ -57,7 +58,7 @@ def switching_plan(characteriser, cell, related, output, requests, settle=SETTLE
             figure = {"rise_energy": rise - trial["load"] * vdd * vdd, "fall_energy": fall,
                       "cell_rise": values["delay_inrise"], "cell_fall": values["delay_infall"],
                       "rise_transition": values["slew_rise"], "fall_transition": values["slew_fall"]}
-            for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            for name in DELAY_TABLES:
                 if not figure[name] > 0:
                     raise CharacterisationError(f"{group.title}: {name} {figure[name]} at {trial['slew']}, "
                                                 f"{trial['load']}")
@@ -172,7 +173,7 @@ def arc_plan(characteriser, cell, related, output, sides, load_max):
     index_1 = list(characteriser.settings["slews"])
     index_2 = load_index(characteriser, load_max)
     cache = {}
-    names = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy"]
+    names = [*DELAY_TABLES, "rise_energy", "fall_energy"]
     bounds = {name: tables.DELAY_BOUND for name in names[:4]}
     bounds.update(rise_energy=tables.ENERGY_BOUND, fall_energy=tables.ENERGY_BOUND)
 

@@ -28,6 +28,17 @@ def leakage_states(cell):
     return states
 
 
+def state_power(name, values, vdd):
+    """Supply power of a settled leakage state, from its current at the end and at half time."""
+    power = -values["current"] * vdd
+    if not power > 0:
+        raise CharacterisationError(f"{name}: supply power {power} W")
+    if abs(values["earlier"] - values["current"]) > LEAKAGE_SETTLED * abs(values["current"]):
+        raise CharacterisationError(f"{name}: supply current still moves "
+                                    f"({values['earlier']} A at half time, {values['current']} A at the end)")
+    return power
+
+
 def leakage(characteriser, cell):
     return characteriser.drive(leakage_plan(characteriser, cell))
 
@@ -49,12 +60,6 @@ def leakage_plan(characteriser, cell):
         name = f"leakage {cell.name} {trial['when']}"
         if abs(values["output"] - level(trial["expect"], vdd)) > 0.1 * vdd:
             raise CharacterisationError(f"{name}: {cell.output} at {values['output']} V")
-        power = -values["current"] * vdd
-        if not power > 0:
-            raise CharacterisationError(f"{name}: supply power {power} W")
-        if abs(values["earlier"] - values["current"]) > LEAKAGE_SETTLED * abs(values["current"]):
-            raise CharacterisationError(f"{name}: supply current still moves "
-                                        f"({values['earlier']} A at half time, {values['current']} A at the end)")
-        states.append({"when": trial["when"], "value": power})
+        states.append({"when": trial["when"], "value": state_power(name, values, vdd)})
     characteriser.leakage_power[cell.name] = {state["when"]: state["value"] for state in states}
     return states

@@ -178,6 +178,15 @@ def missed_tables(refinement):
     return [table for table, worst in refinement["worst"].items() if worst["size"] > 1]
 
 
+def report_missed(missed, pending):
+    """Print every part left out; each must stand in the pending list."""
+    for key, text in missed:
+        print(f"left out of the library: {text} ({key})")
+    unlisted = [key for key, _ in missed if key not in pending_keys(pending)]
+    if unlisted:
+        raise RuntimeError(f"{len(unlisted)} parts missed their bound and are not in {pending}: {', '.join(unlisted)}")
+
+
 def cell_models(entries, names, corner):
     """Models of the named cells with their constraint groups, less any part that missed its bound."""
     models, missed = [], []
@@ -194,11 +203,7 @@ def write_cells_library(corner, header, build, cells, pending=PENDING, committed
     entries, sources = gather(names + [group for name in names for group in cell_groups(name)],
                               Path(build) / "tables" / corner.name, values_path(committed, "cells", corner))
     models, missed = cell_models(entries, names, corner)
-    unlisted = [key for key, text in missed if key not in pending_keys(pending)]
-    for key, text in missed:
-        print(f"left out of the library: {text} ({key})")
-    if unlisted:
-        raise RuntimeError(f"{len(unlisted)} parts missed their bound and are not in {pending}: {', '.join(unlisted)}")
+    report_missed(missed, pending)
     return write_both("cells", f"--cells {' '.join(cells)}", corner, header, build, models, entries, sources)
 
 
@@ -267,12 +272,7 @@ def write_macros_library(corner, header, build, macros, committed=COMMITTED, pen
     names = [name for macro in macros for name in (macro, *macro_groups(macro))]
     entries, sources = gather(names, Path(build) / "tables" / corner.name, values_path(committed, "macros", corner))
     models, missed = macro_models(entries, corner)
-    listed = pending_keys(pending)
-    for key, text in missed:
-        print(f"left out of the library: {text} ({key})")
-    unlisted = [key for key, _ in missed if key not in listed]
-    if unlisted:
-        raise RuntimeError(f"{len(unlisted)} parts missed their bound and are not in {pending}: {', '.join(unlisted)}")
+    report_missed(missed, pending)
     return write_both("macros", f"--macros {' '.join(sorted(macros))}", corner, header, build, models, entries, sources)
 
 

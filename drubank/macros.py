@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from drubank.liberty.writer import ModelError
+from drubank.liberty.writer import DELAY_TABLES, ModelError
 
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 PG_PINS = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
@@ -82,7 +82,6 @@ CLOCK_ARCS = {
         "SO": ("GATE|SCE", "GATE == 1'b1 || SCE == 1'b1"),
     },
 }
-DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 def output_port(bench_node):

@@ -33,6 +33,11 @@ def test_garbled_word_fails(word):
         bank_leakage.bits(word)
 
 
+def test_states_of_one_gate_level_alone():
+    found = bank_leakage.states(("10110010",), gates=(0,))
+    assert [(word, levels["GATE"]) for word, levels, _ in found] == [("10110010", 0)]
+
+
 def test_states_cover_every_word_gated_and_enabled():
     found = bank_leakage.states()
     assert [(word, levels["GATE"]) for word, levels, _ in found] == [

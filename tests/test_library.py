@@ -82,11 +82,12 @@ def test_fresh_table_takes_the_place_of_the_committed_value(tmp_path, header):
     assert kept["entries"]["drubank_flop8"] == made_up_entry("drubank_flop8", 0)
 
 
-def test_macro_without_any_value_fails(tmp_path, header):
+@pytest.mark.parametrize("name", ["drubank_latch8", "drubank_flop8.CLK.rising_edge"])
+def test_macro_entry_without_any_value_fails(tmp_path, header, name):
     entries = made_up_entries()
-    del entries["drubank_latch8"]
+    del entries[name]
     commit(tmp_path / "lib", entries)
-    with pytest.raises(LibraryError, match="drubank_latch8 has no fresh table"):
+    with pytest.raises(LibraryError, match=f"{name} has no fresh table"):
         library.write_macros_library(CORNER, header, tmp_path / "build", list(macros.MACROS), tmp_path / "lib")
     assert not (tmp_path / "build" / "lib").exists()
 
@@ -132,14 +133,6 @@ def test_clock_arcs_that_miss_are_left_out_and_must_be_listed(tmp_path, header):
                                  pending=pending)
     text = written(tmp_path / "build")
     assert "rising_edge" not in text[text.index('cell ("drubank_flop8")'):text.index('cell ("drubank_latch8")')]
-
-
-def test_macro_without_its_clock_arcs_fails(tmp_path, header):
-    entries = made_up_entries()
-    del entries["drubank_flop8.CLK.rising_edge"]
-    commit(tmp_path / "lib", entries)
-    with pytest.raises(LibraryError, match="drubank_flop8.CLK.rising_edge has no fresh table"):
-        library.write_macros_library(CORNER, header, tmp_path / "build", list(macros.MACROS), tmp_path / "lib")
 
 
 def test_unknown_macro_fails(tmp_path, header):

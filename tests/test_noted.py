@@ -285,8 +285,14 @@ def leakage_values(currents):
 def test_leakage_compares_the_gated_state(bench, table, fails):
     item = noted.parse_item("drubank_flop8 leakage")
     plan = noted.leakage_plan(bench, item, noted.leakage_state(), table)
-    # the gated state comes first in the bench's order, the enabled one draws twice the current
-    [comparison] = run_plan(plan, lambda requests: leakage_values([-1e-10, -2e-10]))
+    seen = []
+
+    def answer(requests):
+        seen.extend(trial["when"] for request in requests for trial in request.trials)
+        return leakage_values([-1e-10])
+
+    [comparison] = run_plan(plan, answer)
+    assert seen == [noted.leakage_state()] and "!GATE" in seen[0]
     assert comparison.simulated == pytest.approx(1.8e-10) and comparison.fails is fails
 
 

@@ -386,12 +386,16 @@ def _timing_order(arc):
     return arc["related_pin"], arc["timing_type"], arc.get("when", "")
 
 
-def _write_timing(text, tables, arcs, pins, where):
+def _write_timing(text, tables, arcs, pins, where, conditioned):
     seen = set()
     checked = []
     for k, arc in enumerate(_list(arcs, f"{where} timing")):
         arc_where = f"{where} timing[{k}]"
         _mapping(arc, arc_where, TIMING_KEYS, ("related_pin", "timing_type"))
+        # a macro's arc holds only in the states where its output can switch, so each must name them
+        missing = [key for key in ("when", "sdf_cond") if conditioned and key not in arc]
+        if missing:
+            raise ModelError(f"{arc_where} has no {' and no '.join(missing)}; every arc of a cell with buses needs both")
         if _name(arc["related_pin"], f"{arc_where} related_pin") not in pins:
             raise ModelError(f"{arc_where} related_pin {arc['related_pin']} is not a pin of the cell")
         if "when" in arc:
@@ -474,7 +478,7 @@ def _write_power(text, tables, groups, pins, where):
             tables.write(text, group, "energy", POWER_TABLES, group_where)
 
 
-def _write_pin(text, tables, name, pin, pins, scope, where, bus=None):
+def _write_pin(text, tables, name, pin, pins, scope, where, bus=None, conditioned=False):
     if bus is None:
         _mapping(pin, where, PIN_KEYS, ("direction",))
         direction = pin["direction"]
@@ -554,7 +558,7 @@ def _write_pin(text, tables, name, pin, pins, scope, where, bus=None):
         if "internal_power" in pin:
             _write_power(text, tables, pin["internal_power"], pins, where)
         if "timing" in pin:
-            _write_timing(text, tables, pin["timing"], pins, where)
+            _write_timing(text, tables, pin["timing"], pins, where, conditioned)
 
 
 def _write_pg_pins(text, pg_pins, voltage_names, where):
@@ -773,17 +777,6 @@ def _layout(cell, pins, pg_pins, style, where):
     return pins, plain, buses, bus_bits, directions, taken
 
 
-def _conditioned(pins, where):
-    """A macro's arc holds only in the states where its output can switch, so each must name them."""
-    for pin_name, pin in pins.items():
-        arcs = pin.get("timing", []) if isinstance(pin, dict) else []
-        for k, arc in enumerate(arcs if isinstance(arcs, list) else []):
-            missing = [key for key in ("when", "sdf_cond") if not isinstance(arc, dict) or key not in arc]
-            if missing:
-                raise ModelError(f"{where} pin {pin_name} timing[{k}] has no {' and no '.join(missing)}; "
-                                 f"every arc of a cell with buses needs both")
-
-
 def _write_cell(text, tables, cell, voltage_names, style):
     _mapping(cell, "cell model", CELL_KEYS, ("cell", "area", "pg_pins", "pins"))
     name = _name(cell["cell"], "cell model name")
@@ -794,8 +787,6 @@ def _write_cell(text, tables, cell, voltage_names, style):
         raise ModelError(f"{where} has no pins")
     layout = _layout(cell, pins, pg_pins, style, where)
     _, plain, buses, bus_bits, _, taken = layout
-    if buses:
-        _conditioned(pins, where)
     groups = _sequentials(cell, style, where)
     scope = _scope(where, pins, {bus: len(bits) for bus, bits in bus_bits.items()}, groups, taken)
     units = tables.units
@@ -826,7 +817,8 @@ def _write_cell(text, tables, cell, voltage_names, style):
 
         _write_pg_pins(text, pg_pins, voltage_names, where)
         for pin_name in plain:
-            _write_pin(text, tables, pin_name, pins[pin_name], pins, scope, f"{where} pin {pin_name}")
+            _write_pin(text, tables, pin_name, pins[pin_name], pins, scope, f"{where} pin {pin_name}",
+                       conditioned=bool(buses))
 
         # buses
         for bus_name in sorted(buses):
@@ -834,7 +826,8 @@ def _write_cell(text, tables, cell, voltage_names, style):
             with text.group("bus", _quote(bus_name)):
                 _write_bus_attributes(text, scope, bus_name, bus, where)
                 for bit in bus_bits[bus_name]:
-                    _write_pin(text, tables, bit, pins[bit], pins, scope, f"{where} pin {bit}", (bus_name, bus))
+                    _write_pin(text, tables, bit, pins[bit], pins, scope, f"{where} pin {bit}", (bus_name, bus),
+                               conditioned=True)
 
         if "statetable" in cell:
             _write_statetable(text, cell["statetable"], pins, where)

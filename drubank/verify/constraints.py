@@ -212,21 +212,23 @@ def _rows(table, name, where):
     return [_row(row, f"{where} {name}") for row in (rows if isinstance(rows, list) else [rows])]
 
 
-def read_table(parsed, timing, name, dimensions, scale, where):
-    """Indexes and values of one table, in seconds."""
+def read_table(parsed, timing, name, dimensions, scale, where, variables=None, index_scales=None):
+    """Indexes and values of one table in SI units; a constraint table's by default, in seconds."""
+    variables = variables or VARIABLES[dimensions]
+    index_scales = index_scales or (scale,) * dimensions
     table = _one(timing.get_groups(name), f"{name} tables", where)
     where = f"{where} {name}"
     template_name = _plain(_one(table.args, "template names", where))
     template = _one(_named(parsed, "lu_table_template", template_name), f"templates named {template_name}", where)
-    variables = tuple(_plain(template.get(f"variable_{k}")) for k in (1, 2) if template.get(f"variable_{k}"))
-    if variables != VARIABLES[dimensions]:
-        raise CheckError(f"{where} template {template_name} has the variables {', '.join(variables) or 'none'}, "
-                         f"not {', '.join(VARIABLES[dimensions])}")
+    found = tuple(_plain(template.get(f"variable_{k}")) for k in (1, 2) if template.get(f"variable_{k}"))
+    if found != variables:
+        raise CheckError(f"{where} template {template_name} has the variables {', '.join(found) or 'none'}, "
+                         f"not {', '.join(variables)}")
 
     indexes = []
     for k in range(1, dimensions + 1):
         index = _one(_rows(table, f"index_{k}", where), f"index_{k} rows", where)
-        indexes.append([value * scale for value in index])
+        indexes.append([value * index_scales[k - 1] for value in index])
     if dimensions == 1 and table.get_attributes("index_2"):
         raise CheckError(f"{where} has an index_2 on a one-axis table")
     values = [[value * scale for value in row] for row in _rows(table, "values", where)]

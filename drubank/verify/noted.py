@@ -200,23 +200,9 @@ class Table:
 
 
 def read_delay_table(library, timing, name, where):
-    table = constraints._one(timing.get_groups(name), f"{name} tables", where)
-    where = f"{where} {name}"
-    template_name = _plain(constraints._one(table.args, "template names", where))
-    template = constraints._one(constraints._named(library.parsed, "lu_table_template", template_name),
-                                f"templates named {template_name}", where)
-    variables = tuple(_plain(template.get(f"variable_{k}")) for k in (1, 2) if template.get(f"variable_{k}"))
-    if variables != DELAY_VARIABLES:
-        raise NotedError(f"{where} template {template_name} has the variables {', '.join(variables) or 'none'}, "
-                         f"not {', '.join(DELAY_VARIABLES)}")
-    index_1 = constraints._one(constraints._rows(table, "index_1", where), "index_1 rows", where)
-    index_2 = constraints._one(constraints._rows(table, "index_2", where), "index_2 rows", where)
-    values = constraints._rows(table, "values", where)
-    if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
-        raise NotedError(f"{where} values are {len(values)} rows of {', '.join(str(len(row)) for row in values)}, "
-                         f"where the index gives {len(index_1)} of {len(index_2)}")
-    return Table([x * library.time for x in index_1], [y * library.capacitance for y in index_2],
-                 [[value * library.time for value in row] for row in values])
+    (index_1, index_2), values = constraints.read_table(library.parsed, timing, name, 2, library.time, where,
+                                                        DELAY_VARIABLES, (library.time, library.capacitance))
+    return Table(index_1, index_2, values)
 
 
 def delay_tables(libraries, item):
@@ -241,8 +227,7 @@ def pulse_table(libraries, item):
 
 def leakage_state():
     """The when of the bank's stored word with GATE low."""
-    [(levels, stored)] = [(levels, stored) for _, levels, stored in bank_leakage.states((LEAKAGE_WORD,))
-                          if not levels["GATE"]]
+    [(_, levels, stored)] = bank_leakage.states((LEAKAGE_WORD,), gates=(0,))
     return bank_leakage.condition(levels, stored)
 
 
@@ -333,7 +318,7 @@ def pulse_plan(characteriser, item, points):
 
 
 def leakage_plan(characteriser, item, when, value):
-    found = yield from bank_leakage.leakage_plan(characteriser, item.cell, (LEAKAGE_WORD,))
+    found = yield from bank_leakage.leakage_plan(characteriser, item.cell, (LEAKAGE_WORD,), gates=(0,))
     [state] = [state for state in found["leakage"] if state["when"] == when]
     return [Comparison(item, "leakage_power", "state", f"word {LEAKAGE_WORD} gated", value, state["value"])]
 
