@@ -282,6 +282,88 @@ word        gated    enabled
 at their levels, gives 0.1990 nW against the bench's 0.1989 nW, and every
 output sits at its stored bit there (``tests/test_bank_leakage.py``).
 
+Setup and hold of drubank_flop8
+-------------------------------
+
+``drubank.bank_constraint`` searches every constrained input of the flop bank
+against the rising ``CLK`` on ``decks/bench/bank_constraint.sp``, from the
+assembled netlist, by the lattice bisection of the clock gates
+(doc/characterisation.rst). A trial has one ``CLK`` rise, every input set by
+PWL and 2 fF on every output. Each register's slave latch starts through
+``.ic`` opposite to the value its edge must capture, so every passing trial
+moves the outputs it observes and the pushout bound applies to setup and hold
+alike. The outcome is decided on every ``Q[i]`` (and on ``GCLK`` for ``SCE``)
+with the same measures in every trial: the level at the decision time (2 ns
+after the ``CLK`` ramp), ``MAX`` and ``MIN`` over the window from the ``CLK``
+ramp to the decision time, ``MAX`` and ``MIN`` from the pushout deadline to
+the decision time, and an optional ``CLK`` to output delay.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 18 46
+
+   * - group
+     - side state, ``when``
+     - lanes
+     - starting word and data
+   * - ``D[i]``
+     - ``GATE&!SCE``
+     - the eight bits, each at its own offset
+     - every bit opposite to the data it captures
+   * - ``SCD``
+     - ``SCE`` (searched with ``GATE`` low)
+     - one
+     - every bit equal, so only bit 0 moves; each ``D[i]`` opposite to its
+       scan input
+   * - ``SCE``
+     - ``GATE`` and ``!GATE``, two groups
+     - one
+     - where ``SCE`` high is captured, the word ``10101010`` with ``SCD`` and
+       every ``D[i]`` opposite to the scan data; where ``SCE`` low is
+       captured, all zeros with every ``D[i]`` high. ``GCLK`` is observed
+       too.
+   * - ``GATE``
+     - ``!SCE``
+     - one
+     - ``10101010`` with every ``D[i]`` opposite
+
+An output that must switch passes when it reaches 90 percent of its new rail
+at the decision time, crosses 50 percent within 110 percent of the reference
+trial's delay, and stays on the new side of 50 percent of VDD from that
+deadline to the decision time. An output that must stay passes when it stays
+within 10 percent of VDD of its rail over the whole window. The reference
+trial puts every lane at the far end of the default bracket and runs in a round
+of its own, since the deadline of each output comes from it, and it must show
+every output as a passing trial does or the run fails. A bus lane passes on
+its own bit, and a single pin passes when every observed output does.
+
+The eight ``D`` bits are eight searches in one transient. A bit that has
+nothing to ask in a round is parked at an offset it has passed. The bus
+table is the strictest bit at each point, and the refinement record keeps
+every bit's value, the strictest bit and the spread between bits. Each group
+is written on its pins (the ``D`` table on every ``D[i]``) with its ``when``
+and ``sdf_cond``; ``SCE`` carries one ``setup_rising`` and one
+``hold_rising`` group for each ``GATE`` level, so OpenSTA checks both when
+``GATE`` is free and the right one when it is tied.
+
+Once committed, each table is confirmed in the CI sample at the middle of its index (the
+committed lattice value passes and one step on the unsafe side fails, in
+every lane), and a lane that moves by more than 1 ps from its committed value
+fails the sample. ``drubank check-bank-constraints`` repeats the own
+constraint check on the bank, on decks whose netlist is the bank subcircuit
+with the kit's own cell file included: every table at the two unseen points
+of ``decks/header.sp``, each lane searched from its pin's interpolated value
+plus and minus 8 ps, where every pin's table must lie within 5 ps of the
+strictest lane, and a fixed list of written entries (CI: the first point of
+every table; ``--entries all``: every entry) confirmed 2 ps on the safe side
+in every lane and 3 ps on the unsafe side in at least one.
+
+No bank constraint table is written yet. The libraries carry the groups once
+the full run at ``tt_027C_1v80`` is committed, and until then the sample and
+CI neither search nor judge them. One trial cost 2 to 3.6 s on one core at
+the header's options, and that run had simulated about 32,000 trials in 3.7
+hours on 6 to 8 cores when this note was written.
+
 Liberty view
 ------------
 

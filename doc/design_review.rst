@@ -184,19 +184,26 @@ yet stands in the pending list with the rule that the part must follow.
      - rule, and the test or run that covers it
    * - S1
      - Flop hold measured with ``Q`` already equal to the captured data
-     - not built yet
-     - The flop hold trial starts ``Q`` opposite to the data captured at the
-       edge, and passes when ``Q`` takes that data, keeps it through the
-       cycle and its ``CLK`` to ``Q`` pushout stays within 10 percent. To be
-       covered by the constraint search and its hand check (row
-       design:review2:case1).
+     - built for ``drubank_flop8``, not written
+     - Every bank constraint trial starts each register through ``.ic``
+       opposite to the value its edge must capture, and a switched output
+       passes only when it reaches 90 percent of its new rail, crosses
+       within 110 percent of the reference delay and stays on the new side
+       to the decision time. ``tests/test_bank_constraint.py`` checks for
+       every group, kind and edge that the captured value differs from the
+       starting word on every register that must move, and the rule just
+       past each limit. The tables are not written yet (row
+       design:arc:drubank_flop8/setup_hold).
    * - S2
      - ``SCE`` of ``drubank_flop8`` has a clock-gate and a flop constraint
-     - not built yet
-     - ``SCE`` is searched with ``GATE`` low and high, with ``D`` opposite to
-       ``SCD``, observing the gated clock and every stored bit, and the
-       strictest setup and hold at each point is written (row
-       design:review2:case2).
+     - built, not written
+     - ``SCE`` is searched with ``GATE`` low and with ``GATE`` high, with
+       every ``D[i]`` opposite to its scan input, observing ``GCLK`` and
+       every stored bit, and each search is written as its own timing group
+       (``when : "GATE"`` and ``when : "!GATE"``, finding W5 of the review
+       of the sign-off split) in place of the stricter of the two.
+       ``tests/test_library.py`` holds the two groups on ``SCE``. The
+       tables are not written yet (row design:arc:drubank_flop8/setup_hold).
    * - S3
      - Load on ``SO`` slows ``Q[7]``
      - built
@@ -275,16 +282,18 @@ in the plan.
    * - T3
      - Own checks and fault copies miss the cache, and unseen-point
        searches from the default bracket cost about 17 trials each.
-     - partly built
+     - built
      - The cache is kept per trial, and a process deck is built from the
        misses only: ``tests/test_runner.py`` reruns a set of trials in
        another grouping and with another worker count and starts no
        process. One bank trial is timed in doc/banks.rst. The own
        constraint check starts every search from the library's
        interpolated value plus and minus 8 ps, and CI narrows each clock-gate
-       search to its committed value plus and minus 8 ps. Bank trials that
-       start ``Q`` by initial condition come with the bank constraint search
-       (row design:review3:T3).
+       search to its committed value plus and minus 8 ps. The bank
+       constraint trials start ``Q`` by initial condition on the slave latch
+       of every ``sdfxtp_1``, with no preparatory write, and end 0.1 ns after
+       the decision time, 2 ns past the ``CLK`` ramp; one such trial costs
+       about 2 to 3.6 s on one core at the header's options (doc/banks.rst).
    * - T4
      - A ``when`` on ``GATE`` alone gives OpenSTA the gated ``CLK`` energy
        during a scan shift, about four times too low.
@@ -721,5 +730,8 @@ again.
      - medium
      - Two timing groups, ``when : "GATE"`` and ``when : "!GATE"``, each
        with its own searched value.
-     - Not built yet: the flop bank's constraint search. Row
-       design:review4:W5 stands for it.
+     - Built, not written yet. The search makes one ``setup_rising`` and
+       one ``hold_rising`` group of ``SCE`` for each ``GATE`` level, the
+       writer puts both on ``SCE``, and the own check confirms and searches
+       each as a table of its own. Row design:review4:W5 stays until the
+       tables are committed.

@@ -2,7 +2,7 @@ import itertools
 import json
 import math
 
-from drubank import bank_delay, bank_leakage, banks, capacitance, constraint, decks, delay, energy, leakage, pulse_width
+from drubank import bank_constraint, bank_delay, bank_leakage, banks, capacitance, constraint, decks, delay, energy, leakage, pulse_width
 from drubank.cells import clock_gate
 from drubank.corners import thresholds
 from drubank.liberty.header import unit_scale
@@ -183,11 +183,23 @@ def macro_plan(characteriser, macro):
     return capacitances, states
 
 
-def macro_group_plan(characteriser, name, sample=None):
-    """The plan of one measured arc group of a macro: whole, or, given its committed entry, one sample point."""
-    macro, pin, timing_type = name.split(".")
-    if (pin, timing_type) != ("CLK", "rising_edge"):
+def macro_group_plan(characteriser, name, sample=None, committed=None):
+    """The entry of one measured group of a macro: whole, or, given its committed entry as sample, one point.
+    A whole constraint group confirms the committed values it is given before it searches."""
+    macro, pin, timing_type = name.split(".")[:3]
+    if (pin, timing_type) == ("CLK", "rising_edge"):
+        if sample is None:
+            arcs, refinement = yield from bank_delay.bank_arcs_plan(characteriser, macro)
+        else:
+            arcs, refinement = yield from bank_delay.sample_plan(characteriser, sample, macro)
+        return {"arcs": arcs, "refinement": refinement}
+    known = bank_constraint.entries()
+    if name not in known:
         raise CharacterisationError(f"no plan for the macro group {name}")
+    group, kind = known[name]
     if sample is None:
-        return bank_delay.bank_arcs_plan(characteriser, macro)
-    return bank_delay.sample_plan(characteriser, sample, macro)
+        timing, refinement = yield from bank_constraint.group_plan(characteriser, group, kind,
+                                                                   bank_constraint.committed_values(committed))
+    else:
+        timing, refinement = yield from bank_constraint.sample_plan(characteriser, group, kind, sample)
+    return {"group": timing, "refinement": refinement}

@@ -7,7 +7,7 @@ from drubank.characterise import Characteriser, group_plan, macro_group_plan, ma
 from drubank.corners import CornerError, corner as find_corner, kit_header
 from drubank.plans import together
 from drubank.runner import Runner, RunError
-from drubank.verify import constraints, noted
+from drubank.verify import bank_constraints, constraints, noted
 
 DEFAULT_CELLS = ["sdlclkp_1", "dlclkp_4"]
 DEFAULT_MACROS = ["drubank_flop8", "drubank_latch8"]
@@ -30,17 +30,18 @@ def characterise(args):
     committed = ({} if args.default_brackets
                  else library.read_values(library.values_path(library.COMMITTED, "cells", corner)))
     committed_macros = library.read_values(library.values_path(library.COMMITTED, "macros", corner))
-    chosen = constraint_groups(args.cells, args.only, args.leave)
-    cells = [] if args.only else args.cells
-    macros = [] if args.only else args.macros
+    chosen = constraint_groups(args.cells, args.only, args.leave) if args.only or args.leave or not args.macro_groups else []
+    cells = [] if args.only or args.macro_groups else args.cells
+    macros = [] if args.only or args.macro_groups else args.macros
     plans = [characteriser.clock_gate_plan(cell, kit.area(cell)) for cell in cells]
     plans += [macro_plan(characteriser, macro) for macro in macros]
-    arcs = [(macro, group) for macro in macros for group in library.macro_groups(macro)]
-    unsampled = [group for _, group in arcs if args.sample_macros and group not in committed_macros]
+    arcs = macro_groups(args.macros, args.macro_groups) if args.macro_groups else macro_groups(macros)
+    unsampled = [group for group in arcs if args.sample_macros and group not in committed_macros]
     if unsampled:
         raise ValueError(f"--sample-macros needs committed tables of {', '.join(unsampled)}")
-    plans += [macro_group_plan(characteriser, group, committed_macros.get(group) if args.sample_macros else None)
-              for _, group in arcs]
+    confirming = {} if args.default_brackets else committed_macros
+    plans += [macro_group_plan(characteriser, group, committed_macros.get(group) if args.sample_macros else None,
+                               confirming.get(group)) for group in arcs]
     plans += [group_plan(characteriser, name, committed.get(name)) for name in chosen]
     results = characteriser.drive(together(*plans))
     for model in results[:len(cells)]:
@@ -49,8 +50,8 @@ def characterise(args):
     for macro, (capacitances, states) in zip(macros, results[len(cells):len(cells) + len(macros)]):
         print(library.write_json(folder / f"{macro}.json", library.macro_entry(macro, capacitances, states)))
     start = len(cells) + len(macros)
-    for (_, group), (measured, refinement) in zip(arcs, results[start:start + len(arcs)]):
-        print(library.write_json(folder / f"{group}.json", {"arcs": measured, "refinement": refinement}))
+    for group, entry in zip(arcs, results[start:start + len(arcs)]):
+        print(library.write_json(folder / f"{group}.json", entry))
     for name, (group, refinement) in zip(chosen, results[start + len(arcs):]):
         print(library.write_json(folder / f"{name}.json", {"group": group, "refinement": refinement}))
     print(f"{runner.simulated} trials in {runner.started} ngspice processes, model load {runs.share_text(runner)}")
@@ -96,6 +97,18 @@ def constraint_groups(cells, only=None, leave=None):
     return names
 
 
+def macro_groups(macros, named=None):
+    """Entry names of the measured macro groups; named, each as macro/pin/timing_type[/state], keeps those alone."""
+    if not named:
+        return [group for macro in macros for group in library.macro_groups(macro)]
+    names = [group for macro in macros for group in library.macro_groups(macro, measured=True)]
+    wanted = {text.replace("/", "."): text for text in named}
+    unknown = [text for name, text in wanted.items() if name not in names]
+    if unknown:
+        raise ValueError(f"--macro-groups names no measured group of these macros: {', '.join(unknown)}")
+    return [name for name in names if name in wanted]
+
+
 def liberty(args):
     corner = find_corner(args.corner)
     write_libraries(corner, kit_header(corner), Path(args.build), args.cells, args.macros)
@@ -122,6 +135,24 @@ def check_constraints(args):
     if verdict.unseen_failing:
         print(f"drubank check-constraints: {', '.join(verdict.unseen_failing)} exceed "
               f"{constraints.LIMIT / 1e-12:g} ps at unseen points", file=sys.stderr)
+    return 1 if verdict.failing else 0
+
+
+def check_bank_constraints(args):
+    corner = find_corner(args.corner)
+    left_out = bank_constraints.left_out_groups(library.pending_keys(args.pending), corner)
+    verdict = bank_constraints.check(corner, Path(args.build), bank_constraints.chosen_entries(args.tables),
+                                     args.entries, args.jobs, args.library, left_out)
+    print(f"written entries: {len(verdict.confirmations) - len(verdict.unconfirmed)} of "
+          f"{len(verdict.confirmations)} confirm")
+    for confirmation in verdict.unconfirmed:
+        print(f"does not confirm: {confirmation.text()}")
+    for line in bank_constraints.class_lines(verdict.worst):
+        print(line)
+    print(f"{verdict.report}: run {verdict.identifier}, {len(verdict.confirmations)} written entries, "
+          f"{len(verdict.outcomes)} searches")
+    if verdict.failing:
+        print(f"drubank check-bank-constraints: failed on {', '.join(verdict.failing)}", file=sys.stderr)
     return 1 if verdict.failing else 0
 
 
@@ -154,6 +185,8 @@ def main(argv=None):
                      help="search only these constraint groups; the rest of the library comes from lib/")
     run.add_argument("--leave", nargs="+", metavar="CELL/PIN/TIMING_TYPE",
                      help="search every constraint group but these, whose values come from lib/")
+    run.add_argument("--macro-groups", nargs="+", metavar="MACRO/PIN/TIMING_TYPE",
+                     help="measure only these macro groups; the rest of the macros comes from lib/")
     run.add_argument("--default-brackets", action="store_true",
                      help="start every search from its default bracket, not from the committed value")
     run.add_argument("--sample-macros", action="store_true",
@@ -176,6 +209,18 @@ def main(argv=None):
                        help="the list whose design:missed rows name the tables left out of the library")
     check.add_argument("--library", help="check this library in place of the one under --build, "
                                          "such as the committed copy under lib/")
+    bank = commands.add_parser("check-bank-constraints",
+                               help="confirm written drubank_flop8 setup and hold entries and search them again at "
+                                    "the unseen points, on decks of the kit's own cell file")
+    bank.add_argument("--corner", default="tt_027C_1v80")
+    bank.add_argument("--tables", nargs="+", metavar="MACRO/PIN/TIMING_TYPE",
+                      help="check only these groups; every group of the bank by default")
+    bank.add_argument("--entries", choices=sorted(bank_constraints.ENTRY_LISTS), default="ci",
+                      help="written entries to confirm: the fixed CI list or every entry")
+    bank.add_argument("--jobs", type=int, default=2)
+    bank.add_argument("--build", default="build")
+    bank.add_argument("--pending", default=str(library.PENDING))
+    bank.add_argument("--library", help="check this library in place of the macros library under --build")
     recheck = commands.add_parser("check-noted",
                                   help="run each arc that signoff's arcs check notes as not simulated at one grid "
                                        "point and one unseen point against the written library")
@@ -188,7 +233,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return {"characterise": characterise, "liberty": liberty,
-                "check-constraints": check_constraints, "check-noted": check_noted}[args.command](args)
+                "check-constraints": check_constraints, "check-bank-constraints": check_bank_constraints,
+                "check-noted": check_noted}[args.command](args)
     except (CornerError, kit.KitError, RunError, assemble.AssemblyError, library.LibraryError, ValueError,
             RuntimeError) as error:
         print(f"drubank {args.command}: {error}", file=sys.stderr)

@@ -3,7 +3,7 @@ import json
 import os
 from pathlib import Path
 
-from drubank import assemble, constraint, kit
+from drubank import assemble, bank_constraint, constraint, kit
 from drubank.cells import clock_gate
 from drubank.liberty.writer import write_library
 from drubank.macros import MACROS, functional_model
@@ -232,12 +232,39 @@ def macro_entry(macro, capacitances, leakage=None):
     return entry
 
 
-# measured arc groups of each macro, each an entry of its own
-MACRO_GROUPS = {"drubank_flop8": ("CLK.rising_edge",)}
+# measured groups of each macro, each an entry of its own
+MEASURED_GROUPS = {"drubank_flop8": ("drubank_flop8.CLK.rising_edge", *bank_constraint.entries())}
+# groups the libraries carry; the flop bank's setup and hold join once their full run is committed
+MACRO_GROUPS = {"drubank_flop8": ("drubank_flop8.CLK.rising_edge",)}
 
 
-def macro_groups(macro):
-    return [f"{macro}.{group}" for group in MACRO_GROUPS.get(macro, ())]
+def macro_groups(macro, measured=False):
+    return list((MEASURED_GROUPS if measured else MACRO_GROUPS).get(macro, ()))
+
+
+def constraint_pins(entry_name):
+    """Pins that carry a macro constraint group: every bit of a bus, else the pin itself."""
+    pin = entry_name.split(".")[1]
+    return [f"{pin}[{i}]" for i in range(bank_constraint.BITS)] if pin == "D" else [pin]
+
+
+def add_macro_constraints(model, entries, names, corner):
+    """Each macro constraint group on its pins, less the groups that missed their bound."""
+    missed = []
+    for name in names:
+        entry = json.loads(json.dumps(entries[name]))
+        group, refinement = entry["group"], entry["refinement"]
+        if refinement["missed"]:
+            worst = max(refinement["worst"].items(), key=lambda item: item[1]["size"])
+            pin = name.split(".")[1]
+            missed.append((missed_key(model["cell"], corner.name, *name.split(".")[1:]),
+                           f"{model['cell']} {pin} {group['timing_type']} when {group['when']} misses its bound by "
+                           f"{worst[1]['size']:.2f} times on {worst[0]} ({worst[1]['error']:.3g} s) "
+                           f"at {refinement['points']} points"))
+            continue
+        for pin in constraint_pins(name):
+            model["pins"][pin].setdefault("timing", []).append(json.loads(json.dumps(group)))
+    return missed
 
 
 def macro_models(entries, corner, views=None):
@@ -249,8 +276,15 @@ def macro_models(entries, corner, views=None):
     for name in sorted(name for name in entries if name in MACROS):
         entry = entries[name]
         arcs = None
+        constraints = [group for group in macro_groups(name) if group in bank_constraint.entries()]
         for group_name in macro_groups(name):
+            if group_name in constraints:
+                if "group" not in entries[group_name]:
+                    raise LibraryError(f"{group_name} holds no constraint group")
+                continue
             group = entries[group_name]
+            if "arcs" not in group:
+                raise LibraryError(f"{group_name} holds no clock arcs")
             refinement = group["refinement"]
             if refinement["missed"]:
                 worst = max(refinement["worst"].items(), key=lambda item: item[1]["size"])
@@ -260,8 +294,10 @@ def macro_models(entries, corner, views=None):
                                f"{worst[0]} ({worst[1]['error']:.3g} SI units) at {refinement['points']} points"))
             else:
                 arcs = group["arcs"]
-        models.append(functional_model(name, entry["capacitances"], entry["area"], arcs, entry.get("leakage"),
-                                       views.get(name) if arcs is not None else None))
+        model = functional_model(name, entry["capacitances"], entry["area"], arcs, entry.get("leakage"),
+                                 views.get(name) if arcs is not None else None)
+        missed.extend(add_macro_constraints(model, entries, constraints, corner))
+        models.append(model)
     return models, missed
 
 

@@ -22,6 +22,7 @@ def record_run(args, corner, build, identifier, runner):
     macros = f" --macros {' '.join(args.macros)}" if args.macros else ""
     only = f" --only {' '.join(args.only)}" if getattr(args, "only", None) else ""
     only += f" --leave {' '.join(args.leave)}" if getattr(args, "leave", None) else ""
+    only += f" --macro-groups {' '.join(args.macro_groups)}" if getattr(args, "macro_groups", None) else ""
     brackets = " --default-brackets" if getattr(args, "default_brackets", False) else ""
     brackets += " --sample-macros" if getattr(args, "sample_macros", False) else ""
     cells = " ".join(["--cells", *args.cells])

@@ -1,6 +1,6 @@
 import pytest
 
-from drubank import cli
+from drubank import cli, library
 
 
 # CONSTRAINT GROUPS
@@ -38,3 +38,31 @@ def test_sample_macros_needs_committed_tables(tmp_path, capsys, monkeypatch):
     assert cli.main(["characterise", "--cells", "--macros", "drubank_flop8", "--sample-macros",
                      "--build", str(tmp_path / "build")]) == 1
     assert "--sample-macros needs committed tables of drubank_flop8.CLK.rising_edge" in capsys.readouterr().err
+
+
+# MACRO GROUPS
+
+def test_macro_groups_picks_the_named_entry():
+    assert cli.macro_groups(["drubank_flop8"], ["drubank_flop8/SCE/setup_rising/GATE1"]) == [
+        "drubank_flop8.SCE.setup_rising.GATE1"]
+    assert cli.macro_groups(["drubank_flop8", "drubank_latch8"]) == ["drubank_flop8.CLK.rising_edge"]
+    named = [name.replace(".", "/") for name in library.macro_groups("drubank_flop8", measured=True)]
+    every = cli.macro_groups(["drubank_flop8"], named)
+    assert len(every) == 11 and every[0] == "drubank_flop8.CLK.rising_edge"
+    assert {"drubank_flop8.SCE.hold_rising.GATE0", "drubank_flop8.D.setup_rising"} <= set(every)
+
+
+@pytest.mark.parametrize("macros, named", [(["drubank_flop8"], ["drubank_flop8/SCE/setup_rising"]),
+                                           (["drubank_flop8"], ["drubank_flop8/Q/setup_rising"]),
+                                           (["drubank_latch8"], ["drubank_flop8/D/hold_rising"])])
+def test_macro_groups_rejects_unknown_names(macros, named):
+    with pytest.raises(ValueError, match=f"--macro-groups names no measured group of these macros: {named[0]}"):
+        cli.macro_groups(macros, named)
+
+
+def test_sample_macros_needs_the_committed_group_named(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(cli.library, "COMMITTED", tmp_path / "lib")
+    assert cli.main(["characterise", "--cells", "--macros", "drubank_flop8", "--sample-macros", "--macro-groups",
+                     "drubank_flop8/D/hold_rising", "--build", str(tmp_path / "build")]) == 1
+    message = capsys.readouterr().err.strip()
+    assert message.endswith("--sample-macros needs committed tables of drubank_flop8.D.hold_rising")

@@ -3,10 +3,16 @@ import json
 
 import pytest
 
-from drubank import kit, library, macros
+from drubank import bank_constraint, kit, library, macros
 from drubank.corners import corner as find_corner
 from drubank.liberty import read_header
 from drubank.library import LibraryError
+
+
+@pytest.fixture(autouse=True)
+def written_constraints(monkeypatch):
+    """The libraries as they will be once the flop bank's setup and hold are committed."""
+    monkeypatch.setattr(library, "MACRO_GROUPS", library.MEASURED_GROUPS)
 
 CORNER = find_corner("tt_027C_1v80")
 
@@ -37,9 +43,24 @@ def made_up_arcs(offset=0.0, missed=False):
             "refinement": {"missed": missed, "worst": worst, "points": [2, 2]}}
 
 
+def made_up_constraint(name, missed=False):
+    # test values only: a 2 by 2 table per edge whose corners all differ, each group its own
+    group_, kind = bank_constraint.entries()[name]
+    shift = sorted(bank_constraint.entries()).index(name)
+    tables = {table: [[(20 + shift + 5 * n + 3 * a + 7 * b) * 1e-12 for b in range(2)] for a in range(2)]
+              for n, table in enumerate(("rise_constraint", "fall_constraint"))}
+    group = {"related_pin": "CLK", "timing_type": f"{kind}_rising", "when": group_.when, "sdf_cond": group_.sdf_cond,
+             "index_1": [10e-12, 250e-12], "index_2": [10e-12, 250e-12], **tables}
+    worst = {"rise_constraint": {"size": 1.4 if missed else 0.3, "error": 3.5e-12},
+             "fall_constraint": {"size": 0.6, "error": 1.5e-12}}
+    return {"group": group, "refinement": {"missed": missed, "worst": worst, "points": [2, 2]}}
+
+
 def made_up_entries(offset=0.0):
     entries = {macro: made_up_entry(macro, offset) for macro in macros.MACROS}
-    entries.update((group, made_up_arcs(offset)) for macro in macros.MACROS for group in library.macro_groups(macro))
+    constraints = bank_constraint.entries()
+    entries.update((group, made_up_constraint(group) if group in constraints else made_up_arcs(offset))
+                   for macro in macros.MACROS for group in library.macro_groups(macro))
     return entries
 
 
@@ -341,3 +362,81 @@ def test_sample_without_values_fails(full_libraries, header):
 ])
 def test_sample_is_written_only_with_every_part(cells, macros_given, expected):
     assert library.has_sample(cells, macros_given) is expected
+
+
+# MACRO CONSTRAINT GROUPS
+
+def flop_model(entries):
+    entry = entries["drubank_flop8"]
+    return macros.functional_model("drubank_flop8", entry["capacitances"], entry["area"])
+
+
+def flop_constraints():
+    return [name for name in library.macro_groups("drubank_flop8") if name in bank_constraint.entries()]
+
+
+def test_bus_group_goes_on_every_bit_and_sce_gets_both_states():
+    entries = made_up_entries()
+    model = flop_model(entries)
+    names = ["drubank_flop8.D.setup_rising", "drubank_flop8.SCE.setup_rising.GATE1",
+             "drubank_flop8.SCE.setup_rising.GATE0"]
+    assert library.add_macro_constraints(model, entries, names, CORNER) == []
+    assert {pin for pin, entry in model["pins"].items() if "timing" in entry} == {*(f"D[{i}]" for i in range(8)), "SCE"}
+    for i in range(8):
+        assert model["pins"][f"D[{i}]"]["timing"] == [entries["drubank_flop8.D.setup_rising"]["group"]]
+    assert model["pins"]["D[0]"]["timing"][0] is not model["pins"]["D[1]"]["timing"][0]
+    assert [group["when"] for group in model["pins"]["SCE"]["timing"]] == ["GATE", "!GATE"]
+    assert [group["timing_type"] for group in model["pins"]["SCE"]["timing"]] == ["setup_rising"] * 2
+
+
+@pytest.mark.parametrize("name, pin, key", [
+    ("drubank_flop8.D.hold_rising", "D[5]", "design:missed:drubank_flop8/tt_027C_1v80/D/hold_rising"),
+    ("drubank_flop8.SCE.setup_rising.GATE0", "SCE", "design:missed:drubank_flop8/tt_027C_1v80/SCE/setup_rising/GATE0"),
+])
+def test_macro_constraint_group_that_misses_is_left_out_alone(name, pin, key):
+    entries = made_up_entries()
+    entries[name] = made_up_constraint(name, missed=True)
+    model = flop_model(entries)
+    [(found, text)] = library.add_macro_constraints(model, entries, flop_constraints(), CORNER)
+    assert found == key and "1.40 times on rise_constraint" in text
+    group_, kind = bank_constraint.entries()[name]
+    kept = [(group["timing_type"], group["when"]) for group in model["pins"][pin]["timing"]]
+    assert (f"{kind}_rising", group_.when) not in kept
+    assert len(kept) == (3 if pin == "SCE" else 1)
+
+
+def test_missed_macro_constraint_must_be_listed(tmp_path, header):
+    name = "drubank_flop8.SCE.setup_rising.GATE0"
+    entries = made_up_entries()
+    entries[name] = made_up_constraint(name, missed=True)
+    commit(tmp_path / "lib", entries)
+    pending = tmp_path / "pending"
+    pending.write_text("# nothing listed\n")
+    key = "design:missed:drubank_flop8/tt_027C_1v80/SCE/setup_rising/GATE0"
+    with pytest.raises(RuntimeError, match=key):
+        library.write_macros_library(CORNER, header, tmp_path / "build", list(macros.MACROS), tmp_path / "lib",
+                                     pending=pending)
+    pending.write_text(f"{key}  test row\n")
+    library.write_macros_library(CORNER, header, tmp_path / "build", list(macros.MACROS), tmp_path / "lib",
+                                 pending=pending)
+    text = cell_block(written(tmp_path / "build"), "drubank_flop8")
+    start = text.index('pin ("SCE")')
+    sce = text[start:text.index("pin (", start + 1)]
+    assert sce.count("timing_type : setup_rising") == 1 and sce.count("timing_type : hold_rising") == 2
+    assert 'when : "!GATE"' in sce and 'when : "GATE"' in sce
+    assert text.count("timing_type : setup_rising") == 11
+
+
+def test_constraint_entry_without_its_group_fails():
+    entries = made_up_entries()
+    entries["drubank_flop8.CLK.rising_edge"] = made_up_arcs(missed=True)
+    entries["drubank_flop8.D.setup_rising"] = made_up_arcs(5.0)
+    with pytest.raises(LibraryError, match="drubank_flop8.D.setup_rising holds no constraint group"):
+        library.macro_models(entries, CORNER)
+
+
+def test_clock_entry_without_its_arcs_fails():
+    entries = made_up_entries()
+    entries["drubank_flop8.CLK.rising_edge"] = entries["drubank_flop8.D.setup_rising"]
+    with pytest.raises(LibraryError, match="drubank_flop8.CLK.rising_edge holds no clock arcs"):
+        library.macro_models(entries, CORNER)
