@@ -25,6 +25,8 @@ sample:
 check:
 	$(PYTHON) -m drubank check-constraints --corner tt_027C_1v80 --jobs $(JOBS)
 	$(PYTHON) -m drubank check-constraints --corner tt_027C_1v80 --jobs $(JOBS) --library lib/tt_027C_1v80/drubank_cells_tt_027C_1v80.lib
+	$(PYTHON) -m drubank check-energy --corner tt_027C_1v80 --entries all --jobs $(JOBS)
+	$(PYTHON) -m drubank check-energy --corner tt_027C_1v80 --entries all --jobs $(JOBS) --library lib/tt_027C_1v80/drubank_cells_tt_027C_1v80.lib
 
 signoff:
 	signoff run signoff/sample.toml

@@ -7,6 +7,8 @@
 {#- unseen points of the own constraint check, never index points; the second lies in the last interval of both axes -#}
 {%- set constraint_unseen = [[37e-12, 170e-12], [1230e-12, 1370e-12]] -%}
 {%- set pulse_unseen = [37e-12, 1230e-12] -%}
+{#- unseen points of the own energy check, never index points: a slew, an interval k of index_2 (-1 the last) and a share s of its log, so the load is index_2[k] * (index_2[k + 1] / index_2[k]) ** s -#}
+{%- set energy_unseen = [[170e-12, 1, 0.35], [1230e-12, -1, 0.65]] -%}
 {%- set capacitance_slew = 100e-12 -%}
 {#- internal nodes of a held latch settle over tens of microseconds -#}
 {%- set leakage_stop = 1e-3 -%}

@@ -409,6 +409,55 @@ next at 33 ps. ``X14`` and ``X16`` are ``special_nfet_01v8`` devices, whose
 kit model file has bins for lengths of 0.15 to 0.18 um only, so their doubled
 length does not simulate.
 
+Own energy check
+~~~~~~~~~~~~~~~~
+
+``drubank check-energy`` (``make check``) reads every ``internal_power``
+group of both clock gates from the written Liberty, in the library's own
+units, so the writer's unit conversion is judged with the tables. Each event
+is run again on decks that include the kit's own cell file, at the options
+test's scale 4, with the charge read from the 1 F integrator and the leakage
+term from the same decks. The verification decks therefore share neither the
+netlist path nor the integration error of the characterisation, which runs at
+scale 1. They do share its stimulus and its charge windows, so a wrong window
+definition would not show here. One verification deck is a point of the
+options test (``test_energy_verification_bench``).
+
+Each table is run at two unseen points (``energy_unseen`` of the header, a
+slew and a share of one load interval, the second in the last interval of
+both axes) and, with ``--entries all``, at every grid entry. Every point must
+lie within 5 percent or 3 fJ, the larger. The ``CLK`` to ``GCLK`` energy is
+run with ``GATE`` high and ``SCE`` low only, the state its table was
+measured in. On the committed library of run ``617f65cbd4b3`` (38 tables,
+476 entries, 76 unseen points, one ngspice process, 84 s) the worst figures
+were these (reports/energy_unseen_committed.txt in the build folder).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - arc class
+     - worst error
+     - at
+   * - pin energy ``rise_power``
+     - 0.043 fJ of 8.88 fJ
+     - ``dlclkp_4`` ``GATE`` when ``!CLK``, 1230 ps
+   * - pin energy ``fall_power``
+     - 0.053 fJ of 14.81 fJ
+     - ``dlclkp_4`` ``GATE`` when ``!CLK``, 1230 ps
+   * - ``CLK`` to ``GCLK`` ``rise_power``
+     - 0.146 fJ of 27.03 fJ
+     - ``dlclkp_4``, 1230 ps by 377.3 fF
+   * - ``CLK`` to ``GCLK`` ``fall_power``
+     - 0.105 fJ of 36.12 fJ
+     - ``dlclkp_4``, 1230 ps by 377.3 fF
+
+The grid entries all lay within 0.06 fJ. The 3 fJ floor is large against
+the smallest pin energies, so an entry below 10 fJ can be scaled by 1.3 and
+still pass (signoff/pending row design:mutation:energy_entries). The
+``energy_x1000`` fault scales the writer's energy conversion by 1000 and
+fails all 16 unseen points of the pins its ``[[fault]]`` entry names.
+
 Simulator options
 -----------------
 

@@ -160,10 +160,11 @@ and the entry that stands for it in the pending list.
        and the direct figure together.
      - medium
      - The patch goes into the unit conversion of the Liberty writer, and the
-       verification decks compute energy by ``.measure INTEG`` in the deck
-       itself.
-     - The energy ``[[fault]]`` entry, caught by the own energy check,
-       pending (signoff/pending row design:review:R11).
+       own energy check reads the written Liberty in its own units and runs
+       each event again on its verification decks.
+     - The ``energy_x1000`` ``[[fault]]`` entry of both signoff
+       configurations, caught by ``drubank check-energy`` on every point of
+       the four clock-gate tables it names.
 
 Second review
 -------------
@@ -304,11 +305,12 @@ in the plan.
    * - T5
      - Energy checks that share the characterisation's integration error
        agree with a wrong figure.
-     - partly built
+     - built
      - Every bench that reads a charge integrates it in the simulator
        (row F1 below, ``tests/test_options.py``). The verification decks of
-       the own energy check, one of them a point of the options test, come
-       with that check (row design:review3:T5).
+       ``drubank check-energy`` include the kit's cell file and run at the
+       options test's scale 4, and one of them is a point of the options
+       test (``tests/test_options.py::test_energy_verification_bench``).
 
 Repairs after the first cells
 -----------------------------
@@ -347,8 +349,9 @@ test that now covers it.
      - ``tests/test_options.py`` (one point of every bench, within 0.5 ps
        or 0.5 percent of scale 4) and
        ``tests/test_crosscheck.py::test_capacitance_against_small_signal``.
-       Every energy table entry is not yet reached by an own check
-       (signoff/pending row design:mutation:energy_entries).
+       ``drubank check-energy --entries all`` reruns every energy entry of
+       the clock gates. Entries inside its 3 fJ floor can still move
+       unseen (signoff/pending row design:mutation:energy_entries).
 
 Review of the kept model cards
 ------------------------------

@@ -7,7 +7,7 @@ from drubank.characterise import Characteriser, group_plan, macro_group_plan, ma
 from drubank.corners import CornerError, corner as find_corner, kit_header
 from drubank.plans import together
 from drubank.runner import Runner, RunError
-from drubank.verify import bank_constraints, constraints, noted
+from drubank.verify import bank_constraints, constraints, energy, noted
 
 DEFAULT_CELLS = ["sdlclkp_1", "dlclkp_4"]
 DEFAULT_MACROS = ["drubank_flop8", "drubank_latch8"]
@@ -156,6 +156,23 @@ def check_bank_constraints(args):
     return 1 if verdict.failing else 0
 
 
+def check_energy(args):
+    corner = find_corner(args.corner)
+    verdict = energy.check(corner, Path(args.build), energy.chosen_groups(args.tables), args.entries, args.jobs,
+                           args.library)
+    for line in verdict.lines():
+        print(line)
+    for comparison in verdict.missing:
+        print(f"misses: {comparison.point.arc_class} {comparison.error / energy.FJ:.3f} fJ against "
+              f"{comparison.bound / energy.FJ:.3f} fJ, {comparison.point.where}")
+    print(f"{verdict.report}: run {verdict.identifier}, {verdict.tables} tables, {len(verdict.unseen)} unseen points, "
+          f"{len(verdict.entries)} grid entries")
+    if verdict.failing:
+        print(f"drubank check-energy: {len(verdict.missing)} of {len(verdict.comparisons)} points miss "
+              f"{energy.bound_text()} ({', '.join(verdict.failing)})", file=sys.stderr)
+    return 1 if verdict.failing else 0
+
+
 def check_noted(args):
     corner = find_corner(args.corner)
     verdict = noted.check(corner, Path(args.report), [Path(path) for path in args.library], Path(args.build),
@@ -221,6 +238,18 @@ def main(argv=None):
     bank.add_argument("--build", default="build")
     bank.add_argument("--pending", default=str(library.PENDING))
     bank.add_argument("--library", help="check this library in place of the macros library under --build")
+    power = commands.add_parser("check-energy",
+                                help="run the internal energy of the clock gates again at the unseen points of the "
+                                     "written library, on decks of the kit's own cell file at tighter tolerances")
+    power.add_argument("--corner", default="tt_027C_1v80")
+    power.add_argument("--tables", nargs="+", metavar="CELL/PIN",
+                       help="check only the internal power of these pins; every group of both clock gates by default")
+    power.add_argument("--entries", choices=energy.ENTRIES, default="unseen",
+                       help="the unseen points alone, or every grid entry as well")
+    power.add_argument("--jobs", type=int, default=2)
+    power.add_argument("--build", default="build")
+    power.add_argument("--library", help="check this library in place of the one under --build, "
+                                         "such as the committed copy under lib/")
     recheck = commands.add_parser("check-noted",
                                   help="run each arc that signoff's arcs check notes as not simulated at one grid "
                                        "point and one unseen point against the written library")
@@ -234,7 +263,7 @@ def main(argv=None):
     try:
         return {"characterise": characterise, "liberty": liberty,
                 "check-constraints": check_constraints, "check-bank-constraints": check_bank_constraints,
-                "check-noted": check_noted}[args.command](args)
+                "check-energy": check_energy, "check-noted": check_noted}[args.command](args)
     except (CornerError, kit.KitError, RunError, assemble.AssemblyError, library.LibraryError, ValueError,
             RuntimeError) as error:
         print(f"drubank {args.command}: {error}", file=sys.stderr)

@@ -13,7 +13,7 @@ _environment = jinja2.Environment(
     keep_trailing_newline=True,
 )
 
-HEADER_SETTINGS = ["slews", "load_min", "load_points", "constraint_slews", "constraint_load", "constraint_unseen", "pulse_unseen", "capacitance_slew", "leakage_stop", "leakage_tmax", "leakage_gmin",
+HEADER_SETTINGS = ["slews", "load_min", "load_points", "constraint_slews", "constraint_load", "constraint_unseen", "pulse_unseen", "energy_unseen", "capacitance_slew", "leakage_stop", "leakage_tmax", "leakage_gmin",
                    "reltol", "trtol", "tstep", "tmax", "scale"]
 
 

@@ -165,3 +165,56 @@ def test_bank_delay_bench(tmp_path):
         runs.append({f"{pin} {name}": value for pin in ("q0", "q7", "so") for name, value in point[pin].items()})
     misses = compare(*runs, "s", delays=tuple(runs[0]))
     assert not misses, "tighter tolerances move " + "; ".join(misses)
+
+
+def test_bank_pulse_width_bench(tmp_path):
+    """The bank bench renders at scale 1, so this holds one still-rule trial at scale 1 against scale 4."""
+    from drubank import bank_pulse_width
+    slew = 60e-12
+    runs = []
+    for scale in (1, TIGHTER):
+        build = tmp_path / f"scale-{scale}"
+        chosen = corner(CORNER)
+        netlists = {path.stem: path.resolve()
+                    for path in assemble.assemble_macros([bank_pulse_width.MACRO], build / "assembled")}
+        bench = Characteriser.from_header(chosen, Runner(build, jobs=1), netlists, kit_header(chosen), scale)
+        reference = bench.drive(bank_pulse_width.reference_plan(bench, "low_taking_low", slew))
+        request = bank_pulse_width.request(bench, "low_taking_low", slew, [141], reference)
+        [[values]] = bench.drive(iter_request(request))
+        runs.append({**{f"reference_{name}": value for name, value in reference.items()}, **values})
+    # levels are judged against shares of VDD, so they are held to a share of VDD
+    delays = [name for name in runs[0] if "delay" in name or name.startswith("reference_")]
+    misses = compare(*[{name: run[name] for name in delays} for run in runs], "s", delays=tuple(delays))
+    vdd = corner(CORNER).vdd
+    for name in sorted(set(runs[0]) - set(delays)):
+        print(f"{name} {runs[0][name]:.6e} V at scale 1 against {runs[1][name]:.6e} V at scale {TIGHTER}")
+        if abs(runs[0][name] - runs[1][name]) > SHARE * vdd:
+            misses.append(f"{name} {runs[0][name]:.4g} V against {runs[1][name]:.4g} V")
+    assert not misses, "tighter tolerances move " + "; ".join(misses)
+
+
+def iter_request(request):
+    measured = yield [request]
+    return measured
+
+
+def test_energy_verification_bench(tmp_path):
+    """The own energy check's clock-to-output deck on the kit's cell file, at the second unseen point of the
+    committed sdlclkp_1 table."""
+    from pathlib import Path
+    from drubank.plans import together
+    from drubank.verify import energy as energy_check
+    library = Path(__file__).resolve().parent.parent / "lib" / CORNER / f"drubank_cells_{CORNER}.lib"
+    groups = energy_check.chosen_groups(["sdlclkp_1/GCLK"])
+    _, found = energy_check.written_tables(library, groups)
+    place = energy_check.unseen_places(found[0], decks.settings()["energy_unseen"])[1]
+    [(group, rerun)] = groups.items()
+    runs = []
+    for scale in (1, TIGHTER):
+        bench = energy_check.kit_characteriser(corner(CORNER), Runner(tmp_path / f"scale-{scale}", jobs=1), scale)
+        leakage = energy_check.RERUNS[group.cell].leakage(bench)
+        _, [figures] = bench.drive(together(leakage, rerun.plan(bench, [place])))
+        assert bench.runner.started == 2
+        runs.append(figures)
+    misses = compare(*runs, "J")
+    assert not misses, "tighter tolerances move " + "; ".join(misses)

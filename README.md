@@ -33,7 +33,8 @@ The sample views together carry every construct the writer produces today: the c
 1. `unit`: the pytest suite under `tests/`. Some of its tests run ngspice with the kit models: the options test (one point of every bench against tolerances four times tighter), the functional test of all four banks and of a copy with two data pins crossed (`tests/test_function.py`), the comparison of the kept model cards with the full `.lib` section (`tests/test_models.py`), the delay cross-check, the small-signal capacitance cross-checks of a clock-gate pin and of a bank `Q` pin against the committed libraries, the energy cross-check against a kept waveform, one search of each of the four constrained edges of `sdlclkp_1` from two brackets, the setup and hold cross-check (two transients 2 ps either side of one committed setup and one hold value), the runt low pulse of `dlclkp_4` at 0.06 ns slew on the kit's cell file (156 ps must fail the still rule, 171 ps must pass), the committed low-pulse values of `dlclkp_4` against a search at 0.06 and 0.084 ns, and the own check's confirmation of one committed entry moved by 10 ps either way on the kit's cell file, an operating point of one `drubank_flop8` leakage state against its committed figure, and `drubank check-noted` on a report that notes `CLK` to `Q[6]` rise, against the committed table and a copy moved by 10 percent (six bank trials). OpenSTA times a two-bank scan chain (`sta/scan_chain.tcl`) with `SCE` held at 1 and with `TE_B` tied high. Icarus Verilog gives the expected values of the functional test.
 2. `sample`: the CI sample, characterised afresh into `build/` with two workers. It is both clock gates at `tt_027C_1v80`, all arcs with every setup, hold and pulse-width table, every pin capacitance of both banks, the six leakage states of `drubank_flop8`, and its `CLK` arcs to all nine outputs at one grid point (`--sample-macros`), which must agree with the committed tables there within 0.5 percent or 0.5 ps. A constraint entry whose value is committed in `lib/tt_027C_1v80/*.json` is confirmed on the characterisation decks (it passes at that lattice point and fails one step on the unsafe side, in every search it merges) and searched only when it does not confirm; new points are searched from their default bracket. `drubank characterise` then writes both libraries with the current writer, `drubank_cells_tt_027C_1v80.lib` and `drubank_macros_tt_027C_1v80.lib`, taking committed values for any part the sample did not make: every point of the `drubank_flop8` `CLK` tables but the one it measured.
 3. `check`: `drubank check-constraints`, the own constraint check, on `build/lib/tt_027C_1v80/drubank_cells_tt_027C_1v80.lib` and on the committed `lib/tt_027C_1v80/drubank_cells_tt_027C_1v80.lib`, on decks that include the kit's own cell file. Every written entry of every setup, hold and pulse-width table of both clock gates must pass 2 ps on its safe side and fail 3 ps on its unsafe side (in every search an entry merges, at least one failing), and each table is searched again at the unseen points of `decks/header.sp` from the library's interpolated value plus and minus 8 ps, where an arc class may miss by 5 ps at most. A table that `signoff/pending` lists as left out must be absent and is not judged. The step writes `build/reports/constraints_unseen.txt` and `constraints_unseen_committed.txt`. There are no bank constraint tables yet, so CI confirms every written constraint entry of the project.
-4. `signoff`: `signoff run signoff/sample.toml`, whole, on the sample library just written. Its `logic` check walks both banks from their assembled netlists and Verilog models, and it plants the faults listed there (`gclk_sense_inverted`, `gate_setup_swapped` and `doubled_length`, the last two caught by the own constraint check).
+   The same step runs `drubank check-energy --entries all` on both cells libraries. It reads every `internal_power` group of both clock gates from the written Liberty in the library's own units, and runs each event again on decks that include the kit's own cell file, at the options test's scale 4 with the charge of the 1 F integrator. Every grid entry and two unseen points per table (`energy_unseen` of `decks/header.sp`) must lie within 5 percent or 3 fJ, the larger, and the worst figure per arc class is printed. It writes `build/reports/energy_unseen.txt` and `energy_unseen_committed.txt`. In a working-tree run on the committed library with two ngspice processes, 476 entries and 76 unseen points took 294 trials and 29 s.
+4. `signoff`: `signoff run signoff/sample.toml`, whole, on the sample library just written. Its `logic` check walks both banks from their assembled netlists and Verilog models, and it plants the faults listed there (`gclk_sense_inverted`, `gate_setup_swapped`, `doubled_length` and `energy_x1000`; the middle two are caught by the own constraint check and the last by the own energy check).
 5. `noted`: `drubank check-noted` on the sample run's `report.json`. In the CI run of 6539ee7 signoff noted the high-pulse widths of both clock gates and the `drubank_flop8` leakage, and the release run also notes `CLK` to `Q[6]` rise. A pulse width is searched again at a grid slew and at the unseen 37 ps. The leakage state and a grid point of a bank arc rerun the characterisation deck of that point, which the sample has just run, so they compare the writer's copy of the same figure, and only the unseen point of a bank arc (200 ps, 30 fF) is a new run.
 6. `readers`: `signoff run signoff/drubank.toml --only lock,liberty,reference,rebuilt` on the full libraries just built.
 7. `pending`: a print of `signoff/pending`.
@@ -103,7 +104,7 @@ On 2 cores six corners do not fit 60 minutes, mostly because `logic` (768 s) and
 
 | path | contents |
 | --- | --- |
-| `drubank/` | the package: `assemble`, `models` (kept model cards), `decks`, `runner`, `corners` (corners and their kit header), `plans` (rounds of trial requests), `characterise` (the characteriser and the whole clock gate), `delay` (arcs, arc energy and load range), `capacitance`, `energy` (input pin energy), `leakage`, `search` (lattice bisection), `constraint` (setup and hold), `pulse_width`, `banks` (bank capacitance), `macros` (macro descriptions), `library` (table values and the written libraries), `runs` (run record), `tables`, `liberty/`, `functional` (expected values from the Verilog models), `sequences`, `bank_delay`, `bank_leakage`, `bank_constraint` and `bank_pulse_width` (the bank benches; the last two are not yet composed into the written libraries, see `signoff/pending`), `verify/` (function test, own constraint checks of the clock gates and of the flop bank, and the check of arcs signoff notes), `release` (the release report), `cli` |
+| `drubank/` | the package: `assemble`, `models` (kept model cards), `decks`, `runner`, `corners` (corners and their kit header), `plans` (rounds of trial requests), `characterise` (the characteriser and the whole clock gate), `delay` (arcs, arc energy and load range), `capacitance`, `energy` (input pin energy), `leakage`, `search` (lattice bisection), `constraint` (setup and hold), `pulse_width`, `banks` (bank capacitance), `macros` (macro descriptions), `library` (table values and the written libraries), `runs` (run record), `tables`, `liberty/`, `functional` (expected values from the Verilog models), `sequences`, `bank_delay`, `bank_leakage`, `bank_constraint` and `bank_pulse_width` (the bank benches; the last two are not yet composed into the written libraries, see `signoff/pending`), `verify/` (function test, own constraint checks of the clock gates and of the flop bank, the own energy check, and the check of arcs signoff notes), `release` (the release report), `cli` |
 | `decks/` | `header.sp`, the charge integrator macros `charge.sp`, the bank templates `banks/`, the benches `bench/delay.sp`, `bench/pin_energy.sp`, `bench/capacitance.sp`, `bench/leakage.sp`, `bench/constraint.sp`, `bench/pulse_width.sp`, `bench/function.sp`, `bench/bank_delay.sp`, `bench/bank_leakage.sp`, `bench/bank_constraint.sp`, `bench/bank_pulse_width.sp`, and `sequences.txt` |
 | `verilog/` | functional models of the banks and their twins |
 | `lib/` | committed Liberty, one folder per corner, each library beside the values its writer read (JSON) |
