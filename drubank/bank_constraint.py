@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 from drubank import bank_delay, search, tables
 from drubank.constraint import CLOCK_HIGH, EDGES, FULL_SHARE, KINDS, PREAMBLE, PUSHOUT, REFERENCE_GAP, RUN_PAST
-from drubank.constraint import STILL_SHARE, TABLES
+from drubank.constraint import STILL_SHARE, TABLES, searched_values
 from drubank.plans import CharacterisationError, Request, level, refine_grid, together
 
 BITS = 8
@@ -377,10 +377,7 @@ def committed_values(entry):
     """Lookup of the committed lane values of one group entry, by table and slew pair."""
     if not entry:
         return None
-    known = {}
-    for row in entry["refinement"].get("searched", []):
-        for table in TABLES.values():
-            known[(table, round(row["related"], 15), round(row["constrained"], 15))] = row[table]
+    known = searched_values(entry)
 
     def lookup(table, x, y):
         return known.get((table, round(x, 15), round(y, 15)))

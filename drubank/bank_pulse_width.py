@@ -4,10 +4,11 @@ from drubank.bank_constraint import OPTIONAL as OUTPUT_OPTIONAL, REQUIRED as OUT
 from drubank.constraint import PUSHOUT
 from drubank.plans import Request, level, together
 from drubank.pulse_width import ANCHOR_SHARE, CLOCK_HIGH, DATA_RAMP, FULL_SHARE, PREAMBLE, REST_SHARE, RULES
-from drubank.pulse_width import RUN_PAST, SENSES, STILL, TABLES, confirmed, default_bracket, pulse_points
-from drubank.pulse_width import pulse_start, still_window
+from drubank.pulse_width import RUN_PAST, SENSES, STILL, TABLES, committed_values, confirmed, default_bracket
+from drubank.pulse_width import pulse_points, pulse_start, still_window
 
 MACRO = "drubank_flop8"
+ENTRY = f"{MACRO}.CLK.min_pulse_width"
 BITS = 8
 WORD = tuple(i % 2 for i in range(BITS))  # stored word at the start of every trial
 OBSERVED = (*(f"q{i}" for i in range(BITS)), "gclk")
@@ -314,10 +315,39 @@ def group_plan(characteriser, committed=None):
     return group, refinement
 
 
-def committed_values(entry):
-    """Lookup of the committed values of the bank's pulse-width entry, by table and CLK slew."""
-    if not entry:
-        return None
-    known = {(table, round(row["related"], 15)): row[table]
-             for row in entry["refinement"].get("searched", []) for table in set(TABLES.values()) if table in row}
-    return lambda table, slew: known.get((table, round(slew, 15)))
+# CI SAMPLE
+# One confirmed entry per table, at the middle of its index; the committed tables carry the rest.
+SAMPLE_STEPS = 1  # lattice steps an entry may move from its committed value
+
+
+def sample_plan(characteriser, committed):
+    group = committed["group"]
+    lookup = committed_values(committed)
+    written = sorted(set(TABLES.values()))
+    points = {table: group[f"{table}_index_1"][len(group[f"{table}_index_1"]) // 2] for table in written}
+    known = {table: lookup(table, points[table]) for table in written}
+    absent = [table for table in written if known[table] is None]
+    if absent:
+        raise PulseWidthError(f"{MACRO}: no committed search of {', '.join(absent)} at the sample point")
+    stale = [table for table in written
+             if abs(group[table][group[f"{table}_index_1"].index(points[table])] - known[table]) > 1e-15]
+    if stale:
+        raise PulseWidthError(f"{MACRO}: the committed {', '.join(stale)} at the sample point is not its search")
+    results = yield from together(*[entry_plan(characteriser, table, points[table],
+                                               committed=search.lattice(known[table])) for table in written])
+    fresh = {**group}
+    moved = []
+    for table, result in zip(written, results):
+        if abs(search.lattice(result["value"]) - search.lattice(known[table])) > SAMPLE_STEPS:
+            moved.append(f"{table} at {points[table]:.4g} s {result['value'] * 1e12:.0f} ps against "
+                         f"{known[table] * 1e12:.0f} ps")
+        values = list(group[table])
+        values[group[f"{table}_index_1"].index(points[table])] = result["value"]
+        fresh[table] = values
+    if moved:
+        raise PulseWidthError(f"{MACRO} min_pulse_width moved more than {SAMPLE_STEPS} ps from the committed "
+                              f"values: {'; '.join(moved)}; characterise the macro again")
+    refinement = {**committed["refinement"], "sample_points": points,
+                  "sample_trials": sum(result["trials"] for result in results),
+                  "sample_confirmed": sum(result["confirmed"] for result in results)}
+    return fresh, refinement

@@ -2,7 +2,7 @@ import itertools
 import json
 import math
 
-from drubank import bank_constraint, bank_delay, bank_leakage, banks, capacitance, constraint, decks, delay, energy, leakage, pulse_width
+from drubank import bank_constraint, bank_delay, bank_leakage, bank_pulse_width, banks, capacitance, constraint, decks, delay, energy, leakage, pulse_width
 from drubank.cells import clock_gate
 from drubank.corners import thresholds
 from drubank.liberty.header import unit_scale
@@ -193,6 +193,13 @@ def macro_group_plan(characteriser, name, sample=None, committed=None):
         else:
             arcs, refinement = yield from bank_delay.sample_plan(characteriser, sample, macro)
         return {"arcs": arcs, "refinement": refinement}
+    if name == bank_pulse_width.ENTRY:
+        if sample is None:
+            group, refinement = yield from bank_pulse_width.group_plan(
+                characteriser, bank_pulse_width.committed_values(committed))
+        else:
+            group, refinement = yield from bank_pulse_width.sample_plan(characteriser, sample)
+        return {"group": group, "refinement": refinement}
     known = bank_constraint.entries()
     if name not in known:
         raise CharacterisationError(f"no plan for the macro group {name}")

@@ -210,14 +210,20 @@ def group_plan(characteriser, cell, pin, kind, committed=None):
     return group, refinement
 
 
-def committed_values(entry):
-    """Lookup of committed searched values of one group entry, by table and slew pair."""
-    if not entry:
-        return None
+def searched_values(entry):
+    """Searched values of one group entry, by table and rounded slew pair."""
     known = {}
     for row in entry["refinement"].get("searched", []):
         for table in TABLES.values():
             known[(table, round(row["related"], 15), round(row["constrained"], 15))] = row[table]
+    return known
+
+
+def committed_values(entry):
+    """Lookup of committed searched values of one group entry, by table and slew pair."""
+    if not entry:
+        return None
+    known = searched_values(entry)
     timing_type = entry["group"]["timing_type"]
 
     def lookup(kind, table, x, y):

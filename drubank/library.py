@@ -3,7 +3,7 @@ import json
 import os
 from pathlib import Path
 
-from drubank import assemble, bank_constraint, constraint, kit
+from drubank import assemble, bank_constraint, bank_pulse_width, constraint, kit
 from drubank.cells import clock_gate
 from drubank.liberty.writer import write_library
 from drubank.macros import MACROS, functional_model
@@ -233,13 +233,19 @@ def macro_entry(macro, capacitances, leakage=None):
 
 
 # measured groups of each macro, each an entry of its own
-MEASURED_GROUPS = {"drubank_flop8": ("drubank_flop8.CLK.rising_edge", *bank_constraint.entries())}
-# groups the libraries carry; the flop bank's setup and hold join once their full run is committed
+MEASURED_GROUPS = {"drubank_flop8": ("drubank_flop8.CLK.rising_edge", *bank_constraint.entries(),
+                                     bank_pulse_width.ENTRY)}
+# groups the libraries carry; the flop bank's setup, hold and pulse width join once their full runs are committed
 MACRO_GROUPS = {"drubank_flop8": ("drubank_flop8.CLK.rising_edge",)}
 
 
 def macro_groups(macro, measured=False):
     return list((MEASURED_GROUPS if measured else MACRO_GROUPS).get(macro, ()))
+
+
+def constraint_entry(name):
+    """A macro group written on its pins as a timing group: setup, hold or pulse width."""
+    return name in bank_constraint.entries() or name == bank_pulse_width.ENTRY
 
 
 def constraint_pins(entry_name):
@@ -257,8 +263,9 @@ def add_macro_constraints(model, entries, names, corner):
         if refinement["missed"]:
             worst = max(refinement["worst"].items(), key=lambda item: item[1]["size"])
             pin = name.split(".")[1]
+            condition = f" when {group['when']}" if "when" in group else ""
             missed.append((missed_key(model["cell"], corner.name, *name.split(".")[1:]),
-                           f"{model['cell']} {pin} {group['timing_type']} when {group['when']} misses its bound by "
+                           f"{model['cell']} {pin} {group['timing_type']}{condition} misses its bound by "
                            f"{worst[1]['size']:.2f} times on {worst[0]} ({worst[1]['error']:.3g} s) "
                            f"at {refinement['points']} points"))
             continue
@@ -276,7 +283,7 @@ def macro_models(entries, corner, views=None):
     for name in sorted(name for name in entries if name in MACROS):
         entry = entries[name]
         arcs = None
-        constraints = [group for group in macro_groups(name) if group in bank_constraint.entries()]
+        constraints = [group for group in macro_groups(name) if constraint_entry(group)]
         for group_name in macro_groups(name):
             if group_name in constraints:
                 if "group" not in entries[group_name]:

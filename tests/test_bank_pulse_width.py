@@ -346,6 +346,45 @@ def test_group_is_written_in_the_kit_form_and_confirms_from_its_own_record():
     assert confirmed["trials"] < refinement["trials"]
 
 
+# CI SAMPLE
+
+def committed_entry():
+    def boundary(sense, trial):
+        return BOUNDARIES[sense] + round(0.1 * trial["slew"] / PS)
+
+    group, refinement = drive(bpw.group_plan(BENCH), boundary)
+    return {"group": group, "refinement": refinement}
+
+
+@pytest.mark.parametrize("moved, fails", [(0, False), (1, False), (2, True), (-2, True)])
+def test_sample_confirms_the_middle_entry_of_each_table(moved, fails):
+    committed = committed_entry()
+    middle = BENCH.settings["constraint_slews"][1]
+
+    def boundary(sense, trial):
+        return BOUNDARIES[sense] + round(0.1 * trial["slew"] / PS) + moved
+
+    if fails:
+        with pytest.raises(PulseWidthError, match="moved more than 1 ps from the committed values"):
+            drive(bpw.sample_plan(BENCH, committed), boundary)
+        return
+    fresh, refinement = drive(bpw.sample_plan(BENCH, committed), boundary)
+    assert refinement["sample_points"] == {"fall_constraint": middle, "rise_constraint": middle}
+    assert fresh["rise_constraint"][1] == search.seconds(137 + round(0.1 * middle / PS) + moved)
+    assert fresh["rise_constraint"][0] == committed["group"]["rise_constraint"][0]
+    assert refinement["sample_confirmed"] == (2 if moved == 0 else 0)
+
+
+def test_sample_refuses_a_table_not_its_search():
+    committed = committed_entry()
+    committed["group"]["fall_constraint"][1] += 3 * PS
+    with pytest.raises(PulseWidthError, match="the committed fall_constraint at the sample point is not its search"):
+        next(bpw.sample_plan(BENCH, committed))
+    committed["refinement"]["searched"] = []
+    with pytest.raises(PulseWidthError, match="no committed search of fall_constraint, rise_constraint"):
+        next(bpw.sample_plan(BENCH, committed))
+
+
 # DECK
 
 @pytest.fixture(scope="module")

@@ -904,3 +904,31 @@ def test_own_index_on_a_delay_arc_fails(tmp_path, header):
     arc["rise_constraint_index_1"] = arc["index_1"]
     with pytest.raises(ModelError, match="rise_constraint"):
         write_library(tmp_path / "test.lib", LIBRARY, header, [cell], COMMENT)
+
+
+# CONDITIONS ON BANK ARCS
+# test values only
+
+PULSE = {"related_pin": "CLK", "timing_type": "min_pulse_width", "rise_constraint_index_1": [0.01e-9, 1.5e-9],
+         "rise_constraint": [115e-12, 402e-12], "fall_constraint_index_1": [0.01e-9, 1.5e-9],
+         "fall_constraint": [158e-12, 455e-12]}
+SETUP = {"related_pin": "CLK", "timing_type": "setup_rising", "index_1": [0.01e-9, 1.5e-9],
+         "index_2": [0.01e-9, 1.5e-9], "rise_constraint": [[20e-12, 30e-12], [40e-12, 55e-12]],
+         "fall_constraint": [[25e-12, 35e-12], [45e-12, 60e-12]]}
+
+
+def test_bank_pulse_width_needs_no_condition(tmp_path, header):
+    flop = model("flop2")
+    flop["pins"]["CLK"]["timing"] = [PULSE]
+    path = write_library(tmp_path / "test.lib", LIBRARY, header, [flop], COMMENT)
+    clk = parse_liberty(path.read_text()).get_group("cell", "test_flop2").get_group("pin", "CLK")
+    [group] = clk.get_groups("timing")
+    assert group["timing_type"] == "min_pulse_width" and group["when"] is None
+
+
+def test_bank_setup_without_condition_fails(tmp_path, header):
+    flop = model("flop2")
+    flop["pins"]["GATE"]["timing"] = [SETUP]
+    with pytest.raises(ModelError, match=r"GATE timing\[0\] has no when and no sdf_cond"):
+        write_library(tmp_path / "test.lib", LIBRARY, header, [flop], COMMENT)
+    assert not (tmp_path / "test.lib").exists()

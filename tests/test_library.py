@@ -3,7 +3,7 @@ import json
 
 import pytest
 
-from drubank import bank_constraint, kit, library, macros
+from drubank import bank_constraint, bank_pulse_width, kit, library, macros
 from drubank.corners import corner as find_corner
 from drubank.liberty import read_header
 from drubank.library import LibraryError
@@ -56,10 +56,27 @@ def made_up_constraint(name, missed=False):
     return {"group": group, "refinement": {"missed": missed, "worst": worst, "points": [2, 2]}}
 
 
+def made_up_pulse_width(missed=False):
+    # test values only, rising and falling differ at every slew
+    group = {"related_pin": "CLK", "timing_type": "min_pulse_width",
+             "rise_constraint_index_1": [10e-12, 250e-12, 1500e-12], "rise_constraint": [115e-12, 131e-12, 402e-12],
+             "fall_constraint_index_1": [10e-12, 250e-12, 1500e-12], "fall_constraint": [158e-12, 171e-12, 455e-12]}
+    worst = {"rise_constraint": {"size": 0.2, "error": 0.5e-12},
+             "fall_constraint": {"size": 1.6 if missed else 0.4, "error": 4e-12}}
+    return {"group": group, "refinement": {"missed": missed, "worst": worst, "points": [3, 3]}}
+
+
+def made_up_group(name, offset):
+    if name in bank_constraint.entries():
+        return made_up_constraint(name)
+    if name == bank_pulse_width.ENTRY:
+        return made_up_pulse_width()
+    return made_up_arcs(offset)
+
+
 def made_up_entries(offset=0.0):
     entries = {macro: made_up_entry(macro, offset) for macro in macros.MACROS}
-    constraints = bank_constraint.entries()
-    entries.update((group, made_up_constraint(group) if group in constraints else made_up_arcs(offset))
+    entries.update((group, made_up_group(group, offset))
                    for macro in macros.MACROS for group in library.macro_groups(macro))
     return entries
 
@@ -425,6 +442,30 @@ def test_missed_macro_constraint_must_be_listed(tmp_path, header):
     assert sce.count("timing_type : setup_rising") == 1 and sce.count("timing_type : hold_rising") == 2
     assert 'when : "!GATE"' in sce and 'when : "GATE"' in sce
     assert text.count("timing_type : setup_rising") == 11
+
+
+def test_pulse_width_goes_on_clk_and_a_missed_table_leaves_it_out():
+    entries = made_up_entries()
+    model = flop_model(entries)
+    assert library.add_macro_constraints(model, entries, [bank_pulse_width.ENTRY], CORNER) == []
+    assert model["pins"]["CLK"]["timing"] == [entries[bank_pulse_width.ENTRY]["group"]]
+    entries[bank_pulse_width.ENTRY] = made_up_pulse_width(missed=True)
+    model = flop_model(entries)
+    [(key, text)] = library.add_macro_constraints(model, entries, [bank_pulse_width.ENTRY], CORNER)
+    assert key == "design:missed:drubank_flop8/tt_027C_1v80/CLK/min_pulse_width"
+    assert text.startswith("drubank_flop8 CLK min_pulse_width misses its bound by 1.60 times on fall_constraint")
+    assert "timing" not in model["pins"]["CLK"]
+
+
+def test_pulse_width_is_written_in_the_kit_form(tmp_path, header):
+    entries = made_up_entries()
+    commit(tmp_path / "lib", entries)
+    library.write_macros_library(CORNER, header, tmp_path / "build", list(macros.MACROS), tmp_path / "lib")
+    text = cell_block(written(tmp_path / "build"), "drubank_flop8")
+    start = text.index('pin ("CLK")')
+    clk = text[start:text.index("pin (", start + 1)]
+    assert clk.count("timing_type : min_pulse_width;") == 1 and 'related_pin : "CLK";' in clk
+    assert 'values ("0.115, 0.131, 0.402");' in clk and 'values ("0.158, 0.171, 0.455");' in clk
 
 
 def test_constraint_entry_without_its_group_fails():

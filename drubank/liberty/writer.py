@@ -392,10 +392,13 @@ def _write_timing(text, tables, arcs, pins, where, conditioned):
     for k, arc in enumerate(_list(arcs, f"{where} timing")):
         arc_where = f"{where} timing[{k}]"
         _mapping(arc, arc_where, TIMING_KEYS, ("related_pin", "timing_type"))
-        # a macro's arc holds only in the states where its output can switch, so each must name them
-        missing = [key for key in ("when", "sdf_cond") if conditioned and key not in arc]
+        # a macro's arc holds only in the states where its output can switch, so each must name them; a clock's
+        # pulse width holds in every state
+        missing = [key for key in ("when", "sdf_cond")
+                   if conditioned and arc["timing_type"] != "min_pulse_width" and key not in arc]
         if missing:
-            raise ModelError(f"{arc_where} has no {' and no '.join(missing)}; every arc of a cell with buses needs both")
+            raise ModelError(f"{arc_where} has no {' and no '.join(missing)}; every arc of a cell with buses but "
+                             f"min_pulse_width needs both")
         if _name(arc["related_pin"], f"{arc_where} related_pin") not in pins:
             raise ModelError(f"{arc_where} related_pin {arc['related_pin']} is not a pin of the cell")
         if "when" in arc:
