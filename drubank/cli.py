@@ -227,8 +227,8 @@ def main(argv=None):
     check.add_argument("--library", help="check this library in place of the one under --build, "
                                          "such as the committed copy under lib/")
     bank = commands.add_parser("check-bank-constraints",
-                               help="confirm written drubank_flop8 setup and hold entries and search them again at "
-                                    "the unseen points, on decks of the kit's own cell file")
+                               help="confirm written drubank_flop8 setup, hold and CLK pulse-width entries and "
+                                    "search them again at the unseen points, on decks of the kit's own cell file")
     bank.add_argument("--corner", default="tt_027C_1v80")
     bank.add_argument("--tables", nargs="+", metavar="MACRO/PIN/TIMING_TYPE",
                       help="check only these groups; every group of the bank by default")
