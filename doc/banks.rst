@@ -364,6 +364,158 @@ CI neither search nor judge them. One trial cost 2 to 3.6 s on one core at
 the header's options, and that run had simulated about 32,000 trials in 3.7
 hours on 6 to 8 cores when this note was written.
 
+Pulse width of drubank_flop8
+----------------------------
+
+``drubank.bank_pulse_width`` searches the shortest ``CLK`` high and low
+pulses of the flop bank on ``decks/bench/bank_pulse_width.sp``, from the
+assembled netlist, by the lattice bisection and the senses of the clock
+gates' pulse width (doc/characterisation.rst). Every trial starts the
+registers on ``01010101`` through ``.ic``. The data and the new ``GATE``
+level arrive while ``CLK`` is high, so only the pulse under test can load
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 24 54
+
+   * - sense
+     - ``GATE`` before and after
+     - a passing trial
+   * - high
+     - high, high
+     - every ``Q[i]`` takes the other word, ``GCLK`` pulses
+   * - low
+     - high, high
+     - every ``Q[i]`` takes the other word on the next rise
+   * - low taking high
+     - low, high
+     - the gate loads the enable, every ``Q[i]`` takes the other word
+   * - low taking low
+     - high, low
+     - the gate loads the disable, every ``Q[i]`` and ``GCLK`` stay still
+       over the whole window
+
+A register that must switch is held to the bank constraint rules above (90
+percent, 110 percent of the reference delay, no return past 50 percent). The
+high pulse is written as ``rise_constraint`` and the low pulse, the longest
+of its three senses, as ``fall_constraint``, in one ``min_pulse_width`` group
+on ``CLK`` with no ``when``, since a short pulse can corrupt the gate's
+latch in every state. The tables start on the header's five constraint
+slews, are probed at the quarter points of every interval and grow by the
+constraint bound, as the clock gates' pulse-width tables do. The bench runs at
+the header's options. At 60 ps one still-rule trial agreed with a run at four
+times tighter tolerances within 0.03 ps and 9 mV
+(``tests/test_options.py::test_bank_pulse_width_bench``), and the high slews
+were not compared.
+
+``characterise --macro-groups drubank_flop8/CLK/min_pulse_width`` measures
+the group, the CI sample confirms the middle entry of each table, and
+``drubank check-bank-constraints`` searches both tables again at the
+``pulse_unseen`` slews and confirms written entries in every sense. The
+libraries do not carry the group yet, because its full run is not finished.
+
+Internal energy of drubank_flop8
+--------------------------------
+
+``drubank.bank_energy`` and ``drubank.bank_energy_trials`` measure the
+bank's internal energy on ``decks/bench/bank_energy.sp``, from the
+assembled netlist, so that OpenSTA adds it up right: ``CLK`` carries the
+clock event, each ``Q[i]`` the extra energy of its own bit, and every data
+input its own edges. A window opens 50 ps before its edge and closes when
+every node has settled. Its energy is the ``VPWR`` charge of the 1 F
+integrator times VDD, less the leakage of the state it leaves (a measured
+leakage state, or else the trial's own quiet stretch after the window) and
+less C times VDD squared of every loaded output that rises in it. Every trial
+opens with a clocked cycle that changes no bit, since the first edge after
+the ``.ic`` start drew 2.6 fJ more than later ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 54
+
+   * - pin
+     - ``when``
+     - event
+   * - ``CLK``
+     - ``GATE|SCE``, ``!GATE&!SCE``
+     - ``CLK`` rise and fall with no stored bit changing, clocked and gated
+   * - ``Q[i]``, related ``CLK``
+     - ``GATE&!SCE&!TE_B``, ``SCE&!TE_B``
+     - bit ``i`` rising and falling alone, less the clocked ``CLK`` rise of
+       the same trial; the scan group shifts ones and then zeros in through
+       ``SCD`` from all zeros. ``Q[7]`` also carries ``SO``.
+   * - ``D[i]``
+     - ``!GATE&!SCE``, ``!CLK&GATE&!SCE``, ``CLK&GATE&!SCE``, ``SCE``
+     - the pin rising and falling with ``CLK`` static
+   * - ``SCD``
+     - ``!CLK&SCE``, ``CLK&SCE``, ``!SCE``
+     - as for ``D[i]``
+   * - ``GATE``
+     - ``!CLK&!SCE``, ``!CLK&SCE``, ``CLK&!SCE``, ``CLK&SCE``
+     - as for ``D[i]``
+   * - ``SCE``
+     - ``!CLK&!GATE``, ``!CLK&GATE``, ``CLK&!GATE``, ``CLK&GATE``
+     - as for ``D[i]``, with ``D``, ``SCD`` and the stored word at zero
+   * - ``TE_B``
+     - ``!GATE&!SCE``, ``GATE|SCE``
+     - as for ``D[i]``
+
+``CLK`` and the input pins are tables of one axis, on the header's slews
+with quarter probes. The two ``Q[i]`` groups share one index of ``CLK``
+slew by ``Q`` load, which starts on the committed ``CLK`` to ``Q`` index. All
+refine by the energy bound. ``tests/test_bank_energy.py`` holds the
+split at 53 ps and 8.313 fF, from three transients:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - run
+     - measured
+     - sum of parts
+     - difference
+   * - all eight bits rising (R8)
+     - 370.68 fJ
+     - 369.78 fJ
+     - +0.2 percent
+   * - all eight bits falling (R8)
+     - 388.83 fJ
+     - 388.58 fJ
+     - +0.1 percent
+   * - four gated cycles, every ``D`` toggling (S5)
+     - 361.45 fJ
+     - 363.92 fJ
+     - -0.7 percent
+   * - one scan shift toggling every bit, rising window (T4)
+     - 410.50 fJ
+     - 407.46 fJ
+     - +0.7 percent
+   * - the same shift, whole cycle
+     - 608.27 fJ
+     - 544.62 fJ
+     - +11.7 percent
+
+The last row misses the bound. In scan mode the next flop's master takes
+each shifted bit at the following ``CLK`` fall, 8.2 to 11.6 fJ per toggled bit
+that no group carries yet. The test stands as a strict expected failure with
+its row in ``signoff/pending``.
+
+At that point the clocked ``CLK`` event is 138.06 fJ rising and 137.15 fJ
+falling and the gated one 2.62 and 10.18 fJ. One bit costs 27.45 to 27.48 fJ
+rising and 29.83 to 29.87 fJ falling on the data path (``Q[7]`` with
+``SO`` 39.50 and 41.59 fJ). The ``TE_B`` rise draws about -49 fJ, and
+some ``SCE`` and ``SCD`` edges are negative too, because the charge of one
+edge returns on the other. The floating ``Q`` of a disabled output sits on
+2 fF in the pin trials, since on 0.5 fF it fell to -0.19 V at 10 ps slew.
+
+A bit trial (one slew and load, 17 cycles) costs 50 to 67 s on one core,
+so the first round of a full set is about 4.5 CPU-hours per corner, most of it
+the two ``Q`` groups. ``characterise`` does not compose the plan yet, and no
+energy table of the bank is written. The CI sample plan measures one point
+of each class and holds it to the committed value within 0.5 percent or
+0.06 fJ.
+
 Liberty view
 ------------
 

@@ -134,8 +134,10 @@ and the entry that stands for it in the pending list.
      - medium
      - ``CLK`` carries the clock event, enabled and gated, and each ``Q[i]``
        carries the extra energy of one toggling bit.
-     - The bank energy test that holds the sum over the word to the all-bit
-       run, pending (signoff/pending row design:review:R8).
+     - ``tests/test_bank_energy.py`` holds the all-bit write to the clocked
+       event plus the eight one-bit figures (0.2 percent rising, 0.1
+       percent falling). The tables are not written yet (signoff/pending
+       row design:review:R8).
    * - R9
      - The cost of a full run of all six corners was understated.
      - About 80 CPU-hours at the first trial costs, more than one session
@@ -230,10 +232,12 @@ yet stands in the pending list with the rule that the part must follow.
        design:arc:drubank_latch8/CLK/min_pulse_width).
    * - S5
      - Energy of ``D`` toggling while the bank is gated
-     - not built yet
-     - Internal power is measured and written on the macro inputs, ``D``
-       with the bank gated included, and a gated test toggles ``D`` every
-       cycle (row design:review2:case5).
+     - built, not written
+     - Internal power is measured on every macro input, ``D`` with the
+       bank gated included, and ``tests/test_bank_energy.py`` holds a gated
+       run that toggles every ``D`` for four cycles to its parts (0.7
+       percent). The tables are not written yet (row
+       design:review2:case5).
    * - S6
      - CI signs off committed libraries, not what it built
      - built
@@ -298,10 +302,15 @@ in the plan.
    * - T4
      - A ``when`` on ``GATE`` alone gives OpenSTA the gated ``CLK`` energy
        during a scan shift, about four times too low.
-     - not built yet
-     - ``when`` conditions follow the gate's enable, ``GATE|SCE`` and
-       ``!GATE&!SCE``, and a scan-shift test holds the sum (row
-       design:review3:T4).
+     - built, not written
+     - ``CLK`` energy is measured under ``GATE|SCE`` and ``!GATE&!SCE``,
+       each ``Q[i]`` has a data-path group (``GATE&!SCE&!TE_B``) and a
+       scan-path group (``SCE&!TE_B``), and
+       ``tests/test_bank_energy.py`` holds one scan shift that toggles
+       every bit to the clocked event plus the eight scan figures (0.7
+       percent). The energy the next flop draws at the ``CLK`` fall after a
+       shift is not carried yet (rows design:review3:T4 and
+       design:method:bank_energy_scan_fall).
    * - T5
      - Energy checks that share the characterisation's integration error
        agree with a wrong figure.
