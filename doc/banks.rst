@@ -411,9 +411,24 @@ were not compared.
 
 ``characterise --macro-groups drubank_flop8/CLK/min_pulse_width`` measures
 the group, the CI sample confirms the middle entry of each table, and
-``drubank check-bank-constraints`` searches both tables again at the
-``pulse_unseen`` slews and confirms written entries in every sense. The
-libraries do not carry the group yet, because its full run is not finished.
+``drubank check-bank-constraints`` searches each written table again at the
+``pulse_unseen`` slews and confirms written entries in every sense.
+
+Run ``a50c7e0f712f`` (2450 trials, reports/runs.csv) grew the high-pulse
+table to 10 slews and the low-pulse table to 12. The high pulse is 121 ps at
+10 ps slew, 115 ps at 60 to 107.5 ps, rises to 175 ps at 1.1 ns and falls to
+165 ps at 1.5 ns. The low pulse rises from 148 ps at 10 ps to 809 ps at
+1.5 ns. At 12 points the low-pulse table still misses the 2.5 ps refinement
+bound by 5 ps between 700 and 900 ps (570 ps searched at 800 ps against
+565 ps interpolated), so it is left out of the library as on the clock gates,
+and ``drubank_flop8`` carries the high-pulse table alone
+(``design:missed:drubank_flop8/tt_027C_1v80/CLK/min_pulse_width/fall_constraint``
+in ``signoff/pending``). On the committed library the own check confirmed
+the first high-pulse entry and found the table within 1.25 ps of a new search
+at 1230 ps, in 57 s. A signoff run of ``arcs``, in a configuration outside the
+repository, on a library of the bank with
+this group alone passed its pulse item: the table gives 121 ps at 10 ps, the
+bank worked at 127 ps and was disturbed at 84.7 ps.
 
 Internal energy of drubank_flop8
 --------------------------------

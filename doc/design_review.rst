@@ -218,7 +218,7 @@ yet stands in the pending list with the rule that the part must follow.
        macro arcs (row design:arc:drubank_flop8/CLK/SO).
    * - S4
      - No minimum clock pulse width
-     - built for the clock gates
+     - built for the clock gates and the flop bank
      - On ``dlclkp_4`` at ``tt_027C_1v80`` with ``GATE`` high, 5 fF on
        ``GCLK`` and 20 ps ramps, a ``CLK`` high pulse of 20 ps or 40 ps gave
        a ``GCLK`` peak of 15 mV or 62 mV, 60 ps gave 0.70 V and 80 ps
@@ -226,9 +226,12 @@ yet stands in the pending list with the rule that the part must follow.
        ``CLK`` (run ``ac0ecea98123`` and the pulse-width run after it, see
        doc/characterisation.rst), and
        ``tests/test_constraint.py::test_dlclkp_4_swallows_the_review_pulse``
-       finds the high pulse of ``dlclkp_4`` at 10 ps longer than 40 ps. The
-       banks' pulse widths come with the macro arcs (rows
-       design:arc:drubank_flop8/CLK/min_pulse_width and
+       finds the high pulse of ``dlclkp_4`` at 10 ps longer than 40 ps.
+       ``drubank_flop8`` carries its high-pulse table (run
+       ``a50c7e0f712f``, doc/banks.rst), and its low-pulse table is left out
+       with its measured miss (row
+       design:missed:drubank_flop8/tt_027C_1v80/CLK/min_pulse_width/fall_constraint).
+       The latch bank's pulse widths come with its macro arcs (row
        design:arc:drubank_latch8/CLK/min_pulse_width).
    * - S5
      - Energy of ``D`` toggling while the bank is gated

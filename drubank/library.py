@@ -235,8 +235,8 @@ def macro_entry(macro, capacitances, leakage=None):
 # measured groups of each macro, each an entry of its own
 MEASURED_GROUPS = {"drubank_flop8": ("drubank_flop8.CLK.rising_edge", *bank_constraint.entries(),
                                      bank_pulse_width.ENTRY)}
-# groups the libraries carry; the flop bank's setup, hold and pulse width join once their full runs are committed
-MACRO_GROUPS = {"drubank_flop8": ("drubank_flop8.CLK.rising_edge",)}
+# groups the libraries carry; the flop bank's setup and hold join once their full run is committed
+MACRO_GROUPS = {"drubank_flop8": ("drubank_flop8.CLK.rising_edge", bank_pulse_width.ENTRY)}
 
 
 def macro_groups(macro, measured=False):
@@ -255,17 +255,20 @@ def constraint_pins(entry_name):
 
 
 def add_macro_constraints(model, entries, names, corner):
-    """Each macro constraint group on its pins, less the groups that missed their bound."""
+    """Each macro constraint group on its pins, less the groups that missed their bound; a pulse-width table
+    leaves alone, as on the clock gates."""
     missed = []
     for name in names:
+        if name == bank_pulse_width.ENTRY:
+            missed.extend(add_groups(model, entries, [name], corner))
+            continue
         entry = json.loads(json.dumps(entries[name]))
         group, refinement = entry["group"], entry["refinement"]
         if refinement["missed"]:
             worst = max(refinement["worst"].items(), key=lambda item: item[1]["size"])
             pin = name.split(".")[1]
-            condition = f" when {group['when']}" if "when" in group else ""
             missed.append((missed_key(model["cell"], corner.name, *name.split(".")[1:]),
-                           f"{model['cell']} {pin} {group['timing_type']}{condition} misses its bound by "
+                           f"{model['cell']} {pin} {group['timing_type']} when {group['when']} misses its bound by "
                            f"{worst[1]['size']:.2f} times on {worst[0]} ({worst[1]['error']:.3g} s) "
                            f"at {refinement['points']} points"))
             continue

@@ -444,16 +444,24 @@ def test_missed_macro_constraint_must_be_listed(tmp_path, header):
     assert text.count("timing_type : setup_rising") == 11
 
 
-def test_pulse_width_goes_on_clk_and_a_missed_table_leaves_it_out():
+def test_pulse_width_goes_on_clk_and_a_missed_table_leaves_alone():
     entries = made_up_entries()
     model = flop_model(entries)
     assert library.add_macro_constraints(model, entries, [bank_pulse_width.ENTRY], CORNER) == []
     assert model["pins"]["CLK"]["timing"] == [entries[bank_pulse_width.ENTRY]["group"]]
     entries[bank_pulse_width.ENTRY] = made_up_pulse_width(missed=True)
+    entries[bank_pulse_width.ENTRY]["refinement"]["missed_tables"] = ["fall_constraint"]
     model = flop_model(entries)
     [(key, text)] = library.add_macro_constraints(model, entries, [bank_pulse_width.ENTRY], CORNER)
-    assert key == "design:missed:drubank_flop8/tt_027C_1v80/CLK/min_pulse_width"
-    assert text.startswith("drubank_flop8 CLK min_pulse_width misses its bound by 1.60 times on fall_constraint")
+    assert key == "design:missed:drubank_flop8/tt_027C_1v80/CLK/min_pulse_width/fall_constraint"
+    assert text.startswith("drubank_flop8 CLK min_pulse_width fall_constraint misses its bound by 1.60 times")
+    [group] = model["pins"]["CLK"]["timing"]
+    assert "fall_constraint" not in group and "fall_constraint_index_1" not in group
+    assert group["rise_constraint"] == entries[bank_pulse_width.ENTRY]["group"]["rise_constraint"]
+    entries[bank_pulse_width.ENTRY]["refinement"]["missed_tables"] = ["rise_constraint", "fall_constraint"]
+    model = flop_model(entries)
+    missed = library.add_macro_constraints(model, entries, [bank_pulse_width.ENTRY], CORNER)
+    assert [key.rsplit("/", 1)[1] for key, _ in missed] == ["rise_constraint", "fall_constraint"]
     assert "timing" not in model["pins"]["CLK"]
 
 

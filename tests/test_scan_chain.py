@@ -49,8 +49,9 @@ def write_test_library(path, committed=library.COMMITTED):
     if absent:
         raise LibraryError(f"{values} has no {', '.join(absent)}")
     models, missed = library.macro_models({name: entries[name] for name in names}, CORNER)
-    if missed:
-        raise LibraryError(f"committed {MACRO} arcs missed their bound: {missed}")
+    unlisted = [key for key, _ in missed if key not in library.pending_keys(library.PENDING)]
+    if unlisted:
+        raise LibraryError(f"committed {MACRO} parts missed their bound and are not in signoff/pending: {unlisted}")
 
     # The bank has no SCD tables of its own yet, so the test adds values of its own to have a hold check to time.
     [model] = models

@@ -405,19 +405,32 @@ def test_absent_pulse_group_fails_once_the_libraries_carry_it(tmp_path, header, 
     assert notes == [note] and len(found) == 2 * len(NAMES) and pulse_tables(found) == []
 
 
-def test_pulse_group_left_out_is_not_judged_and_must_be_absent(tmp_path, header):
+def test_pulse_table_left_out_is_not_judged_and_must_be_absent(tmp_path, header):
     entries = made_up_entries()
     entries[ENTRY] = made_up_pulse_width(missed=True)
     path = tmp_path / "left_out.lib"
     missed = write(path, header, entries)
     left_out = bank_constraints.left_out_groups([key for key, _ in missed], CORNER)
-    assert left_out == {ENTRY}
+    assert left_out == {f"{ENTRY}.fall_constraint"}
+    _, found, notes = bank_constraints.written_tables(path, [*NAMES, ENTRY], left_out)
+    assert len(found) == 2 * len(NAMES) + 1 and [table.table for table in pulse_tables(found)] == ["rise_constraint"]
+    assert notes == [f"library {path} drubank_flop8 CLK min_pulse_width fall_constraint is not judged, since "
+                     f"signoff/pending lists it as left out"]
+    with pytest.raises(CheckError, match="CLK min_pulse_width fall_constraint is written, but signoff/pending lists"):
+        bank_constraints.written_tables(written_pulse(tmp_path, header), [ENTRY], left_out)
+
+
+def test_pulse_group_left_out_whole_is_not_judged_and_must_be_absent(tmp_path, header):
+    left_out = {ENTRY}
+    path = written_pulse(tmp_path, header, lambda block: "")
     _, found, notes = bank_constraints.written_tables(path, [*NAMES, ENTRY], left_out)
     assert len(found) == 2 * len(NAMES) and pulse_tables(found) == []
     assert notes == [f"library {path} drubank_flop8 CLK min_pulse_width is not judged, since signoff/pending lists it "
                      f"as left out"]
     with pytest.raises(CheckError, match="CLK min_pulse_width is written, but signoff/pending lists it as left out"):
         bank_constraints.written_tables(written_pulse(tmp_path, header), [ENTRY], left_out)
+    assert pulse.left_out_tables(ENTRY, {ENTRY}) == frozenset(TABLE_NAMES)
+    assert pulse.left_out_tables(ENTRY, {f"{ENTRY}.rise_constraint"}) == {"rise_constraint"}
 
 
 def without_fall_table(block):

@@ -97,7 +97,8 @@ def written_tables(path, names, left_out=frozenset()):
     found, notes = [], []
     for name in names:
         if name == pulse.ENTRY:
-            pulse_tables, pulse_notes = pulse.written_tables(parsed, cell, scale, where, name in left_out)
+            tables_left_out = pulse.left_out_tables(name, left_out)
+            pulse_tables, pulse_notes = pulse.written_tables(parsed, cell, scale, where, tables_left_out)
             found += pulse_tables
             notes += pulse_notes
             continue

@@ -38,11 +38,17 @@ def absent(where):
     return f"{where} has no {PULSE} group on {CLOCK}, which is not judged because the libraries do not carry it yet"
 
 
-def written_tables(parsed, cell, scale, where, left_out=False):
-    """Both tables of the bank's pulse group, and the note of a group that is not judged."""
+def left_out_tables(name, left_out):
+    """Tables of the pulse group that signoff/pending lists as left out, whole or one by one."""
+    return frozenset(table for table in TABLES if name in left_out or f"{name}.{table}" in left_out)
+
+
+def written_tables(parsed, cell, scale, where, left_out=frozenset()):
+    """The tables of the bank's pulse group that are not listed as left out, and the notes of what is not
+    judged."""
     pin = _one(_named(cell, "pin", CLOCK), f"pin groups {CLOCK}", where)
     found = [timing for timing in pin.get_groups("timing") if _plain(timing.get("timing_type")) == PULSE]
-    if left_out:
+    if set(left_out) >= set(TABLES):
         if found:
             raise CheckError(f"{where} {CLOCK} {PULSE} is written, but signoff/pending lists it as left out")
         return [], [f"{where} {CLOCK} {PULSE} is not judged, since signoff/pending lists it as left out"]
@@ -56,11 +62,16 @@ def written_tables(parsed, cell, scale, where, left_out=False):
     if conditions:
         raise CheckError(f"{where} has a {' and a '.join(conditions)}, but the bank's pulse width holds in "
                          f"every state")
-    written = []
+    written, notes = [], []
     for name in TABLES:
+        if name in left_out:
+            if timing.get_groups(name):
+                raise CheckError(f"{where} {name} is written, but signoff/pending lists it as left out")
+            notes.append(f"{where} {name} is not judged, since signoff/pending lists it as left out")
+            continue
         [index], values = read_table(parsed, timing, name, 1, scale, where)
         written.append(Table(name, index, values))
-    return written, []
+    return written, notes
 
 
 def check_unseen(table, unseen):
