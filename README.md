@@ -46,18 +46,20 @@ The other own checks of the Verification section are not built yet and stand in 
 
 The figures come from one run of `.ci/run` on a fresh clone of commit 6539ee7 with an empty HOME, pinned to two cores with `taskset -c 0,1` on this project's 8-core machine, while single test runs went on on the other cores. The sample holds every constraint group of both clock gates, the `SCE` groups of `sdlclkp_1` included. Each committed entry is confirmed with two trials (and the far reference of a pulse rule) in place of a search of about six, and the pulse-width trials run at the options study's scale 4 (11417 trials in 49 processes, model load 0.3 percent of 1287 s of ngspice time).
 
-| step | time on 2 cores | budget |
-| --- | --- | --- |
-| install (venv and pip), the rest of the whole run | 14 s | 5 min with the unit tests |
-| `unit` (957 tests passed, and two expected failures listed in `signoff/pending`) | 286 s | |
-| `sample` | 703 s | 15 min |
-| `check` (own constraint check on the built and the committed library, 938 entries confirmed and 28 unseen-point searches each) | 118 s | 10 min |
-| `signoff`, the sample configuration whole with three faults (`logic` 128 s, `arcs` 267 s with 89 items, `faults` 307 s) | 576 s | 25 min |
-| `noted` (three noted items, five comparisons) | 3 s | |
-| `readers` (`lock`, `liberty`, `reference` and `rebuilt` on the full libraries) | 4 s | |
-| whole `.ci/run` | 1704 s | 55 min |
+The second column comes from `.ci/run` on a fresh clone of commit 9bdc2b3 with an empty HOME, restricted to six cores with `taskset -c 0-5` while a pulse-width run, a signoff probe and single checks shared the machine. `make` ran two workers as always, but signoff may start more processes than two, so its figures are not two-core figures. That commit added the own energy check and the bank energy tests. The commit after it adds the bank pulse-width search to the sample and the check, which neither column times.
 
-The install and unit steps together take 300 s, at their 5 minutes. The largest unit tests are the functional test of `drubank_flop8` (91 s) and the six bank trials of the `check-noted` test (45 s). The sample's cells run identifier was 617f65cbd4b3, the same as the committed library's, so every committed constraint entry confirmed on the characterisation decks and the quarter probes added no index point. Its macros run was 8e00a123e9f4, not the committed 28a67198fc11, because the sample's own point of the `drubank_flop8` `CLK` tables and its fresh capacitances and leakage states take the place of the committed ones. `[[rebuilt]]` held the two libraries within 1 percent. There are no bank constraint tables yet, so CI confirms every written constraint entry of the project.
+| step | 6539ee7, two cores | 9bdc2b3, six cores shared | budget |
+| --- | --- | --- | --- |
+| install (venv and pip), the rest of the whole run | 14 s | 16 s | 12 min with the unit tests |
+| `unit` | 286 s (957 passed, 2 expected failures) | 582 s (1379 passed, 3 expected failures) | |
+| `sample` | 703 s | 910 s | 17 min |
+| `check` | 118 s (constraint check) | 180 s (constraint and energy checks) | 10 min |
+| `signoff`, the sample configuration whole with its faults | 576 s (`logic` 128 s, `arcs` 267 s, three faults 307 s) | 475 s (`logic` 123 s, `arcs` 97 s, four faults 351 s) | 15 min |
+| `noted` | 3 s | 4 s | |
+| `readers` | 4 s | 6 s | |
+| whole `.ci/run` | 1704 s | 2173 s | 55 min |
+
+The install and unit steps took 598 s in the run of 9bdc2b3. The largest unit tests are the three bank energy transients of `tests/test_bank_energy.py` (about 140 s on one core), the functional test of `drubank_flop8` (91 s) and the six bank trials of the `check-noted` test (45 s). The sample's cells run identifier was 617f65cbd4b3, the same as the committed library's, so every committed constraint entry confirmed on the characterisation decks and the quarter probes added no index point. Its macros run was 8e00a123e9f4, not the committed 28a67198fc11, because the sample's own point of the `drubank_flop8` `CLK` tables and its fresh capacitances and leakage states take the place of the committed ones. `[[rebuilt]]` held the two libraries within 1 percent. There are no bank constraint tables yet, so CI confirms every written constraint entry of the project.
 
 The CI run of 7980bcb, before the split, ran `signoff/drubank.toml` whole in 775 s (`arcs` 473 s with 141 items) and took 1851 s in all. On the machine of an earlier session, whose ngspice ran the sample 1.85 times slower, the CI run of d6dc530 (without the `drubank_flop8` arcs) took 3495 s while other runs loaded its remaining cores, so the margin to 60 minutes depends on the machine.
 
