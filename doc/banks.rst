@@ -346,6 +346,17 @@ and ``sdf_cond``; ``SCE`` carries one ``setup_rising`` and one
 ``hold_rising`` group for each ``GATE`` level, so OpenSTA checks both when
 ``GATE`` is free and the right one when it is tied.
 
+The starting 5 by 5 grid is searched from the default bracket. Every later
+point (the axis midpoints that probe the grid, the quarter points near a bend
+and each point a refinement adds) is searched in a second stage, from plus
+and minus 8 ps about the value its nearest searched neighbours give, linear
+along each axis that has a neighbour on both sides and averaged over both
+axes where both do. The bisection widens a guess that does not bracket, so
+the result is the one a default bracket gives on a boundary that does not
+move. On the made-up curved boundary of
+``tests/test_bank_constraint.py::test_later_points_are_searched_from_their_neighbours_guess``
+a later search takes about 7 trials where a default one takes 15.
+
 Once committed, each table is confirmed in the CI sample at the middle of its index (the
 committed lattice value passes and one step on the unsafe side fails, in
 every lane), and a lane that moves by more than 1 ps from its committed value
@@ -456,10 +467,9 @@ the ``.ic`` start drew 2.6 fJ more than later ones.
      - ``GATE|SCE``, ``!GATE&!SCE``
      - ``CLK`` rise and fall with no stored bit changing, clocked and gated
    * - ``Q[i]``, related ``CLK``
-     - ``GATE&!SCE&!TE_B``, ``SCE&!TE_B``
+     - ``GATE&!SCE&!TE_B``
      - bit ``i`` rising and falling alone, less the clocked ``CLK`` rise of
-       the same trial; the scan group shifts ones and then zeros in through
-       ``SCD`` from all zeros. ``Q[7]`` also carries ``SO``.
+       the same trial. ``Q[7]`` also carries ``SO``.
    * - ``D[i]``
      - ``!GATE&!SCE``, ``!CLK&GATE&!SCE``, ``CLK&GATE&!SCE``, ``SCE``
      - the pin rising and falling with ``CLK`` static
@@ -477,9 +487,12 @@ the ``.ic`` start drew 2.6 fJ more than later ones.
      - as for ``D[i]``
 
 ``CLK`` and the input pins are tables of one axis, on the header's slews
-with quarter probes. The two ``Q[i]`` groups share one index of ``CLK``
-slew by ``Q`` load, which starts on the committed ``CLK`` to ``Q`` index. All
-refine by the energy bound. ``tests/test_bank_energy.py`` holds the
+with quarter probes. The ``Q[i]`` groups share one index of ``CLK`` slew by
+``Q`` load, which starts on the committed ``CLK`` to ``Q`` index. All refine
+by the energy bound. A scan-path figure of each bit (``SCE&!TE_B``, ones and
+then zeros shifted in through ``SCD`` from all zeros) is measured by the same
+module but not characterised or written, for the reason given below the
+table of sums. ``tests/test_bank_energy.py`` holds the
 split at 53 ps and 8.313 fF, from three transients:
 
 .. list-table::
@@ -513,8 +526,11 @@ split at 53 ps and 8.313 fF, from three transients:
 
 The last row misses the bound. In scan mode the next flop's master takes
 each shifted bit at the following ``CLK`` fall, 8.2 to 11.6 fJ per toggled bit
-that no group carries yet. The test stands as a strict expected failure with
-its row in ``signoff/pending``.
+that the rising window of a scan figure does not hold, a third of the bit's
+own figure. The test stands as a strict expected failure with its row in
+``signoff/pending``, and the scan-path groups stay out of the library until
+their figure holds the whole cycle, so OpenSTA finds no ``Q[i]`` energy in
+scan mode.
 
 At that point the clocked ``CLK`` event is 138.06 fJ rising and 137.15 fJ
 falling and the gated one 2.62 and 10.18 fJ. One bit costs 27.45 to 27.48 fJ
@@ -525,11 +541,16 @@ edge returns on the other. The floating ``Q`` of a disabled output sits on
 2 fF in the pin trials, since on 0.5 fF it fell to -0.19 V at 10 ps slew.
 
 A bit trial (one slew and load, 17 cycles) costs 50 to 67 s on one core,
-so the first round of a full set is about 4.5 CPU-hours per corner, most of it
-the two ``Q`` groups. ``characterise`` does not compose the plan yet, and no
-energy table of the bank is written. The CI sample plan measures one point
-of each class and holds it to the committed value within 0.5 percent or
-0.06 fJ.
+and the first round of a full set with both paths was about 4.5 CPU-hours per
+corner, most of it the ``Q`` groups. ``characterise --macro-groups
+drubank_flop8/internal_power`` runs the whole set as the entry
+``drubank_flop8.internal_power``, whose groups the writer puts on their pins.
+The CI sample plan measures one point of each class (``CLK`` in both states,
+``Q[0]`` and ``D[0]`` enabled) and holds it to the committed value within
+0.5 percent or 0.06 fJ. ``drubank check-energy --macros`` runs the same
+tables again at the two unseen points of ``energy_unseen``, on decks of the
+bank with the kit's own cell file at scale 4, within 5 percent or 3 fJ, and
+names every other group of the bank as carried and not judged.
 
 Liberty view
 ------------

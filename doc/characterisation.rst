@@ -20,8 +20,12 @@ processes. The runner caches each trial on its own, keyed by the SHA-256 of
 the bench rendered with that trial alone (title line left out) and of every
 file it includes, and builds each process deck from the cache misses only. A
 round is split over as many processes as there are workers, but never into
-processes of fewer than 40 trials, and every batch with a miss gets at least
-one process.
+processes of fewer than 40 trials nor of more than 100, and every batch with a
+miss gets at least one process. The upper count is there because ngspice keeps
+the vectors of every trial until the process exits: a bank constraint trial
+adds about 9 MB, and a round of 2844 such trials split over 10 processes ran
+one of them out of memory. The bank energy bench frees each trial's plot after
+its measures, since one of its trials holds about 200 MB.
 
 Each measurement method is its own module that renders its trials and works
 out its figures (``delay``, ``capacitance``, ``energy``, ``leakage``,

@@ -256,9 +256,11 @@ def reference_delays(case_, values, vdd, where):
 
 # ONE POINT
 
-def search_plan(characteriser, case_, related_slew, constrained_slew, committed=None):
+def search_plan(characteriser, case_, related_slew, constrained_slew, committed=None, guess=None):
     """Every lane's boundary at one slew pair. A committed lane value is confirmed first (passing there, failing
-    one step on the unsafe side); a lane that does not confirm is searched from it plus and minus 8 ps."""
+    one step on the unsafe side); a lane that does not confirm is searched from it plus and minus 8 ps. Without
+    committed values, a guess of each lane in seconds is searched from plus and minus 8 ps alike, and with
+    neither each lane takes the default bracket."""
     vdd = characteriser.corner.vdd
     where = f"{case_.name} at {related_slew:.4g}, {constrained_slew:.4g}"
     lanes = case_.group.lanes
@@ -284,6 +286,11 @@ def search_plan(characteriser, case_, related_slew, constrained_slew, committed=
                                  "confirmed": True}
             else:
                 searches[lane] = search.Search(f"{where} {lanes[lane]}", *search.narrow_bracket(search.seconds(value)))
+    elif guess is not None:
+        if len(guess) != len(lanes):
+            raise ConstraintError(f"{where}: {len(guess)} guessed values for {len(lanes)} lanes")
+        searches = {lane: search.Search(f"{where} {lanes[lane]}", *search.narrow_bracket(value))
+                    for lane, value in enumerate(guess)}
     else:
         low, high = search.default_bracket(span(characteriser, related_slew, constrained_slew))
         searches = {lane: search.Search(f"{where} {lanes[lane]}", low, high) for lane in range(len(lanes))}
@@ -331,23 +338,51 @@ def worst_lane(lanes):
 
 # TABLES
 
+def interpolated(lanes, point):
+    """Each lane's value at a point, linear between the nearest searched points either side of it along each axis
+    that has both, averaged over such axes; None where neither axis has. lanes maps a point to its lane values."""
+    estimates = []
+    for axis in (0, 1):
+        line = [p for p in lanes if p[1 - axis] == point[1 - axis]]
+        below = [p for p in line if p[axis] < point[axis]]
+        above = [p for p in line if p[axis] > point[axis]]
+        if below and above:
+            a, b = max(below, key=lambda p: p[axis]), min(above, key=lambda p: p[axis])
+            share = (point[axis] - a[axis]) / (b[axis] - a[axis])
+            estimates.append([u + share * (v - u) for u, v in zip(lanes[a], lanes[b])])
+    if not estimates:
+        return None
+    return [sum(values) / len(values) for values in zip(*estimates)]
+
+
 def group_plan(characteriser, group_, kind, committed=None):
-    """setup_rising or hold_rising of one group, both edges on one refined index, the worst lane at each point."""
+    """setup_rising or hold_rising of one group, both edges on one refined index, the worst lane at each point.
+    The starting grid is searched first; every later point is searched narrow about the value its searched
+    neighbours give, which the search widens where the guess does not bracket."""
     cases = {edge: case(group_, kind, edge) for edge in EDGES}
     index_1 = list(characteriser.settings["constraint_slews"])
     index_2 = list(characteriser.settings["constraint_slews"])
+    starting = {(round(x, 15), round(y, 15)) for x in index_1 for y in index_2}
     found = {}
 
     def known(edge, x, y):
         values = committed(TABLES[edge], x, y) if committed else None
         return None if values is None else [search.lattice(value) for value in values]
 
+    def guess(edge, point):
+        lanes = {p: [lane["value"] for lane in results[edge]["lanes"]] for p, results in found.items()}
+        return interpolated(lanes, point)
+
     def measure(points):
         new = sorted({(round(x, 15), round(y, 15)) for x, y in points} - found.keys())
-        plans = [search_plan(characteriser, cases[edge], x, y, known(edge, x, y)) for x, y in new for edge in EDGES]
-        results = yield from together(*plans)
-        for n, point in enumerate(new):
-            found[point] = {edge: results[2 * n + e] for e, edge in enumerate(EDGES)}
+        first = [p for p in new if p in starting or all(known(edge, *p) for edge in EDGES)]
+        for stage in (first, [p for p in new if p not in first]):
+            plans = [search_plan(characteriser, cases[edge], x, y, known(edge, x, y),
+                                 None if known(edge, x, y) else guess(edge, (x, y)))
+                     for x, y in stage for edge in EDGES]
+            results = yield from together(*plans)
+            for n, point in enumerate(stage):
+                found[point] = {edge: results[2 * n + e] for e, edge in enumerate(EDGES)}
         return [{TABLES[edge]: worst_lane(found[(round(x, 15), round(y, 15))][edge]["lanes"])[0] for edge in EDGES}
                 for x, y in points]
 

@@ -2,11 +2,13 @@ import math
 
 from drubank import bank_leakage, tables
 from drubank.bank_delay import SAMPLE_BOUND as DELAY_SAMPLE_BOUND, SETTLED_SHARE
-from drubank.bank_energy_trials import BITS, CLOCK_SIDES, DATA_WHEN, PIN_TABLES, Q_WHENS, SCAN_WHEN, bit_trial
-from drubank.bank_energy_trials import clock_trial, flop_bank, measures, pin_groups, pin_trial, request, scan_trial
+from drubank.bank_energy_trials import BITS, CLOCK_SIDES, DATA_WHEN, PIN_TABLES, Q_WHENS, bit_trial, clock_trial
+from drubank.bank_energy_trials import flop_bank, measures, pin_groups, pin_trial, request
 from drubank.bank_energy_trials import table
 from drubank.plans import CharacterisationError, level, point_key, refine_grid, together
 
+ENTRY = "drubank_flop8.internal_power"  # the macro group of every pin's internal power
+CLOCK_ENTRY = "drubank_flop8.CLK.rising_edge"  # whose index the bit tables start on
 FIGURES = ("rise_power", "fall_power")
 
 # the options study's 0.5 percent, with its largest energy spread at scale 1 (0.051 fJ) as the floor
@@ -146,12 +148,12 @@ def one_axis_plan(characteriser, bank, kinds, leakage):
 
 # TWO-AXIS TABLES
 
-BIT_TRIALS = {DATA_WHEN: bit_trial, SCAN_WHEN: scan_trial}
+BIT_TRIALS = {DATA_WHEN: bit_trial}
 
 
 def bit_plan(characteriser, bank, index_1, index_2, leakage):
-    """Every bit's data-path and scan-path table on one slew and load index, refined on both axes for all 32
-    figures. Each point runs one trial of each path."""
+    """Every bit's written Q tables on one slew and load index, refined on both axes for all their figures. Each
+    point runs one trial of each written path."""
     cache = {}
 
     def measure(points):
@@ -169,7 +171,7 @@ def bit_plan(characteriser, bank, index_1, index_2, leakage):
             cache.update(found)
         return [cache[point_key(*p)] for p in points]
 
-    keys = [(f"Q[{i}]", when) for i in range(BITS) for when in Q_WHENS]
+    keys = [(f"Q[{i}]", when) for i in range(BITS) for when in BIT_TRIALS]
     bounds = {(*key, name): tables.ENERGY_BOUND for key in keys for name in FIGURES}
     index_1, index_2, grids, refinement = yield from refine_grid(index_1, index_2, measure, bounds)
     results = {}
@@ -244,9 +246,9 @@ def bank_energy_plan(characteriser, clock_arcs, macro="drubank_flop8"):
 
 
 # CI SAMPLE
-# One point of each table class against the committed groups: a CLK slew, a slew and load of Q[0] on each path
-# and a slew of D[0] enabled. The sample trials stop after the figures they read, whose windows lie where the
-# whole trials put them, so the scan trial runs on to the shift that lowers bit 0.
+# One point of each table class against the committed groups: a CLK slew, a slew and load of Q[0] on the data
+# path and a slew of D[0] enabled. The sample trials stop after the figures they read, whose windows lie where
+# the whole trials put them.
 
 SAMPLE_PIN = ("D[0]", "!CLK&GATE&!SCE")
 
@@ -267,10 +269,7 @@ def sample_plan(characteriser, committed, macro="drubank_flop8"):
     sampled = {("CLK", when): committed_group(groups, "CLK", when) for when in CLOCK_SIDES}
     sampled[SAMPLE_PIN] = committed_group(groups, *SAMPLE_PIN)
     sampled.update((("Q[0]", when), committed_group(groups, "Q[0]", when)) for when in Q_WHENS)
-    data, scan = (sampled[("Q[0]", when)] for when in Q_WHENS)
-    if (data["index_1"], data["index_2"]) != (scan["index_1"], scan["index_2"]):
-        raise CharacterisationError(f"the committed Q[0] groups when {DATA_WHEN} and when {SCAN_WHEN} differ in "
-                                    f"index, though both are refined on one")
+    data = sampled[("Q[0]", DATA_WHEN)]
     points = {key: (len(group["index_1"]) // 2, *([len(group["index_2"]) // 2] if "index_2" in group else []))
               for key, group in sampled.items()}
 
@@ -283,8 +282,6 @@ def sample_plan(characteriser, committed, macro="drubank_flop8"):
                     [clock_trial(characteriser, slew) for slew in clock_slews]),
             request(characteriser, bank, f"bank energy sample {macro} Q[0] when {DATA_WHEN}",
                     [bit_trial(characteriser, *bit_point, bits=[0])]),
-            request(characteriser, bank, f"bank energy sample {macro} Q[0] when {SCAN_WHEN}",
-                    [scan_trial(characteriser, *bit_point, shifts=BITS + 1)]),
             request(characteriser, bank, f"bank energy sample {macro} {' when '.join(SAMPLE_PIN)}",
                     [pin_trial(characteriser, [table(*SAMPLE_PIN)], pin_slew)])]
     leakage = {}
@@ -296,10 +293,9 @@ def sample_plan(characteriser, committed, macro="drubank_flop8"):
                                                      answers[0][k], leakage)).items():
             if point_key(sampled[key]["index_1"][points[key][0]])[0] == slew:
                 measured[key] = pair
-    for part, answer in zip(sent[1:3], answers[1:3]):
-        figures = bit_figures(read_energies(characteriser, part.title, part.trials[0], answer[0], leakage))
-        measured.update((key, pair) for key, pair in figures.items() if key[0] == "Q[0]")
-    measured.update(pin_figures(read_energies(characteriser, sent[3].title, sent[3].trials[0], answers[3][0],
+    figures = bit_figures(read_energies(characteriser, sent[1].title, sent[1].trials[0], answers[1][0], leakage))
+    measured.update((key, pair) for key, pair in figures.items() if key[0] == "Q[0]")
+    measured.update(pin_figures(read_energies(characteriser, sent[2].title, sent[2].trials[0], answers[2][0],
                                               leakage)))
 
     differing = []

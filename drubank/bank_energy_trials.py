@@ -170,7 +170,9 @@ CLOCK_SIDES = {CLOCKED_WHEN: {"gate": 1, "sce": 0}, GATED_WHEN: {"gate": 0, "sce
 # Q[i] against CLK, through D and through the scan chain
 DATA_WHEN = "GATE&!SCE&!TE_B"
 SCAN_WHEN = "SCE&!TE_B"
-Q_WHENS = (DATA_WHEN, SCAN_WHEN)
+# The scan path is measured but not written, since its shifts leave energy at the next CLK fall that its rising
+# window does not hold (signoff/pending design:method:bank_energy_scan_fall).
+Q_WHENS = (DATA_WHEN,)
 
 
 def table(pin, when):

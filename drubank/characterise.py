@@ -2,7 +2,7 @@ import itertools
 import json
 import math
 
-from drubank import bank_constraint, bank_delay, bank_leakage, bank_pulse_width, banks, capacitance, constraint, decks, delay, energy, leakage, pulse_width
+from drubank import bank_constraint, bank_delay, bank_energy, bank_leakage, bank_pulse_width, banks, capacitance, constraint, decks, delay, energy, leakage, pulse_width
 from drubank.cells import clock_gate
 from drubank.corners import thresholds
 from drubank.liberty.header import unit_scale
@@ -183,9 +183,17 @@ def macro_plan(characteriser, macro):
     return capacitances, states
 
 
-def macro_group_plan(characteriser, name, sample=None, committed=None):
+def macro_group_plan(characteriser, name, sample=None, committed=None, macro_entries=None):
     """The entry of one measured group of a macro: whole, or, given its committed entry as sample, one point.
-    A whole constraint group confirms the committed values it is given before it searches."""
+    A whole constraint group confirms the committed values it is given before it searches; the whole energy
+    group starts its bit tables on the index of the committed clock arcs among macro_entries."""
+    if name == bank_energy.ENTRY:
+        if sample is None:
+            clock_arcs = (macro_entries or {}).get(bank_energy.CLOCK_ENTRY)
+            groups, refinement = yield from bank_energy.bank_energy_plan(characteriser, clock_arcs)
+        else:
+            groups, refinement = yield from bank_energy.sample_plan(characteriser, sample)
+        return {"groups": groups, "refinement": refinement}
     macro, pin, timing_type = name.split(".")[:3]
     if (pin, timing_type) == ("CLK", "rising_edge"):
         if sample is None:

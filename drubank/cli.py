@@ -7,7 +7,7 @@ from drubank.characterise import Characteriser, group_plan, macro_group_plan, ma
 from drubank.corners import CornerError, corner as find_corner, kit_header
 from drubank.plans import together
 from drubank.runner import Runner, RunError
-from drubank.verify import bank_constraints, constraints, energy, noted
+from drubank.verify import bank_constraints, bank_energy, constraints, energy, noted
 
 DEFAULT_CELLS = ["sdlclkp_1", "dlclkp_4"]
 DEFAULT_MACROS = ["drubank_flop8", "drubank_latch8"]
@@ -41,7 +41,7 @@ def characterise(args):
         raise ValueError(f"--sample-macros needs committed tables of {', '.join(unsampled)}")
     confirming = {} if args.default_brackets else committed_macros
     plans += [macro_group_plan(characteriser, group, committed_macros.get(group) if args.sample_macros else None,
-                               confirming.get(group)) for group in arcs]
+                               confirming.get(group), committed_macros) for group in arcs]
     plans += [group_plan(characteriser, name, committed.get(name)) for name in chosen]
     results = characteriser.drive(together(*plans))
     for model in results[:len(cells)]:
@@ -158,15 +158,16 @@ def check_bank_constraints(args):
 
 def check_energy(args):
     corner = find_corner(args.corner)
-    verdict = energy.check(corner, Path(args.build), energy.chosen_groups(args.tables), args.entries, args.jobs,
-                           args.library)
+    chosen = energy.chosen_groups(args.tables, "macros" if args.macros else "cells")
+    verdict = energy.check(corner, Path(args.build), chosen, args.entries, args.jobs, args.library)
     for line in verdict.lines():
         print(line)
     for comparison in verdict.missing:
         print(f"misses: {comparison.point.arc_class} {comparison.error / energy.FJ:.3f} fJ against "
               f"{comparison.bound / energy.FJ:.3f} fJ, {comparison.point.where}")
     print(f"{verdict.report}: run {verdict.identifier}, {verdict.tables} tables, {len(verdict.unseen)} unseen points, "
-          f"{len(verdict.entries)} grid entries")
+          f"{len(verdict.entries)} grid entries"
+          + (f", {2 * len(verdict.notes)} tables not judged" if verdict.notes else ""))
     if verdict.failing:
         print(f"drubank check-energy: {len(verdict.missing)} of {len(verdict.comparisons)} points miss "
               f"{energy.bound_text()} ({', '.join(verdict.failing)})", file=sys.stderr)
@@ -185,7 +186,8 @@ def check_noted(args):
           f"{verdict.simulated} trials simulated")
     if verdict.failing:
         print(f"drubank check-noted: {len(verdict.failing)} of {len(verdict.comparisons)} comparisons lie beyond "
-              f"{noted.RELATIVE:.0%} or {noted.ABSOLUTE / 1e-12:g} ps ({noted.LEAKAGE_RELATIVE:.0%} on leakage)",
+              f"{noted.RELATIVE:.0%} or {noted.ABSOLUTE / 1e-12:g} ps ({noted.LEAKAGE_RELATIVE:.0%} on leakage, "
+              f"{energy.bound_text()} on pin energy)",
               file=sys.stderr)
     return 1 if verdict.failing else 0
 
@@ -239,17 +241,22 @@ def main(argv=None):
     bank.add_argument("--pending", default=str(library.PENDING))
     bank.add_argument("--library", help="check this library in place of the macros library under --build")
     power = commands.add_parser("check-energy",
-                                help="run the internal energy of the clock gates again at the unseen points of the "
-                                     "written library, on decks of the kit's own cell file at tighter tolerances")
+                                help="run the internal energy of the clock gates, or of drubank_flop8, again at the "
+                                     "unseen points of the written library, on decks that include the kit's own cell "
+                                     "file at tighter tolerances")
     power.add_argument("--corner", default="tt_027C_1v80")
+    power.add_argument("--macros", action="store_true",
+                       help=f"check {bank_energy.MACRO} in the macros library in place of the clock gates in the "
+                            f"cells library")
     power.add_argument("--tables", nargs="+", metavar="CELL/PIN",
-                       help="check only the internal power of these pins; every group of both clock gates by default")
+                       help=f"check only the internal power of these pins; every group of both clock gates, or with "
+                            f"--macros every group of {bank_energy.MACRO} that the check runs again, by default")
     power.add_argument("--entries", choices=energy.ENTRIES, default="unseen",
                        help="the unseen points alone, or every grid entry as well")
     power.add_argument("--jobs", type=int, default=2)
     power.add_argument("--build", default="build")
-    power.add_argument("--library", help="check this library in place of the one under --build, "
-                                         "such as the committed copy under lib/")
+    power.add_argument("--library", help="check this library in place of the cells library under --build, or with "
+                                         "--macros the macros library, such as the committed copy under lib/")
     recheck = commands.add_parser("check-noted",
                                   help="run each arc that signoff's arcs check notes as not simulated at one grid "
                                        "point and one unseen point against the written library")

@@ -3,7 +3,7 @@ import json
 import os
 from pathlib import Path
 
-from drubank import assemble, bank_constraint, bank_pulse_width, constraint, kit
+from drubank import assemble, bank_constraint, bank_energy, bank_pulse_width, constraint, kit
 from drubank.cells import clock_gate
 from drubank.liberty.writer import write_library
 from drubank.macros import MACROS, functional_model
@@ -234,7 +234,7 @@ def macro_entry(macro, capacitances, leakage=None):
 
 # measured groups of each macro, each an entry of its own
 MEASURED_GROUPS = {"drubank_flop8": ("drubank_flop8.CLK.rising_edge", *bank_constraint.entries(),
-                                     bank_pulse_width.ENTRY)}
+                                     bank_pulse_width.ENTRY, bank_energy.ENTRY)}
 # groups the libraries carry; the flop bank's setup and hold join once their full run is committed
 MACRO_GROUPS = {"drubank_flop8": ("drubank_flop8.CLK.rising_edge", bank_pulse_width.ENTRY)}
 
@@ -277,6 +277,41 @@ def add_macro_constraints(model, entries, names, corner):
     return missed
 
 
+def power_pins(pins, outputs=None):
+    """Pins whose internal power a view keeps: every pin, or with its outputs named, those outputs, the data
+    bits of their registers and every pin outside the buses."""
+    if outputs is None:
+        return list(pins)
+    bits = {pin[2:] for pin in outputs if pin.startswith("Q[")}
+    return [pin for pin in pins if pin in outputs or "[" not in pin or pin.startswith("D[") and pin[2:] in bits]
+
+
+def add_macro_power(model, entry, corner, outputs=None):
+    """Each internal power group on its pin, less the groups that missed their bound, each left out alone."""
+    groups, refinement = entry["groups"], entry["refinement"]
+    missed = []
+    for pin in power_pins(groups, outputs):
+        if pin not in model["pins"]:
+            raise LibraryError(f"{model['cell']} has no pin {pin} for its internal power")
+        records = refinement.get(pin, [])
+        if len(records) != len(groups[pin]):
+            raise LibraryError(f"{model['cell']} {pin}: {len(groups[pin])} internal power groups and "
+                               f"{len(records)} refinement records")
+        kept = []
+        for group, record in zip(groups[pin], records):
+            if record["missed"]:
+                worst = max(record["worst"].items(), key=lambda item: item[1]["size"])
+                missed.append((missed_key(model["cell"], corner.name, pin, "power", group["when"]),
+                               f"{model['cell']} {pin} power when {group['when']} misses its bound by "
+                               f"{worst[1]['size']:.2f} times on {worst[0]} ({worst[1]['error']:.3g} J) at "
+                               f"{record['points']} points"))
+            else:
+                kept.append(json.loads(json.dumps(group)))
+        if kept:
+            model["pins"][pin]["internal_power"] = kept
+    return missed
+
+
 def macro_models(entries, corner, views=None):
     """Models of the macros among the entries, each with its arc groups, less any group that missed its bound.
 
@@ -287,10 +322,16 @@ def macro_models(entries, corner, views=None):
         entry = entries[name]
         arcs = None
         constraints = [group for group in macro_groups(name) if constraint_entry(group)]
+        power = None
         for group_name in macro_groups(name):
             if group_name in constraints:
                 if "group" not in entries[group_name]:
                     raise LibraryError(f"{group_name} holds no constraint group")
+                continue
+            if group_name == bank_energy.ENTRY:
+                if "groups" not in entries[group_name]:
+                    raise LibraryError(f"{group_name} holds no internal power groups")
+                power = entries[group_name]
                 continue
             group = entries[group_name]
             if "arcs" not in group:
@@ -307,6 +348,8 @@ def macro_models(entries, corner, views=None):
         model = functional_model(name, entry["capacitances"], entry["area"], arcs, entry.get("leakage"),
                                  views.get(name) if arcs is not None else None)
         missed.extend(add_macro_constraints(model, entries, constraints, corner))
+        if power is not None:
+            missed.extend(add_macro_power(model, power, corner, views.get(name)))
         models.append(model)
     return models, missed
 

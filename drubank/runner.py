@@ -21,6 +21,7 @@ LOAD_TIME = re.compile(r"^\s*Netlist loading time\s*=\s*(\S+)", re.I | re.M)
 TOTAL_TIME = re.compile(r"^\s*Total (?:elapsed|CPU) time \(seconds\)\s*=\s*(\S+)", re.I | re.M)
 
 FEWEST = 40  # trials a process carries before a round is split across workers
+MOST = 100  # trials a process carries at most; ngspice keeps every trial's vectors until it exits
 
 
 class RunError(RuntimeError):
@@ -180,16 +181,16 @@ def simulate(job, folder, keep=False):
     return measures, usage
 
 
-def process_sizes(misses, workers, fewest=FEWEST):
+def process_sizes(misses, workers, fewest=FEWEST, most=MOST):
     """Trials per process for each batch of one round, by counts alone.
 
     A round is split over as many processes as there are workers, but never
-    into processes of fewer than `fewest` trials, and every batch with a miss
-    gets at least one process of its own."""
+    into processes of fewer than `fewest` trials nor of more than `most`, and
+    every batch with a miss gets at least one process of its own."""
     total = sum(misses)
     if total == 0:
         return [[] for _ in misses]
-    processes = max(1, min(workers, total // fewest))
+    processes = max(1, min(workers, total // fewest), math.ceil(total / most))
     share = math.ceil(total / processes)
     sizes = []
     for count in misses:

@@ -458,3 +458,90 @@ def test_group_entry_takes_the_strictest_bit_and_confirms_in_its_own_sample():
     entry = {"group": timing, "refinement": refinement}
     fresh, sampled = drive(bc.sample_plan(BENCH, bc.group("D"), "hold", entry), by_name, boundaries)
     assert fresh == timing and sampled["sample_confirmed"] == 16 and sampled["sample_trials"] == 6
+
+
+# GUESSED BRACKETS
+
+GRID = [10, 250, 1500]
+
+
+def corner_lanes():
+    # test values only: every point and both lanes differ
+    return {(x, y): [x + 3 * y, 2 * x - y] for x in GRID for y in GRID}
+
+
+@pytest.mark.parametrize("point, expected", [
+    ((130, 250), [130 + 750, 260 - 250]),  # off the grid on the first axis
+    ((250, 875), [250 + 2625, 500 - 875]),  # off on the second, in its last interval
+    ((875, 1500), [875 + 4500, 1750 - 1500]),  # off on the first, in its last interval
+])
+def test_guess_is_linear_between_searched_neighbours(point, expected):
+    assert bc.interpolated(corner_lanes(), point) == pytest.approx(expected)
+
+
+def test_guess_averages_both_axes_and_needs_one():
+    lanes = corner_lanes()
+    lanes[(130, 10)] = [0, 0]
+    lanes[(130, 1500)] = [1000, 3000]
+    along_1 = [130 + 750, 260 - 250]
+    along_2 = [1000 * 240 / 1490, 3000 * 240 / 1490]
+    assert bc.interpolated(lanes, (130, 250)) == pytest.approx([(a + b) / 2 for a, b in zip(along_1, along_2)])
+    assert bc.interpolated(lanes, (875, 875)) is None
+    assert bc.interpolated(lanes, (2000, 250)) is None
+
+
+def test_guess_of_another_width_fails():
+    case_ = bc.case(bc.group("D"), "setup", "rise")
+    plan = bc.search_plan(BENCH, case_, 60 * PS, 60 * PS, guess=[0.0] * 7)
+    with pytest.raises(ConstraintError, match="7 guessed values for 8 lanes"):
+        drive(plan, {case_.name: case_}, {case_.name: BOUNDARIES})
+
+
+def drive_by_point(plan, cases, boundary):
+    """Answer every trial from boundary(case name, related, constrained), in lattice points per lane."""
+    requests = next(plan)
+    trials = 0
+    while True:
+        measured = []
+        for request in requests:
+            related, constrained = (float(v) for v in re.search(r" at (\S+), (\S+)$", request.title).groups())
+            answers = []
+            for trial in request.trials:
+                case_ = cases[trial["name"]]
+                limits = boundary(trial["name"], related, constrained)
+                passed = [offset >= limit for offset, limit in zip(trial["offsets"], limits)]
+                lane = (lambda name: int(name[1:])) if case_.group.pin == "D" else (lambda name: 0)
+                answers.append(case_values(case_, lambda name: passed[lane(name)]))
+                trials += 1
+            measured.append(answers)
+        try:
+            requests = plan.send(measured)
+        except StopIteration as stop:
+            return stop.value, trials
+
+
+def bent_boundary(name, related, constrained):
+    # test values only: curved in both slews, so refinement adds points and guesses miss by some ps
+    bend = round(60 * (related / (1500 * PS)) ** 0.5 - 25 * (constrained / (1500 * PS)) ** 2)
+    return [b + bend + (3 if "fall" in name else 0) for b in BOUNDARIES]
+
+
+def test_later_points_are_searched_from_their_neighbours_guess():
+    cases = {edge: bc.case(bc.group("D"), "setup", edge) for edge in EDGES}
+    by_name = {case_.name: case_ for case_ in cases.values()}
+    (timing, refinement), trials = drive_by_point(bc.group_plan(BENCH, bc.group("D"), "setup"), by_name,
+                                                  bent_boundary)
+    assert len(timing["index_1"]) > 3 or len(timing["index_2"]) > 3
+    for row in refinement["searched"]:
+        for edge in EDGES:
+            name = cases[edge].name
+            expected = bent_boundary(name, row["related"], row["constrained"])
+            assert row[TABLES[edge]] == [search.seconds(b) for b in expected]
+    assert refinement["trials"] == trials
+
+    # the starting grid at default brackets, every later search at 8 trials on average: the reference, both
+    # ends of 16 ps and four halvings, and a widening now and then
+    default = one_point(cases["rise"], BOUNDARIES)["trials"]
+    later = len(refinement["searched"]) - 9
+    assert default == 15 and later > 0
+    assert trials - 2 * 9 * default <= 2 * later * 8

@@ -320,8 +320,7 @@ def test_whole_set_is_written_per_pin_with_refinement_records(bench):
     index_1, index_2 = be.clock_index(clock_arcs())
     for i in range(8):
         q = groups[f"Q[{i}]"]
-        assert [(group["related_pin"], group["when"]) for group in q] == [("CLK", "GATE&!SCE&!TE_B"),
-                                                                           ("CLK", "SCE&!TE_B")]
+        assert [(group["related_pin"], group["when"]) for group in q] == [("CLK", "GATE&!SCE&!TE_B")]
         assert all(group["index_1"] == index_1 and group["index_2"] == index_2 for group in q)
         assert all(len(group["rise_power"]) == 7 and len(group["fall_power"][6]) == 7 for group in q)
     for pin, records in refinement.items():
@@ -347,10 +346,10 @@ def test_a_table_that_bends_grows_alone(bench, figure, other):
     assert record["worst"][f"{figure}_power"]["size"] > record["worst"][f"{other}_power"]["size"]
 
 
-@pytest.mark.parametrize("bit, path", [(2, "GATE&!SCE&!TE_B"), (5, "SCE&!TE_B")])
+@pytest.mark.parametrize("bit, path", [(2, "GATE&!SCE&!TE_B"), (5, "GATE&!SCE&!TE_B")])
 def test_bit_that_never_meets_its_bound_is_marked_alone(bench, bit, path):
-    """A step in one bit's fall figure on one path misses at every midpoint, so the index that both paths share
-    fills to 12 slews and that table alone is recorded as missed."""
+    """A step in one bit's fall figure misses at every midpoint, so the index that every bit shares fills to 12
+    slews and that table alone is recorded as missed."""
     def drawn(trial, window):
         step = 20e-15 if window["read"] == (f"Q[{bit}]", path, "fall") and slew_of(trial) > 300e-12 else 0.0
         return smooth(trial, window) + step
@@ -412,9 +411,8 @@ def run_sample(bench, entry, drawn):
     plan = be.sample_plan(bench, entry)
     requests = next(plan)
     energy = [r for r in requests if r.bench == "bank_energy"]
-    assert [len(r.trials) for r in energy] == [1, 1, 1, 1]
+    assert [len(r.trials) for r in energy] == [1, 1, 1]
     assert len([w for w in energy[1].trials[0]["spans"] if w["read"]]) == 3  # reference, Q[0] rise and fall
-    assert len([w for w in energy[2].trials[0]["spans"] if w["read"]]) == 10  # reference, eight ones, one zero
     answers = [leakage_answer(r) if r.bench == "bank_leakage" else
                [fake_values(t, lambda w, t=t: drawn(t, t["spans"][w]) if t["spans"][w]["read"] else 1e-15, 2e-9)
                 for t in r.trials] for r in requests]
@@ -440,10 +438,9 @@ def test_sample_trials_open_exactly_as_the_whole_trials(bench):
 
 def test_sample_that_agrees_is_written_at_its_point(bench, entry):
     groups, refinement = run_sample(bench, entry, lambda t, w: smooth(t, w, 1.004))
-    for k in range(2):
-        q, was = groups["Q[0]"][k], entry["groups"]["Q[0]"][k]
-        assert q["fall_power"][3][3] != was["fall_power"][3][3] and q["rise_power"][2][3] == was["rise_power"][2][3]
-        assert refinement["Q[0]"][k]["sample_point"] == [3, 3]
+    [q], [was] = groups["Q[0]"], entry["groups"]["Q[0]"]
+    assert q["fall_power"][3][3] != was["fall_power"][3][3] and q["rise_power"][2][3] == was["rise_power"][2][3]
+    assert refinement["Q[0]"][0]["sample_point"] == [3, 3]
     assert groups["Q[1]"] == entry["groups"]["Q[1]"]
     assert groups["D[0]"] != entry["groups"]["D[0]"] and groups["D[1]"] == entry["groups"]["D[1]"]
     assert refinement["CLK"][1]["sample_point"] == [3]
@@ -465,14 +462,6 @@ def test_sample_of_a_small_figure_is_held_to_the_absolute_floor(bench, entry, sh
             run_sample(bench, entry, drawn)
     else:
         run_sample(bench, entry, drawn)
-
-
-@pytest.mark.parametrize("path", [0, 1])
-def test_sample_of_q_groups_on_different_indexes_fails(bench, entry, path):
-    group = entry["groups"]["Q[0]"][path]
-    group["index_2"] = [*group["index_2"][:-1], group["index_2"][-1] * 1.1]
-    with pytest.raises(CharacterisationError, match="differ in index"):
-        next(be.sample_plan(bench, entry))
 
 
 def test_sample_without_its_committed_group_fails(bench, entry):

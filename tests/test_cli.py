@@ -49,9 +49,10 @@ def test_macro_groups_picks_the_named_entry():
                                                                       "drubank_flop8.CLK.min_pulse_width"]
     named = [name.replace(".", "/") for name in library.macro_groups("drubank_flop8", measured=True)]
     every = cli.macro_groups(["drubank_flop8"], named)
-    assert len(every) == 12 and every[0] == "drubank_flop8.CLK.rising_edge"
+    assert len(every) == 13 and every[0] == "drubank_flop8.CLK.rising_edge"
     assert {"drubank_flop8.SCE.hold_rising.GATE0", "drubank_flop8.D.setup_rising",
-            "drubank_flop8.CLK.min_pulse_width"} <= set(every)
+            "drubank_flop8.CLK.min_pulse_width", "drubank_flop8.internal_power"} <= set(every)
+    assert cli.macro_groups(["drubank_flop8"], ["drubank_flop8/internal_power"]) == ["drubank_flop8.internal_power"]
 
 
 @pytest.mark.parametrize("macros, named", [(["drubank_flop8"], ["drubank_flop8/SCE/setup_rising"]),

@@ -1,9 +1,10 @@
 import copy
 import json
+import re
 
 import pytest
 
-from drubank import bank_constraint, bank_pulse_width, kit, library, macros
+from drubank import bank_constraint, bank_energy, bank_energy_trials, bank_pulse_width, kit, library, macros
 from drubank.corners import corner as find_corner
 from drubank.liberty import read_header
 from drubank.library import LibraryError
@@ -66,11 +67,35 @@ def made_up_pulse_width(missed=False):
     return {"group": group, "refinement": {"missed": missed, "worst": worst, "points": [3, 3]}}
 
 
+def made_up_power(missed=()):
+    # test values only: every group its own, each table's corners differ; missed names (pin, when) pairs
+    slews, loads = [10e-12, 250e-12, 1500e-12], [1e-15, 50e-15]
+    keys = [("CLK", when) for when in bank_energy_trials.CLOCK_SIDES]
+    keys += [(f"Q[{i}]", when) for i in range(8) for when in bank_energy_trials.Q_WHENS]
+    keys += [(entry.pin, entry.when) for entry in bank_energy_trials.PIN_TABLES]
+    results = {}
+    for k, (pin, when) in enumerate(keys):
+        if pin.startswith("Q["):
+            tables = {name: [[(50 + k + n + 3 * a + 7 * b) * 1e-15 for b in range(2)] for a in range(3)]
+                      for n, name in enumerate(bank_energy.FIGURES)}
+            index = {"index_1": slews, "index_2": loads}
+        else:
+            tables = {name: [(5 + k + n + 2 * a) * 1e-15 for a in range(3)] for n, name in enumerate(bank_energy.FIGURES)}
+            index = {"index_1": slews}
+        worst = {name: {"size": 1.3 if (pin, when) in missed else 0.2, "error": 2e-15} for name in bank_energy.FIGURES}
+        results[(pin, when)] = {**index, **tables, "refinement": {"missed": (pin, when) in missed, "worst": worst,
+                                                                 "points": [3]}}
+    groups, refinement = bank_energy.written(results)
+    return {"groups": groups, "refinement": refinement}
+
+
 def made_up_group(name, offset):
     if name in bank_constraint.entries():
         return made_up_constraint(name)
     if name == bank_pulse_width.ENTRY:
         return made_up_pulse_width()
+    if name == bank_energy.ENTRY:
+        return made_up_power()
     return made_up_arcs(offset)
 
 
@@ -148,7 +173,7 @@ def test_clock_arcs_of_every_output_are_written_with_their_condition(tmp_path, h
     flop = text[text.index('cell ("drubank_flop8")'):text.index('cell ("drubank_latch8")')]
     assert flop.count("timing_type : rising_edge") == 9
     assert flop.count('when : "(GATE|SCE)&!TE_B"') == 8
-    assert flop.count('when : "GATE|SCE"') == 1
+    assert flop.count('when : "GATE|SCE"') == 3  # the SO arc, and the internal power of CLK and TE_B
     assert "sdf_cond : \"(GATE == 1'b1 || SCE == 1'b1) && TE_B == 1'b0\"" in flop
     q3 = flop[flop.index('pin ("Q[3]")'):flop.index('pin ("Q[2]")')]
     # bit 3 is output k = 3 of the made-up tables; its cell_rise ends 400 + 30 + 3 + 7 ps
@@ -488,4 +513,56 @@ def test_clock_entry_without_its_arcs_fails():
     entries = made_up_entries()
     entries["drubank_flop8.CLK.rising_edge"] = entries["drubank_flop8.D.setup_rising"]
     with pytest.raises(LibraryError, match="drubank_flop8.CLK.rising_edge holds no clock arcs"):
+        library.macro_models(entries, CORNER)
+
+
+# MACRO INTERNAL POWER
+
+def test_every_power_group_goes_on_its_pin():
+    entries = made_up_entries()
+    model = flop_model(entries)
+    assert library.add_macro_power(model, entries[bank_energy.ENTRY], CORNER) == []
+    for pin, groups in entries[bank_energy.ENTRY]["groups"].items():
+        assert model["pins"][pin]["internal_power"] == groups
+    assert [group["when"] for group in model["pins"]["D[5]"]["internal_power"]] == [
+        "!GATE&!SCE", "!CLK&GATE&!SCE", "CLK&GATE&!SCE", "SCE"]
+    assert {group["related_pin"] for group in model["pins"]["Q[5]"]["internal_power"]} == {"CLK"}
+
+
+def test_missed_power_group_is_left_out_alone_and_named():
+    entries = made_up_entries()
+    entries[bank_energy.ENTRY] = made_up_power(missed={("Q[2]", "GATE&!SCE&!TE_B"), ("SCD", "!SCE")})
+    model = flop_model(entries)
+    missed = library.add_macro_power(model, entries[bank_energy.ENTRY], CORNER)
+    assert sorted(key for key, _ in missed) == ["design:missed:drubank_flop8/tt_027C_1v80/Q[2]/power/GATE&!SCE&!TE_B",
+                                                "design:missed:drubank_flop8/tt_027C_1v80/SCD/power/!SCE"]
+    assert "misses its bound by 1.30 times" in missed[0][1]
+    assert "internal_power" not in model["pins"]["Q[2]"]
+    assert [group["when"] for group in model["pins"]["SCD"]["internal_power"]] == ["!CLK&SCE", "CLK&SCE"]
+    assert len(model["pins"]["Q[3]"]["internal_power"]) == 1
+
+
+def test_power_view_keeps_its_outputs_their_data_bits_and_the_single_pins():
+    entries = made_up_entries()
+    model = flop_model(entries)
+    library.add_macro_power(model, entries[bank_energy.ENTRY], CORNER, ("Q[0]", "SO"))
+    powered = sorted(pin for pin, entry in model["pins"].items() if "internal_power" in entry)
+    assert powered == ["CLK", "D[0]", "GATE", "Q[0]", "SCD", "SCE", "TE_B"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda entry: entry["refinement"]["SCE"].pop(), "SCE: 4 internal power groups and 3 refinement records"),
+    (lambda entry: entry["groups"].update(X=[]), "drubank_flop8 has no pin X for its internal power"),
+])
+def test_power_entry_that_does_not_fit_the_pins_fails(change, message):
+    entries = made_up_entries()
+    change(entries[bank_energy.ENTRY])
+    with pytest.raises(LibraryError, match=re.escape(message)):
+        library.add_macro_power(flop_model(entries), entries[bank_energy.ENTRY], CORNER)
+
+
+def test_power_entry_without_its_groups_fails():
+    entries = made_up_entries()
+    entries[bank_energy.ENTRY] = {"refinement": {}}
+    with pytest.raises(LibraryError, match="drubank_flop8.internal_power holds no internal power groups"):
         library.macro_models(entries, CORNER)

@@ -4,12 +4,16 @@ from pathlib import Path
 
 import pytest
 
-from drubank import bank_delay, bank_leakage, cli
+from drubank import bank_delay, bank_energy, bank_energy_trials as bt, bank_leakage, cli, kit, library
 from drubank.characterise import Characteriser
 from drubank.corners import corner as find_corner, kit_header
-from drubank.verify import noted
+from drubank.liberty import read_header
+from drubank.plans import CharacterisationError
+from drubank.verify import energy, noted
 from drubank.verify.constraints import CheckError
 from drubank.verify.noted import Comparison, NotedError, UnreadError
+from test_library import made_up_entries
+from test_verify_bank_energy import edited, fake_values, leakage_answer
 
 CORNER = find_corner("tt_027C_1v80")
 VDD = CORNER.vdd
@@ -19,6 +23,8 @@ MACROS = ROOT / "lib" / "tt_027C_1v80" / "drubank_macros_tt_027C_1v80.lib"
 CELLS = ROOT / "lib" / "tt_027C_1v80" / "drubank_cells_tt_027C_1v80.lib"
 Q6_RISE = "drubank_flop8 CLK-Q[6]@(GATE|SCE)&!TE_B/rise"
 PS = 1e-12
+TE_B = "drubank_flop8 energy/TE_B"
+TE_B_WHENS = [entry.when for entry in bt.PIN_TABLES if entry.pin == "TE_B"]
 
 
 @pytest.fixture(scope="module")
@@ -42,6 +48,9 @@ def edited_report(tmp_path, change):
     ("sky130_fd_sc_hd__sdlclkp_1 pulse/CLK-CLK/rise", "pulse", "CLK", None, "rise"),
     ("sky130_fd_sc_hd__dlclkp_4 pulse/CLK-CLK/fall", "pulse", "CLK", None, "fall"),
     ("drubank_flop8 leakage", "leakage", None, None, None),
+    (TE_B, "energy", "TE_B", None, None),
+    ("drubank_flop8 energy/D[3]", "energy", "D[3]", None, None),
+    ("drubank_flop8 energy/SCD", "energy", "SCD", None, None),
 ])
 def test_item_forms(text, kind, pin, when, edge):
     item = noted.parse_item(text)
@@ -63,6 +72,14 @@ def test_item_forms(text, kind, pin, when, edge):
     ("sky130_fd_sc_hd__nokit_1 pulse/CLK-CLK/rise", "has no method"),
     ("dlclkp_4 pulse/CLK-CLK/rise", "has no method"),
     ("drubank_latch8 leakage", "has no method"),
+    ("drubank_flop8 energy/CLK", "has no method, since the bank energy bench runs the own energy of the inputs"),
+    ("drubank_flop8 energy/Q[0]", "has no method"),
+    ("drubank_flop8 energy/D[8]", "has no method"),
+    ("drubank_flop8 energy/VPWR", "has no method"),
+    ("drubank_latch8 energy/TE_B", "has no method"),
+    ("sky130_fd_sc_hd__sdlclkp_1 energy/GATE", "has no method"),
+    ("drubank_flop8 energy/TE_B/rise", "does not parse"),
+    ("drubank_flop8 energy/", "does not parse"),
     ("drubank_flop8 CLK-Q[1]@(GATE|SCE)&!TE_B/fall and 44 more", "by count alone"),
 ])
 def test_item_that_cannot_be_run_fails(text, message):
@@ -77,6 +94,14 @@ def test_every_not_simulated_note_is_read_once():
         "sky130_fd_sc_hd__sdlclkp_1 pulse/CLK-CLK/rise", "sky130_fd_sc_hd__dlclkp_4 pulse/CLK-CLK/rise",
         "drubank_flop8 leakage", Q6_RISE, "drubank_flop8 CLK-SO@GATE|SCE/fall"]
     assert [item.kind for item in items] == ["pulse", "pulse", "leakage", "delay", "delay"]
+
+
+def test_note_with_the_bank_pin_energy_is_read(tmp_path):
+    note = ("not simulated, since no allowed input sequence shows them: sky130_fd_sc_hd__sdlclkp_1 pulse/CLK-CLK/rise, "
+            f"sky130_fd_sc_hd__dlclkp_4 pulse/CLK-CLK/rise, drubank_flop8 leakage, {TE_B}")
+    items = noted.read_items(edited_report(tmp_path, lambda report: report["checks"]["arcs"].update(notes=[note])))
+    assert [item.kind for item in items] == ["pulse", "pulse", "leakage", "energy"]
+    assert (items[-1].text, items[-1].pin) == (TE_B, "TE_B")
 
 
 def test_report_without_noted_items_gives_none():
@@ -152,10 +177,37 @@ def test_leakage_bound_just_inside_and_just_past(table, simulated, fails):
     assert comparison(table, simulated, "drubank_flop8 leakage").fails is fails
 
 
+# 5 percent or 3 fJ, whichever is larger, of the ngspice figure on a pin energy, as the own energy check bounds it
+@pytest.mark.parametrize("table, simulated, fails", [
+    (200e-15 * 1.0499, 200e-15, False),
+    (200e-15 * 1.0501, 200e-15, True),
+    (200e-15 * 0.9501, 200e-15, False),
+    (200e-15 * 0.9499, 200e-15, True),
+    (200e-15, 200e-15 / 0.9501, False),
+    (200e-15, 200e-15 / 0.9499, True),
+    (20e-15 + 2.99e-15, 20e-15, False),
+    (20e-15 + 3.01e-15, 20e-15, True),
+    (20e-15 - 2.99e-15, 20e-15, False),
+    (20e-15 - 3.01e-15, 20e-15, True),
+    (20e-15, 20e-15 + 3.01e-15, True),
+])
+def test_energy_bound_just_inside_and_just_past(table, simulated, fails):
+    assert Comparison(noted.parse_item(TE_B), "rise_power", "grid", "here", table, simulated).fails is fails
+
+
+def test_energy_bound_is_the_own_energy_check_bound():
+    found = Comparison(noted.parse_item(TE_B), "rise_power", "grid", "here", 0.0, 100e-15)
+    assert found.bound == max(energy.RELATIVE * 100e-15, energy.ABSOLUTE)
+
+
 def test_line_gives_table_ngspice_error_and_bound():
     line = comparison(530e-12, 500e-12).line()
     assert line == (f"{Q6_RISE}  cell_rise grid (here)  table 530.00 ps  ngspice 500.00 ps  error 30.00 ps  "
                     f"bound 25.00 ps  FAILS")
+    line = Comparison(noted.parse_item(TE_B), "fall_power when GATE|SCE", "unseen", "slew 170 ps", 12e-15,
+                      10e-15).line()
+    assert line == (f"{TE_B}  fall_power when GATE|SCE unseen (slew 170 ps)  table 12.00 fJ  ngspice 10.00 fJ  "
+                    f"error 2.00 fJ  bound 3.00 fJ  passes")
 
 
 # LIBRARY
@@ -185,6 +237,94 @@ def test_pulse_table_and_leakage_state():
     when = noted.leakage_state()
     assert when.startswith("!CLK&!GATE&!SCE&!SCD&D[7]&!D[6]&D[5]&D[4]&!D[3]&!D[2]&D[1]&!D[0]&!TE_B&Q[7]")
     assert noted.leakage_value(found, noted.parse_item("drubank_flop8 leakage"), when) == pytest.approx(198.893e-12)
+
+
+@pytest.fixture(scope="module")
+def power_library(tmp_path_factory):
+    """A macros library written from made-up entries, with the bank energy that the libraries will carry."""
+    folder = tmp_path_factory.mktemp("power")
+    header = read_header(kit.liberty(CORNER.kit_header), CORNER.name, CORNER.vdd, CORNER.temp)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(library, "MACRO_GROUPS", library.MEASURED_GROUPS)
+        entries = made_up_entries()
+        library.write_json(library.values_path(folder / "committed", "macros", CORNER), {"entries": entries})
+        library.write_macros_library(CORNER, header, folder / "build", ["drubank_flop8", "drubank_latch8"],
+                                     folder / "committed")
+    path = folder / "build" / "lib" / CORNER.name / f"drubank_macros_{CORNER.name}.lib"
+    return path, entries[bank_energy.ENTRY]["groups"]
+
+
+def test_energy_tables_of_every_when_in_joules(power_library):
+    path, groups = power_library
+    found = noted.energy_tables(libraries(path), noted.parse_item(TE_B))
+    assert list(found) == TE_B_WHENS
+    for given in groups["TE_B"]:
+        for name in energy.TABLES:
+            table = found[given["when"]][name]
+            assert table.indexes == [pytest.approx(given["index_1"], rel=1e-6)]
+            assert table.values == pytest.approx(given[name], rel=1e-6)
+    found = noted.energy_tables(libraries(path), noted.parse_item("drubank_flop8 energy/D[5]"))
+    assert sorted(found) == sorted(group["when"] for group in groups["D[5]"]) and len(found) == 4
+
+
+def test_energy_points_at_the_middle_slew_and_the_first_unseen_slew(power_library, bench):
+    path, groups = power_library
+    found = noted.energy_tables(libraries(path), noted.parse_item(TE_B))
+    given = next(group for group in groups["TE_B"] if group["when"] == "GATE|SCE")
+    grid, unseen = noted.energy_points(found["GATE|SCE"], bench.settings["energy_unseen"])
+    assert grid == ("grid", pytest.approx(250e-12), {name: pytest.approx(given[name][1]) for name in energy.TABLES})
+
+    # 170 ps lies between 10 and 250 ps of the written index
+    u = (170 - 10) / (250 - 10)
+    hand = {name: (1 - u) * given[name][0] + u * given[name][1] for name in energy.TABLES}
+    assert unseen == ("unseen", 170e-12, {name: pytest.approx(hand[name], rel=1e-9) for name in energy.TABLES})
+
+
+@pytest.mark.parametrize("unseen, message", [
+    ([[250e-12, 1, 0.35]], "the unseen point 2.5e-10 is a point of index_1"),
+    ([[5e-12, 1, 0.35]], "the unseen point 5e-12 lies outside index_1"),
+    ([[1600e-12, 1, 0.35]], "lies outside index_1"),
+    ([], "no energy_unseen slew"),
+])
+def test_unseen_energy_slew_on_or_outside_the_index_fails(power_library, unseen, message):
+    found = noted.energy_tables(libraries(power_library[0]), noted.parse_item(TE_B))
+    with pytest.raises(NotedError, match=re.escape(message)):
+        noted.energy_points(found["GATE|SCE"], unseen)
+
+
+def test_pin_without_internal_power_fails():
+    with pytest.raises(NotedError, match=re.escape("drubank_flop8 TE_B carries no internal_power group")):
+        noted.energy_tables(libraries(MACROS), noted.parse_item(TE_B))
+
+
+def last_index_moved(group):
+    start = group.rindex('index_1 ("0.01, 0.25, 1.5");')
+    return group[:start] + 'index_1 ("0.01, 0.3, 1.5");' + group[start + len('index_1 ("0.01, 0.25, 1.5");'):]
+
+
+@pytest.mark.parametrize("when, edit, error, message", [
+    ("GATE|SCE", lambda group: group.replace("fall_power (", "fall_transition (", 1), CheckError,
+     "TE_B when GATE|SCE has 0 fall_power tables"),
+    ("!GATE&!SCE", lambda group: re.sub(r'values \("0\.', 'values ("0.x', group, count=1), CheckError,
+     "not a number"),
+    ("!GATE&!SCE", lambda group: re.sub(r'values \("[0-9.]+, [0-9.]+', 'values ("0.05', group, count=1),
+     CheckError, "values are 1 rows of 2"),
+    ("GATE|SCE", lambda group: group.replace('index_1 ("0.01, 0.25', 'index_1 ("0.25, 0.01', 1), CheckError,
+     "not strictly increasing"),
+    ("GATE|SCE", lambda group: group.replace('when : "GATE|SCE";', 'when : "GATE&SCE";'), NotedError,
+     "no input energy table of TE_B when GATE&SCE"),
+    ("GATE|SCE", lambda group: group.replace('when : "GATE|SCE";', 'when : "!GATE&!SCE";'), NotedError,
+     "two internal_power groups with when !GATE&!SCE"),
+    ("GATE|SCE", lambda group: group.replace('when : "GATE|SCE";', 'related_pin : "CLK";\n when : "GATE|SCE";'),
+     NotedError, "internal power related to CLK"),
+    ("GATE|SCE", lambda group: group.replace('when : "GATE|SCE";', ""), NotedError,
+     "no input energy table of TE_B when "),
+    ("GATE|SCE", last_index_moved, NotedError, "and fall_power lie on different indexes"),
+])
+def test_missing_or_garbled_energy_group_fails(tmp_path, power_library, bench, when, edit, error, message):
+    path = edited(tmp_path, power_library[0], "TE_B", when, edit)
+    with pytest.raises(error, match=re.escape(message)):
+        noted.item_plan(bench, libraries(path), noted.parse_item(TE_B))
 
 
 def test_library_of_another_corner_fails():
@@ -296,6 +436,113 @@ def test_leakage_compares_the_gated_state(bench, table, fails):
     assert comparison.simulated == pytest.approx(1.8e-10) and comparison.fails is fails
 
 
+def energy_answer(figures, leakage=1e-9, quiet=2e-9):
+    """Measures of the pin trials whose read windows come out at figures[(when, table, point)] joules, the bank
+    leaking leakage watts in each listed state and quiet watts in the others."""
+    def answer(requests):
+        found = []
+        for request in requests:
+            if request.bench == "bank_leakage":
+                found.append(leakage_answer(request, leakage))
+                continue
+            part = []
+            for trial, point in zip(request.trials, ("grid", "unseen")):
+                def drawn(w, trial=trial, point=point):
+                    window = trial["spans"][w]
+                    if not window["read"]:
+                        return 1e-15
+                    _, when, edge = window["read"]
+                    power = leakage if window["state"] in bt.LISTED else quiet
+                    return figures[(when, f"{edge}_power", point)] + power * (window["end"] - window["start"])
+                part.append(fake_values(trial, drawn, quiet))
+            found.append(part)
+        return found
+    return answer
+
+
+def test_energy_plan_runs_one_pin_trial_per_when_and_place_with_the_leakage_states(power_library, bench):
+    path, groups = power_library
+    item = noted.parse_item(TE_B)
+    plan = noted.item_plan(bench, libraries(path), item)
+    requests = next(plan)
+    assert [request.bench for request in requests] == ["bank_leakage", "bank_energy", "bank_energy"]
+    assert {trial["when"] for trial in requests[0].trials} == bt.LISTED
+    for request, when in zip(requests[1:], TE_B_WHENS):
+        assert request.title == f"noted energy drubank_flop8 TE_B when {when}"
+        assert [trial["name"].rsplit(" ", 1)[1] for trial in request.trials] == ["2.5e-10", "1.7e-10"]
+        for trial in request.trials:
+            assert [window["read"] for window in trial["spans"] if window["read"]] == [
+                ("TE_B", when, "rise"), ("TE_B", when, "fall")]
+
+    written = {}
+    for when, read in noted.energy_tables(libraries(path), item).items():
+        for point, _, figures in noted.energy_points(read, bench.settings["energy_unseen"]):
+            written.update(((when, name, point), value) for name, value in figures.items())
+    with pytest.raises(StopIteration) as stop:
+        plan.send(energy_answer(written)(requests))
+    found = stop.value.value
+    assert [(c.figure, c.point, c.place) for c in found] == [
+        (f"{name} when {when}", point, place) for when in TE_B_WHENS
+        for point, place in (("grid", "slew 250 ps"), ("unseen", "slew 170 ps")) for name in energy.TABLES]
+    for c in found:
+        when = c.figure.split(" when ")[1]
+        assert c.simulated == pytest.approx(written[(when, c.figure.split()[0], c.point)], rel=1e-9)
+        assert c.table == written[(when, c.figure.split()[0], c.point)] and not c.fails
+
+
+HAND = {"rise_power": (10e-15, 12e-15), "fall_power": (200e-15, 190e-15)}  # grid, unseen; the floor rules rise
+
+
+def hand_written():
+    return {when: [(point, slew, {name: HAND[name][k] for name in HAND})
+                   for k, (point, slew) in enumerate((("grid", 250e-12), ("unseen", 170e-12)))]
+            for when in TE_B_WHENS}
+
+
+def relative(share):
+    # the ngspice figure m such that the written one lies share of 5 percent of m away
+    return lambda written: written / (1 + energy.RELATIVE * share)
+
+
+def absolute(share):
+    return lambda written: written - share * energy.ABSOLUTE
+
+
+@pytest.mark.parametrize("name, point, rule, fails", [
+    ("fall_power", "unseen", relative(0.9999), False), ("fall_power", "unseen", relative(1.0001), True),
+    ("fall_power", "grid", relative(-0.9999), False), ("fall_power", "grid", relative(-1.0001), True),
+    ("rise_power", "grid", absolute(0.9999), False), ("rise_power", "grid", absolute(1.0001), True),
+    ("rise_power", "unseen", absolute(-0.9999), False), ("rise_power", "unseen", absolute(-1.0001), True),
+])
+def test_energy_plan_just_inside_and_just_past_each_bound(bench, name, point, rule, fails):
+    written = hand_written()
+    figures = {(when, table, place): values[table] for when, places in written.items()
+               for place, _, values in places for table in values}
+    moved = ("GATE|SCE", name, point)
+    figures[moved] = rule(figures[moved])
+    found = run_plan(noted.energy_plan(bench, noted.parse_item(TE_B), written), energy_answer(figures))
+    assert len(found) == 8
+    failing = [(c.figure, c.point) for c in found if c.fails]
+    assert failing == ([(f"{name} when GATE|SCE", point)] if fails else [])
+    [c] = [c for c in found if (c.figure, c.point) == (f"{name} when GATE|SCE", point)]
+    assert c.simulated == pytest.approx(figures[moved], rel=1e-9)
+
+
+@pytest.mark.parametrize("measure", ["charge_to_3", "level_q0_2"])
+def test_energy_plan_with_a_missing_measure_fails(bench, measure):
+    written = hand_written()
+    figures = {(when, table, place): values[table] for when, places in written.items()
+               for place, _, values in places for table in values}
+    answer = energy_answer(figures)
+
+    def missing(requests):
+        found = answer(requests)
+        del found[1][0][measure]
+        return found
+    with pytest.raises(CharacterisationError, match=f"measure {measure} is missing"):
+        run_plan(noted.energy_plan(bench, noted.parse_item(TE_B), written), missing)
+
+
 # COMMAND
 
 def test_command_fails_on_a_missing_report(tmp_path, capsys):
@@ -323,6 +570,43 @@ def test_command_with_no_noted_item_passes_in_one_line(tmp_path, capsys):
     out, err = capsys.readouterr()
     assert out.splitlines() == [f"report {CASES / 'none_noted.json'} notes no arc as not simulated"] and not err
     assert "notes no arc as not simulated" in (tmp_path / "reports" / "noted_arcs.txt").read_text()
+
+
+def energy_report(tmp_path):
+    note = f"not simulated, since no allowed input sequence shows them: {TE_B}"
+    return edited_report(tmp_path, lambda report: report["checks"]["arcs"].update(notes=[note]))
+
+
+def test_command_fails_on_a_pin_without_internal_power(tmp_path, capsys):
+    command = ["check-noted", "--report", str(energy_report(tmp_path)), "--library", str(MACROS),
+               "--build", str(tmp_path)]
+    assert cli.main(command) == 1
+    assert "drubank_flop8 TE_B carries no internal_power group" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("share, code", [(0.9999, 0), (1.0001, 1)])
+def test_command_reports_the_pin_energy_in_femtojoules(tmp_path, power_library, monkeypatch, capsys, share, code):
+    path, groups = power_library
+    given = next(group for group in groups["TE_B"] if group["when"] == "!GATE&!SCE")
+    figures = {(group["when"], name, "grid"): group[name][1] for group in groups["TE_B"] for name in energy.TABLES}
+    u = (170 - 10) / (250 - 10)
+    figures.update(((group["when"], name, "unseen"), (1 - u) * group[name][0] + u * group[name][1])
+                   for group in groups["TE_B"] for name in energy.TABLES)
+    moved = ("!GATE&!SCE", "rise_power", "grid")
+    figures[moved] = given["rise_power"][1] - share * energy.ABSOLUTE  # near 60 fJ, so the 3 fJ floor rules
+    monkeypatch.setattr(Characteriser, "drive", lambda self, plan: run_plan(plan, energy_answer(figures)))
+
+    command = ["check-noted", "--report", str(energy_report(tmp_path)), "--library", str(path),
+               "--build", str(tmp_path)]
+    assert cli.main(command) == code
+    out, err = capsys.readouterr()
+    lines = [line for line in out.splitlines() if line.startswith(TE_B)]
+    assert len(lines) == 8 and all(" fJ  " in line for line in lines)
+    assert lines[0].split("  ")[1] == "rise_power when !GATE&!SCE grid (slew 250 ps)"
+    assert [line.endswith("FAILS") for line in lines] == [bool(code)] + [False] * 7
+    assert ("1 of 8 comparisons lie beyond" in err) is bool(code)
+    report = (tmp_path / "reports" / "noted_arcs.txt").read_text()
+    assert "a pin energy within 5% or 3 fJ" in report and report.count(TE_B) == 8
 
 
 # NGSPICE

@@ -206,7 +206,7 @@ def test_energy_verification_bench(tmp_path):
     from drubank.verify import energy as energy_check
     library = Path(__file__).resolve().parent.parent / "lib" / CORNER / f"drubank_cells_{CORNER}.lib"
     groups = energy_check.chosen_groups(["sdlclkp_1/GCLK"])
-    _, found = energy_check.written_tables(library, groups)
+    _, found, _ = energy_check.written_tables(library, groups)
     place = energy_check.unseen_places(found[0], decks.settings()["energy_unseen"])[1]
     [(group, rerun)] = groups.items()
     runs = []

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from drubank import models, runner
-from drubank.runner import FEWEST, Batch, Job, Runner, RunError, cache_key, parse_log, parse_usage, process_sizes, with_usage
+from drubank.runner import FEWEST, MOST, Batch, Job, Runner, RunError, cache_key, parse_log, parse_usage, process_sizes, with_usage
 
 CASES = Path(__file__).parent / "cases" / "runner"
 
@@ -348,6 +348,12 @@ def test_odd_round_keeps_both_workers_busy():
 def test_round_just_short_of_two_processes_stays_whole():
     assert process_sizes([2 * FEWEST - 1], 2) == [[2 * FEWEST - 1]]
     assert process_sizes([2 * FEWEST], 2) == [[FEWEST, FEWEST]]
+
+
+def test_round_past_the_most_a_process_carries_is_split():
+    assert process_sizes([MOST], 1) == [[MOST]]
+    assert process_sizes([MOST + 1], 1) == [[MOST // 2 + 1, MOST // 2]]
+    assert all(size <= MOST for size in process_sizes([10 * MOST + 3], 2)[0])
 
 
 @pytest.mark.parametrize("misses, sizes", [

@@ -35,7 +35,8 @@ def chosen(*texts):
 
 
 def committed_tables(path=COMMITTED, *texts):
-    return energy.written_tables(path, chosen(*texts))
+    identifier, found, _ = energy.written_tables(path, chosen(*texts))
+    return identifier, found
 
 
 def block(text, start):
@@ -316,7 +317,7 @@ def test_all_entries_adds_every_grid_entry():
 def test_rerun_decks_include_the_kit_cell_file_at_the_tighter_tolerances(tmp_path):
     characteriser = energy.kit_characteriser(CORNER, Runner(tmp_path))
     groups = chosen("dlclkp_4/GCLK", "dlclkp_4/CLK")
-    _, found = energy.written_tables(COMMITTED, groups)
+    _, found, _ = energy.written_tables(COMMITTED, groups)
     plan = energy.rerun_plan(characteriser, groups, energy.table_points(found, groups, UNSEEN))
     requests = next(plan)
     assert [request.bench for request in requests] == ["leakage", "delay", "pin_energy"]
@@ -464,7 +465,7 @@ def test_one_table_on_the_kit_cell_file_passes_and_fails_scaled_by_two(tmp_path)
     runner = Runner(tmp_path, jobs=1)
     verdicts = []
     for path in (COMMITTED, scaled(tmp_path, 2.0)):
-        _, found = energy.written_tables(path, groups)
+        _, found, _ = energy.written_tables(path, groups)
         points = energy.table_points(found, groups, UNSEEN)
         verdicts.append(energy.rerun(energy.kit_characteriser(CORNER, runner), groups, points))
     clean, doubled = verdicts

@@ -45,6 +45,8 @@ meas tran low_{{ pin }}_{{ w }}_{{ k }} MIN v({{ pin }}) FROM={{ window.start }}
 meas tran level_{{ pin }}_{{ w }}_{{ k }} FIND v({{ pin }}) AT={{ window.end }}
 {%- endfor %}
 {%- endfor %}
+* a long trial keeps hundreds of megabytes of vectors until its plot goes
+destroy all
 {%- endfor %}
 .endc
 .end

@@ -1,6 +1,6 @@
 import itertools
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from functools import partial
 from pathlib import Path
 from typing import Callable
@@ -30,6 +30,9 @@ CLOCK_ENERGY = "clock-to-output energy"
 CLASS_ORDER = [f"{kind} {table}" for kind in (PIN_ENERGY, CLOCK_ENERGY) for table in TABLES]
 REPORT = Path("reports") / "energy_unseen.txt"
 COMMITTED_REPORT = Path("reports") / "energy_unseen_committed.txt"
+BANK_REPORT = Path("reports") / "bank_energy_unseen.txt"
+BANK_COMMITTED_REPORT = Path("reports") / "bank_energy_unseen_committed.txt"
+REPORTS = {"cells": (REPORT, COMMITTED_REPORT), "macros": (BANK_REPORT, BANK_COMMITTED_REPORT)}  # built, given
 PS = 1e-12
 FF = 1e-15
 FJ = 1e-15
@@ -68,13 +71,19 @@ class CellReruns:
     so every rerun takes its leakage term from the verification decks too."""
     groups: Callable  # () -> {Group: Rerun}
     leakage: Callable  # plan(characteriser)
+    netlist: Callable = None  # (build) -> verification netlist; the kit's own cell file where None
+    sampled: Callable = None  # () -> {Group: axes}, groups the cell may carry that no rerun judges
+    library: str = "cells"  # the library that carries the cell, cells or macros
 
 
 RERUNS = {}  # cell name: CellReruns
+LIBRARIES = ("cells", "macros")
 
 
-def register(cell, groups, leakage):
-    RERUNS[cell] = CellReruns(groups, leakage)
+def register(cell, groups, leakage, netlist=None, sampled=None, library="cells"):
+    if library not in LIBRARIES:
+        raise ValueError(f"{cell}: library {library!r} is not one of {', '.join(LIBRARIES)}")
+    RERUNS[cell] = CellReruns(groups, leakage, netlist, sampled, library)
 
 
 @dataclass(frozen=True)
@@ -249,9 +258,13 @@ for gate in CELLS.values():
 
 # TABLE CHOICE
 
-def chosen_groups(texts=None):
-    """Every registered group, or each group on the pins named as CELL/PIN."""
-    known = {group: rerun for cell in RERUNS.values() for group, rerun in cell.groups().items()}
+def chosen_groups(texts=None, library="cells"):
+    """Every registered group of the cells one library carries, or each of their groups on the pins named as
+    CELL/PIN."""
+    cells = [name for name, cell in RERUNS.items() if cell.library == library]
+    if not cells:
+        raise CheckError(f"no cell of the {library} library has reruns registered")
+    known = {group: rerun for name in cells for group, rerun in RERUNS[name].groups().items()}
     if not texts:
         return known
     chosen = {}
@@ -259,7 +272,7 @@ def chosen_groups(texts=None):
         parts = text.split("/")
         if len(parts) != 2:
             raise CheckError(f"table {text!r} is not CELL/PIN")
-        cell, pin = kit.full_name(parts[0]), parts[1]
+        cell, pin = parts[0] if parts[0] in RERUNS else kit.full_name(parts[0]), parts[1]
         found = {group: rerun for group, rerun in known.items() if (group.cell, group.pin) == (cell, pin)}
         if not found:
             raise CheckError(f"{text} names no pin with internal power of "
@@ -316,10 +329,12 @@ def read_power_table(parsed, power, group, name, axes, units, where):
 
 
 def power_groups(parsed, cell, path):
-    """Every internal_power group of a cell by its pin, related pin and when."""
+    """Every internal_power group of a cell by its pin, related pin and when, bus pins included."""
     where = f"library {path} {cell}"
     found = {}
-    for pin in _one(_named(parsed, "cell", cell), "cell groups", where).get_groups("pin"):
+    written = _one(_named(parsed, "cell", cell), "cell groups", where)
+    pins = written.get_groups("pin") + [pin for bus in written.get_groups("bus") for pin in bus.get_groups("pin")]
+    for pin in pins:
         pin_name = _plain(_one(pin.args, "pin names", where))
         for power in pin.get_groups("internal_power"):
             group = Group(cell, pin_name, _plain(power.get("related_pin") or ""), _plain(power.get("when") or ""))
@@ -330,15 +345,18 @@ def power_groups(parsed, cell, path):
 
 
 def written_tables(path, chosen):
-    """Run identifier, and both tables of every chosen group in SI units."""
+    """Run identifier, both tables of every chosen group in SI units, and a note on each group of a chosen cell
+    that the library carries and the check does not run again. The tables of those groups are read too, so a
+    missing or garbled one fails."""
     parsed = read_library(path)
     identifier = run_identifier(parsed, path)
     units = library_units(parsed, path)
-    found = []
+    found, notes = [], []
     for cell in sorted({group.cell for group in chosen}):
         written = power_groups(parsed, cell, path)
         known = RERUNS[cell].groups()
-        unknown = [group.name for group in written if group not in known]
+        sampled = RERUNS[cell].sampled() if RERUNS[cell].sampled else {}
+        unknown = [group.name for group in written if group not in known and group not in sampled]
         if unknown:
             raise CheckError(f"library {path} holds internal power that no rerun knows: {'; '.join(unknown)}")
         for group, rerun in chosen.items():
@@ -349,7 +367,17 @@ def written_tables(path, chosen):
             for name in TABLES:
                 found.append(read_power_table(parsed, written[group], group, name, rerun.axes, units,
                                               f"library {path} {group.name}"))
-    return identifier, found
+
+        # carried, not run again
+        for group, power in written.items():
+            if group in chosen:
+                continue
+            axes = known[group].axes if group in known else sampled[group]
+            for name in TABLES:
+                read_power_table(parsed, power, group, name, axes, units, f"library {path} {group.name}")
+            reason = "not chosen" if group in known else "sampled"
+            notes.append(f"not judged ({reason}): {group.name} {' and '.join(TABLES)}")
+    return identifier, found, notes
 
 
 # POINTS
@@ -404,11 +432,16 @@ def table_points(found, chosen, unseen, entries="unseen"):
 
 # RERUNS
 
-def kit_characteriser(corner, runner, scale=SCALE):
-    """A characteriser whose decks include the kit's own cell file, at the tighter tolerances."""
+def kit_characteriser(corner, runner, scale=SCALE, cells=None):
+    """A characteriser whose decks include the kit's own cell file, at the tighter tolerances. A cell with a
+    netlist of its own (a bank subcircuit that includes the kit's cell file) has it written under the runner's
+    build; cells are the clock gates where None."""
     netlist = kit.cell_spice().resolve()
-    return Characteriser.from_header(corner, runner, {cell.full_name: netlist for cell in CELLS.values()},
-                                     kit_header(corner), scale)
+    netlists = {}
+    for cell in cells or [gate.full_name for gate in CELLS.values()]:
+        own = RERUNS[cell].netlist
+        netlists[cell] = own(runner.build) if own else netlist
+    return Characteriser.from_header(corner, runner, netlists, kit_header(corner), scale)
 
 
 def rerun_plan(characteriser, chosen, points):
@@ -439,13 +472,19 @@ def rerun(characteriser, chosen, points):
 
 # JUDGEMENT
 
+def class_order(names):
+    """The clock-gate classes in their order, then any other class as it first appears."""
+    names = list(dict.fromkeys(names))
+    return [name for name in CLASS_ORDER if name in names] + [name for name in names if name not in CLASS_ORDER]
+
+
 def worst_by_class(comparisons):
     worst = {}
     for comparison in comparisons:
         known = worst.get(comparison.point.arc_class)
         if known is None or comparison.share > known.share:
             worst[comparison.point.arc_class] = comparison
-    return {name: worst[name] for name in CLASS_ORDER if name in worst}
+    return {name: worst[name] for name in class_order(worst)}
 
 
 def class_lines(worst):
@@ -460,6 +499,7 @@ class Verdict:
     comparisons: list
     tables: int
     report: Path = None
+    notes: list = field(default_factory=list)  # groups carried and not judged
 
     @property
     def unseen(self):
@@ -475,7 +515,7 @@ class Verdict:
 
     @property
     def failing(self):
-        return [name for name in CLASS_ORDER if any(c.point.arc_class == name for c in self.missing)]
+        return class_order(c.point.arc_class for c in self.missing)
 
     def lines(self):
         lines = ["Unseen points", *class_lines(worst_by_class(self.unseen))]
@@ -491,12 +531,14 @@ def bound_text():
 def report_text(corner, path, verdict, runner):
     lines = [f"Own energy check, {corner.name}", "",
              f"Generated by drubank check-energy on library {path}, run {verdict.identifier}.",
-             f"Each point is run again on decks of the kit's own cell file at {SCALE} times tighter tolerances, and "
-             f"the written value must lie within {bound_text()} of it, the larger. "
+             f"Each point is run again on decks that include the kit's own cell file, at {SCALE} times tighter "
+             f"tolerances, and the written value must lie within {bound_text()} of it, the larger. "
              + (f"Missed on {', '.join(verdict.failing)}." if verdict.failing else "Every class passes."), "",
              *verdict.lines(), "",
              f"{verdict.tables} tables, {len(verdict.unseen)} unseen points and {len(verdict.entries)} grid entries "
-             f"({runner.simulated} trials simulated in this run, in {runner.started} ngspice processes).", "",
+             f"({runner.simulated} trials simulated in this run, in {runner.started} ngspice processes)."
+             + (f" {2 * len(verdict.notes)} tables are carried and not judged." if verdict.notes else ""),
+             *(["", *verdict.notes] if verdict.notes else []), "",
              f"{'group':<52} {'table':<10} {'kind':<6} {'slew ps':>8} {'load fF':>8} {'written fJ':>10} "
              f"{'run fJ':>10} {'error fJ':>8}"]
     for c in verdict.comparisons:
@@ -508,18 +550,37 @@ def report_text(corner, path, verdict, runner):
     return "\n".join(lines) + "\n"
 
 
+def macros_path(build, corner):
+    return Path(build) / "lib" / corner.name / f"drubank_macros_{corner.name}.lib"
+
+
+def chosen_library(chosen):
+    kinds = sorted({RERUNS[group.cell].library for group in chosen})
+    if len(kinds) != 1:
+        raise CheckError("no table to check" if not kinds else
+                         f"the chosen tables lie in the {' and the '.join(kinds)} libraries; check one at a time")
+    return kinds[0]
+
+
 def check(corner, build, chosen, entries="unseen", jobs=2, path=None):
+    """The chosen groups, all of the cells library or all of the macros library, whose copy under build is read
+    where no path is given."""
     build = Path(build)
-    report = build / (REPORT if path is None else COMMITTED_REPORT)
+    kind = chosen_library(chosen)
+    report = build / REPORTS[kind][bool(path)]
     report.unlink(missing_ok=True)  # a failed check leaves no report of an earlier pass
-    path = Path(path) if path else library.library_path(build, corner)
-    identifier, found = written_tables(path, chosen)
+    if path:
+        path = Path(path)
+    else:
+        path = library.library_path(build, corner) if kind == "cells" else macros_path(build, corner)
+    identifier, found, notes = written_tables(path, chosen)
     points = table_points(found, chosen, decks.settings()["energy_unseen"], entries)
     if not points:
         raise CheckError("no table to check")
     runner = Runner(build, jobs=jobs)
-    comparisons = rerun(kit_characteriser(corner, runner), chosen, points)
-    verdict = Verdict(identifier, comparisons, len(found))
+    characteriser = kit_characteriser(corner, runner, cells=sorted({group.cell for group in chosen}))
+    comparisons = rerun(characteriser, chosen, points)
+    verdict = Verdict(identifier, comparisons, len(found), notes=notes)
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(report_text(corner, path, verdict, runner))
     verdict.report = report

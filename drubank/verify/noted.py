@@ -3,7 +3,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from drubank import assemble, bank_delay, bank_leakage, kit, search, tables
+from drubank import assemble, bank_delay, bank_energy, bank_leakage, kit, search, tables
+from drubank.bank_energy_trials import PIN_TABLES, flop_bank, pin_trial, request, table as pin_table
 from drubank.cells import CELLS
 from drubank.characterise import Characteriser
 from drubank.corners import kit_header
@@ -11,7 +12,7 @@ from drubank.liberty.header import HeaderError, capacitance_scale, unit_scale
 from drubank.macros import CLOCK_ARCS, bus_bits
 from drubank.plans import CharacterisationError, together
 from drubank.runner import RunError, Runner
-from drubank.verify import constraints
+from drubank.verify import constraints, energy
 from drubank.verify.constraints import PS, PULSE, CheckError, Group, Point
 from drubank.verify.function import node
 
@@ -30,10 +31,13 @@ PULSE_TABLES = {"rise": "rise_constraint", "fall": "fall_constraint"}
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 REPORT = Path("reports") / "noted_arcs.txt"
 FF = 1e-15
+FJ = 1e-15
 PW = 1e-12
 
 DELAY_ARC = re.compile(r"(?P<related>\w+)-(?P<pin>\w+(?:\[\d+\])?)@(?P<when>[^@/\s]+)/(?P<edge>rise|fall)")
 PULSE_ARC = re.compile(r"pulse/(?P<related>\w+)-(?P<pin>\w+)/(?P<edge>rise|fall)")
+ENERGY_ARC = re.compile(r"energy/(?P<pin>\w+(?:\[\d+\])?)")
+ENERGY_PINS = tuple(dict.fromkeys(entry.pin for entry in PIN_TABLES))  # inputs with internal power of their own
 COUNTED = re.compile(r"\band (\d+) more$")
 
 
@@ -51,8 +55,8 @@ class UnreadError(NotedError):
 class Noted:
     text: str  # as the note gives it
     cell: str
-    kind: str  # delay, pulse or leakage
-    pin: str = None  # output of a delay arc, clock of a pulse width
+    kind: str  # delay, pulse, leakage or energy
+    pin: str = None  # output of a delay arc, clock of a pulse width, input of its own energy
     when: str = None
     edge: str = None
 
@@ -91,6 +95,13 @@ def parse_item(text):
             raise UnreadError(f"item {text!r} has no method, since the bench runs {delay['pin']} in every state "
                               f"of {when} and the arc names {delay['when']}")
         return Noted(text, cell, "delay", delay["pin"], when, delay["edge"])
+
+    pin_energy = ENERGY_ARC.fullmatch(arc)
+    if pin_energy:
+        if cell != BANK or pin_energy["pin"] not in ENERGY_PINS:
+            raise UnreadError(f"item {text!r} has no method, since the bank energy bench runs the own energy of "
+                              f"the inputs {', '.join(ENERGY_PINS)} of {BANK} alone")
+        return Noted(text, cell, "energy", pin_energy["pin"])
     raise UnreadError(f"item {text!r} does not parse")
 
 
@@ -185,7 +196,7 @@ def cell_group(libraries, cell):
     return found[0]
 
 
-def output_pin(cell, port, where):
+def pin_group(cell, port, where):
     pins = constraints._named(cell, "pin", port)
     for bus in cell.get_groups("bus"):
         pins += constraints._named(bus, "pin", port)
@@ -208,7 +219,7 @@ def read_delay_table(library, timing, name, where):
 def delay_tables(libraries, item):
     library, cell = cell_group(libraries, item.cell)
     where = f"library {library.path} {item.cell}"
-    pin = output_pin(cell, item.pin, where)
+    pin = pin_group(cell, item.pin, where)
     where = f"{where} {item.pin}"
     timings = [timing for timing in pin.get_groups("timing") if _plain(timing.get("related_pin")) == "CLK"
                and _plain(timing.get("timing_type")) == "rising_edge" and _plain(timing.get("when")) == item.when]
@@ -242,6 +253,34 @@ def leakage_value(libraries, item, when):
     return value[0] * library.power
 
 
+def energy_tables(libraries, item):
+    """Both tables of every internal_power group on the pin by its when, in joules and seconds."""
+    library, cell = cell_group(libraries, item.cell)
+    where = f"library {library.path} {item.cell}"
+    pin = pin_group(cell, item.pin, where)
+    where = f"{where} {item.pin}"
+    units = energy.library_units(library.parsed, library.path)
+    groups = pin.get_groups("internal_power")
+    if not groups:
+        raise NotedError(f"{where} carries no internal_power group")
+    found = {}
+    for power in groups:
+        related, when = (_plain(power.get(name) or "") for name in ("related_pin", "when"))
+        if related:
+            raise NotedError(f"{where} has internal power related to {related}, and the bench runs the pin's own "
+                             f"energy alone")
+        if when in found:
+            raise NotedError(f"{where} has two internal_power groups with when {when}")
+        try:
+            pin_table(item.pin, when)
+        except CharacterisationError as error:
+            raise NotedError(f"{where}: {error}") from None
+        group = energy.Group(item.cell, item.pin, "", when)
+        found[when] = {name: energy.read_power_table(library.parsed, power, group, name, 1, units,
+                                                     f"{where} when {when}") for name in energy.TABLES}
+    return found
+
+
 # POINTS
 
 def grid_and_unseen(table, where):
@@ -257,6 +296,23 @@ def grid_and_unseen(table, where):
         raise NotedError(f"{where}: {error}") from None
     return [("grid", table.index_1[i], table.index_2[j], table.values[i][j]),
             ("unseen", UNSEEN_SLEW, UNSEEN_LOAD, unseen)]
+
+
+def energy_points(written, unseen):
+    """The middle slew of the index and the header's first unseen slew, with both written figures at each."""
+    rise, fall = (written[name] for name in energy.TABLES)
+    if rise.indexes != fall.indexes:
+        raise NotedError(f"{rise.where} and {fall.name} lie on different indexes")
+    if not unseen:
+        raise NotedError("the header gives no energy_unseen slew")
+    k = len(rise.indexes[0]) // 2
+    try:
+        [place] = energy.unseen_places(rise, unseen[:1])
+        figures = {name: written[name].value(place) for name in energy.TABLES}
+    except CheckError as error:
+        raise NotedError(str(error)) from None
+    return [("grid", rise.indexes[0][k], {name: written[name].values[k] for name in energy.TABLES}),
+            ("unseen", place[0], figures)]
 
 
 def delay_place(slew, load):
@@ -282,6 +338,8 @@ class Comparison:
     def bound(self):
         if self.item.kind == "leakage":
             return LEAKAGE_RELATIVE * abs(self.simulated)
+        if self.item.kind == "energy":
+            return max(energy.RELATIVE * abs(self.simulated), energy.ABSOLUTE)
         return max(RELATIVE * abs(self.simulated), ABSOLUTE)
 
     @property
@@ -289,7 +347,7 @@ class Comparison:
         return self.error > self.bound * (1 + ROUNDING)
 
     def line(self):
-        scale, unit = (PW, "pW") if self.item.kind == "leakage" else (PS, "ps")
+        scale, unit = {"leakage": (PW, "pW"), "energy": (FJ, "fJ")}.get(self.item.kind, (PS, "ps"))
         return (f"{self.item.text}  {self.figure} {self.point} ({self.place})  table {self.table / scale:.2f} {unit}  "
                 f"ngspice {self.simulated / scale:.2f} {unit}  error {self.error / scale:.2f} {unit}  "
                 f"bound {self.bound / scale:.2f} {unit}  {'FAILS' if self.fails else 'passes'}")
@@ -323,6 +381,31 @@ def leakage_plan(characteriser, item, when, value):
     return [Comparison(item, "leakage_power", "state", f"word {LEAKAGE_WORD} gated", value, state["value"])]
 
 
+def energy_plan(characteriser, item, written):
+    """One pin trial per when and place, with the bank leakage states for the leakage term. written maps each
+    when to its places, each (point, slew, written figures)."""
+    bank = flop_bank(item.cell)
+    sent = [request(characteriser, bank, f"noted energy {item.cell} {item.pin} when {when}",
+                    [pin_trial(characteriser, [pin_table(item.pin, when)], slew) for _, slew, _ in places])
+            for when, places in written.items()]
+    leakage = {}
+    _, answers = yield from together(bank_energy.leakage_plan(characteriser, item.cell, leakage),
+                                     bank_energy.measure_once(sent))
+
+    comparisons = []
+    for (when, places), part, answer in zip(written.items(), sent, answers):
+        for (point, slew, figures), trial, values in zip(places, part.trials, answer):
+            found = bank_energy.pin_figures(bank_energy.read_energies(characteriser, part.title, trial, values,
+                                                                      leakage))
+            pair = found.get((item.pin, when), {})
+            if set(pair) != set(energy.TABLES):
+                raise NotedError(f"{part.title}: the trial at slew {slew / PS:g} ps reads "
+                                 f"{', '.join(sorted(pair)) or 'nothing'} of the group")
+            comparisons += [Comparison(item, f"{name} when {when}", point, f"slew {slew / PS:g} ps", figures[name],
+                                       pair[name]) for name in energy.TABLES]
+    return comparisons
+
+
 def item_plan(characteriser, libraries, item):
     """The plan of one noted item, its tables read before any run."""
     if item.kind == "delay":
@@ -346,6 +429,10 @@ def item_plan(characteriser, libraries, item):
         except CheckError as error:
             raise NotedError(str(error)) from None
         return pulse_plan(characteriser, item, [("grid", grid), ("unseen", unseen)])
+    if item.kind == "energy":
+        unseen = characteriser.settings["energy_unseen"]
+        written = {when: energy_points(read, unseen) for when, read in energy_tables(libraries, item).items()}
+        return energy_plan(characteriser, item, written)
     when = leakage_state()
     return leakage_plan(characteriser, item, when, leakage_value(libraries, item, when))
 
@@ -382,7 +469,8 @@ def report_text(corner, report_path, library_paths, verdict):
              f"Generated by drubank check-noted on report {report_path} and "
              f"{'library' if len(library_paths) == 1 else 'libraries'} {', '.join(str(p) for p in library_paths)}.",
              f"Each arc that the arcs check notes as not simulated is run at one grid point and one unseen point and "
-             f"must lie within {RELATIVE:.0%} or {ABSOLUTE / PS:g} ps of the written table, and a leakage state within "
+             f"must lie within {RELATIVE:.0%} or {ABSOLUTE / PS:g} ps of the written table, a pin energy within "
+             f"{energy.RELATIVE:.0%} or {energy.ABSOLUTE / FJ:g} fJ, and a leakage state within "
              f"{LEAKAGE_RELATIVE:.0%}.", ""]
     if verdict.comparisons:
         failing = verdict.failing

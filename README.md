@@ -107,7 +107,7 @@ On 2 cores six corners do not fit 60 minutes, mostly because `logic` (768 s) and
 
 | path | contents |
 | --- | --- |
-| `drubank/` | the package: `assemble`, `models` (kept model cards), `decks`, `runner`, `corners` (corners and their kit header), `plans` (rounds of trial requests), `characterise` (the characteriser and the whole clock gate), `delay` (arcs, arc energy and load range), `capacitance`, `energy` (input pin energy), `leakage`, `search` (lattice bisection), `constraint` (setup and hold), `pulse_width`, `banks` (bank capacitance), `macros` (macro descriptions), `library` (table values and the written libraries), `runs` (run record), `tables`, `liberty/`, `functional` (expected values from the Verilog models), `sequences`, `bank_delay`, `bank_leakage`, `bank_constraint` and `bank_pulse_width` (the bank benches; the last two are measured with `characterise --macro-groups` and not yet written into the libraries, see `signoff/pending`), `bank_energy` and `bank_energy_trials` (the bank's energy split, not yet composed), `verify/` (function test, own constraint checks of the clock gates and of the flop bank, the own energy check, and the check of arcs signoff notes), `release` (the release report), `cli` |
+| `drubank/` | the package: `assemble`, `models` (kept model cards), `decks`, `runner`, `corners` (corners and their kit header), `plans` (rounds of trial requests), `characterise` (the characteriser and the whole clock gate), `delay` (arcs, arc energy and load range), `capacitance`, `energy` (input pin energy), `leakage`, `search` (lattice bisection), `constraint` (setup and hold), `pulse_width`, `banks` (bank capacitance), `macros` (macro descriptions), `library` (table values and the written libraries), `runs` (run record), `tables`, `liberty/`, `functional` (expected values from the Verilog models), `sequences`, `bank_delay`, `bank_leakage`, `bank_constraint` and `bank_pulse_width` (the bank benches; the last two are measured with `characterise --macro-groups` and not yet written into the libraries, see `signoff/pending`), `bank_energy` and `bank_energy_trials` (the bank's energy split, measured with `characterise --macro-groups drubank_flop8/internal_power` and not yet written), `verify/` (function test, own constraint checks of the clock gates and of the flop bank, the own energy check of the clock gates and of the flop bank, and the check of arcs signoff notes), `release` (the release report), `cli` |
 | `decks/` | `header.sp`, the charge integrator macros `charge.sp`, the bank templates `banks/`, the benches `bench/delay.sp`, `bench/pin_energy.sp`, `bench/capacitance.sp`, `bench/leakage.sp`, `bench/constraint.sp`, `bench/pulse_width.sp`, `bench/function.sp`, `bench/bank_delay.sp`, `bench/bank_leakage.sp`, `bench/bank_constraint.sp`, `bench/bank_pulse_width.sp`, `bench/bank_energy.sp`, and `sequences.txt` |
 | `verilog/` | functional models of the banks and their twins |
 | `lib/` | committed Liberty, one folder per corner, each library beside the values its writer read (JSON) |
