@@ -27,6 +27,48 @@ def pin_trial(characteriser, cell, pin, side, stored, slew):
             "fall_from": t1, "fall_to": end}
 
 
+def pin_state(cell, pin, side, stored):
+    """The when of a pin's own energy, the bit the latch holds and the level the output keeps."""
+    clock_high = bool(side.get(cell.clock, 0)) and pin != cell.clock
+    if clock_high:
+        if stored not in (0, 1):
+            raise CharacterisationError(f"{cell.name} {pin} with {cell.clock} high needs a stored bit, not {stored!r}")
+        output = int(stored)
+    else:
+        stored = 0 if pin == cell.enable else int(cell.latch({**side, pin: 0}))
+        output = 0
+    levels = {name: value for name, value in side.items() if name != pin}
+    if clock_high:
+        levels[cell.output] = output
+    return when(levels), stored, output
+
+
+def left_powers(table, cell, pin, side, output, title):
+    """Leakage power of the states that the pin's rise and its fall leave."""
+    if table is None:
+        raise CharacterisationError(f"{title}: no leakage power of {cell.name} to take from the windows")
+    powers = []
+    for value in (1, 0):
+        state = when({**{name: 0 for name in cell.inputs}, **side, pin: value, cell.output: output})
+        if state not in table:
+            raise CharacterisationError(f"{title}: no leakage power of the state {state}")
+        powers.append(table[state])
+    return powers
+
+
+def window_energies(characteriser, cell, title, trial, values, output, powers):
+    """Rise and fall energy of a pin trial: the window charges times VDD, less the leakage of the state each
+    window leaves. The output must keep its level through both."""
+    vdd = characteriser.corner.vdd
+    for name in ("output_low", "output_high"):
+        if abs(values[name] - level(output, vdd)) > 0.1 * vdd:
+            raise CharacterisationError(f"{title}: {cell.output} reached {values[name]} V where it must stay at "
+                                        f"{level(output, vdd)} V, at slew {trial['slew'] * 1e12:g} ps")
+    rise_charge, fall_charge = window_charges(values)
+    return (-rise_charge * vdd - powers[0] * (trial["rise_to"] - trial["rise_from"]),
+            -fall_charge * vdd - powers[1] * (trial["fall_to"] - trial["fall_from"]))
+
+
 def pin_energy(characteriser, cell, pin, side, stored=None):
     return pin_energies(characteriser, cell, [(pin, side, stored)])[0]
 
@@ -38,16 +80,7 @@ def pin_energies(characteriser, cell, requests):
 
 
 def pin_energy_plan(characteriser, cell, pin, side, stored):
-    vdd = characteriser.corner.vdd
-    clock_high = bool(side.get(cell.clock, 0)) and pin != cell.clock
-    if clock_high:
-        if stored not in (0, 1):
-            raise CharacterisationError(f"{cell.name} {pin} with {cell.clock} high needs a stored bit, not {stored!r}")
-        output = int(stored)
-    else:
-        stored = 0 if pin == cell.enable else cell.latch({**side, pin: 0})
-        output = 0
-    state = when({**{k: v for k, v in side.items() if k != pin}, **({cell.output: output} if clock_high else {})})
+    state, stored, output = pin_state(cell, pin, side, stored)
     context = {"inputs": cell.inputs, "output": cell.output}
     title = f"pin energy {cell.full_name} {pin} with {state}"
     required = WINDOW_CHARGES + ["output_low", "output_high"]
@@ -59,22 +92,12 @@ def pin_energy_plan(characteriser, cell, pin, side, stored):
         new = sorted({point_key(s)[0] for s in index + probe_slews} - cache.keys())
         trials = [{**pin_trial(characteriser, cell, pin, side, stored, s), "state": state} for s in new]
         [measured] = (yield [Request("pin_energy", cell, title, trials, context, required, ())]) if trials else [[]]
-        # the leakage of the cell may arrive in the same round as the first trials
-        table = characteriser.leakage_power.get(cell.name)
-        powers = []
-        for value in (1, 0):
-            levels = {**{name: 0 for name in cell.inputs}, **side, pin: value}
-            powers.append(0.0 if table is None else table[when({**levels, cell.output: output})])
+        # the leakage plan goes first in every together, so its states are in place by now
+        if trials:
+            powers = left_powers(characteriser.leakage_power.get(cell.name), cell, pin, side, output, title)
         for trial, values in zip(trials, measured):
-            for name in ("output_low", "output_high"):
-                if abs(values[name] - level(output, vdd)) > 0.1 * vdd:
-                    raise CharacterisationError(f"{title}: {cell.output} reached {values[name]} V "
-                                                f"at slew {trial['slew']}")
-            rise_charge, fall_charge = window_charges(values)
-            cache[point_key(trial["slew"])[0]] = {
-                "rise_energy": -rise_charge * vdd - powers[0] * (trial["rise_to"] - trial["rise_from"]),
-                "fall_energy": -fall_charge * vdd - powers[1] * (trial["fall_to"] - trial["fall_from"]),
-            }
+            rise, fall = window_energies(characteriser, cell, title, trial, values, output, powers)
+            cache[point_key(trial["slew"])[0]] = {"rise_energy": rise, "fall_energy": fall}
         values = [cache[point_key(s)[0]] for s in index]
         probes = [cache[point_key(s)[0]] for s in probe_slews]
         missed, worst = {}, {}

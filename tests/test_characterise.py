@@ -473,10 +473,14 @@ def leakage_table(cell, chosen):
     return {**table, **chosen}
 
 
+def no_leakage(cell):
+    return {when({**levels, cell.output: output}): 0.0 for levels, _, output in leakage.leakage_states(cell)}
+
+
 def pin_run(pin, side, stored=None, cell=SDLCLKP_1, respond=None, leakage=None):
     simulator = Simulator(pin_energy=respond or pin_response(PIN_CHARGES), thresholds=UNIT_RAMP_THRESHOLDS)
     characterise = characteriser(simulator, UNIT_RAMP_THRESHOLDS)
-    characterise.leakage_power = {cell.name: leakage} if leakage else {}
+    characterise.leakage_power = {cell.name: leakage if leakage is not None else no_leakage(cell)}
     result = energy.pin_energy(characterise, cell, pin, side, stored)
     return result, [trial for deck in simulator.decks for trial in read_trials(deck)]
 
@@ -513,10 +517,19 @@ def test_pin_energy_by_hand(models, pin, side, stored, after_rise, after_fall, h
     assert trial_at(trials, SETTINGS["slews"][0])["windows"]["charge_infall"] == (near(13.01 * NS), near(23.02 * NS))
 
 
-def test_pin_energy_without_leakage_table(models):
+def test_pin_energy_with_no_leakage(models):
     result, _ = pin_run("GATE", {"CLK": 1, "SCE": 0}, 1)
     assert result["rise_energy"] == [near(90 * FJ)] * len(SETTINGS["slews"])
     assert result["fall_energy"] == [near(18 * FJ)] * len(SETTINGS["slews"])
+
+
+@pytest.mark.parametrize("table", [None, {"CLK&GATE&GCLK&!SCE": 1e-9}])
+def test_pin_energy_without_its_leakage_states_fails(models, table):
+    simulator = Simulator(pin_energy=pin_response(PIN_CHARGES), thresholds=UNIT_RAMP_THRESHOLDS)
+    characterise = characteriser(simulator, UNIT_RAMP_THRESHOLDS)
+    characterise.leakage_power = {} if table is None else {SDLCLKP_1.name: table}
+    with pytest.raises(CharacterisationError, match="no leakage power of"):
+        energy.pin_energy(characterise, SDLCLKP_1, "GATE", {"CLK": 1, "SCE": 0}, 1)
 
 
 # LATCH PREAMBLE
@@ -814,7 +827,9 @@ def test_pin_energy_step_stops_at_twelve_points(models):
         return {"charge_inrise": rise, "charge_infall": -5 * FF, "output_low": low, "output_high": high}
 
     simulator = Simulator(pin_energy=respond, thresholds=UNIT_RAMP_THRESHOLDS)
-    result = energy.pin_energy(characteriser(simulator, UNIT_RAMP_THRESHOLDS), SDLCLKP_1, "GATE", {"CLK": 0, "SCE": 0})
+    characterise = characteriser(simulator, UNIT_RAMP_THRESHOLDS)
+    characterise.leakage_power = {SDLCLKP_1.name: no_leakage(SDLCLKP_1)}
+    result = energy.pin_energy(characterise, SDLCLKP_1, "GATE", {"CLK": 0, "SCE": 0})
     assert len(result["index_1"]) == 12
     assert result["refinement"]["missed"] is True
     assert result["refinement"]["worst"]["rise_energy"]["error"] > 1.5 * FJ

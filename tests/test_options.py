@@ -7,6 +7,7 @@ from drubank import assemble, capacitance, decks, delay, energy, leakage
 from drubank.cells import clock_gate
 from drubank.characterise import Characteriser
 from drubank.corners import corner, kit_header
+from drubank.plans import together
 from drubank.runner import Runner
 
 CORNER = "tt_027C_1v80"
@@ -90,7 +91,9 @@ def test_pin_energy_bench(scales):
     runs = []
     for bench in scales("sdlclkp_1"):
         bench.settings = {**bench.settings, "slews": [SLEW]}
-        figures = energy.pin_energy(bench, clock_gate("sdlclkp_1"), "GATE", PIN_SIDE)
+        cell = clock_gate("sdlclkp_1")
+        _, figures = bench.drive(together(leakage.leakage_plan(bench, cell),
+                                          energy.pin_energy_plan(bench, cell, "GATE", PIN_SIDE, None)))
         assert figures["index_1"] == [SLEW]
         runs.append({"rise_energy": figures["rise_energy"][0], "fall_energy": figures["fall_energy"][0]})
     misses = compare(*runs, "J")

@@ -10,7 +10,7 @@ from drubank.cells import CELLS
 from drubank.characterise import Characteriser
 from drubank.corners import kit_header
 from drubank.delay import delay_trial
-from drubank.energy import pin_trial
+from drubank.energy import left_powers, pin_state, pin_trial, window_energies
 from drubank.leakage import leakage_plan
 from drubank.liberty.header import HeaderError, capacitance_scale, unit_scale
 from drubank.plans import (WINDOW_CHARGES, CharacterisationError, Request, level, point_key, together, when,
@@ -160,20 +160,6 @@ def pin_requests(cell):
     return requests
 
 
-def pin_state(cell, pin, side, stored):
-    """The when of a pin's own energy, the bit the latch holds and the level the output keeps."""
-    clock_high = bool(side.get(cell.clock, 0)) and pin != cell.clock
-    if clock_high:
-        output = int(stored)
-    else:
-        stored = 0 if pin == cell.enable else int(cell.latch({**side, pin: 0}))
-        output = 0
-    levels = {name: value for name, value in side.items() if name != pin}
-    if clock_high:
-        levels[cell.output] = output
-    return when(levels), stored, output
-
-
 def enabled_side(cell):
     return {cell.enable: 1, **({cell.test: 0} if cell.test else {})}
 
@@ -199,29 +185,19 @@ def leakage_power(characteriser, cell, levels):
 
 
 def pin_energy_plan(cell, pin, side, stored, characteriser, places):
-    vdd = characteriser.corner.vdd
     state, stored, output = pin_state(cell, pin, side, stored)
     title = f"pin energy {cell.full_name} {pin} with {state}"
     trials = [{**pin_trial(characteriser, cell, pin, side, stored, slew), "state": state} for slew, in places]
     [measured] = yield [Request("pin_energy", cell, title, trials, {"inputs": cell.inputs, "output": cell.output},
                                 WINDOW_CHARGES + ["output_low", "output_high"], ())]
 
-    powers = []
-    for value in (1, 0):
-        levels = {**{name: 0 for name in cell.inputs}, **side, pin: value, cell.output: output}
-        powers.append(leakage_power(characteriser, cell, levels))
-    figures = []
-    for trial, values in zip(trials, measured):
-        for name in ("output_low", "output_high"):
-            if abs(values[name] - level(output, vdd)) > 0.1 * vdd:
-                raise CheckError(f"{title}: {cell.output} reached {values[name]} V where it must stay at "
-                                 f"{level(output, vdd)} V, at slew {trial['slew'] / PS:g} ps")
-        rise_charge, fall_charge = window_charges(values)
-        figures.append({
-            "rise_power": -rise_charge * vdd - powers[0] * (trial["rise_to"] - trial["rise_from"]),
-            "fall_power": -fall_charge * vdd - powers[1] * (trial["fall_to"] - trial["fall_from"]),
-        })
-    return figures
+    try:
+        powers = left_powers(characteriser.leakage_power.get(cell.name), cell, pin, side, output, title)
+        energies = [window_energies(characteriser, cell, title, trial, values, output, powers)
+                    for trial, values in zip(trials, measured)]
+    except CharacterisationError as error:
+        raise CheckError(f"{error} on the verification decks") from None
+    return [{"rise_power": rise, "fall_power": fall} for rise, fall in energies]
 
 
 def clock_energy_plan(cell, side, characteriser, places):
