@@ -7,7 +7,7 @@ from drubank.constraint import EDGES, TABLES
 from drubank.corners import kit_header
 from drubank.plans import CharacterisationError, together
 from drubank.runner import RunError, Runner
-from drubank.verify import bank_pulse_width as pulse
+from drubank.verify import bank_pulse_width as pulse, classes
 from drubank.verify.constraints import (LIMIT, PS, PULSE, SAFE_MARGIN, UNSAFE_MARGIN, CheckError, _named, _one,
                                         _plain, exceeds, read_library, read_table, run_identifier, time_scale)
 
@@ -268,12 +268,7 @@ def drive(characteriser, plans, what):
 # JUDGEMENT
 
 def worst_by_class(outcomes):
-    worst = {}
-    for outcome in outcomes:
-        known = worst.get(outcome.table.arc_class)
-        if known is None or outcome.error > known.error:
-            worst[outcome.table.arc_class] = outcome
-    return worst
+    return classes.worst_by_class(outcomes, lambda outcome: outcome.table.arc_class, lambda outcome: outcome.error)
 
 
 def class_lines(worst):

@@ -13,6 +13,7 @@ from drubank.corners import kit_header
 from drubank.liberty.header import HeaderError, unit_scale
 from drubank.plans import CharacterisationError, together
 from drubank.runner import RunError, Runner
+from drubank.verify import classes
 
 LIMIT = 5e-12  # seconds, absolute, one figure per arc class
 ROUNDING = 1e-18  # float rounding of the difference of two times, so an error of exactly 5 ps passes
@@ -399,12 +400,8 @@ def confirm_entries(characteriser, entries):
 # JUDGEMENT
 
 def worst_by_class(outcomes):
-    worst = {}
-    for outcome in outcomes:
-        known = worst.get(outcome.point.arc_class)
-        if known is None or outcome.error > known.error:
-            worst[outcome.point.arc_class] = outcome
-    return {name: worst[name] for name in sorted(worst, key=CLASS_ORDER.index)}
+    found = classes.worst_by_class(outcomes, lambda outcome: outcome.point.arc_class, lambda outcome: outcome.error)
+    return {name: found[name] for name in sorted(found, key=CLASS_ORDER.index)}
 
 
 def class_lines(worst):

@@ -16,6 +16,7 @@ from drubank.liberty.header import HeaderError, capacitance_scale, unit_scale
 from drubank.plans import (WINDOW_CHARGES, CharacterisationError, Request, level, point_key, together, when,
                            window_charges)
 from drubank.runner import RunError, Runner
+from drubank.verify import classes
 from drubank.verify.constraints import CheckError, _named, _one, _plain, _rows, read_library, run_identifier
 
 RELATIVE = 0.05
@@ -455,11 +456,8 @@ def class_order(names):
 
 
 def worst_by_class(comparisons):
-    worst = {}
-    for comparison in comparisons:
-        known = worst.get(comparison.point.arc_class)
-        if known is None or comparison.share > known.share:
-            worst[comparison.point.arc_class] = comparison
+    worst = classes.worst_by_class(comparisons, lambda comparison: comparison.point.arc_class,
+                                   lambda comparison: comparison.share)
     return {name: worst[name] for name in class_order(worst)}
 
 
