@@ -369,11 +369,54 @@ strictest lane, and a fixed list of written entries (CI: the first point of
 every table; ``--entries all``: every entry) confirmed 2 ps on the safe side
 in every lane and 3 ps on the unsafe side in at least one.
 
-No bank constraint table is written yet. The libraries carry the groups once
-the full run at ``tt_027C_1v80`` is committed, and until then the sample and
-CI neither search nor judge them. One trial cost 2 to 3.6 s on one core at
-the header's options, and that run had simulated about 32,000 trials in 3.7
-hours on 6 to 8 cores when this note was written.
+The ``D[7:0]`` setup and hold groups are written from run ``86cee67aea62``
+(reports/runs.csv). Both grew from 5 by 5 to 8 ``CLK`` slews by 10 ``D``
+slews (155, 475 and 1100 ps added on the first axis, 155, 362.5, 475, 900
+and 1100 ps on the second), refined until no midpoint missed by more than
+2.5 ps, in 4696 and 4586 trials. The bits differ by 1 ps at most at any point.
+
+.. list-table:: ``D[i]`` against ``CLK`` rise, ``when : "GATE&!SCE"``, in ps
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - table
+     - 10, 10 ps
+     - 10, 1500 ps
+     - 1500, 10 ps
+     - 1500, 1500 ps
+   * - ``setup_rising`` ``rise_constraint``
+     - -131
+     - 17
+     - -240
+     - -93
+   * - ``setup_rising`` ``fall_constraint``
+     - -69
+     - 357
+     - -179
+     - 247
+   * - ``hold_rising`` ``rise_constraint``
+     - 141
+     - 15
+     - 249
+     - 122
+   * - ``hold_rising`` ``fall_constraint``
+     - 96
+     - -307
+     - 203
+     - -202
+
+The pairs are the ``CLK`` slew and the ``D`` slew. Setup is negative at a
+fast ``D`` because the clock reaches the flops through the clock gate and
+``clkbuf_8``, later than the ``CLK`` pin. A slow falling ``D`` needs more
+setup and less hold, and the window (setup plus hold) stays between 9 and
+50 ps at the four corners. On the committed library,
+``drubank check-bank-constraints`` confirmed one written entry of each table
+and found every table within 0.6 ps of a new search at both unseen points, in
+136 s with two workers beside other runs (63 trials). A signoff run of
+``arcs`` on the sample view, outside the repository, passed every bit's setup
+and hold at one point each. The ``SCD``, ``SCE`` and ``GATE`` groups are
+searched by the same module but not written yet (``signoff/pending``). One
+trial costs 2 to 3.6 s on one core at the header's options.
 
 Pulse width of drubank_flop8
 ----------------------------
