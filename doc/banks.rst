@@ -524,7 +524,9 @@ the ``.ic`` start drew 2.6 fJ more than later ones.
      - as for ``D[i]``
    * - ``SCE``
      - ``!CLK&!GATE``, ``!CLK&GATE``, ``CLK&!GATE``, ``CLK&GATE``
-     - as for ``D[i]``, with ``D``, ``SCD`` and the stored word at zero
+     - as for ``D[i]``, with ``SCD`` low and ``D`` and the stored word at
+       ``00110011`` (bit 0 first), so that half the bits see their ``D``
+       differ from their scan input
    * - ``TE_B``
      - ``!GATE&!SCE``, ``GATE|SCE``
      - as for ``D[i]``
@@ -594,6 +596,45 @@ The CI sample plan measures one point of each class (``CLK`` in both states,
 tables again at the two unseen points of ``energy_unseen``, on decks of the
 bank with the kit's own cell file at scale 4, within 5 percent or 3 fJ, and
 names every other group of the bank as carried and not judged.
+
+Run ``27293cf72483`` (reports/runs.csv, 514 trials) wrote all 55 groups, on
+the header's seven slews and, for ``Q[i]``, on the committed 7 by 7 ``CLK``
+index. No table missed the energy bound at its probes, so none grew.
+
+.. list-table:: Written internal power of drubank_flop8 over its index
+   :header-rows: 1
+   :widths: 40 60
+
+   * - group
+     - rise plus fall, fJ
+   * - ``CLK`` when ``GATE|SCE``
+     - 274.2 to 278.4
+   * - ``CLK`` when ``!GATE&!SCE``
+     - 12.5 to 15.4
+   * - ``Q[0]`` to ``Q[6]``, rise and fall apart
+     - 26.2 to 28.6 rising, 28.5 to 30.8 falling
+   * - ``Q[7]`` with ``SO``, rise and fall apart
+     - 37.0 to 41.8 rising, 38.9 to 43.4 falling
+   * - ``D[i]`` when ``!CLK&GATE&!SCE``
+     - 19.2 to 21.4
+   * - ``SCE`` when ``CLK&GATE``
+     - 65.7 to 94.5
+
+With ``D`` and the stored word at zero, the ``SCE`` table when ``CLK&GATE``
+read 51.2 fJ at 10 ps, and signoff's ``arcs`` check, which takes the data
+states its own way, measured 78.3 to 88.9 fJ. One pin trial each, outside the
+repository, gave 51.1 fJ with one bit's scan mux between differing inputs and
+98.6 fJ with all eight. The tables are therefore taken with half the bits
+differing, the mean over random data, and read 72.9 fJ there.
+
+A signoff run of ``arcs`` on the sample view of this library, outside the
+repository, passed every energy item of the bank within its factor of 1.35:
+``CLK`` when ``GATE|SCE`` 276.3 fJ against 277.3 fJ, ``SCD`` 25.57 against
+25.54 fJ and ``SCE`` 72.88 against 86.07 fJ. For ``Q[0]`` it read 54.65 fJ
+from the library and 330.2 fJ from ngspice, which is the ``CLK`` and
+``Q[0]`` groups together (330.95 fJ) within 0.3 percent, so its bench
+appears to count the clock event with the bit. It notes the ``TE_B`` power as not simulated, which ``drubank check-noted``
+runs instead.
 
 Liberty view
 ------------

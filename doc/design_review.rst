@@ -136,8 +136,9 @@ and the entry that stands for it in the pending list.
        carries the extra energy of one toggling bit.
      - ``tests/test_bank_energy.py`` holds the all-bit write to the clocked
        event plus the eight one-bit figures (0.2 percent rising, 0.1
-       percent falling). The tables are not written yet (signoff/pending
-       row design:review:R8).
+       percent falling). The tables are written from run ``bd2c83637762``,
+       and ``drubank check-energy --macros`` runs the ``CLK`` and ``Q[0]``
+       tables again at two unseen points in CI.
    * - R9
      - The cost of a full run of all six corners was understated.
      - About 80 CPU-hours at the first trial costs, more than one session
@@ -237,12 +238,13 @@ yet stands in the pending list with the rule that the part must follow.
        design:arc:drubank_latch8/CLK/min_pulse_width).
    * - S5
      - Energy of ``D`` toggling while the bank is gated
-     - built, not written
+     - built
      - Internal power is measured on every macro input, ``D`` with the
        bank gated included, and ``tests/test_bank_energy.py`` holds a gated
        run that toggles every ``D`` for four cycles to its parts (0.7
-       percent). The tables are not written yet (row
-       design:review2:case5).
+       percent). The tables are written from run ``bd2c83637762``, and
+       ``drubank check-energy --macros`` runs ``D[0]`` enabled again at two
+       unseen points in CI.
    * - S6
      - CI signs off committed libraries, not what it built
      - built
@@ -307,14 +309,17 @@ in the plan.
    * - T4
      - A ``when`` on ``GATE`` alone gives OpenSTA the gated ``CLK`` energy
        during a scan shift, about four times too low.
-     - built, not written
-     - ``CLK`` energy is measured under ``GATE|SCE`` and ``!GATE&!SCE``,
-       each ``Q[i]`` has a data-path group (``GATE&!SCE&!TE_B``) and a
-       scan-path group (``SCE&!TE_B``), and
+     - built, scan path not written
+     - ``CLK`` energy is written under ``GATE|SCE`` and ``!GATE&!SCE``
+       (run ``bd2c83637762``), so a scan shift with ``GATE`` low takes the
+       clocked figure. Each ``Q[i]`` has a data-path group
+       (``GATE&!SCE&!TE_B``) in the library, and a scan-path figure
+       (``SCE&!TE_B``) measured by the same module, for which
        ``tests/test_bank_energy.py`` holds one scan shift that toggles
        every bit to the clocked event plus the eight scan figures (0.7
-       percent). The energy the next flop draws at the ``CLK`` fall after a
-       shift is not carried yet (rows design:review3:T4 and
+       percent) in its rising window. The energy the next flop draws at
+       the ``CLK`` fall after a shift is not carried, so the scan-path
+       groups are left out (rows design:review3:T4 and
        design:method:bank_energy_scan_fall).
    * - T5
      - Energy checks that share the characterisation's integration error
@@ -325,6 +330,10 @@ in the plan.
        ``drubank check-energy`` include the kit's cell file and run at the
        options test's scale 4, and one of them is a point of the options
        test (``tests/test_options.py::test_energy_verification_bench``).
+       The bank's reruns (``drubank check-energy --macros``) run the bank
+       subcircuit on the kit's cell file at scale 4 too, and
+       ``tests/test_verify_bank_energy.py`` compares one clock trial of the
+       characterisation deck with the verification deck.
 
 Repairs after the first cells
 -----------------------------

@@ -123,7 +123,7 @@ class PinTable:
     """Input-pin energy of one pin under one when, measured with the other inputs at these levels."""
     pin: str  # macro port
     when: str
-    sides: tuple  # (bench pin, level); every input not named is low, as is the stored word
+    sides: tuple  # (bench pin, level); every input not named is low, and the stored word is the D levels
 
     @property
     def bench_pin(self):
@@ -142,6 +142,16 @@ def bus(when, sides):
     return [PinTable(f"D[{i}]", when, sides) for i in range(BITS)]
 
 
+def stored_word(levels):
+    return [int(levels.get(f"d{i}", 0)) for i in range(BITS)]
+
+
+# SCE switches the scan mux of every bit, which draws more where D[i] differs from the bit's scan input (Q[i-1],
+# SCD for bit 0). D and the stored word 00110011 (bit 0 first) with SCD low make exactly half of them differ,
+# the mean over random data.
+HALF_DIFFERING = (("d0", 1), ("d1", 1), ("d4", 1), ("d5", 1))
+
+
 PIN_TABLES = (
     # gated, so every master is transparent, with CLK high
     *bus("!GATE&!SCE", (("clk", 1), ("gate", 0), ("sce", 0))),
@@ -155,10 +165,10 @@ PIN_TABLES = (
     PinTable("GATE", "!CLK&SCE", (("clk", 0), ("sce", 1))),
     PinTable("GATE", "CLK&!SCE", (("clk", 1), ("sce", 0))),
     PinTable("GATE", "CLK&SCE", (("clk", 1), ("sce", 1))),
-    PinTable("SCE", "!CLK&!GATE", (("clk", 0), ("gate", 0))),
-    PinTable("SCE", "!CLK&GATE", (("clk", 0), ("gate", 1))),
-    PinTable("SCE", "CLK&!GATE", (("clk", 1), ("gate", 0))),
-    PinTable("SCE", "CLK&GATE", (("clk", 1), ("gate", 1))),
+    PinTable("SCE", "!CLK&!GATE", (("clk", 0), ("gate", 0), *HALF_DIFFERING)),
+    PinTable("SCE", "!CLK&GATE", (("clk", 0), ("gate", 1), *HALF_DIFFERING)),
+    PinTable("SCE", "CLK&!GATE", (("clk", 1), ("gate", 0), *HALF_DIFFERING)),
+    PinTable("SCE", "CLK&GATE", (("clk", 1), ("gate", 1), *HALF_DIFFERING)),
     PinTable("TE_B", "!GATE&!SCE", (("clk", 0), ("gate", 0), ("sce", 0))),
     PinTable("TE_B", "GATE|SCE", (("clk", 0), ("gate", 1), ("sce", 0))),
 )
@@ -422,7 +432,8 @@ def pin_sequence(stimulus, entries, slew):
 def pin_trial(characteriser, entries, slew):
     groups = {entry.group for entry in entries}
     levels = dict(next(iter(groups))) if len(groups) == 1 else {}
-    stimulus = Stimulus(characteriser, {pin: value for pin, value in levels.items() if pin != "clk"}, [0] * BITS)
+    stimulus = Stimulus(characteriser, {pin: value for pin, value in levels.items() if pin != "clk"},
+                        stored_word(levels))
     pin_sequence(stimulus, entries, slew)
     return stimulus.trial(f"inputs {' '.join(f'{pin}={value}' for pin, value in sorted(levels.items()))} "
                           f"slew {slew:.4g}")

@@ -237,7 +237,7 @@ MEASURED_GROUPS = {"drubank_flop8": ("drubank_flop8.CLK.rising_edge", *bank_cons
                                      bank_pulse_width.ENTRY, bank_energy.ENTRY)}
 # groups the libraries carry; the flop bank's other setup and hold groups join once their full run is committed
 MACRO_GROUPS = {"drubank_flop8": ("drubank_flop8.CLK.rising_edge", "drubank_flop8.D.setup_rising",
-                                  "drubank_flop8.D.hold_rising", bank_pulse_width.ENTRY)}
+                                  "drubank_flop8.D.hold_rising", bank_pulse_width.ENTRY, bank_energy.ENTRY)}
 
 
 def macro_groups(macro, measured=False):

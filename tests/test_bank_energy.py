@@ -75,11 +75,23 @@ def test_every_pin_table_builds_with_its_when_holding(bench):
         assert reads == [(m.pin, m.when, figure) for m in members for figure in ("rise", "fall")]
 
 
+def test_sce_switches_half_the_scan_muxes_between_differing_inputs(bench):
+    for entry in [entry for entry in bt.PIN_TABLES if entry.pin == "SCE"]:
+        trial = bt.pin_trial(bench, [entry], 53e-12)
+        levels = dict(entry.group)
+        d = [levels.get(f"d{i}", 0) for i in range(8)]
+        scan = [levels.get("scd", 0), *trial["word"][:-1]]
+        assert list(trial["word"]) == d
+        assert sum(a != b for a, b in zip(d, scan)) == 4
+    assert all(not dict(entry.sides).keys() & {f"d{i}" for i in range(8)}
+               for entry in bt.PIN_TABLES if entry.pin != "SCE")
+
+
 def test_pins_of_one_side_state_share_a_transient():
     groups = bt.pin_groups()
-    assert len(groups) == 6
+    assert len(groups) == 10  # each SCE table holds its own D and word
     gated_high = bt.table("D[5]", "!GATE&!SCE").group
-    assert [(m.pin, m.when) for m in groups[gated_high]][-2:] == [("GATE", "CLK&!SCE"), ("SCE", "CLK&!GATE")]
+    assert [(m.pin, m.when) for m in groups[gated_high]][-2:] == [("D[7]", "!GATE&!SCE"), ("GATE", "CLK&!SCE")]
 
 
 def test_when_that_does_not_hold_at_the_sides_is_refused(bench):

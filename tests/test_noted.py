@@ -13,7 +13,7 @@ from drubank.verify import energy, noted
 from drubank.verify.constraints import CheckError
 from drubank.verify.noted import Comparison, NotedError, UnreadError
 from test_library import made_up_entries
-from test_verify_bank_energy import edited, fake_values, leakage_answer
+from test_verify_bank_energy import edited, fake_values, leakage_answer, unpowered
 
 CORNER = find_corner("tt_027C_1v80")
 VDD = CORNER.vdd
@@ -292,9 +292,9 @@ def test_unseen_energy_slew_on_or_outside_the_index_fails(power_library, unseen,
         noted.energy_points(found["GATE|SCE"], unseen)
 
 
-def test_pin_without_internal_power_fails():
+def test_pin_without_internal_power_fails(tmp_path):
     with pytest.raises(NotedError, match=re.escape("drubank_flop8 TE_B carries no internal_power group")):
-        noted.energy_tables(libraries(MACROS), noted.parse_item(TE_B))
+        noted.energy_tables(libraries(unpowered(tmp_path)), noted.parse_item(TE_B))
 
 
 def last_index_moved(group):
@@ -578,8 +578,8 @@ def energy_report(tmp_path):
 
 
 def test_command_fails_on_a_pin_without_internal_power(tmp_path, capsys):
-    command = ["check-noted", "--report", str(energy_report(tmp_path)), "--library", str(MACROS),
-               "--build", str(tmp_path)]
+    command = ["check-noted", "--report", str(energy_report(tmp_path)), "--library",
+               str(unpowered(tmp_path / "unpowered")), "--build", str(tmp_path)]
     assert cli.main(command) == 1
     assert "drubank_flop8 TE_B carries no internal_power group" in capsys.readouterr().err
 

@@ -53,8 +53,12 @@ def write_test_library(path, committed=library.COMMITTED):
     if unlisted:
         raise LibraryError(f"committed {MACRO} parts missed their bound and are not in signoff/pending: {unlisted}")
 
-    # The bank has no SCD tables of its own yet, so the test adds values of its own to have a hold check to time.
+    # timing alone, since the chain's reports read no power
     [model] = models
+    for pin in model["pins"].values():
+        pin.pop("internal_power", None)
+
+    # The bank has no SCD tables of its own yet, so the test adds values of its own to have a hold check to time.
     scd = model["pins"]["SCD"]
     if "timing" in scd:
         raise LibraryError(f"{MACRO} now carries SCD constraint tables, which this test must use instead of its own")

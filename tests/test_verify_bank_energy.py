@@ -20,7 +20,6 @@ VDD = CORNER.vdd
 MACRO = "drubank_flop8"
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED_VALUES = ROOT / "lib" / CORNER.name / f"drubank_macros_{CORNER.name}.json"
-COMMITTED_LIBRARY = COMMITTED_VALUES.with_suffix(".lib")
 CELLS_LIBRARY = ROOT / "lib" / CORNER.name / f"drubank_cells_{CORNER.name}.lib"
 UNSEEN = decks.settings()["energy_unseen"]
 PS = 1e-12
@@ -222,9 +221,21 @@ def test_missing_library_fails(tmp_path):
         read(tmp_path / "none.lib")
 
 
-def test_library_without_the_bank_groups_fails():
+def unpowered(folder):
+    """The committed macro values written without the bank's internal power."""
+    groups = tuple(name for name in library.MACRO_GROUPS["drubank_flop8"] if name != be.ENTRY)
+    kept = library.MACRO_GROUPS
+    library.MACRO_GROUPS = {**kept, "drubank_flop8": groups}
+    try:
+        library.write_macros_library(CORNER, kit_header(CORNER), folder, ["drubank_flop8", "drubank_latch8"])
+    finally:
+        library.MACRO_GROUPS = kept
+    return Path(folder) / "lib" / CORNER.name / f"drubank_macros_{CORNER.name}.lib"
+
+
+def test_library_without_the_bank_groups_fails(tmp_path):
     with pytest.raises(CheckError, match="has no internal_power group of drubank_flop8 CLK when GATE\\|SCE"):
-        read(COMMITTED_LIBRARY)
+        read(unpowered(tmp_path / "unpowered"))
 
 
 def test_cells_library_holds_no_bank():
@@ -497,7 +508,7 @@ def test_command_reads_the_macros_library_under_the_build(tmp_path, macros_libra
 
 @pytest.mark.parametrize("arguments, message", [
     ([], "is missing"),
-    (["--library", str(COMMITTED_LIBRARY)], "no internal_power group of drubank_flop8"),
+    (["--library", "unpowered"], "no internal_power group of drubank_flop8"),
     (["--library", str(CELLS_LIBRARY)], "drubank_flop8 has 0 cell groups"),
     (["--tables", "dlclkp_4/GCLK"], "names no pin with internal power"),
 ])
@@ -505,6 +516,8 @@ def test_command_fails_on_missing_or_wrong_library(tmp_path, capsys, arguments, 
     report = tmp_path / "reports" / "bank_energy_unseen.txt"
     report.parent.mkdir(parents=True)
     report.write_text("an earlier pass\n")
+    if "unpowered" in arguments:
+        arguments = ["--library", str(unpowered(tmp_path / "unpowered"))]
     assert cli.main(["check-energy", "--macros", "--build", str(tmp_path), *arguments]) == 1
     assert message in capsys.readouterr().err
     if not arguments:
