@@ -14,6 +14,8 @@ from drubank.plans import together
 from drubank.runner import RunError, Runner
 from drubank.verify import bank_energy, energy
 from drubank.verify.energy import CheckError, Comparison, Group, Point, Table
+from test_bank_energy import fake_values as bank_values
+from test_verify_energy import block
 
 CORNER = find_corner("tt_027C_1v80")
 VDD = CORNER.vdd
@@ -91,13 +93,6 @@ def read(path, *texts):
     return energy.written_tables(path, chosen(*texts))
 
 
-def block(text, start):
-    depth = 0
-    for k in range(text.index("{", start), len(text)):
-        depth += {"{": 1, "}": -1}.get(text[k], 0)
-        if depth == 0:
-            return text.index("\n", k) + 1
-    raise AssertionError("unbalanced group")
 
 
 def power_group_span(text, pin, when):
@@ -311,18 +306,7 @@ def test_rerun_decks_hold_the_bank_on_the_kit_cell_file_at_the_tighter_tolerance
 
 
 def fake_values(trial, drawn, quiet_power=2e-9):
-    """Measures of a trial whose window w draws drawn(w) joules and whose outputs follow the word."""
-    values, charge = {}, 0.0
-    for w, window in enumerate(trial["spans"]):
-        values[f"charge_from_{w}"] = charge
-        charge -= drawn(w) / VDD
-        values[f"charge_to_{w}"] = charge
-        values[f"charge_quiet_{w}"] = charge - quiet_power * (window["quiet"] - window["end"]) / VDD
-        for pin, (before, after) in window["outputs"].items():
-            values[f"high_{pin}_{w}"] = VDD * max(before, after)
-            values[f"low_{pin}_{w}"] = VDD * min(before, after)
-            values[f"level_{pin}_{w}"] = VDD * after
-    return values
+    return bank_values(trial, drawn, quiet_power, VDD)
 
 
 def leakage_answer(request, power=1e-9):
