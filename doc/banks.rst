@@ -510,9 +510,12 @@ the ``.ic`` start drew 2.6 fJ more than later ones.
      - ``GATE|SCE``, ``!GATE&!SCE``
      - ``CLK`` rise and fall with no stored bit changing, clocked and gated
    * - ``Q[i]``, related ``CLK``
-     - ``GATE&!SCE&!TE_B``
+     - ``GATE&!SCE&!TE_B``, ``SCE&!TE_B``
      - bit ``i`` rising and falling alone, less the clocked ``CLK`` rise of
-       the same trial. ``Q[7]`` also carries ``SO``.
+       the same trial; the scan group shifts ones and then zeros in through
+       ``SCD`` from all zeros, and adds the ``CLK`` fall after each shift
+       less a clocked fall with no bit changing. ``Q[7]`` also carries
+       ``SO``.
    * - ``D[i]``
      - ``!GATE&!SCE``, ``!CLK&GATE&!SCE``, ``CLK&GATE&!SCE``, ``SCE``
      - the pin rising and falling with ``CLK`` static
@@ -534,11 +537,13 @@ the ``.ic`` start drew 2.6 fJ more than later ones.
 ``CLK`` and the input pins are tables of one axis, on the header's slews
 with quarter probes. The ``Q[i]`` groups share one index of ``CLK`` slew by
 ``Q`` load, which starts on the committed ``CLK`` to ``Q`` index. All refine
-by the energy bound. A scan-path figure of each bit (``SCE&!TE_B``, ones and
-then zeros shifted in through ``SCD`` from all zeros) is measured by the same
-module but not characterised or written, for the reason given below the
-table of sums. ``tests/test_bank_energy.py`` holds the
-split at 53 ps and 8.313 fF, from three transients:
+by the energy bound. In scan mode the next flop's master takes each shifted
+bit at the following ``CLK`` fall, 8.2 to 11.6 fJ per toggled bit, a third of
+the bit's own figure, so the scan group reads that fall into the bit that
+caused it. The falls of the scan trial take the 50 ps side ramp, and each
+``SCD`` edge has a span of its own with ``CLK`` low.
+``tests/test_bank_energy.py`` holds the split at 53 ps and 8.313 fF, from
+three transients:
 
 .. list-table::
    :header-rows: 1
@@ -560,22 +565,19 @@ split at 53 ps and 8.313 fF, from three transients:
      - 361.45 fJ
      - 363.92 fJ
      - -0.7 percent
-   * - one scan shift toggling every bit, rising window (T4)
+   * - one scan shift toggling every bit, rising window (T4), against the
+       rising-window parts of the scan figures
      - 410.50 fJ
-     - 407.46 fJ
-     - +0.7 percent
-   * - the same shift, whole cycle
+     - 407.33 fJ
+     - +0.8 percent
+   * - the same shift, whole cycle, against the clocked ``CLK`` rise and
+       fall and the scan figures
      - 608.27 fJ
-     - 544.62 fJ
-     - +11.7 percent
+     - 612.30 fJ
+     - -0.7 percent
 
-The last row misses the bound. In scan mode the next flop's master takes
-each shifted bit at the following ``CLK`` fall, 8.2 to 11.6 fJ per toggled bit
-that the rising window of a scan figure does not hold, a third of the bit's
-own figure. The test stands as a strict expected failure with its row in
-``signoff/pending``, and the scan-path groups stay out of the library until
-their figure holds the whole cycle, so OpenSTA finds no ``Q[i]`` energy in
-scan mode.
+Before the scan figures took the following fall, the whole cycle measured
+11.7 percent above its parts (544.62 fJ).
 
 At that point the clocked ``CLK`` event is 138.06 fJ rising and 137.15 fJ
 falling and the gated one 2.62 and 10.18 fJ. One bit costs 27.45 to 27.48 fJ
@@ -591,15 +593,15 @@ corner, most of it the ``Q`` groups. ``characterise --macro-groups
 drubank_flop8/internal_power`` runs the whole set as the entry
 ``drubank_flop8.internal_power``, whose groups the writer puts on their pins.
 The CI sample plan measures one point of each class (``CLK`` in both states,
-``Q[0]`` and ``D[0]`` enabled) and holds it to the committed value within
+``Q[0]`` on both paths and ``D[0]`` enabled) and holds it to the committed value within
 0.5 percent or 0.06 fJ. ``drubank check-energy --macros`` runs the same
 tables again at the two unseen points of ``energy_unseen``, on decks of the
 bank with the kit's own cell file at scale 4, within 5 percent or 3 fJ, and
 names every other group of the bank as carried and not judged.
 
-Run ``27293cf72483`` (reports/runs.csv, 514 trials) wrote all 55 groups, on
-the header's seven slews and, for ``Q[i]``, on the committed 7 by 7 ``CLK``
-index. No table missed the energy bound at its probes, so none grew.
+Run ``f71509c9c1c2`` (reports/runs.csv) wrote all 63 groups, on the header's
+seven slews and, for ``Q[i]``, on the committed 7 by 7 ``CLK`` index. No
+table missed the energy bound at its probes, so none grew.
 
 .. list-table:: Written internal power of drubank_flop8 over its index
    :header-rows: 1
@@ -615,6 +617,10 @@ index. No table missed the energy bound at its probes, so none grew.
      - 26.2 to 28.6 rising, 28.5 to 30.8 falling
    * - ``Q[7]`` with ``SO``, rise and fall apart
      - 37.0 to 41.8 rising, 38.9 to 43.4 falling
+   * - ``Q[0]`` to ``Q[6]`` when ``SCE&!TE_B``, with the next fall
+     - 38.2 to 41.0 rising, 44.2 to 46.5 falling
+   * - ``Q[7]`` when ``SCE&!TE_B``
+     - 37.7 to 42.5 rising, 39.3 to 43.9 falling
    * - ``D[i]`` when ``!CLK&GATE&!SCE``
      - 19.2 to 21.4
    * - ``SCE`` when ``CLK&GATE``

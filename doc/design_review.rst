@@ -136,7 +136,7 @@ and the entry that stands for it in the pending list.
        carries the extra energy of one toggling bit.
      - ``tests/test_bank_energy.py`` holds the all-bit write to the clocked
        event plus the eight one-bit figures (0.2 percent rising, 0.1
-       percent falling). The tables are written from run ``bd2c83637762``,
+       percent falling). The tables are written from run ``f71509c9c1c2``,
        and ``drubank check-energy --macros`` runs the ``CLK`` and ``Q[0]``
        tables again at two unseen points in CI.
    * - R9
@@ -242,7 +242,7 @@ yet stands in the pending list with the rule that the part must follow.
      - Internal power is measured on every macro input, ``D`` with the
        bank gated included, and ``tests/test_bank_energy.py`` holds a gated
        run that toggles every ``D`` for four cycles to its parts (0.7
-       percent). The tables are written from run ``bd2c83637762``, and
+       percent). The tables are written from run ``f71509c9c1c2``, and
        ``drubank check-energy --macros`` runs ``D[0]`` enabled again at two
        unseen points in CI.
    * - S6
@@ -309,18 +309,17 @@ in the plan.
    * - T4
      - A ``when`` on ``GATE`` alone gives OpenSTA the gated ``CLK`` energy
        during a scan shift, about four times too low.
-     - built, scan path not written
+     - built
      - ``CLK`` energy is written under ``GATE|SCE`` and ``!GATE&!SCE``
-       (run ``bd2c83637762``), so a scan shift with ``GATE`` low takes the
-       clocked figure. Each ``Q[i]`` has a data-path group
-       (``GATE&!SCE&!TE_B``) in the library, and a scan-path figure
-       (``SCE&!TE_B``) measured by the same module, for which
+       (run ``f71509c9c1c2``), so a scan shift with ``GATE`` low takes the clocked
+       figure, and each ``Q[i]`` has a data-path group
+       (``GATE&!SCE&!TE_B``) and a scan-path group (``SCE&!TE_B``). The
+       scan figure also takes the ``CLK`` fall after the shift, where the
+       next flop's master takes the shifted bit.
        ``tests/test_bank_energy.py`` holds one scan shift that toggles
-       every bit to the clocked event plus the eight scan figures (0.7
-       percent) in its rising window. The energy the next flop draws at
-       the ``CLK`` fall after a shift is not carried, so the scan-path
-       groups are left out (rows design:review3:T4 and
-       design:method:bank_energy_scan_fall).
+       every bit to the clocked ``CLK`` rise and fall plus the eight scan
+       figures over the whole cycle (-0.7 percent, 11.7 percent before the
+       fall was read).
    * - T5
      - Energy checks that share the characterisation's integration error
        agree with a wrong figure.

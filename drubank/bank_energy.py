@@ -2,8 +2,9 @@ import math
 
 from drubank import bank_leakage, tables
 from drubank.bank_delay import SAMPLE_BOUND as DELAY_SAMPLE_BOUND, SETTLED_SHARE
-from drubank.bank_energy_trials import BITS, CLOCK_SIDES, DATA_WHEN, PIN_TABLES, Q_WHENS, bit_trial, clock_trial
-from drubank.bank_energy_trials import flop_bank, measures, pin_groups, pin_trial, request
+from drubank.bank_energy_trials import BITS, CLOCK_SIDES, DATA_WHEN, PIN_TABLES, Q_WHENS, SCAN_WHEN, bit_trial
+from drubank.bank_energy_trials import NEXT_FALL, clock_trial, flop_bank, measures, pin_groups, pin_trial, request
+from drubank.bank_energy_trials import scan_trial
 from drubank.bank_energy_trials import table
 from drubank.plans import CharacterisationError, level, point_key, refine_grid, together
 
@@ -80,12 +81,20 @@ def clock_figures(energies):
 
 
 def bit_figures(energies):
-    """Each bit's extra energy over the clocked CLK rise of its own trial."""
-    reference = energies[("CLK", "reference", "rise")]
+    """Each bit's extra energy over the clocked CLK rise of its own trial, and where the trial reads the CLK fall
+    after the bit's edge, its extra over the clocked reference fall as well."""
     found = {}
     for (pin, when, figure), value in energies.items():
-        if pin != "CLK":
-            found.setdefault((pin, when), {})[f"{figure}_power"] = value - reference
+        if pin == "CLK":
+            continue
+        edge, _, after = figure.partition(" ")
+        if after not in ("", NEXT_FALL):
+            raise CharacterisationError(f"{pin} when {when}: no rule for the window {figure!r}")
+        reference = ("CLK", "reference", "fall" if after else "rise")
+        if reference not in energies:
+            raise CharacterisationError(f"{pin} when {when} {figure} has no {reference[2]} reference in its trial")
+        pair = found.setdefault((pin, when), {})
+        pair[f"{edge}_power"] = pair.get(f"{edge}_power", 0.0) + value - energies[reference]
     return found
 
 
@@ -148,7 +157,7 @@ def one_axis_plan(characteriser, bank, kinds, leakage):
 
 # TWO-AXIS TABLES
 
-BIT_TRIALS = {DATA_WHEN: bit_trial}
+BIT_TRIALS = {DATA_WHEN: bit_trial, SCAN_WHEN: scan_trial}
 
 
 def bit_plan(characteriser, bank, index_1, index_2, leakage):
@@ -246,9 +255,9 @@ def bank_energy_plan(characteriser, clock_arcs, macro="drubank_flop8"):
 
 
 # CI SAMPLE
-# One point of each table class against the committed groups: a CLK slew, a slew and load of Q[0] on the data
-# path and a slew of D[0] enabled. The sample trials stop after the figures they read, whose windows lie where
-# the whole trials put them.
+# One point of each table class against the committed groups: a CLK slew, a slew and load of Q[0] on each path
+# and a slew of D[0] enabled. The sample trials stop after the figures they read, whose windows lie where the
+# whole trials put them, so the scan trial runs on to the CLK fall after the shift that lowers bit 0.
 
 SAMPLE_PIN = ("D[0]", "!CLK&GATE&!SCE")
 
@@ -269,7 +278,10 @@ def sample_plan(characteriser, committed, macro="drubank_flop8"):
     sampled = {("CLK", when): committed_group(groups, "CLK", when) for when in CLOCK_SIDES}
     sampled[SAMPLE_PIN] = committed_group(groups, *SAMPLE_PIN)
     sampled.update((("Q[0]", when), committed_group(groups, "Q[0]", when)) for when in Q_WHENS)
-    data = sampled[("Q[0]", DATA_WHEN)]
+    data, scan = (sampled[("Q[0]", when)] for when in Q_WHENS)
+    if (data["index_1"], data["index_2"]) != (scan["index_1"], scan["index_2"]):
+        raise CharacterisationError(f"the committed Q[0] groups when {DATA_WHEN} and when {SCAN_WHEN} differ in "
+                                    f"index, though both are refined on one")
     points = {key: (len(group["index_1"]) // 2, *([len(group["index_2"]) // 2] if "index_2" in group else []))
               for key, group in sampled.items()}
 
@@ -282,6 +294,8 @@ def sample_plan(characteriser, committed, macro="drubank_flop8"):
                     [clock_trial(characteriser, slew) for slew in clock_slews]),
             request(characteriser, bank, f"bank energy sample {macro} Q[0] when {DATA_WHEN}",
                     [bit_trial(characteriser, *bit_point, bits=[0])]),
+            request(characteriser, bank, f"bank energy sample {macro} Q[0] when {SCAN_WHEN}",
+                    [scan_trial(characteriser, *bit_point, shifts=BITS + 1)]),
             request(characteriser, bank, f"bank energy sample {macro} {' when '.join(SAMPLE_PIN)}",
                     [pin_trial(characteriser, [table(*SAMPLE_PIN)], pin_slew)])]
     leakage = {}
@@ -293,9 +307,10 @@ def sample_plan(characteriser, committed, macro="drubank_flop8"):
                                                      answers[0][k], leakage)).items():
             if point_key(sampled[key]["index_1"][points[key][0]])[0] == slew:
                 measured[key] = pair
-    figures = bit_figures(read_energies(characteriser, sent[1].title, sent[1].trials[0], answers[1][0], leakage))
-    measured.update((key, pair) for key, pair in figures.items() if key[0] == "Q[0]")
-    measured.update(pin_figures(read_energies(characteriser, sent[2].title, sent[2].trials[0], answers[2][0],
+    for part, answer in zip(sent[1:3], answers[1:3]):
+        figures = bit_figures(read_energies(characteriser, part.title, part.trials[0], answer[0], leakage))
+        measured.update((key, pair) for key, pair in figures.items() if key[0] == "Q[0]")
+    measured.update(pin_figures(read_energies(characteriser, sent[3].title, sent[3].trials[0], answers[3][0],
                                               leakage)))
 
     differing = []

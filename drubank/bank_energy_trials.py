@@ -180,9 +180,7 @@ CLOCK_SIDES = {CLOCKED_WHEN: {"gate": 1, "sce": 0}, GATED_WHEN: {"gate": 0, "sce
 # Q[i] against CLK, through D and through the scan chain
 DATA_WHEN = "GATE&!SCE&!TE_B"
 SCAN_WHEN = "SCE&!TE_B"
-# The scan path is measured but not written, since its shifts leave energy at the next CLK fall that its rising
-# window does not hold (signoff/pending design:method:bank_energy_scan_fall).
-Q_WHENS = (DATA_WHEN,)
+Q_WHENS = (DATA_WHEN, SCAN_WHEN)
 
 
 def table(pin, when):
@@ -374,12 +372,16 @@ def bit_trial(characteriser, slew, load, bits=range(BITS)):
     return stimulus.trial(f"Q slew {slew:.4g} load {load:.4g}")
 
 
+NEXT_FALL = "next fall"  # figure suffix of the CLK fall after a shift, read into the bit's figure
+
+
 def scan_trial(characteriser, slew, load, shifts=2 * BITS):
-    """The bit trial's clocked CLK rise with no bit changing, then, with SCE high and GATE low, ones shifted in
-    through SCD and zeros after them. From the all-zeros word each shift moves exactly one bit, bit i rising on
-    shift i and falling on shift 8 + i. A bit that toggles also switches the scan input of the next flop, which
-    the data path does not, so these figures go under their own when. The SCD edge moves with the CLK fall before
-    its shift.
+    """The bit trial's clocked CLK rise and fall with no bit changing, then, with SCE high and GATE low, ones
+    shifted in through SCD and zeros after them. From the all-zeros word each shift moves exactly one bit, bit i
+    rising on shift i and falling on shift 8 + i. A bit that toggles also switches the scan input of the next
+    flop, whose master takes it at the following CLK fall, so that fall is read into the bit's figure and the
+    reference fall is read too. The falls take the short side ramp, and each SCD edge has a span of its own with
+    CLK low.
 
     The reference keeps GATE high, as the CLK group's own trial does. A CLK rise with SCE high and no bit changing
     drew within 0.2 fJ of it (53 ps, tt_027C_1v80)."""
@@ -388,16 +390,17 @@ def scan_trial(characteriser, slew, load, shifts=2 * BITS):
     ramp = characteriser.ramp(slew)
     stimulus = Stimulus(characteriser, CLOCK_SIDES[CLOCKED_WHEN], [0] * BITS, load)
     stimulus.move({"clk": 1}, {"clk": ramp}, ("CLK", "reference", "rise"))
-    stimulus.move({"clk": 0}, {"clk": SIDE_EDGE})
+    stimulus.move({"clk": 0}, {"clk": SIDE_EDGE}, ("CLK", "reference", "fall"))
     stimulus.move({"gate": 0, "sce": 1, "scd": 1}, {"gate": SIDE_EDGE, "sce": SIDE_EDGE, "scd": SIDE_EDGE})
     if not holds(SCAN_WHEN, stimulus.ports()):
         raise CharacterisationError(f"Q when {SCAN_WHEN} does not hold in the scan trial")
     for shift in range(shifts):
         i, value = shift % BITS, int(shift < BITS)
-        if shift:
-            changes = {"clk": 0, **({"scd": value} if stimulus.levels["scd"] != value else {})}
-            stimulus.move(changes, {pin: SIDE_EDGE for pin in changes})
-        moved_alone(stimulus.move({"clk": 1}, {"clk": ramp}, (f"Q[{i}]", SCAN_WHEN, ("fall", "rise")[value])), i)
+        figure = ("fall", "rise")[value]
+        if stimulus.levels["scd"] != value:
+            stimulus.move({"scd": value}, {"scd": SIDE_EDGE})
+        moved_alone(stimulus.move({"clk": 1}, {"clk": ramp}, (f"Q[{i}]", SCAN_WHEN, figure)), i)
+        stimulus.move({"clk": 0}, {"clk": SIDE_EDGE}, (f"Q[{i}]", SCAN_WHEN, f"{figure} {NEXT_FALL}"))
     return stimulus.trial(f"Q scan slew {slew:.4g} load {load:.4g}")
 
 

@@ -133,20 +133,26 @@ def test_bit_trial_changes_one_bit_per_read_window(bench):
 def test_scan_trial_shifts_ones_then_zeros_one_bit_at_a_time(bench):
     trial = bt.scan_trial(bench, 53e-12, 8.313e-15)
     reads = [window for window in trial["spans"] if window["read"]]
-    assert len(reads) == 17 and reads[0]["read"] == ("CLK", "reference", "rise")
+    assert len(reads) == 34 and [window["read"] for window in reads[:2]] == [("CLK", "reference", "rise"),
+                                                                               ("CLK", "reference", "fall")]
     assert (reads[0]["levels"]["gate"], reads[0]["levels"]["sce"]) == (1, 0) and reads[0]["rising"] == []
-    for shift, window in enumerate(reads[1:]):
+    assert reads[1]["levels"]["clk"] == 0 and reads[1]["rising"] == []
+    for shift in range(16):
+        window, after = reads[2 + 2 * shift], reads[3 + 2 * shift]
         i, figure = shift % 8, "rise" if shift < 8 else "fall"
         assert window["read"] == (f"Q[{i}]", bt.SCAN_WHEN, figure)
+        assert after["read"] == (f"Q[{i}]", bt.SCAN_WHEN, f"{figure} {bt.NEXT_FALL}") and after["levels"]["clk"] == 0
         assert (window["levels"]["gate"], window["levels"]["sce"], window["levels"]["scd"]) == (0, 1, int(shift < 8))
-        moved = [pin for pin, (before, after) in window["outputs"].items() if before != after]
+        moved = [pin for pin, (before, after_) in window["outputs"].items() if before != after_]
         assert moved == [f"q{i}", *(["so"] if i == 7 else [])]
+        assert all(before == after_ for before, after_ in after["outputs"].values())
     # SCD rises with the mode change and falls before the ninth shift, both in unread spans
     scd = [span for span, pin, _, _ in trial["edges"] if pin == "scd"]
     assert len(scd) == 2 and all(trial["spans"][span]["read"] is None for span in scd)
+    assert [pin for span, pin, _, _ in trial["edges"] if span == scd[1]] == ["scd"]
 
 
-@pytest.mark.parametrize("shifts, reads", [(1, 2), (16, 17)])
+@pytest.mark.parametrize("shifts, reads", [(1, 4), (16, 34)])
 def test_scan_trial_takes_one_to_sixteen_shifts(bench, shifts, reads):
     trial = bt.scan_trial(bench, 53e-12, 8.313e-15, shifts)
     assert len([window for window in trial["spans"] if window["read"]]) == reads
@@ -321,6 +327,22 @@ def smooth(trial, window, scale=1.0):
     return scale * internal + len(window["rising"]) * trial["load"] * VDD ** 2
 
 
+def test_scan_figure_adds_its_next_fall_over_the_reference_fall():
+    # test values only, in fJ
+    energies = {("CLK", "reference", "rise"): 140.0, ("CLK", "reference", "fall"): 137.0,
+                ("Q[3]", bt.SCAN_WHEN, "rise"): 168.0, ("Q[3]", bt.SCAN_WHEN, f"rise {bt.NEXT_FALL}"): 147.0,
+                ("Q[3]", bt.SCAN_WHEN, "fall"): 171.0, ("Q[3]", bt.SCAN_WHEN, f"fall {bt.NEXT_FALL}"): 145.0,
+                ("Q[4]", bt.DATA_WHEN, "rise"): 167.0}
+    figures = be.bit_figures(energies)
+    assert figures[("Q[3]", bt.SCAN_WHEN)] == {"rise_power": 28.0 + 10.0, "fall_power": 31.0 + 8.0}
+    assert figures[("Q[4]", bt.DATA_WHEN)] == {"rise_power": 27.0}
+    del energies[("CLK", "reference", "fall")]
+    with pytest.raises(CharacterisationError, match="has no fall reference"):
+        be.bit_figures(energies)
+    with pytest.raises(CharacterisationError, match="no rule for the window 'rise later'"):
+        be.bit_figures({("CLK", "reference", "rise"): 1.0, ("Q[0]", bt.SCAN_WHEN, "rise later"): 2.0})
+
+
 def test_whole_set_is_written_per_pin_with_refinement_records(bench):
     (groups, refinement), rounds = drive(be.bank_energy_plan(bench, clock_arcs()), smooth)
     assert rounds == 1  # no probe misses, and no slope changes to probe at quarter points
@@ -332,7 +354,8 @@ def test_whole_set_is_written_per_pin_with_refinement_records(bench):
     index_1, index_2 = be.clock_index(clock_arcs())
     for i in range(8):
         q = groups[f"Q[{i}]"]
-        assert [(group["related_pin"], group["when"]) for group in q] == [("CLK", "GATE&!SCE&!TE_B")]
+        assert [(group["related_pin"], group["when"]) for group in q] == [("CLK", "GATE&!SCE&!TE_B"),
+                                                                           ("CLK", "SCE&!TE_B")]
         assert all(group["index_1"] == index_1 and group["index_2"] == index_2 for group in q)
         assert all(len(group["rise_power"]) == 7 and len(group["fall_power"][6]) == 7 for group in q)
     for pin, records in refinement.items():
@@ -358,10 +381,10 @@ def test_a_table_that_bends_grows_alone(bench, figure, other):
     assert record["worst"][f"{figure}_power"]["size"] > record["worst"][f"{other}_power"]["size"]
 
 
-@pytest.mark.parametrize("bit, path", [(2, "GATE&!SCE&!TE_B"), (5, "GATE&!SCE&!TE_B")])
+@pytest.mark.parametrize("bit, path", [(2, "GATE&!SCE&!TE_B"), (5, "SCE&!TE_B")])
 def test_bit_that_never_meets_its_bound_is_marked_alone(bench, bit, path):
-    """A step in one bit's fall figure misses at every midpoint, so the index that every bit shares fills to 12
-    slews and that table alone is recorded as missed."""
+    """A step in one bit's fall figure on one path misses at every midpoint, so the index that both paths share
+    fills to 12 slews and that table alone is recorded as missed."""
     def drawn(trial, window):
         step = 20e-15 if window["read"] == (f"Q[{bit}]", path, "fall") and slew_of(trial) > 300e-12 else 0.0
         return smooth(trial, window) + step
@@ -423,8 +446,10 @@ def run_sample(bench, entry, drawn):
     plan = be.sample_plan(bench, entry)
     requests = next(plan)
     energy = [r for r in requests if r.bench == "bank_energy"]
-    assert [len(r.trials) for r in energy] == [1, 1, 1]
+    assert [len(r.trials) for r in energy] == [1, 1, 1, 1]
     assert len([w for w in energy[1].trials[0]["spans"] if w["read"]]) == 3  # reference, Q[0] rise and fall
+    # both references, eight ones and one zero, each with the CLK fall after it
+    assert len([w for w in energy[2].trials[0]["spans"] if w["read"]]) == 20
     answers = [leakage_answer(r) if r.bench == "bank_leakage" else
                [fake_values(t, lambda w, t=t: drawn(t, t["spans"][w]) if t["spans"][w]["read"] else 1e-15, 2e-9)
                 for t in r.trials] for r in requests]
@@ -450,9 +475,10 @@ def test_sample_trials_open_exactly_as_the_whole_trials(bench):
 
 def test_sample_that_agrees_is_written_at_its_point(bench, entry):
     groups, refinement = run_sample(bench, entry, lambda t, w: smooth(t, w, 1.004))
-    [q], [was] = groups["Q[0]"], entry["groups"]["Q[0]"]
-    assert q["fall_power"][3][3] != was["fall_power"][3][3] and q["rise_power"][2][3] == was["rise_power"][2][3]
-    assert refinement["Q[0]"][0]["sample_point"] == [3, 3]
+    for k in range(2):
+        q, was = groups["Q[0]"][k], entry["groups"]["Q[0]"][k]
+        assert q["fall_power"][3][3] != was["fall_power"][3][3] and q["rise_power"][2][3] == was["rise_power"][2][3]
+        assert refinement["Q[0]"][k]["sample_point"] == [3, 3]
     assert groups["Q[1]"] == entry["groups"]["Q[1]"]
     assert groups["D[0]"] != entry["groups"]["D[0]"] and groups["D[1]"] == entry["groups"]["D[1]"]
     assert refinement["CLK"][1]["sample_point"] == [3]
@@ -474,6 +500,14 @@ def test_sample_of_a_small_figure_is_held_to_the_absolute_floor(bench, entry, sh
             run_sample(bench, entry, drawn)
     else:
         run_sample(bench, entry, drawn)
+
+
+@pytest.mark.parametrize("path", [0, 1])
+def test_sample_of_q_groups_on_different_indexes_fails(bench, entry, path):
+    group = entry["groups"]["Q[0]"][path]
+    group["index_2"] = [*group["index_2"][:-1], group["index_2"][-1] * 1.1]
+    with pytest.raises(CharacterisationError, match="differ in index"):
+        next(be.sample_plan(bench, entry))
 
 
 def test_sample_without_its_committed_group_fails(bench, entry):
@@ -546,7 +580,7 @@ def measured(tmp_path_factory):
                **be.pin_figures({key: value for key, value in run.items() if key[0].startswith("D[")})}
     for (pin, when), pair in sorted(figures.items()):
         print(f"{pin} when {when}: " + ", ".join(f"{name} {value * 1e15:.2f} fJ" for name, value in pair.items()))
-    return figures, run
+    return {**figures, "scan windows": scan}, run
 
 
 def within(measured, expected):
@@ -573,9 +607,12 @@ def test_all_bit_write_equals_the_clock_event_and_the_one_bit_figures(measured):
 
 
 def test_scan_shift_equals_the_clocked_event_and_the_scan_figures(measured):
+    """The rising window alone, against the rising-window parts of the scan figures."""
     figures, run = measured
     clock = figures[("CLK", "GATE|SCE")]["rise_power"]
-    bits = sum(figures[(f"Q[{i}]", bt.SCAN_WHEN)]["fall_power" if bit else "rise_power"]
+    scan = figures["scan windows"]
+    reference = scan[("CLK", "reference", "rise")]
+    bits = sum(scan[(f"Q[{i}]", bt.SCAN_WHEN, "fall" if bit else "rise")] - reference
                for i, bit in enumerate(SCAN_WORD))
     assert report("scan shift", run[("shift", "scan", "rise")], clock + bits)
 
@@ -588,8 +625,6 @@ def test_gated_run_with_every_d_toggling_equals_its_parts(measured):
     assert report("gated run", total, 4 * (gated["rise_power"] + gated["fall_power"]) + 2 * data)
 
 
-@pytest.mark.xfail(strict=True, reason="signoff/pending row design:method:bank_energy_scan_fall: the next flop's "
-                                       "master takes each shifted bit at the CLK fall, which no group carries")
 def test_scan_shift_cycle_equals_the_clock_cycle_and_the_scan_figures(measured):
     figures, run = measured
     clock = figures[("CLK", "GATE|SCE")]

@@ -531,15 +531,15 @@ def test_every_power_group_goes_on_its_pin():
 
 def test_missed_power_group_is_left_out_alone_and_named():
     entries = made_up_entries()
-    entries[bank_energy.ENTRY] = made_up_power(missed={("Q[2]", "GATE&!SCE&!TE_B"), ("SCD", "!SCE")})
+    entries[bank_energy.ENTRY] = made_up_power(missed={("Q[2]", "SCE&!TE_B"), ("SCD", "!SCE")})
     model = flop_model(entries)
     missed = library.add_macro_power(model, entries[bank_energy.ENTRY], CORNER)
-    assert sorted(key for key, _ in missed) == ["design:missed:drubank_flop8/tt_027C_1v80/Q[2]/power/GATE&!SCE&!TE_B",
+    assert sorted(key for key, _ in missed) == ["design:missed:drubank_flop8/tt_027C_1v80/Q[2]/power/SCE&!TE_B",
                                                 "design:missed:drubank_flop8/tt_027C_1v80/SCD/power/!SCE"]
     assert "misses its bound by 1.30 times" in missed[0][1]
-    assert "internal_power" not in model["pins"]["Q[2]"]
+    assert [group["when"] for group in model["pins"]["Q[2]"]["internal_power"]] == ["GATE&!SCE&!TE_B"]
     assert [group["when"] for group in model["pins"]["SCD"]["internal_power"]] == ["!CLK&SCE", "CLK&SCE"]
-    assert len(model["pins"]["Q[3]"]["internal_power"]) == 1
+    assert len(model["pins"]["Q[3]"]["internal_power"]) == 2
 
 
 def test_power_view_keeps_its_outputs_their_data_bits_and_the_single_pins():

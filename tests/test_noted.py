@@ -593,7 +593,10 @@ def test_command_reports_the_pin_energy_in_femtojoules(tmp_path, power_library, 
     figures.update(((group["when"], name, "unseen"), (1 - u) * group[name][0] + u * group[name][1])
                    for group in groups["TE_B"] for name in energy.TABLES)
     moved = ("!GATE&!SCE", "rise_power", "grid")
-    figures[moved] = given["rise_power"][1] - share * energy.ABSOLUTE  # near 60 fJ, so the 3 fJ floor rules
+    # the bound is a share of the run's figure, or the floor where that is larger
+    written = given["rise_power"][1]
+    relative = written / (1 + share * energy.RELATIVE)
+    figures[moved] = relative if energy.RELATIVE * relative > energy.ABSOLUTE else written - share * energy.ABSOLUTE
     monkeypatch.setattr(Characteriser, "drive", lambda self, plan: run_plan(plan, energy_answer(figures)))
 
     command = ["check-noted", "--report", str(energy_report(tmp_path)), "--library", str(path),

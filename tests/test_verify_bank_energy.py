@@ -468,7 +468,8 @@ def test_command_reports_every_class_and_each_table_not_judged(tmp_path, macros_
     assert cli.main(["check-energy", "--macros", "--build", str(tmp_path), "--library", str(macros_library)]) == 0
     out, _ = capsys.readouterr()
     unjudged = 2 * (len(bank_energy.carried()) - len(chosen()))
-    assert f"8 tables, 16 unseen points, 0 grid entries, {unjudged} tables not judged" in out
+    judged = 2 * len(chosen())
+    assert f"{judged} tables, {2 * judged} unseen points, 0 grid entries, {unjudged} tables not judged" in out
     report = (tmp_path / "reports" / "bank_energy_unseen_committed.txt").read_text()
     for kind in (bank_energy.BANK_CLOCK, bank_energy.BANK_BIT, bank_energy.BANK_PIN):
         for name in energy.TABLES:
@@ -485,7 +486,8 @@ def test_command_reads_the_macros_library_under_the_build(tmp_path, macros_libra
     monkeypatch.setattr(energy, "rerun", shifted({}))
     assert cli.main(["check-energy", "--macros", "--build", str(tmp_path), "--tables", "drubank_flop8/Q[0]"]) == 0
     out, _ = capsys.readouterr()
-    assert f"2 tables, 4 unseen points" in out
+    paths = len(bt.Q_WHENS)
+    assert f"{2 * paths} tables, {4 * paths} unseen points" in out
     report = (tmp_path / "reports" / "bank_energy_unseen.txt").read_text()
     assert "not judged (not chosen): drubank_flop8 CLK when GATE|SCE" in report
 
