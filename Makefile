@@ -15,8 +15,9 @@ liberty:
 	$(PYTHON) -m drubank liberty --corner $(CORNER) --cells sdlclkp_1 dlclkp_4 --macros drubank_flop8 drubank_latch8
 
 # TEST STEPS
+# one file a worker, so each module's fixtures run once
 unit:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile
 
 sample:
 	rm -rf build/cache build/tables build/lib build/run build/netlist

@@ -528,8 +528,8 @@ the ``.ic`` start drew 2.6 fJ more than later ones.
    * - ``SCE``
      - ``!CLK&!GATE``, ``!CLK&GATE``, ``CLK&!GATE``, ``CLK&GATE``
      - as for ``D[i]``, with ``SCD`` low and ``D`` and the stored word at
-       ``00110011`` (bit 0 first), so that half the bits see their ``D``
-       differ from their scan input
+       ``8'b00110011`` (bits 0, 1, 4 and 5 high), so that half the bits
+       (0, 2, 4 and 6) see their ``D`` differ from their scan input
    * - ``TE_B``
      - ``!GATE&!SCE``, ``GATE|SCE``
      - as for ``D[i]``
@@ -631,16 +631,19 @@ read 51.2 fJ at 10 ps, and signoff's ``arcs`` check, which takes the data
 states its own way, measured 78.3 to 88.9 fJ. One pin trial each, outside the
 repository, gave 51.1 fJ with one bit's scan mux between differing inputs and
 98.6 fJ with all eight. The tables are therefore taken with half the bits
-differing, the mean over random data, and read 72.9 fJ there.
+differing, the mean count over random data, and read 72.9 fJ there. Since
+those three points do not lie on a line, the energy at the mean count is not
+shown to be the mean energy (row design:review5:V2).
 
 A signoff run of ``arcs`` on the sample view of this library, outside the
 repository, passed every energy item of the bank within its factor of 1.35:
 ``CLK`` when ``GATE|SCE`` 276.3 fJ against 277.3 fJ, ``SCD`` 25.57 against
-25.54 fJ and ``SCE`` 72.88 against 86.07 fJ. For ``Q[0]`` it read 54.65 fJ
-from the library and 330.2 fJ from ngspice, which is the ``CLK`` and
-``Q[0]`` groups together (330.95 fJ) within 0.3 percent, so its bench
-appears to count the clock event with the bit. It notes the ``TE_B`` power as not simulated, which ``drubank check-noted``
-runs instead.
+25.54 fJ and ``SCE`` 72.88 against 86.07 fJ. It passed ``Q[0]`` too, and its report
+gives 54.65 fJ for the library's ``Q[0]`` group and 330.2 fJ from ngspice.
+The ngspice figure is the ``CLK`` and ``Q[0]`` groups together (330.95 fJ)
+within 0.3 percent, so signoff appears to add the clock event to the bit
+before it compares. It notes the ``TE_B`` power as not simulated, which
+``drubank check-noted`` runs instead.
 
 Liberty view
 ------------

@@ -760,3 +760,76 @@ again.
        writer puts both on ``SCE``, and the own check confirms and searches
        each as a table of its own. Row design:review4:W5 stays until the
        tables are committed.
+
+Review of the bank energy choices
+---------------------------------
+
+Two choices of the ``drubank_flop8`` energy split were made in the work and
+not in the plan: the ``SCE`` pin tables are measured with half the scan
+multiplexers between differing inputs, and each scan-path ``Q[i]`` figure
+adds the ``CLK`` fall after its shift. One reviewer with no part in the
+change read the energy requirements and the two choices as built, without
+simulation, and reported seven findings (V1 to V7). The reviewer found both
+choices sound in where they place the charge. Each finding was checked
+against the code and this document.
+
+.. list-table:: Findings of the review of the bank energy choices
+   :header-rows: 1
+   :widths: 6 30 12 52
+
+   * - id
+     - finding
+     - status
+     - rule, and the test or run that covers it
+   * - V1
+     - The word ``00110011`` with ``SCD`` low gives three differing bits,
+       not four.
+     - holds, text fixed
+     - The bench sets bits 0, 1, 4 and 5 (``8'b00110011``), which differ
+       from their scan inputs at bits 0, 2, 4 and 6. doc/banks.rst had
+       called the word bit 0 first.
+       ``tests/test_bank_energy.py::test_sce_switches_half_the_scan_muxes_between_differing_inputs``
+       counts four along the chain for every ``SCE`` table.
+   * - V2
+     - The energy at the mean count of differing bits is not shown to be
+       the mean energy, and the points behind the choice were run outside
+       the repository.
+     - open
+     - Take the ``SCE`` tables as the binomial mean over runs with 0 to 8
+       differing bits, or hold a test that the energy is linear in that
+       count within the energy bound (row design:review5:V2).
+   * - V3
+     - A ``D[i]``, ``SCD`` or ``SCE`` edge with ``CLK`` high is taken by a
+       master at the next ``CLK`` fall, and no table holds that charge.
+     - open
+     - The pin tables in a clocked ``CLK`` high state read the next fall
+       less a reference fall, as the scan figures do (row
+       design:review5:V3).
+   * - V4
+     - The scan sum test must span the fall after the shift.
+     - holds
+     - ``tests/test_bank_energy.py::test_scan_shift_cycle_equals_the_clock_cycle_and_the_scan_figures``
+       spans the whole cycle (-0.7 percent). The reference fall is taken
+       in the same scan trial with the bank clocked through ``GATE``, and
+       a ``CLK`` rise with ``SCE`` high and no bit changing drew within
+       0.2 fJ of the reference rise at 53 ps.
+   * - V5
+     - doc/banks.rst says signoff passed every bank energy item and quotes
+       ``Q[0]`` at 54.65 fJ against 330.2 fJ.
+     - holds, text fixed
+     - signoff passed ``Q[0]``, and its ngspice figure equals the ``CLK``
+       and ``Q[0]`` groups together within 0.3 percent. The text now says
+       so.
+   * - V6
+     - The ``!TE_B`` in both ``Q[i]`` conditions drops every bit figure
+       when the outputs are held off, and the flops and the scan chain
+       still toggle.
+     - open
+     - Condition the ``Q[i]`` groups on the clock gate's state alone, or
+       split them by ``TE_B`` and measure the disabled half (row
+       design:review5:V6).
+   * - V7
+     - The sentence on the scan fall is cut off.
+     - holds
+     - The sentence is whole in doc/banks.rst. The reviewer's copy broke
+       it at a line end.

@@ -147,8 +147,8 @@ def stored_word(levels):
 
 
 # SCE switches the scan mux of every bit, which draws more where D[i] differs from the bit's scan input (Q[i-1],
-# SCD for bit 0). D and the stored word 00110011 (bit 0 first) with SCD low make exactly half of them differ,
-# the mean over random data.
+# SCD for bit 0). D and the stored word 8'b00110011 (bits 0, 1, 4 and 5 high) with SCD low make exactly half of
+# them differ (bits 0, 2, 4 and 6), the mean count over random data.
 HALF_DIFFERING = (("d0", 1), ("d1", 1), ("d4", 1), ("d5", 1))
 
 

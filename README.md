@@ -30,7 +30,7 @@ The sample views together carry every construct the writer produces today: the c
 
 ## What `make test` runs
 
-1. `unit`: the pytest suite under `tests/`. Some of its tests run ngspice with the kit models: the options test (one point of every bench against tolerances four times tighter), the functional test of all four banks and of a copy with two data pins crossed (`tests/test_function.py`), the comparison of the kept model cards with the full `.lib` section (`tests/test_models.py`), the delay cross-check, the small-signal capacitance cross-checks of a clock-gate pin and of a bank `Q` pin against the committed libraries, the energy cross-check against a kept waveform, one search of each of the four constrained edges of `sdlclkp_1` from two brackets, the setup and hold cross-check (two transients 2 ps either side of one committed setup and one hold value), the runt low pulse of `dlclkp_4` at 0.06 ns slew on the kit's cell file (156 ps must fail the still rule, 171 ps must pass), the committed low-pulse values of `dlclkp_4` against a search at 0.06 and 0.084 ns, and the own check's confirmation of one committed entry moved by 10 ps either way on the kit's cell file, an operating point of one `drubank_flop8` leakage state against its committed figure, and `drubank check-noted` on a report that notes `CLK` to `Q[6]` rise, against the committed table and a copy moved by 10 percent (six bank trials). OpenSTA times a two-bank scan chain (`sta/scan_chain.tcl`) with `SCE` held at 1 and with `TE_B` tied high. Icarus Verilog gives the expected values of the functional test.
+1. `unit`: the pytest suite under `tests/`, one test file a worker on two workers (pytest-xdist). Some of its tests run ngspice with the kit models: the options test (one point of every bench against tolerances four times tighter), the functional test of all four banks and of a copy with two data pins crossed (`tests/test_function.py`), the comparison of the kept model cards with the full `.lib` section (`tests/test_models.py`), the delay cross-check, the small-signal capacitance cross-checks of a clock-gate pin and of a bank `Q` pin against the committed libraries, the energy cross-check against a kept waveform, one search of each of the four constrained edges of `sdlclkp_1` from two brackets, the setup and hold cross-check (two transients 2 ps either side of one committed setup and one hold value), the runt low pulse of `dlclkp_4` at 0.06 ns slew on the kit's cell file (156 ps must fail the still rule, 171 ps must pass), the committed low-pulse values of `dlclkp_4` against a search at 0.06 and 0.084 ns, and the own check's confirmation of one committed entry moved by 10 ps either way on the kit's cell file, an operating point of one `drubank_flop8` leakage state against its committed figure, and `drubank check-noted` on a report that notes `CLK` to `Q[6]` rise, against the committed table and a copy moved by 10 percent (six bank trials). OpenSTA times a two-bank scan chain (`sta/scan_chain.tcl`) with `SCE` held at 1 and with `TE_B` tied high. Icarus Verilog gives the expected values of the functional test.
 2. `sample`: the CI sample, characterised afresh into `build/` with two workers. It is both clock gates at `tt_027C_1v80`, all arcs with every setup, hold and pulse-width table, every pin capacitance of both banks, the six leakage states of `drubank_flop8`, its `CLK` arcs to all nine outputs at one grid point (`--sample-macros`), which must agree with the committed tables there within 0.5 percent or 0.5 ps, the middle entry of its `CLK` pulse-width table and of its `D` setup and hold tables, confirmed in every sense or lane, which may move 1 ps at most, and one point of its energy tables (`CLK` clocked and gated, `Q[0]` on both paths and `D[0]` enabled), which must agree with the committed tables within 0.5 percent or 0.06 fJ. A constraint entry whose value is committed in `lib/tt_027C_1v80/*.json` is confirmed on the characterisation decks (it passes at that lattice point and fails one step on the unsafe side, in every search it merges) and searched only when it does not confirm; new points are searched from their default bracket. `drubank characterise` then writes both libraries with the current writer, `drubank_cells_tt_027C_1v80.lib` and `drubank_macros_tt_027C_1v80.lib`, taking committed values for any part the sample did not make: every point of the `drubank_flop8` tables but the one it measured.
 3. `check`: `drubank check-constraints`, the own constraint check, on `build/lib/tt_027C_1v80/drubank_cells_tt_027C_1v80.lib` and on the committed `lib/tt_027C_1v80/drubank_cells_tt_027C_1v80.lib`, on decks that include the kit's own cell file. Every written entry of every setup, hold and pulse-width table of both clock gates must pass 2 ps on its safe side and fail 3 ps on its unsafe side (in every search an entry merges, at least one failing), and each table is searched again at the unseen points of `decks/header.sp` from the library's interpolated value plus and minus 8 ps, where an arc class may miss by 5 ps at most. A table that `signoff/pending` lists as left out must be absent and is not judged. The step writes `build/reports/constraints_unseen.txt` and `constraints_unseen_committed.txt`.
    The same step runs `drubank check-energy --entries all` on both cells libraries. It reads every `internal_power` group of both clock gates from the written Liberty in the library's own units, and runs each event again on decks that include the kit's own cell file, at the options test's scale 4 with the charge of the 1 F integrator. Every grid entry and two unseen points per table (`energy_unseen` of `decks/header.sp`) must lie within 5 percent or 3 fJ, the larger, and the worst figure per arc class is printed. It writes `build/reports/energy_unseen.txt` and `energy_unseen_committed.txt`. In a working-tree run on the committed library with two ngspice processes, 476 entries and 76 unseen points took 294 trials and 29 s.
