@@ -631,9 +631,12 @@ read 51.2 fJ at 10 ps, and signoff's ``arcs`` check, which takes the data
 states its own way, measured 78.3 to 88.9 fJ. One pin trial each, outside the
 repository, gave 51.1 fJ with one bit's scan mux between differing inputs and
 98.6 fJ with all eight. The tables are therefore taken with half the bits
-differing, the mean count over random data, and read 72.9 fJ there. Since
-those three points do not lie on a line, the energy at the mean count is not
-shown to be the mean energy (row design:review5:V2).
+differing, the mean count over random data, and read 72.9 fJ there.
+``reports/sce_word_study.py`` measures one word for each count of 0 to 8
+differing bits at 53 ps in all four ``SCE`` states. The energy rises by
+about 6 fJ (``CLK&GATE``) and 21 fJ (the other three states) for each
+differing bit, and the written word is within 0.25 fJ of the binomial mean
+over random data in every state.
 
 A signoff run of ``arcs`` on the sample view of this library, outside the
 repository, passed every energy item of the bank within its factor of 1.35:

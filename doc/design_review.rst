@@ -794,10 +794,13 @@ against the code and this document.
      - The energy at the mean count of differing bits is not shown to be
        the mean energy, and the points behind the choice were run outside
        the repository.
-     - open
-     - Take the ``SCE`` tables as the binomial mean over runs with 0 to 8
-       differing bits, or hold a test that the energy is linear in that
-       count within the energy bound (row design:review5:V2).
+     - holds at 53 ps
+     - ``reports/sce_word_study.py`` measures the ``SCE`` energy at 53 ps
+       in all four states of its tables, with one word for each count of 0
+       to 8 differing bits. The written word's figure is within 0.25 fJ
+       (0.37 percent) of the binomial mean in every state, against the
+       3 fJ bound. Other slews, and other words of the same count, were
+       not run.
    * - V3
      - A ``D[i]``, ``SCD`` or ``SCE`` edge with ``CLK`` high is taken by a
        master at the next ``CLK`` fall, and no table holds that charge.

@@ -115,5 +115,5 @@ On 2 cores six corners do not fit 60 minutes, mostly because `logic` (768 s) and
 | `signoff/` | `sample.toml` (CI), `drubank.toml` (release), the locked limits and `pending` |
 | `sta/` | OpenSTA scripts: `scan_chain.tcl` |
 | `tests/` | pytest tests, `cases/` (inputs we wrote), `fixtures/` (files from elsewhere), `faults/` |
-| `reports/` | `runs.csv`, a row per characterisation run that made a committed library, `signoff_release.txt` (the last release run), the options, capacitance and doubled-length studies with their generators, and the own constraint check's report on the committed library |
+| `reports/` | `runs.csv`, a row per characterisation run that made a committed library, `signoff_release.txt` (the last release run), the options, capacitance, doubled-length and `SCE` word studies with their generators, and the own constraint check's report on the committed library |
 | `doc/` | engineering notes and `design_review.rst` |
