@@ -414,9 +414,57 @@ setup and less hold, and the window (setup plus hold) stays between 9 and
 and found every table within 0.6 ps of a new search at both unseen points, in
 136 s with two workers beside other runs (63 trials). A signoff run of
 ``arcs`` on the sample view, outside the repository, passed every bit's setup
-and hold at one point each. The ``SCD``, ``SCE`` and ``GATE`` groups are
-searched by the same module but not written yet (``signoff/pending``). One
-trial costs 2 to 3.6 s on one core at the header's options.
+and hold at one point each. One trial costs 2 to 3.6 s on one core at the
+header's options.
+
+The ``GATE`` setup and hold groups (``when : "!SCE"``) are written from run
+``8c8e214470a1`` (reports/runs.csv). Setup grew to 8 ``CLK`` slews by 10
+``GATE`` slews and hold to 9 by 9, in 4587 and 4574 trials, until no
+midpoint or quarter probe missed by more than 2.5 ps. A rising ``GATE``
+enables the bank and every ``Q[i]`` must take its ``D[i]``, and a falling
+``GATE`` gates it and every ``Q[i]`` must stay still over the whole window.
+
+.. list-table:: ``GATE`` against ``CLK`` rise, ``when : "!SCE"``, in ps
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - table
+     - 10, 10 ps
+     - 10, 1500 ps
+     - 1500, 10 ps
+     - 1500, 1500 ps
+   * - ``setup_rising`` ``rise_constraint``
+     - 46
+     - 172
+     - 102
+     - 200
+   * - ``setup_rising`` ``fall_constraint``
+     - 121
+     - 548
+     - 78
+     - 513
+   * - ``hold_rising`` ``rise_constraint``
+     - -35
+     - -149
+     - -83
+     - -170
+   * - ``hold_rising`` ``fall_constraint``
+     - -113
+     - -528
+     - -76
+     - -509
+
+Unlike ``D``, ``GATE`` needs positive setup at every point, because it must
+pass the clock gate's latch before ``CLK`` rises, and its hold is negative
+everywhere. On the committed library ``drubank check-bank-constraints``
+confirmed one written entry of each table and found every table within
+1.28 ps of a new search at both unseen points, in 100 s with two workers
+beside other runs. A signoff run of ``arcs`` on the sample view, outside the
+repository, passed all four ``GATE`` items (132 of 132 items in 389 s on two
+cores beside other runs), the falling setup among them: the table gives
+389 ps at 155 ps ``CLK`` and 900 ps ``GATE`` slew, the bank worked at
+408.5 ps and was disturbed at 272.3 ps. The ``SCD`` and ``SCE`` groups are searched by the same
+module but not written yet (``signoff/pending``).
 
 Pulse width of drubank_flop8
 ----------------------------
