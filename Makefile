@@ -30,8 +30,8 @@ check:
 	$(PYTHON) -m drubank check-energy --corner tt_027C_1v80 --entries all --jobs $(JOBS) --library lib/tt_027C_1v80/drubank_cells_tt_027C_1v80.lib
 	$(PYTHON) -m drubank check-energy --corner tt_027C_1v80 --jobs $(JOBS) --macros
 	$(PYTHON) -m drubank check-energy --corner tt_027C_1v80 --jobs $(JOBS) --macros --library lib/tt_027C_1v80/drubank_macros_tt_027C_1v80.lib
-	$(PYTHON) -m drubank check-bank-constraints --corner tt_027C_1v80 --jobs $(JOBS) --tables drubank_flop8/CLK/min_pulse_width drubank_flop8/D/setup_rising drubank_flop8/D/hold_rising drubank_flop8/GATE/setup_rising drubank_flop8/GATE/hold_rising
-	$(PYTHON) -m drubank check-bank-constraints --corner tt_027C_1v80 --jobs $(JOBS) --tables drubank_flop8/CLK/min_pulse_width drubank_flop8/D/setup_rising drubank_flop8/D/hold_rising drubank_flop8/GATE/setup_rising drubank_flop8/GATE/hold_rising --library lib/tt_027C_1v80/drubank_macros_tt_027C_1v80.lib
+	$(PYTHON) -m drubank check-bank-constraints --corner tt_027C_1v80 --jobs $(JOBS) --tables drubank_flop8/CLK/min_pulse_width drubank_flop8/D/setup_rising drubank_flop8/D/hold_rising drubank_flop8/SCD/setup_rising drubank_flop8/SCD/hold_rising drubank_flop8/GATE/setup_rising drubank_flop8/GATE/hold_rising
+	$(PYTHON) -m drubank check-bank-constraints --corner tt_027C_1v80 --jobs $(JOBS) --tables drubank_flop8/CLK/min_pulse_width drubank_flop8/D/setup_rising drubank_flop8/D/hold_rising drubank_flop8/SCD/setup_rising drubank_flop8/SCD/hold_rising drubank_flop8/GATE/setup_rising drubank_flop8/GATE/hold_rising --library lib/tt_027C_1v80/drubank_macros_tt_027C_1v80.lib
 
 signoff:
 	signoff run signoff/sample.toml

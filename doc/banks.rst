@@ -463,8 +463,55 @@ beside other runs. A signoff run of ``arcs`` on the sample view, outside the
 repository, passed all four ``GATE`` items (132 of 132 items in 389 s on two
 cores beside other runs), the falling setup among them: the table gives
 389 ps at 155 ps ``CLK`` and 900 ps ``GATE`` slew, the bank worked at
-408.5 ps and was disturbed at 272.3 ps. The ``SCD`` and ``SCE`` groups are searched by the same
-module but not written yet (``signoff/pending``).
+408.5 ps and was disturbed at 272.3 ps.
+
+The ``SCD`` setup and hold groups (``when : "SCE"``) are written from run
+``3f305fe853f8`` (reports/runs.csv), searched with ``GATE`` low, where only
+bit 0 takes ``SCD``. Both grew to 8 by 8 points (155, 475 and 1100 ps added
+on both axes), in 4357 and 4413 trials.
+
+.. list-table:: ``SCD`` against ``CLK`` rise, ``when : "SCE"``, in ps
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - table
+     - 10, 10 ps
+     - 10, 1500 ps
+     - 1500, 10 ps
+     - 1500, 1500 ps
+   * - ``setup_rising`` ``rise_constraint``
+     - -109
+     - 75
+     - -218
+     - -35
+   * - ``setup_rising`` ``fall_constraint``
+     - -17
+     - 413
+     - -127
+     - 303
+   * - ``hold_rising`` ``rise_constraint``
+     - 124
+     - -30
+     - 232
+     - 77
+   * - ``hold_rising`` ``fall_constraint``
+     - 60
+     - -335
+     - 167
+     - -230
+
+At the four corners ``SCD`` needs 22 to 58 ps more setup than ``D`` and 17
+to 45 ps less hold, so its window is about as wide. On the committed library
+``drubank check-bank-constraints`` confirmed one written entry of each table
+and found every table within 0.49 ps of a new search at both unseen points,
+in 100 s with two workers. A signoff run of ``arcs`` on the sample view,
+outside the repository, passed all four ``SCD`` items (136 of 136 items),
+the rising hold among them: the table gives 153 ps at 700 ps ``CLK`` and
+250 ps ``SCD`` slew, the bank worked at 166.4 ps and was disturbed at
+94.7 ps. The scan chain test (``tests/test_scan_chain.py``)
+now times the ``SO`` to ``SCD`` hold path of two banks on these tables, where
+it had used test values of its own. The ``SCE`` groups are searched by the
+same module but not written yet (``signoff/pending``).
 
 Pulse width of drubank_flop8
 ----------------------------

@@ -188,7 +188,7 @@ yet stands in the pending list with the rule that the part must follow.
      - rule, and the test or run that covers it
    * - S1
      - Flop hold measured with ``Q`` already equal to the captured data
-     - built for ``drubank_flop8``, written for ``D[7:0]``
+     - built for ``drubank_flop8``, written for ``D[7:0]`` and ``SCD``
      - Every bank constraint trial starts each register through ``.ic``
        opposite to the value its edge must capture, and a switched output
        passes only when it reaches 90 percent of its new rail, crosses
@@ -197,9 +197,9 @@ yet stands in the pending list with the rule that the part must follow.
        every group, kind and edge that the captured value differs from the
        starting word on every register that must move, and the rule just
        past each limit. The ``D[7:0]`` setup and hold tables are written
-       from run ``86cee67aea62`` and held by ``drubank
-       check-bank-constraints`` in CI, and the ``SCD`` tables are not
-       written yet (row design:arc:drubank_flop8/setup_hold).
+       from run ``86cee67aea62`` and the ``SCD`` tables from run
+       ``3f305fe853f8``, and ``drubank check-bank-constraints`` holds both
+       in CI.
    * - S2
      - ``SCE`` of ``drubank_flop8`` has a clock-gate and a flop constraint
      - built, not written

@@ -235,9 +235,10 @@ def macro_entry(macro, capacitances, leakage=None):
 # measured groups of each macro, each an entry of its own
 MEASURED_GROUPS = {"drubank_flop8": ("drubank_flop8.CLK.rising_edge", *bank_constraint.entries(),
                                      bank_pulse_width.ENTRY, bank_energy.ENTRY)}
-# groups the libraries carry; the SCD and SCE setup and hold groups join once their full run is committed
+# groups the libraries carry; the SCE setup and hold groups join once their full run is committed
 MACRO_GROUPS = {"drubank_flop8": ("drubank_flop8.CLK.rising_edge", "drubank_flop8.D.setup_rising",
-                                  "drubank_flop8.D.hold_rising", "drubank_flop8.GATE.setup_rising",
+                                  "drubank_flop8.D.hold_rising", "drubank_flop8.SCD.setup_rising",
+                                  "drubank_flop8.SCD.hold_rising", "drubank_flop8.GATE.setup_rising",
                                   "drubank_flop8.GATE.hold_rising", bank_pulse_width.ENTRY, bank_energy.ENTRY)}
 
 

@@ -47,8 +47,8 @@ def test_macro_groups_picks_the_named_entry():
         "drubank_flop8.SCE.setup_rising.GATE1"]
     assert cli.macro_groups(["drubank_flop8", "drubank_latch8"]) == [
         "drubank_flop8.CLK.rising_edge", "drubank_flop8.D.setup_rising", "drubank_flop8.D.hold_rising",
-        "drubank_flop8.GATE.setup_rising", "drubank_flop8.GATE.hold_rising", "drubank_flop8.CLK.min_pulse_width",
-        "drubank_flop8.internal_power"]
+        "drubank_flop8.SCD.setup_rising", "drubank_flop8.SCD.hold_rising", "drubank_flop8.GATE.setup_rising",
+        "drubank_flop8.GATE.hold_rising", "drubank_flop8.CLK.min_pulse_width", "drubank_flop8.internal_power"]
     named = [name.replace(".", "/") for name in library.macro_groups("drubank_flop8", measured=True)]
     every = cli.macro_groups(["drubank_flop8"], named)
     assert len(every) == 13 and every[0] == "drubank_flop8.CLK.rising_edge"

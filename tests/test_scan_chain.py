@@ -1,4 +1,3 @@
-import json
 import math
 import re
 import shutil
@@ -35,10 +34,6 @@ class ReportError(ValueError):
 
 # TEST LIBRARY
 
-def scd_groups():
-    return json.loads((CASES / "scd_constraints.json").read_text())["groups"]
-
-
 def write_test_library(path, committed=library.COMMITTED):
     values = library.values_path(committed, "macros", CORNER)
     if not values.is_file():
@@ -57,14 +52,7 @@ def write_test_library(path, committed=library.COMMITTED):
     [model] = models
     for pin in model["pins"].values():
         pin.pop("internal_power", None)
-
-    # The bank has no SCD tables of its own yet, so the test adds values of its own to have a hold check to time.
-    scd = model["pins"]["SCD"]
-    if "timing" in scd:
-        raise LibraryError(f"{MACRO} now carries SCD constraint tables, which this test must use instead of its own")
-    scd["timing"] = scd_groups()
-    comment = (f"Test library of the scan chain test: {MACRO} from the committed values of {CORNER.name} "
-               f"with SCD setup and hold values written for the test, not characterised")
+    comment = f"Test library of the scan chain test: {MACRO} timing from the committed values of {CORNER.name}"
     return write_library(path, LIBRARY_NAME, kit_header(CORNER), models, comment)
 
 
@@ -190,14 +178,13 @@ def scan_report(folder, liberty):
 
 # SO TO SCD HOLD PATH
 
-def test_library_carries_the_committed_arcs_and_the_test_values(liberty):
+def test_library_carries_the_committed_arcs_and_scd_tables(liberty):
     text = liberty.read_text()
     assert text.count(SO_WHEN) == 1 and text.count(SO_SDF_COND) == 1
     assert text.count('when : "(GATE|SCE)&!TE_B";') == 8
     scd = text[text.index('pin ("SCD")'):text.index('pin ("SCE")')]
     assert scd.count("timing_type : hold_rising;") == 1 and scd.count("timing_type : setup_rising;") == 1
     assert scd.count('when : "SCE";') == 2 and scd.count("sdf_cond : \"SCE == 1'b1\";") == 2
-    assert "not characterised" in text
 
 
 @pytest.mark.parametrize("mode", ["scan", "disabled"])

@@ -2,7 +2,7 @@
 
 Drubank characterises clock-gated 8-bit register banks built from sky130_fd_sc_hd cells and writes Liberty that OpenSTA and Yosys read. Every number in the written models comes from our own batch ngspice runs on the kit's transistor netlists with the kit's combined device models. Deck templates under `decks/` are rendered per evaluation point, each ngspice process carries many trials through `alter` and `tran`, and the measures are post-processed in a separate step, after the method of TCLSPICE integration into ngspice, with Distributed parametric simulation with ngspice (section Parametric analysis and netlist assembly).
 
-The built part covers the two clock-gate cells, `sky130_fd_sc_hd__sdlclkp_1` and `sky130_fd_sc_hd__dlclkp_4`, characterised at `tt_027C_1v80` with their setup, hold and minimum pulse width found by bisection on a 1 ps lattice (doc/characterisation.rst), and the two banks, `drubank_flop8` and `drubank_latch8`, with their ungated twins. The banks are assembled from the kit's cell netlists, their function is tested in ngspice against Verilog models, and their Liberty view holds pins, buses, functions, state and measured pin capacitances, and for `drubank_flop8` also the `CLK` to `Q[i]` and `CLK` to `SO` delay and slew tables, six leakage states, the `CLK` high-pulse width, the `D[i]` and `GATE` setup and hold tables and the internal power of every pin, measured from the whole macro (doc/banks.rst). The low-pulse tables of both clock gates miss their refinement bound at 12 points and are left out of the library, each listed in `signoff/pending` with its error. Everything else of the design not built yet is listed there too.
+The built part covers the two clock-gate cells, `sky130_fd_sc_hd__sdlclkp_1` and `sky130_fd_sc_hd__dlclkp_4`, characterised at `tt_027C_1v80` with their setup, hold and minimum pulse width found by bisection on a 1 ps lattice (doc/characterisation.rst), and the two banks, `drubank_flop8` and `drubank_latch8`, with their ungated twins. The banks are assembled from the kit's cell netlists, their function is tested in ngspice against Verilog models, and their Liberty view holds pins, buses, functions, state and measured pin capacitances, and for `drubank_flop8` also the `CLK` to `Q[i]` and `CLK` to `SO` delay and slew tables, six leakage states, the `CLK` high-pulse width, the `D[i]`, `SCD` and `GATE` setup and hold tables and the internal power of every pin, measured from the whole macro (doc/banks.rst). The low-pulse tables of both clock gates miss their refinement bound at 12 points and are left out of the library, each listed in `signoff/pending` with its error. Everything else of the design not built yet is listed there too.
 
 ## Set-up on a fresh machine
 
@@ -30,12 +30,12 @@ The sample views together carry every construct the writer produces today: the c
 
 ## What `make test` runs
 
-1. `unit`: the pytest suite under `tests/`, one test file a worker on two workers (pytest-xdist). Some of its tests run ngspice with the kit models: the options test (one point of every bench against tolerances four times tighter), the functional test of all four banks and of a copy with two data pins crossed (`tests/test_function.py`), the comparison of the kept model cards with the full `.lib` section (`tests/test_models.py`), the delay cross-check, the small-signal capacitance cross-checks of a clock-gate pin and of a bank `Q` pin against the committed libraries, the energy cross-check against a kept waveform, one search of each of the four constrained edges of `sdlclkp_1` from two brackets, the setup and hold cross-check (two transients 2 ps either side of one committed setup and one hold value), the runt low pulse of `dlclkp_4` at 0.06 ns slew on the kit's cell file (156 ps must fail the still rule, 171 ps must pass), the committed low-pulse values of `dlclkp_4` against a search at 0.06 and 0.084 ns, and the own check's confirmation of one committed entry moved by 10 ps either way on the kit's cell file, an operating point of one `drubank_flop8` leakage state against its committed figure, and `drubank check-noted` on a report that notes `CLK` to `Q[6]` rise, against the committed table and a copy moved by 10 percent (six bank trials). OpenSTA times a two-bank scan chain (`sta/scan_chain.tcl`) with `SCE` held at 1 and with `TE_B` tied high. Icarus Verilog gives the expected values of the functional test.
-2. `sample`: the CI sample, characterised afresh into `build/` with two workers. It is both clock gates at `tt_027C_1v80`, all arcs with every setup, hold and pulse-width table, every pin capacitance of both banks, the six leakage states of `drubank_flop8`, its `CLK` arcs to all nine outputs at one grid point (`--sample-macros`), which must agree with the committed tables there within 0.5 percent or 0.5 ps, the middle entry of its `CLK` pulse-width table and of its `D` and `GATE` setup and hold tables, confirmed in every sense or lane, which may move 1 ps at most, and one point of its energy tables (`CLK` clocked and gated, `Q[0]` on both paths and `D[0]` enabled), which must agree with the committed tables within 0.5 percent or 0.06 fJ. A constraint entry whose value is committed in `lib/tt_027C_1v80/*.json` is confirmed on the characterisation decks (it passes at that lattice point and fails one step on the unsafe side, in every search it merges) and searched only when it does not confirm; new points are searched from their default bracket. `drubank characterise` then writes both libraries with the current writer, `drubank_cells_tt_027C_1v80.lib` and `drubank_macros_tt_027C_1v80.lib`, taking committed values for any part the sample did not make: every point of the `drubank_flop8` tables but the one it measured.
+1. `unit`: the pytest suite under `tests/`, one test file a worker on two workers (pytest-xdist). Some of its tests run ngspice with the kit models: the options test (one point of every bench against tolerances four times tighter), the functional test of all four banks and of a copy with two data pins crossed (`tests/test_function.py`), the comparison of the kept model cards with the full `.lib` section (`tests/test_models.py`), the delay cross-check, the small-signal capacitance cross-checks of a clock-gate pin and of a bank `Q` pin against the committed libraries, the energy cross-check against a kept waveform, one search of each of the four constrained edges of `sdlclkp_1` from two brackets, the setup and hold cross-check (two transients 2 ps either side of one committed setup and one hold value), the runt low pulse of `dlclkp_4` at 0.06 ns slew on the kit's cell file (156 ps must fail the still rule, 171 ps must pass), the committed low-pulse values of `dlclkp_4` against a search at 0.06 and 0.084 ns, and the own check's confirmation of one committed entry moved by 10 ps either way on the kit's cell file, an operating point of one `drubank_flop8` leakage state against its committed figure, and `drubank check-noted` on a report that notes `CLK` to `Q[6]` rise, against the committed table and a copy moved by 10 percent (six bank trials). OpenSTA times a two-bank scan chain (`sta/scan_chain.tcl`) on the committed `SCD` hold table with `SCE` held at 1 and with `TE_B` tied high. Icarus Verilog gives the expected values of the functional test.
+2. `sample`: the CI sample, characterised afresh into `build/` with two workers. It is both clock gates at `tt_027C_1v80`, all arcs with every setup, hold and pulse-width table, every pin capacitance of both banks, the six leakage states of `drubank_flop8`, its `CLK` arcs to all nine outputs at one grid point (`--sample-macros`), which must agree with the committed tables there within 0.5 percent or 0.5 ps, the middle entry of its `CLK` pulse-width table and of its `D`, `SCD` and `GATE` setup and hold tables, confirmed in every sense or lane, which may move 1 ps at most, and one point of its energy tables (`CLK` clocked and gated, `Q[0]` on both paths and `D[0]` enabled), which must agree with the committed tables within 0.5 percent or 0.06 fJ. A constraint entry whose value is committed in `lib/tt_027C_1v80/*.json` is confirmed on the characterisation decks (it passes at that lattice point and fails one step on the unsafe side, in every search it merges) and searched only when it does not confirm; new points are searched from their default bracket. `drubank characterise` then writes both libraries with the current writer, `drubank_cells_tt_027C_1v80.lib` and `drubank_macros_tt_027C_1v80.lib`, taking committed values for any part the sample did not make: every point of the `drubank_flop8` tables but the one it measured.
 3. `check`: `drubank check-constraints`, the own constraint check, on `build/lib/tt_027C_1v80/drubank_cells_tt_027C_1v80.lib` and on the committed `lib/tt_027C_1v80/drubank_cells_tt_027C_1v80.lib`, on decks that include the kit's own cell file. Every written entry of every setup, hold and pulse-width table of both clock gates must pass 2 ps on its safe side and fail 3 ps on its unsafe side (in every search an entry merges, at least one failing), and each table is searched again at the unseen points of `decks/header.sp` from the library's interpolated value plus and minus 8 ps, where an arc class may miss by 5 ps at most. A table that `signoff/pending` lists as left out must be absent and is not judged. The step writes `build/reports/constraints_unseen.txt` and `constraints_unseen_committed.txt`.
    The same step runs `drubank check-energy --entries all` on both cells libraries. It reads every `internal_power` group of both clock gates from the written Liberty in the library's own units, and runs each event again on decks that include the kit's own cell file, at the options test's scale 4 with the charge of the 1 F integrator. Every grid entry and two unseen points per table (`energy_unseen` of `decks/header.sp`) must lie within 5 percent or 3 fJ, the larger, and the worst figure per arc class is printed. It writes `build/reports/energy_unseen.txt` and `energy_unseen_committed.txt`. In a working-tree run on the committed library with two ngspice processes, 476 entries and 76 unseen points took 294 trials and 29 s.
    It then runs `drubank check-energy --macros` on the built and the committed macros library. It reruns one table of each bank energy class (`CLK` in both `when` states, `Q[0]` on both paths and `D[0]` enabled) at the two unseen points of `energy_unseen` on decks of the bank subcircuit with the kit's own cell file at scale 4, within 5 percent or 3 fJ, and names the other 58 groups of the bank as carried and not judged (row design:mutation:energy_entries). On the committed library it took 287 s with two workers beside other runs (10 tables at 20 unseen points, worst 0.15 fJ on the `CLK` fall at 1230 ps), and the second library reuses the trials of the first, since both carry the same indexes.
-   It also runs `drubank check-bank-constraints` on the `drubank_flop8` `CLK` pulse-width group and the `D` and `GATE` setup and hold groups of the built and the committed macros library, on decks of the bank subcircuit with the kit's own cell file: the first written entry of each table is confirmed in every sense or lane (2 ps safe, 3 ps unsafe) and each table is searched again at its unseen points (37 and 1230 ps for the pulse width, 37 and 170 ps and 1230 and 1370 ps for setup and hold) within 5 ps. The low-pulse table is left out and listed in `signoff/pending`, and the `SCD` and `SCE` groups join once their full run is committed. On the committed library it took 136 s with two workers beside other runs for the pulse width and `D` (63 trials, worst 0.6 ps on `D` and 1.25 ps on the pulse width), and 100 s for `GATE` (worst 1.28 ps).
+   It also runs `drubank check-bank-constraints` on the `drubank_flop8` `CLK` pulse-width group and the `D`, `SCD` and `GATE` setup and hold groups of the built and the committed macros library, on decks of the bank subcircuit with the kit's own cell file: the first written entry of each table is confirmed in every sense or lane (2 ps safe, 3 ps unsafe) and each table is searched again at its unseen points (37 and 1230 ps for the pulse width, 37 and 170 ps and 1230 and 1370 ps for setup and hold) within 5 ps. The low-pulse table is left out and listed in `signoff/pending`, and the `SCE` groups join once their full run is committed. On the committed library it took 136 s with two workers beside other runs for the pulse width and `D` (63 trials, worst 0.6 ps on `D` and 1.25 ps on the pulse width), and 100 s each for `GATE` (worst 1.28 ps) and `SCD` (worst 0.49 ps).
 4. `signoff`: `signoff run signoff/sample.toml`, whole, on the sample library just written. Its `logic` check walks both banks from their assembled netlists and Verilog models, and it plants the faults listed there (`gclk_sense_inverted`, `gate_setup_swapped`, `doubled_length` and `energy_x1000`; the middle two are caught by the own constraint check and the last by the own energy check).
 5. `noted`: `drubank check-noted` on the sample run's `report.json`. In the CI run of 6539ee7 signoff noted the high-pulse widths of both clock gates and the `drubank_flop8` leakage, and the release run also notes `CLK` to `Q[6]` rise. With the bank energy written it also notes the `TE_B` internal power of `drubank_flop8`, which is run again at a grid and an unseen slew in both its `when` states within 5 percent or 3 fJ. A pulse width is searched again at a grid slew and at the unseen 37 ps. The leakage state and a grid point of a bank arc rerun the characterisation deck of that point, which the sample has just run, so they compare the writer's copy of the same figure, and only the unseen point of a bank arc (200 ps, 30 fF) is a new run.
 6. `readers`: `signoff run signoff/drubank.toml --only lock,liberty,reference,rebuilt` on the full libraries just built.
