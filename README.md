@@ -45,20 +45,20 @@ The other own checks of the Verification section are not built yet and stand in 
 
 ## Step timings on 2 cores
 
-The figures come from one run of `.ci/run` on a fresh clone of commit 6539ee7 with an empty HOME, pinned to two cores with `taskset -c 0,1` on this project's 8-core machine, while single test runs went on on the other cores. The sample holds every constraint group of both clock gates, the `SCE` groups of `sdlclkp_1` included. Each committed entry is confirmed with two trials (and the far reference of a pulse rule) in place of a search of about six, and the pulse-width trials run at the options study's scale 4 (11417 trials in 49 processes, model load 0.3 percent of 1287 s of ngspice time).
+The first column comes from `.ci/run` on a fresh clone of commit cf4a7a7 with an empty HOME, pinned to two cores with `taskset -c 0,1` on this project's 8-core machine, with the other cores idle. That commit carries the `drubank_flop8` `D`, `SCD` and `GATE` setup and hold groups and the bank's whole internal power, and the unit tests run one file a worker on both cores. Its sample confirmed 13 bank constraint entries in every lane, its `check` searched 26 unseen points of the bank constraint tables on each library (worst 1.28 ps, `GATE` setup), and its signoff `arcs` check judged 136 items.
 
-The second column comes from `.ci/run` on a fresh clone of commit 2ca86f8 with an empty HOME, pinned to two cores with `taskset -c 0,1` while a bank energy run used the other six. That commit carries the `drubank_flop8` `D` setup and hold groups and the bank's internal power without the scan-path `Q[i]` groups, which the commit after it adds with one more sample trial and one more table in `check-energy --macros` (about 200 s of CPU at scale 4 on the committed library, 287 s wall with two workers beside other runs), so that commit's run should take about five minutes more. Its signoff `arcs` check judged 128 items against 90 before, the bank's setup and hold bits and pin energies among them.
+The second column comes from `.ci/run` on a fresh clone of commit 2ca86f8 with an empty HOME, pinned the same way while a bank energy run used the other six cores, with the unit tests on one worker. The difference between the columns is mostly that load and the second unit worker.
 
-| step | 6539ee7, two cores | 2ca86f8, two cores | budget |
+| step | cf4a7a7, two cores | 2ca86f8, two cores | budget |
 | --- | --- | --- | --- |
-| install (venv and pip), the rest of the whole run | 14 s | 16 s | 12 min with the unit tests |
-| `unit` | 286 s (957 passed, 2 expected failures) | 649 s (1499 passed, 3 expected failures) | |
-| `sample` | 703 s | 791 s | 15 min |
-| `check` | 118 s (constraint check) | 405 s (constraint checks of cells and bank, energy checks of cells and bank) | 11 min |
-| `signoff`, the sample configuration whole with its faults | 576 s (`logic` 128 s, `arcs` 267 s, three faults 307 s) | 948 s (`logic` 178 s, `arcs` 528 s, four faults 419 s) | 17 min |
-| `noted` | 3 s | 22 s | |
-| `readers` | 4 s | 6 s | |
-| whole `.ci/run` | 1704 s | 2837 s | 57 min |
+| install (venv and pip), the rest of the whole run | 15 s | 16 s | 12 min with the unit tests |
+| `unit` | 274 s (1503 passed, 2 expected failures) | 649 s (1499 passed, 3 expected failures) | |
+| `sample` | 537 s | 791 s | 15 min |
+| `check` | 449 s (constraint checks of cells and bank, energy checks of cells and bank) | 405 s | 11 min |
+| `signoff`, the sample configuration whole with its faults | 581 s (`logic` 92 s, `arcs` 336 s with 136 items, four faults 244 s) | 948 s (`logic` 178 s, `arcs` 528 s with 128 items, four faults 419 s) | 17 min |
+| `noted` | 14 s | 22 s | |
+| `readers` | 3 s | 6 s | |
+| whole `.ci/run` | 1873 s | 2837 s | 57 min |
 
 The largest unit tests are the three bank energy transients of `tests/test_bank_energy.py` (158 s on one core with the scan figure's next fall), the functional test of `drubank_flop8` (91 s) and the six bank trials of the `check-noted` test (45 s). In the run of 2ca86f8 the sample's cells run identifier was 617f65cbd4b3, the same as the committed library's, so every committed constraint entry confirmed on the characterisation decks. Its macros run was 74a40c4c3188, not the committed one, because the sample's own points of the `drubank_flop8` tables and its fresh capacitances and leakage states take the place of the committed ones. `[[rebuilt]]` passed on both libraries.
 
