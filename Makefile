@@ -23,6 +23,9 @@ sample:
 	rm -rf build/cache build/tables build/lib build/run build/netlist
 	$(PYTHON) -m drubank characterise --corner tt_027C_1v80 --cells sdlclkp_1 dlclkp_4 --macros drubank_flop8 drubank_latch8 --sample-macros --jobs $(JOBS)
 
+# bank constraint groups the libraries carry
+BANK_TABLES = drubank_flop8/CLK/min_pulse_width drubank_flop8/D/setup_rising drubank_flop8/D/hold_rising drubank_flop8/SCD/setup_rising drubank_flop8/SCD/hold_rising drubank_flop8/GATE/setup_rising drubank_flop8/GATE/hold_rising
+
 check:
 	$(PYTHON) -m drubank check-constraints --corner tt_027C_1v80 --jobs $(JOBS)
 	$(PYTHON) -m drubank check-constraints --corner tt_027C_1v80 --jobs $(JOBS) --library lib/tt_027C_1v80/drubank_cells_tt_027C_1v80.lib
@@ -30,8 +33,8 @@ check:
 	$(PYTHON) -m drubank check-energy --corner tt_027C_1v80 --entries all --jobs $(JOBS) --library lib/tt_027C_1v80/drubank_cells_tt_027C_1v80.lib
 	$(PYTHON) -m drubank check-energy --corner tt_027C_1v80 --jobs $(JOBS) --macros
 	$(PYTHON) -m drubank check-energy --corner tt_027C_1v80 --jobs $(JOBS) --macros --library lib/tt_027C_1v80/drubank_macros_tt_027C_1v80.lib
-	$(PYTHON) -m drubank check-bank-constraints --corner tt_027C_1v80 --jobs $(JOBS) --tables drubank_flop8/CLK/min_pulse_width drubank_flop8/D/setup_rising drubank_flop8/D/hold_rising drubank_flop8/SCD/setup_rising drubank_flop8/SCD/hold_rising drubank_flop8/GATE/setup_rising drubank_flop8/GATE/hold_rising
-	$(PYTHON) -m drubank check-bank-constraints --corner tt_027C_1v80 --jobs $(JOBS) --tables drubank_flop8/CLK/min_pulse_width drubank_flop8/D/setup_rising drubank_flop8/D/hold_rising drubank_flop8/SCD/setup_rising drubank_flop8/SCD/hold_rising drubank_flop8/GATE/setup_rising drubank_flop8/GATE/hold_rising --library lib/tt_027C_1v80/drubank_macros_tt_027C_1v80.lib
+	$(PYTHON) -m drubank check-bank-constraints --corner tt_027C_1v80 --jobs $(JOBS) --tables $(BANK_TABLES)
+	$(PYTHON) -m drubank check-bank-constraints --corner tt_027C_1v80 --jobs $(JOBS) --tables $(BANK_TABLES) --library lib/tt_027C_1v80/drubank_macros_tt_027C_1v80.lib
 
 signoff:
 	signoff run signoff/sample.toml

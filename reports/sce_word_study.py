@@ -64,17 +64,21 @@ def differing(window):
 
 # COMMITTED FIGURES
 
-def committed(when):
+def committed():
+    """Leakage states and, per SCE table, the rise and fall figures at the study's slew."""
     entries = json.loads(COMMITTED.read_text())["entries"]
     leakage = {state["when"]: state["value"] for state in entries[MACRO]["leakage"]["leakage"]}
-    groups = [group for group in entries[be.ENTRY]["groups"][PIN] if group["when"] == when]
-    if len(groups) != 1:
-        raise CharacterisationError(f"{COMMITTED} holds {len(groups)} {PIN} groups when {when}")
-    group = groups[0]
-    points = [n for n, slew in enumerate(group["index_1"]) if math.isclose(slew, SLEW, rel_tol=1e-9)]
-    if len(points) != 1:
-        raise CharacterisationError(f"the committed {PIN} when {when} index holds no {SLEW * 1e12:g} ps point")
-    return leakage, {name: group[f"{name}_power"][points[0]] for name in ("rise", "fall")}
+    figures = {}
+    for when in WHENS:
+        groups = [group for group in entries[be.ENTRY]["groups"][PIN] if group["when"] == when]
+        if len(groups) != 1:
+            raise CharacterisationError(f"{COMMITTED} holds {len(groups)} {PIN} groups when {when}")
+        group = groups[0]
+        points = [n for n, slew in enumerate(group["index_1"]) if math.isclose(slew, SLEW, rel_tol=1e-9)]
+        if len(points) != 1:
+            raise CharacterisationError(f"the committed {PIN} when {when} index holds no {SLEW * 1e12:g} ps point")
+        figures[when] = {name: group[f"{name}_power"][points[0]] for name in ("rise", "fall")}
+    return leakage, figures
 
 
 def line(points):
@@ -145,13 +149,13 @@ def main():
     answers = characteriser.run_groups(requests)
 
     # ENERGIES
+    leakage, figures = committed()
     energies = {when: {} for when in WHENS}
     for (when, k), sent, answer in zip(cases, requests, answers):
-        leakage, _ = committed(when)
-        figures = be.pin_figures(be.read_energies(characteriser, sent.title, sent.trials[0], answer[0], leakage))
-        if set(figures) != {(PIN, when)} or set(figures[(PIN, when)]) != {"rise_power", "fall_power"}:
-            raise CharacterisationError(f"{when} k = {k}: the trial gives {figures}")
-        energies[when][k] = figures[(PIN, when)]
+        read = be.pin_figures(be.read_energies(characteriser, sent.title, sent.trials[0], answer[0], leakage))
+        if set(read) != {(PIN, when)} or set(read[(PIN, when)]) != {"rise_power", "fall_power"}:
+            raise CharacterisationError(f"{when} k = {k}: the trial gives {read}")
+        energies[when][k] = read[(PIN, when)]
 
     # REPORT
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
@@ -163,7 +167,7 @@ def main():
           f"the committed states, else each window's own quiet stretch. {runner.started} ngspice processes, at most "
           f"{JOBS} at once.")
     print()
-    held = [report(when, energies[when], committed(when)[1]) for when in WHENS]
+    held = [report(when, energies[when], figures[when]) for when in WHENS]
     print(f"E(4) within the energy bound of the binomial mean in {sum(held)} of {len(held)} states.")
     return 0
 

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "scan_chain"
 NETLIST = CASES / "scan_chain.v"
 SCRIPT = ROOT / "sta" / "scan_chain.tcl"
+COMMITTED_LIBRARY = ROOT / "lib" / "tt_027C_1v80" / "drubank_macros_tt_027C_1v80.lib"
 CORNER = find_corner("tt_027C_1v80")
 MACRO = "drubank_flop8"
 LIBRARY_NAME = "drubank_scan_chain_test"
@@ -185,6 +186,10 @@ def test_library_carries_the_committed_arcs_and_scd_tables(liberty):
     scd = text[text.index('pin ("SCD")'):text.index('pin ("SCE")')]
     assert scd.count("timing_type : hold_rising;") == 1 and scd.count("timing_type : setup_rising;") == 1
     assert scd.count('when : "SCE";') == 2 and scd.count("sdf_cond : \"SCE == 1'b1\";") == 2
+    committed = COMMITTED_LIBRARY.read_text()
+    committed_scd = committed[committed.index('pin ("SCD")', committed.index(f'cell ("{MACRO}")')):]
+    tables = re.findall(r"values \(([^;]*)\);", scd)
+    assert len(tables) == 4 and all(table in committed_scd for table in tables)
 
 
 @pytest.mark.parametrize("mode", ["scan", "disabled"])
