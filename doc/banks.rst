@@ -59,6 +59,10 @@ the copies of one build and never the kit file. Verification decks take the
 same template through ``macro_netlist(macro, copies=False)`` and include the
 kit's own cell file beside it.
 
+The kit's cell netlists list the transistors alone, with no source and drain
+areas and no wiring capacitance. The timing, power and capacitance tables of
+both banks are those of this assembled netlist, not of a laid-out bank.
+
 Functional test
 ---------------
 
