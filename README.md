@@ -1,6 +1,6 @@
 # Drubank
 
-Drubank characterises clock-gated 8-bit register banks built from sky130_fd_sc_hd cells and writes Liberty that OpenSTA and Yosys read. Every number in the written models comes from our own batch ngspice runs on the kit's transistor netlists with the kit's combined device models. These are the kit's cell netlists (`libs.ref/sky130_fd_sc_hd/spice`), which list the transistors alone, with no source and drain areas and no wiring capacitance, so every table describes these netlists, and the bank tables, taken from the banks as assembled from them, are optimistic for a bank built from the laid-out cells. No extracted bank layout is characterised. Deck templates under `decks/` are rendered per evaluation point, each ngspice process carries many trials through `alter` and `tran`, and the measures are post-processed in a separate step, after the method of TCLSPICE integration into ngspice, with Distributed parametric simulation with ngspice (section Parametric analysis and netlist assembly).
+Drubank characterises clock-gated 8-bit register banks built from sky130_fd_sc_hd cells and writes Liberty that OpenSTA and Yosys read. Every number in the written models comes from our own batch ngspice runs on the kit's cell netlists (`libs.ref/sky130_fd_sc_hd/spice`) with the kit's combined device models. These netlists list the transistors alone, with no source and drain areas and no wiring capacitance, so every table describes them, and the bank tables are optimistic for a bank built from the laid-out cells. No extracted bank layout is characterised. Deck templates under `decks/` are rendered per evaluation point, each ngspice process carries many trials through `alter` and `tran`, and the measures are post-processed in a separate step, after the method of TCLSPICE integration into ngspice, with Distributed parametric simulation with ngspice (section Parametric analysis and netlist assembly).
 
 The built part covers the two clock-gate cells, `sky130_fd_sc_hd__sdlclkp_1` and `sky130_fd_sc_hd__dlclkp_4`, characterised at `tt_027C_1v80` with their setup, hold and minimum pulse width found by bisection on a 1 ps lattice (doc/characterisation.rst), and the two banks, `drubank_flop8` and `drubank_latch8`, with their ungated twins. The banks are assembled from the kit's cell netlists, their function is tested in ngspice against Verilog models, and their Liberty view holds pins, buses, functions, state and measured pin capacitances, and for `drubank_flop8` also the `CLK` to `Q[i]` and `CLK` to `SO` delay and slew tables, six leakage states, the `CLK` high-pulse width, the `D[i]`, `SCD` and `GATE` setup and hold tables and the internal power of every pin, measured from the whole macro (doc/banks.rst). The low-pulse tables of both clock gates miss their refinement bound at 12 points and are left out of the library, each listed in `signoff/pending` with its error. Everything else of the design not built yet is listed there too.
 
